@@ -1,0 +1,13 @@
+* ============================================================================
+* code_static.spice  fixed bank code for the harness
+* ============================================================================
+.param code = 8
+.param bit0 = {code - 2*floor(code/2)}
+.param bit1 = {floor(code/2) - 2*floor(code/4)}
+.param bit2 = {floor(code/4) - 2*floor(code/8)}
+.param bit3 = {floor(code/8) - 2*floor(code/16)}
+
+vs_b0  s_b0  0 {vdd * bit0}
+vs_b1  s_b1  0 {vdd * bit1}
+vs_b2  s_b2  0 {vdd * bit2}
+vs_b3  s_b3  0 {vdd * bit3}

@@ -1,0 +1,302 @@
+# ============================================================================
+# maidbench.py  decks, ngspice runs and figures for command benches
+# ============================================================================
+"""Shared pieces of the command benches (tuning, channels, model).
+
+Each bench runs under signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST and
+SIGNOFF_DIR set. Every ngspice process runs one thread in a folder of its
+own, and a bench keeps at most WORKERS of them at once, because signoff runs
+the corners side by side.
+"""
+
+import concurrent.futures
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from maid import lock  # noqa: E402
+
+WORKERS = 2
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+FATAL = re.compile(r"(?i)(^error|\berror:|timestep too small|singular matrix|"
+                   r"could not find a valid modelname|simulation interrupted|"
+                   r"unknown subckt|no such vector)")
+
+
+class BenchError(Exception):
+    """A simulation or measurement that cannot give a figure."""
+
+
+# ----------------------------------------------------------------------------
+# Corner environment
+# ----------------------------------------------------------------------------
+
+class Corner:
+    def __init__(self):
+        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                                   "SIGNOFF_VDD", "SIGNOFF_CORNER") if not os.environ.get(key)]
+        if missing:
+            raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
+        self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+        self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.name = os.environ["SIGNOFF_CORNER"]
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def deck(corner, title, params, control, extra="", static_code=True):
+    """Whole-circuit deck: harness, parameters and a control block."""
+    lines = [
+        title,
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {ROOT / 'spice' / 'maid_coil.spice'}",
+        f".include {ROOT / 'spice' / 'maid.spice'}",
+        f".include {ROOT / 'benches' / 'common' / 'harness.spice'}",
+    ]
+    if static_code:
+        lines.append(f".include {ROOT / 'benches' / 'common' / 'code_static.spice'}")
+    lines += [f".param {key} = {value}" for key, value in params.items()]
+    lines += [extra, ".control", "set num_threads=1", control.strip(), "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def noise_control(f_noise):
+    """Size the start-up noise from the tank's input-referred .noise."""
+    return f"""
+noise v(tp,tn) inoise_ac lin 1 {f_noise:.6e} {f_noise:.6e}
+let noise_density = inoise_spectrum
+let noise_sd = noise_density / sqrt(2 * 9.97e-12)
+echo "noise_density = $&noise_density"
+alter vnoise_sd dc = $&noise_sd
+setplot const
+"""
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def run(folder, name, text, seconds=1800):
+    """Run one deck in its own folder and return its printed figures."""
+    folder = pathlib.Path(folder) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                              text=True, timeout=seconds)
+    except subprocess.TimeoutExpired as error:
+        raise BenchError(f"{name}: ngspice ran past {seconds} s") from error
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    bad = [line for line in log.splitlines() if FATAL.search(line)]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"{name}: ngspice failed ({done.returncode}): " + "; ".join(bad[:3]))
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return folder, figures
+
+
+def parallel(function, items):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return list(pool.map(function, items))
+
+
+# ----------------------------------------------------------------------------
+# Measurements
+# ----------------------------------------------------------------------------
+
+def read_columns(path):
+    """Columns of a wrdata file; each vector's time column is dropped."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path}: unreadable waveform ({error})") from error
+    if data.shape[0] < 10 or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: too short or non-finite")
+    return data[:, 0], [data[:, index] for index in range(1, data.shape[1], 2)]
+
+
+def frequency(time, value, after):
+    """Mean frequency from rising zero crossings after a time."""
+    rises = lock.crossings(time, value, 0.0, rising=True)
+    rises = rises[rises > after]
+    if rises.size < 10:
+        raise BenchError(f"only {rises.size} crossings after {after * 1e9:.1f} ns: no oscillation")
+    return (rises.size - 1) / (rises[-1] - rises[0])
+
+
+def amplitude(time, value, after):
+    span = value[time > after]
+    return 0.5 * (span.max() - span.min())
+
+
+SWEEP_START = 40e-9
+SWEEP_STEP = 12e-9
+SWEEP_WINDOW = 7e-9
+
+
+def code_start(code):
+    return 0.0 if code == 0 else SWEEP_START + (code - 1) * SWEEP_STEP
+
+
+def code_end(code):
+    return SWEEP_START + code * SWEEP_STEP
+
+
+def code_lines(vdd):
+    """Bank code lines that step through codes 0 to 15 in one run."""
+    lines = []
+    for bit in range(4):
+        points = []
+        for code in range(16):
+            level = vdd * ((code >> bit) & 1)
+            begin = code_start(code) + (0.2e-9 if code else 0.0)
+            points.append(f"{begin:.4e} {level:.3f} {code_end(code):.4e} {level:.3f}")
+        lines.append(f"vs_b{bit} s_b{bit} 0 pwl({' '.join(points)})")
+    return "\n".join(lines)
+
+
+def sweep(corner, tag="sweep"):
+    """Free-running frequency of all 16 codes in one run.
+
+    The oscillator starts from noise at code 0, then the code steps every
+    12 ns, so each code starts from the full amplitude of the one before.
+    The last 7 ns of each code are measured.
+    """
+    stop = code_end(15)
+    control = noise_control(2.4e9) + f"""
+save tp tn
+tran 2p {stop:.4e} 0 5p
+wrdata sweep.txt v(tp)-v(tn)
+"""
+    params = {"inj_on": 0, "div_on": 0, "t_en": "0.1n", "fin": 4.8e9}
+    folder, _ = run(corner.folder, tag,
+                    deck(corner, "maid free-running sweep", params, control,
+                         extra=code_lines(corner.vdd), static_code=False))
+    time, (value,) = read_columns(folder / "sweep.txt")
+    table = []
+    for code in range(16):
+        span = (time > code_end(code) - SWEEP_WINDOW) & (time < code_end(code))
+        table.append(frequency(time[span], value[span], after=0.0))
+    return table
+
+
+def write_table(path, table):
+    pathlib.Path(path).write_text("".join(f"{f:.6e}\n" for f in table))
+
+
+# ----------------------------------------------------------------------------
+# Calibration by the RTL on the model
+# ----------------------------------------------------------------------------
+
+def calibrate(folder, table, first=184, last=200):
+    """Run maid_cal on the model for each target; return one dict a target."""
+    folder = pathlib.Path(folder)
+    table_path = folder / "freq_table.txt"
+    write_table(table_path, table)
+    binary = folder / "tune.vvp"
+    sources = [ROOT / "rtl" / "maid_cal.sv", ROOT / "model" / "maid_model.sv",
+               ROOT / "tb" / "maid_tune_tb.sv"]
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(s) for s in sources],
+                           capture_output=True, text=True)
+    if build.returncode != 0:
+        raise BenchError("iverilog failed: " + build.stderr.strip())
+    done = subprocess.run(["vvp", "-n", str(binary), f"+freq_table={table_path}",
+                           f"+first={first}", f"+last={last}"],
+                          capture_output=True, text=True, timeout=600)
+    (folder / "calibration.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError("calibration run failed: " + done.stderr.strip())
+    results = []
+    for line in done.stdout.splitlines():
+        if line.startswith("result "):
+            fields = dict(item.split("=", 1) for item in line.split()[1:])
+            if fields.get("code") == "x":
+                raise BenchError(f"calibration of target {fields['target']} never finished")
+            results.append({key: float(value) for key, value in fields.items()})
+    if len(results) != last - first + 1:
+        raise BenchError(f"{len(results)} calibration results for {last - first + 1} targets")
+    return results
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+# ----------------------------------------------------------------------------
+# Locked whole-circuit runs
+# ----------------------------------------------------------------------------
+
+LOCK_STOP = 80e-9
+
+
+def locked_run(corner, tag, code, fin, f_noise=2.4e9, extra_save="", extra_control=""):
+    """Whole circuit at one code and input frequency, injection on at 10 ns."""
+    control = noise_control(f_noise) + f"""
+save out tp tn i(vdd_ip) {extra_save}
+tran 2p {LOCK_STOP:.4e} 0 4p
+wrdata out.txt v(out)
+wrdata tank.txt v(tp)-v(tn)
+meas tran supply_raw avg i(vdd_ip) from=55n to={LOCK_STOP:.4e}
+echo "supply_avg = $&supply_raw"
+{extra_control}
+"""
+    params = {"code": code, "fin": f"{fin:.6e}", "inj_on": 1, "div_on": 0}
+    folder, figures = run(corner.folder, tag, deck(corner, f"maid locked at {fin / 1e9:.4f} GHz", params, control))
+    if "supply_avg" not in figures:
+        raise BenchError(f"{tag}: no supply measurement")
+    time, value = lock.read_waveform(folder / "out.txt")
+    try:
+        result = lock.measure(time, value, fin, corner.vdd, stop=LOCK_STOP)
+    except lock.InvalidWaveform as error:
+        raise BenchError(f"{tag}: {error}") from error
+    tank_time, (tank,) = read_columns(folder / "tank.txt")
+    result["tank_amplitude"] = amplitude(tank_time, tank, after=60e-9)
+    result["power_mw"] = -1e3 * corner.vdd * figures["supply_avg"]
+    result.update(figures)
+    return result
+
+
+# ----------------------------------------------------------------------------
+# Phase of a locked run
+# ----------------------------------------------------------------------------
+
+def locked_phase(folder, fin, after=60e-9):
+    """Tank phase against the injection at the mixer gate, in radians.
+
+    Each rising zero crossing of the tank is placed within the injection
+    period that contains it, and the circular mean is taken.
+    """
+    tank_time, (tank,) = read_columns(folder / "tank.txt")
+    inj_time, (inj,) = read_columns(folder / "inj.txt")
+    window = inj_time > after
+    inj = inj - inj[window].mean()
+    tank_rises = lock.crossings(tank_time, tank, 0.0)
+    inj_rises = lock.crossings(inj_time, inj, 0.0)
+    tank_rises = tank_rises[tank_rises > after]
+    inj_rises = inj_rises[inj_rises > after - 2 / fin]
+    if tank_rises.size < 10 or inj_rises.size < 20:
+        raise BenchError(f"{folder.name}: too few crossings for a phase")
+    angles = []
+    for t in tank_rises:
+        before = inj_rises[inj_rises <= t]
+        if before.size:
+            angles.append(2 * np.pi * (t - before[-1]) * fin)
+    angles = np.array(angles)
+    return float(np.angle(np.mean(np.exp(1j * angles))))

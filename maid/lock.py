@@ -1,0 +1,186 @@
+# ============================================================================
+# lock.py  lock index and duty cycle of a divider output
+# ============================================================================
+"""Judge whether a divide-by-two output is locked to its input.
+
+Over the last 50 output periods the mean period must equal twice the input
+period within 0.1 %, and no single period may differ from twice the input
+period by more than 5 %. The lock index is the larger of the two errors, each
+divided by its own limit, so the output is locked when the index is at most 1.
+"""
+
+import argparse
+import math
+import sys
+
+import numpy as np
+
+PERIODS = 50
+MEAN_LIMIT = 1e-3
+PERIOD_LIMIT = 0.05
+RAIL_SHARE = 0.1
+
+LOCKED = "locked"
+UNLOCKED = "unlocked"
+
+
+class InvalidWaveform(Exception):
+    """The waveform cannot be judged."""
+
+
+# ----------------------------------------------------------------------------
+# Waveform input
+# ----------------------------------------------------------------------------
+
+def read_waveform(path):
+    """Read time and value from the first two columns of an ngspice wrdata file."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise InvalidWaveform(f"cannot read {path}: {error.strerror}") from error
+
+    rows = []
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise InvalidWaveform(f"{path}:{number}: not a number row") from error
+        if len(values) < 2:
+            raise InvalidWaveform(f"{path}:{number}: fewer than two columns")
+        rows.append(values[:2])
+
+    if not rows:
+        raise InvalidWaveform(f"{path}: no samples")
+    data = np.array(rows)
+    return data[:, 0], data[:, 1]
+
+
+def check_waveform(time, value, stop):
+    if time.size < 2 or time.size != value.size:
+        raise InvalidWaveform("fewer than two samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise InvalidWaveform("non-finite sample")
+    if np.any(np.diff(time) <= 0):
+        raise InvalidWaveform("time does not increase")
+    if stop is not None and time[-1] < stop * (1 - 1e-6):
+        raise InvalidWaveform(f"run ended at {time[-1]:.4g} s before its stop time {stop:.4g} s")
+
+
+# ----------------------------------------------------------------------------
+# Edges and periods
+# ----------------------------------------------------------------------------
+
+def crossings(time, value, level, rising=True):
+    """Interpolated times where value crosses level in one direction."""
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def full_swing_edges(time, value, vdd):
+    """Rising edges whose cycle reaches within 10 % of both rails."""
+    low, high = RAIL_SHARE * vdd, (1 - RAIL_SHARE) * vdd
+    count = 0
+    state = None
+    for sample in value:
+        if sample <= low:
+            state = "low"
+        elif sample >= high and state == "low":
+            count += 1
+            state = "high"
+    return count
+
+
+def measure(time, value, f_in, vdd, stop=None):
+    """Lock index, duty cycle and the figures behind them."""
+    check_waveform(time, value, stop)
+    if not (f_in > 0 and math.isfinite(f_in)):
+        raise InvalidWaveform("input frequency must be positive")
+
+    level = vdd / 2
+    rises = crossings(time, value, level, rising=True)
+    if rises.size < PERIODS + 1:
+        raise InvalidWaveform(f"{rises.size} rising edges, {PERIODS + 1} needed")
+
+    rises = rises[-(PERIODS + 1):]
+    periods = np.diff(rises)
+    nominal = 2.0 / f_in
+    mean_error = abs(periods.mean() - nominal) / nominal
+    period_error = np.max(np.abs(periods - nominal)) / nominal
+    index = max(mean_error / MEAN_LIMIT, period_error / PERIOD_LIMIT)
+
+    falls = crossings(time, value, level, rising=False)
+    falls = falls[(falls > rises[0]) & (falls < rises[-1])]
+    if falls.size != PERIODS:
+        duty = float("nan")
+    else:
+        duty = 100.0 * np.mean((falls - rises[:-1]) / periods)
+
+    return {
+        "lock_index": float(index),
+        "mean_error_pct": 100.0 * mean_error,
+        "period_error_pct": 100.0 * period_error,
+        "duty_pct": float(duty),
+        "full_swing_edges": full_swing_edges(time, value, vdd),
+        "verdict": LOCKED if index <= 1 else UNLOCKED,
+    }
+
+
+# ----------------------------------------------------------------------------
+# Worst case over several runs
+# ----------------------------------------------------------------------------
+
+def worst_of_locked(indices):
+    """Runs that must lock: the worst is the largest index."""
+    values = [float(i) for i in indices]
+    if not values or not all(math.isfinite(v) for v in values):
+        raise InvalidWaveform("no valid lock index to reduce")
+    return max(values)
+
+
+def worst_of_unlocked(indices):
+    """Runs that must fail to lock: the worst is the smallest index."""
+    values = [float(i) for i in indices]
+    if not values or not all(math.isfinite(v) for v in values):
+        raise InvalidWaveform("no valid lock index to reduce")
+    return min(values)
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Lock index of a divide-by-two output.")
+    parser.add_argument("waveform", help="wrdata file, time and output voltage")
+    parser.add_argument("--fin", type=float, required=True, help="input frequency in Hz")
+    parser.add_argument("--vdd", type=float, default=1.8, help="supply in V")
+    parser.add_argument("--stop", type=float, help="stop time the run had to reach, in s")
+    parser.add_argument("--name", default="lock_index", help="name of the printed index")
+    args = parser.parse_args(argv)
+
+    try:
+        time, value = read_waveform(args.waveform)
+        result = measure(time, value, args.fin, args.vdd, args.stop)
+    except InvalidWaveform as error:
+        print(f"invalid waveform: {error}", file=sys.stderr)
+        return 2
+
+    print(f"{args.name} = {result['lock_index']:.6g}")
+    print(f"{args.name}_duty_pct = {result['duty_pct']:.6g}")
+    print(f"{args.name}_full_swing_edges = {result['full_swing_edges']}")
+    print(f"verdict: {result['verdict']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

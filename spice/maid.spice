@@ -1,0 +1,34 @@
+* ============================================================================
+* maid.spice  maid analog top level, blocks, coil and wire loads
+* ============================================================================
+* The calibration logic is synthesised, so its outputs (code, inj_en,
+* div_en) and its input (div16) are pins here. The tank nodes tp and tn are
+* brought out as test points for the testbench's noise source and probes.
+* The coil model comes from spice/maid_coil.spice, included by the deck.
+
+.subckt maid inp inn iref en b0 b1 b2 b3 inj_en div_en out div16 tp tn vdd vss
+
+* ----------------------------------------------------------------------------
+* Blocks
+* ----------------------------------------------------------------------------
+xcoil  tp tn vdd vss                        maid_coil
+xlc    tp tn vinj iinj iref vbn en vdd vss  maid_lc
+xbank  tp tn b0 b1 b2 b3 vdd vss            maid_bank
+xinj   inp inn vinj iinj vbn inj_en vdd vss maid_injbuf
+xout   tp tn out clk vdd vss                maid_outbuf
+xdiv   clk div_en div16 vdd vss             maid_tspc16
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+* Tank nodes run from the coil pins across the core to the bank and output
+* stage, about 150 um each on met4 over the substrate.
+cw_tp    tp    vss  30f
+cw_tn    tn    vss  30f
+cw_vinj  vinj  vss  10f
+cw_iinj  iinj  vss  10f
+cw_vbn   vbn   vss  5f
+cw_clk   clk   vss  5f
+cw_out   out   vss  5f
+cw_div16 div16 vss  5f
+.ends maid

@@ -1,0 +1,77 @@
+* ============================================================================
+* maid_bank.spice  4-bit binary MIM tuning bank
+* ============================================================================
+* A set bit closes its switch and pulls both switch nodes to vss. A clear
+* bit opens the switch and lets a res_high_po divider lift both nodes near
+* 1.0 V, so the junctions stay reverse-biased, the switch stays off under
+* the tank swing and no gate to drain difference reaches 1.98 V at ff_cold.
+* The divider draws current only while its bit is clear.
+*
+* The MIM capacitors and switches scale by 1, 2, 4 and 8, and the MIM side is
+* the LSB side times the square root of the weight. The on Q of each unit is
+* at least 48 at tt and 28 at ss_hot, both at 2.4 GHz.
+
+.subckt maid_bank tp tn b0 b1 b2 b3 vdd vss
+
+* ----------------------------------------------------------------------------
+* Fixed tank capacitance
+* ----------------------------------------------------------------------------
+XCfix  tp   tn   sky130_fd_pr__cap_mim_m3_1 w=23.77 l=23.77  $ sets code 0 near 2.675 GHz with all tank loads
+
+* ----------------------------------------------------------------------------
+* Bit 0, weight 1
+* ----------------------------------------------------------------------------
+XC0p   tp   a0   sky130_fd_pr__cap_mim_m3_1 w=8.68 l=8.68  $ 1 x LSB step at tt
+XC0n   tn   c0   sky130_fd_pr__cap_mim_m3_1 w=8.68 l=8.68  $ matches XC0p
+XM0s   a0   b0   c0   vss  sky130_fd_pr__nfet_01v8 w=52 l=0.15 ad=7.8 as=7.8 pd=52 ps=52  $ 1 x 52 um, on Q above 28 at ss_hot
+XM0a   a0   b0   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DC pull-down only
+XM0c   c0   b0   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DC pull-down only
+XM0p   h0   b0   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ feeds both divider legs, 17 uA
+XR0ua  h0   a0   vss  sky130_fd_pr__res_high_po w=0.35 l=75  $ upper leg, 1.0 V at 1.8 V
+XR0uc  h0   c0   vss  sky130_fd_pr__res_high_po w=0.35 l=75  $ upper leg, 1.0 V at 1.8 V
+XR0da  a0   vss  vss  sky130_fd_pr__res_high_po w=0.35 l=108  $ lower leg, about 100 kohm
+XR0dc  c0   vss  vss  sky130_fd_pr__res_high_po w=0.35 l=108  $ lower leg, about 100 kohm
+
+* ----------------------------------------------------------------------------
+* Bit 1, weight 2
+* ----------------------------------------------------------------------------
+XC1p   tp   a1   sky130_fd_pr__cap_mim_m3_1 w=12.28 l=12.28  $ 2 x LSB step at tt
+XC1n   tn   c1   sky130_fd_pr__cap_mim_m3_1 w=12.28 l=12.28  $ matches XC1p
+XM1s   a1   b1   c1   vss  sky130_fd_pr__nfet_01v8 w=104 l=0.15 ad=15.6 as=15.6 pd=104 ps=104  $ 2 x 52 um, on Q above 28 at ss_hot
+XM1a   a1   b1   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DC pull-down only
+XM1c   c1   b1   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DC pull-down only
+XM1p   h1   b1   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ feeds both divider legs, 17 uA
+XR1ua  h1   a1   vss  sky130_fd_pr__res_high_po w=0.35 l=75  $ upper leg, 1.0 V at 1.8 V
+XR1uc  h1   c1   vss  sky130_fd_pr__res_high_po w=0.35 l=75  $ upper leg, 1.0 V at 1.8 V
+XR1da  a1   vss  vss  sky130_fd_pr__res_high_po w=0.35 l=108  $ lower leg, about 100 kohm
+XR1dc  c1   vss  vss  sky130_fd_pr__res_high_po w=0.35 l=108  $ lower leg, about 100 kohm
+
+* ----------------------------------------------------------------------------
+* Bit 2, weight 4
+* ----------------------------------------------------------------------------
+XC2p   tp   a2   sky130_fd_pr__cap_mim_m3_1 w=17.37 l=17.37  $ 4 x LSB step at tt
+XC2n   tn   c2   sky130_fd_pr__cap_mim_m3_1 w=17.37 l=17.37  $ matches XC2p
+XM2s   a2   b2   c2   vss  sky130_fd_pr__nfet_01v8 w=208 l=0.15 ad=31.2 as=31.2 pd=208 ps=208  $ 4 x 52 um, on Q above 28 at ss_hot
+XM2a   a2   b2   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DC pull-down only
+XM2c   c2   b2   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DC pull-down only
+XM2p   h2   b2   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ feeds both divider legs, 17 uA
+XR2ua  h2   a2   vss  sky130_fd_pr__res_high_po w=0.35 l=75  $ upper leg, 1.0 V at 1.8 V
+XR2uc  h2   c2   vss  sky130_fd_pr__res_high_po w=0.35 l=75  $ upper leg, 1.0 V at 1.8 V
+XR2da  a2   vss  vss  sky130_fd_pr__res_high_po w=0.35 l=108  $ lower leg, about 100 kohm
+XR2dc  c2   vss  vss  sky130_fd_pr__res_high_po w=0.35 l=108  $ lower leg, about 100 kohm
+
+* ----------------------------------------------------------------------------
+* Bit 3, weight 8
+* ----------------------------------------------------------------------------
+XC3p   tp   a3   sky130_fd_pr__cap_mim_m3_1 w=24.56 l=24.56  $ 8 x LSB step at tt
+XC3n   tn   c3   sky130_fd_pr__cap_mim_m3_1 w=24.56 l=24.56  $ matches XC3p
+XM3s   a3   b3   c3   vss  sky130_fd_pr__nfet_01v8 w=416 l=0.15 ad=62.4 as=62.4 pd=416 ps=416  $ 8 x 52 um, on Q above 28 at ss_hot
+XM3a   a3   b3   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DC pull-down only
+XM3c   c3   b3   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DC pull-down only
+XM3p   h3   b3   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ feeds both divider legs, 17 uA
+XR3ua  h3   a3   vss  sky130_fd_pr__res_high_po w=0.35 l=75  $ upper leg, 1.0 V at 1.8 V
+XR3uc  h3   c3   vss  sky130_fd_pr__res_high_po w=0.35 l=75  $ upper leg, 1.0 V at 1.8 V
+XR3da  a3   vss  vss  sky130_fd_pr__res_high_po w=0.35 l=108  $ lower leg, about 100 kohm
+XR3dc  c3   vss  vss  sky130_fd_pr__res_high_po w=0.35 l=108  $ lower leg, about 100 kohm
+
+.ends maid_bank

@@ -1,0 +1,59 @@
+* ============================================================================
+* maid_outbuf.spice  self-biased tank-to-CMOS output stage
+* ============================================================================
+
+.subckt maid_outbuf tp tn out clk vdd vss
+
+* ----------------------------------------------------------------------------
+* Input coupling
+* ----------------------------------------------------------------------------
+* The gates take their DC level from the tail bias, so both halves sit at the
+* amplifier's own balance point.
+XCp   tp        gate_p              sky130_fd_pr__cap_mim_m3_1  w=5    l=5                                              $ 50 fF, passes 0.7 of the swing, tank sees 15 fF
+XCn   tn        gate_n              sky130_fd_pr__cap_mim_m3_1  w=5    l=5                                              $ as XCp
+XRp   gate_p    tail_bias vss       sky130_fd_pr__res_high_po   w=0.35 l=50                                             $ 47 kohm, far above the 1.3 kohm of XCp at 2.4 GHz
+XRn   gate_n    tail_bias vss       sky130_fd_pr__res_high_po   w=0.35 l=50                                             $ as XRp
+
+* ----------------------------------------------------------------------------
+* Complementary differential pair
+* ----------------------------------------------------------------------------
+* Low-threshold devices, because standard n and p devices stacked on their
+* tails need more than the 1.62 V supply at ss_cold.
+XMna  bias      gate_p    common_n vss sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ sets the gain at 2.7 GHz, ss_cold
+XMnb  amp_out   gate_n    common_n vss sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ as XMna
+XMpa  bias      gate_p    common_p vdd sky130_fd_pr__pfet_01v8_lvt w=6    l=0.35 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ balances XMna near mid-supply, minimum length
+XMpb  amp_out   gate_n    common_p vdd sky130_fd_pr__pfet_01v8_lvt w=6    l=0.35 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ as XMpa
+
+* Tails
+XMnt  common_n  tail_bias vss      vss sky130_fd_pr__nfet_01v8_lvt w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ twice the pair, so little headroom is lost
+XMpt  common_p  tail_bias vdd      vdd sky130_fd_pr__pfet_01v8_lvt w=12   l=0.35 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ twice the pair, as XMnt
+XRt   bias      tail_bias vss          sky130_fd_pr__res_high_po   w=0.35 l=10                                             $ 10 kohm, keeps the carrier off the tails
+
+* ----------------------------------------------------------------------------
+* Inverters
+* ----------------------------------------------------------------------------
+* Each change of device type is AC-coupled into an inverter held at its own
+* threshold, because the amplifier's balance point and the thresholds of
+* low and standard threshold inverters drift apart across corners and would
+* skew the duty cycle.
+XCa   amp_out   inv1_in             sky130_fd_pr__cap_mim_m3_1  w=5    l=5                                              $ 50 fF, several times the inverter's gate
+XRa   inv1_in   inv1_out  vss       sky130_fd_pr__res_high_po   w=0.35 l=50                                             $ 47 kohm, far above the coupling reactance
+XMn1  inv1_out  inv1_in   vss      vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ low threshold for gain at ss_cold
+XMp1  inv1_out  inv1_in   vdd      vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94  ps=3.94  $ threshold near mid-supply
+XMn2  inv2_out  inv1_out  vss      vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ same as XMn1, so the thresholds match
+XMp2  inv2_out  inv1_out  vdd      vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94  ps=3.94  $ same as XMp1
+
+XCb   inv2_out  inv3_in             sky130_fd_pr__cap_mim_m3_1  w=5    l=5                                              $ as XCa
+XRb   inv3_in   inv3_out  vss       sky130_fd_pr__res_high_po   w=0.35 l=50                                             $ as XRa
+XMn3  inv3_out  inv3_in   vss      vss sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58  $ drives both branches at fan-out near three
+XMp3  inv3_out  inv3_in   vdd      vdd sky130_fd_pr__pfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ twice the n width for equal edges
+
+* Output branch
+XMno  out       inv3_out  vss      vss sky130_fd_pr__nfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ inv_4 and 10 fF at 2.7 GHz
+XMpo  out       inv3_out  vdd      vdd sky130_fd_pr__pfet_01v8     w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ twice the n width for equal edges
+
+* Counter branch
+XMnc  clk       inv3_out  vss      vss sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ the divider's clock gate only
+XMpc  clk       inv3_out  vdd      vdd sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94  ps=3.94  $ twice the n width for equal edges
+
+.ends maid_outbuf

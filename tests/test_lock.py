@@ -1,0 +1,167 @@
+# ============================================================================
+# test_lock.py  tests of the lock measurement
+# ============================================================================
+import numpy as np
+import pytest
+
+from maid import lock
+
+F_IN = 4.8e9
+VDD = 1.8
+T_OUT = 2 / F_IN
+
+
+def clock(edges_rise, edges_fall, stop, step=1e-12, edge=15e-12):
+    """Rail-to-rail clock with linear edges at the given mid-level times."""
+    time = np.arange(0.0, stop, step)
+    value = np.zeros_like(time)
+    marks = sorted([(t, 1) for t in edges_rise] + [(t, 0) for t in edges_fall])
+    level = 0.0
+    start = 0.0
+    for mark, new in marks:
+        span = (time >= start) & (time < mark - edge / 2)
+        value[span] = level * VDD
+        ramp = (time >= mark - edge / 2) & (time < mark + edge / 2)
+        shape = (time[ramp] - (mark - edge / 2)) / edge
+        value[ramp] = VDD * (shape if new else 1 - shape)
+        level, start = new, mark + edge / 2
+    value[time >= start] = level * VDD
+    return time, value
+
+
+def regular(period, duty=0.5, count=70, offset=0.3e-9):
+    rises = offset + period * np.arange(count)
+    falls = rises + duty * period
+    stop = rises[-1] + period
+    return clock(rises, falls, stop)
+
+
+def write(path, time, value):
+    np.savetxt(path, np.column_stack([time, value]))
+    return str(path)
+
+
+# ----------------------------------------------------------------------------
+# Known answers
+# ----------------------------------------------------------------------------
+
+def test_exact_half_rate_locks():
+    result = lock.measure(*regular(T_OUT), F_IN, VDD)
+    assert result["verdict"] == lock.LOCKED
+    assert result["lock_index"] < 0.05
+    assert result["duty_pct"] == pytest.approx(50, abs=0.2)
+
+
+@pytest.mark.parametrize("divide", [1, 3])
+def test_wrong_ratio_fails(divide):
+    result = lock.measure(*regular(divide / F_IN), F_IN, VDD)
+    assert result["verdict"] == lock.UNLOCKED
+    assert result["lock_index"] > 100
+
+
+def test_single_slip_fails():
+    rises = 0.3e-9 + T_OUT * np.arange(70)
+    rises[40:] += T_OUT / 2
+    falls = rises + T_OUT / 2
+    falls[39] = rises[39] + T_OUT * 0.6
+    result = lock.measure(*clock(rises, falls, rises[-1] + T_OUT), F_IN, VDD)
+    assert result["verdict"] == lock.UNLOCKED
+    assert result["lock_index"] > 5
+
+
+def test_index_scales_with_mean_error():
+    # 0.05 % slow is half the mean limit, so the index is 0.5
+    result = lock.measure(*regular(T_OUT * 1.0005), F_IN, VDD)
+    assert result["lock_index"] == pytest.approx(0.5, rel=0.02)
+    assert result["verdict"] == lock.LOCKED
+
+
+def test_index_scales_with_period_error():
+    # one period 2.5 % long and the next 2.5 % short leaves the mean exact
+    rises = 0.3e-9 + T_OUT * np.arange(70)
+    rises[50] += 0.025 * T_OUT
+    falls = rises + T_OUT / 2
+    result = lock.measure(*clock(rises, falls, rises[-1] + T_OUT), F_IN, VDD)
+    assert result["lock_index"] == pytest.approx(0.5, rel=0.02)
+
+
+def test_duty_follows_rising_edge():
+    result = lock.measure(*regular(T_OUT, duty=0.4), F_IN, VDD)
+    assert result["duty_pct"] == pytest.approx(40, abs=0.3)
+
+
+def test_full_swing_edges_counted():
+    result = lock.measure(*regular(T_OUT), F_IN, VDD)
+    assert result["full_swing_edges"] == 70
+
+
+def test_small_swing_counts_no_full_edges():
+    time, value = regular(T_OUT)
+    result = lock.measure(time, 0.8 + 0.2 * value / VDD, F_IN, VDD / 2 * 2)
+    assert result["full_swing_edges"] == 0
+
+
+# ----------------------------------------------------------------------------
+# Worst case over runs
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("indices", [[0.2, 0.9], [0.9, 0.2]])
+def test_worst_locked_is_largest(indices):
+    assert lock.worst_of_locked(indices) == 0.9
+
+
+@pytest.mark.parametrize("indices", [[0.3, 25.0], [25.0, 0.3]])
+def test_worst_unlocked_is_smallest(indices):
+    assert lock.worst_of_unlocked(indices) == 0.3
+
+
+def test_worst_of_nothing_is_invalid():
+    with pytest.raises(lock.InvalidWaveform):
+        lock.worst_of_locked([])
+    with pytest.raises(lock.InvalidWaveform):
+        lock.worst_of_unlocked([float("nan"), 3.0])
+
+
+# ----------------------------------------------------------------------------
+# Invalid input
+# ----------------------------------------------------------------------------
+
+def test_truncated_run_is_invalid(tmp_path):
+    time, value = regular(T_OUT)
+    path = write(tmp_path / "out.txt", time, value)
+    assert lock.main([path, "--fin", str(F_IN), "--stop", str(time[-1] * 1.5)]) == 2
+
+
+def test_too_few_edges_is_invalid():
+    with pytest.raises(lock.InvalidWaveform):
+        lock.measure(*regular(T_OUT, count=40), F_IN, VDD)
+
+
+def test_garbled_file_is_invalid(tmp_path):
+    time, value = regular(T_OUT)
+    path = tmp_path / "out.txt"
+    write(path, time, value)
+    lines = path.read_text().splitlines()
+    lines[len(lines) // 2] = "0.0 timestep too small"
+    path.write_text("\n".join(lines))
+    assert lock.main([str(path), "--fin", str(F_IN)]) == 2
+
+
+def test_non_finite_is_invalid():
+    time, value = regular(T_OUT)
+    value[100] = np.nan
+    with pytest.raises(lock.InvalidWaveform):
+        lock.measure(time, value, F_IN, VDD)
+
+
+def test_missing_file_is_invalid(tmp_path):
+    assert lock.main([str(tmp_path / "none.txt"), "--fin", str(F_IN)]) == 2
+
+
+def test_command_prints_index(tmp_path, capsys):
+    time, value = regular(T_OUT)
+    path = write(tmp_path / "out.txt", time, value)
+    assert lock.main([path, "--fin", str(F_IN), "--stop", str(time[-1])]) == 0
+    printed = capsys.readouterr().out
+    assert "lock_index = " in printed
+    assert "verdict: locked" in printed
