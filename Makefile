@@ -6,7 +6,7 @@ CONFIG  := signoff/maid.toml
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: typ corners startup lockrange tuning model outbuf rtl test check clean
+.PHONY: typ corners startup lockrange tuning model outbuf rtl flow plots test check clean
 
 # -----------------------------------------------------------------------------
 # Transistor runs
@@ -27,6 +27,12 @@ startup tuning model outbuf lockrange:
 
 rtl:
 	$(PYTHON) benches/rtl.py
+
+flow:
+	$(PYTHON) benches/flow.py
+
+plots:
+	$(PYTHON) doc/plots.py build/signoff/maid
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

@@ -32,7 +32,7 @@ def main():
     indices = []
     for side, fin in sorted(printed.items()):
         try:
-            time, value = lock.read_waveform(folder / f"lock_{side}.txt")
+            time, value = lock.read_waveform(folder / f"lock_{side}")
             result = lock.measure(time, value, float(fin), vdd, stop=STOP)
         except lock.InvalidWaveform as error:
             print(f"lockpost: {side}: {error}", file=sys.stderr)

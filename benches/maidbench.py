@@ -145,9 +145,9 @@ def amplitude(time, value, after):
     return 0.5 * (span.max() - span.min())
 
 
-SWEEP_START = 40e-9
-SWEEP_STEP = 12e-9
-SWEEP_WINDOW = 7e-9
+SWEEP_START = 35e-9
+SWEEP_STEP = 11e-9
+SWEEP_WINDOW = 6e-9
 
 
 def code_start(code):
@@ -174,9 +174,9 @@ def code_lines(vdd):
 def sweep(corner, tag="sweep"):
     """Free-running frequency of all 16 codes in one run.
 
-    The oscillator starts from noise at code 0, then the code steps every
-    12 ns, so each code starts from the full amplitude of the one before.
-    The last 7 ns of each code are measured.
+    The oscillator starts from noise at code 0 and runs there for 35 ns,
+    then the code steps every 11 ns, so each code starts from the full
+    amplitude of the one before. The last 6 ns of each code are measured.
     """
     stop = code_end(15)
     control = noise_control(2.4e9) + f"""
@@ -246,8 +246,27 @@ def report(figures):
 LOCK_STOP = 80e-9
 
 
-def locked_run(corner, tag, code, fin, f_noise=2.4e9, extra_save="", extra_control=""):
-    """Whole circuit at one code and input frequency, injection on at 10 ns."""
+TOP_PORTS = "inp inn iref en b0 b1 b2 b3 inj_en div_en out div16 tp tn vdd_ip 0".split()
+PAIR = ("@m.xdut.xlc.xmp.msky130_fd_pr__nfet_01v8[id]", "@m.xdut.xlc.xmn.msky130_fd_pr__nfet_01v8[id]")
+
+
+def locked_run(corner, tag, code, fin, f_noise=2.4e9, extra_save="", extra_control="", review=False):
+    """Whole circuit at one code and input frequency, injection on at 10 ns.
+
+    With review set, the run also prints the mean tail current (the pair's
+    two drain currents) and the worst terminal differences of every MOS.
+    """
+    names = []
+    if review:
+        devices = mos_terminals([corner.netlist, ROOT / "spice" / "maid.spice"], ports=TOP_PORTS)
+        stress, names = stress_control(devices)
+        extra_save += f" {PAIR[0]} {PAIR[1]} {stress_nodes(devices)}"
+        extra_control += f"""
+let tail_current = {PAIR[0]} + {PAIR[1]}
+meas tran tail_raw avg tail_current from=55n to={LOCK_STOP:.4e}
+echo "tail_avg = $&tail_raw"
+{stress}
+"""
     control = noise_control(f_noise) + f"""
 save out tp tn i(vdd_ip) {extra_save}
 tran 2p {LOCK_STOP:.4e} 0 4p
@@ -270,6 +289,11 @@ echo "supply_avg = $&supply_raw"
     result["tank_amplitude"] = amplitude(tank_time, tank, after=60e-9)
     result["power_mw"] = -1e3 * corner.vdd * figures["supply_avg"]
     result.update(figures)
+    if review:
+        missing = [key for key in ("tail_avg", "stress_v", "junction_v", "stress_device") if key not in figures]
+        if missing:
+            raise BenchError(f"{tag}: review figures missing: {', '.join(missing)}")
+        result["stress_name"] = names[int(figures["stress_device"])]
     return result
 
 
@@ -300,3 +324,105 @@ def locked_phase(folder, fin, after=60e-9):
             angles.append(2 * np.pi * (t - before[-1]) * fin)
     angles = np.array(angles)
     return float(np.angle(np.mean(np.exp(1j * angles))))
+
+
+# ----------------------------------------------------------------------------
+# Device terminals for the stress figure
+# ----------------------------------------------------------------------------
+
+MOS = re.compile(r"^sky130_fd_pr__(nfet|pfet)_")
+
+
+def subcircuits(paths):
+    """Subcircuit bodies by name, from SPICE files (continuations joined)."""
+    found, current = {}, None
+    for path in paths:
+        lines = []
+        for raw in pathlib.Path(path).read_text().splitlines():
+            text = raw.split("$")[0].rstrip()
+            if text.startswith("+") and lines:
+                lines[-1] += " " + text[1:]
+            else:
+                lines.append(text)
+        for line in lines:
+            fields = line.split()
+            if not fields or fields[0].startswith("*"):
+                continue
+            keyword = fields[0].lower()
+            if keyword == ".subckt":
+                current = fields[1]
+                found[current] = {"ports": [f for f in fields[2:] if "=" not in f], "body": []}
+            elif keyword == ".ends":
+                current = None
+            elif current:
+                found[current]["body"].append(fields)
+    return found
+
+
+def mos_terminals(paths, top="maid", instance="xdut", ports=None):
+    """Flattened (name, kind, d, g, s, b) of every MOS below one instance."""
+    cells = subcircuits(paths)
+    devices = []
+
+    def walk(name, prefix, mapping):
+        for fields in cells[name]["body"]:
+            if not fields[0].lower().startswith("x"):
+                continue
+            nets = [f for f in fields[1:] if "=" not in f]
+            model = nets[-1]
+            nets = nets[:-1]
+
+            def net(local):
+                if local in mapping:
+                    return mapping[local]
+                return "0" if local in ("0", "gnd") else f"{prefix}.{local}"
+
+            if MOS.match(model):
+                devices.append((f"{prefix}.{fields[0].lower()}", "p" if "pfet" in model else "n",
+                                *[net(n) for n in nets[:4]]))
+            elif model in cells:
+                inner = dict(zip(cells[model]["ports"], [net(n) for n in nets]))
+                walk(model, f"{prefix}.{fields[0].lower()}", inner)
+
+    if top not in cells:
+        raise BenchError(f"no subcircuit {top} in the netlists")
+    walk(top, instance, dict(zip(cells[top]["ports"], ports or cells[top]["ports"])))
+    return devices
+
+
+def stress_control(devices):
+    """ngspice lines that print the worst terminal differences.
+
+    stress_v is the worst of gate-source, gate-drain and drain-source over
+    every MOS, and stress_device its index. junction_v is the worst reverse
+    bias of a drain or source junction against the body.
+    """
+    def v(node):
+        return "0" if node == "0" else f"v({node})"
+
+    def worst(name, terms):
+        lines = [f"let {name} = {terms[0]}"]
+        for term in terms[1:]:
+            lines += [f"if {term} > {name}", f"  let {name} = {term}", "end"]
+        return lines
+
+    lines, names = [], []
+    for index, (name, kind, d, g, s, b) in enumerate(devices):
+        oxide = [f"vecmax(abs({v(x)}-{v(y)}))" for x, y in ((g, s), (g, d), (d, s))]
+        junction = [f"vecmax({v(x)}-{v(y)})" for x, y in (((d, b), (s, b)) if kind == "n" else ((b, d), (b, s)))]
+        lines += worst(f"stress_{index}", oxide)
+        lines += worst(f"junction_{index}", junction)
+        names.append(name)
+    lines += ["let stress_worst = 0", "let stress_at = -1", "let junction_worst = 0"]
+    for index in range(len(devices)):
+        lines += [f"if stress_{index} > stress_worst", f"  let stress_worst = stress_{index}",
+                  f"  let stress_at = {index}", "end"]
+        lines += [f"if junction_{index} > junction_worst", f"  let junction_worst = junction_{index}", "end"]
+    lines += ['echo "stress_v = $&stress_worst"', 'echo "stress_device = $&stress_at"',
+              'echo "junction_v = $&junction_worst"']
+    return "\n".join(lines), names
+
+
+def stress_nodes(devices):
+    nodes = {n for device in devices for n in device[2:] if n != "0"}
+    return " ".join(sorted(nodes))

@@ -37,8 +37,8 @@ the fix that the circuits carry and the test or run that covers it.
      - high
      - Tail overdrive of 0.4 V or more, injection swing at most 0.6 of it,
        mean locked tail current below 3.3 mA.
-     - power row in channels. The mean locked tail current is not printed
-       yet (listed in signoff/pending).
+     - power row in channels. The channels bench prints the mean locked
+       tail current (tail_current_ma) of the 4.8 GHz run at every corner.
    * - DR-3
      - At code 15 and ss_hot, Rp falls near 140 ohm, so a pair sized for
        2.4 GHz gives a loop gain of 1.1 to 1.2 and start-up takes 32 to 65 ns.
@@ -91,8 +91,9 @@ the fix that the circuits carry and the test or run that covers it.
      - medium
      - Off switch nodes held near 1.0 V by a res_high_po divider. Terminal
        differences of 1.98 V at most on the ff_cold locked runs.
-     - The worst terminal difference is not printed yet (listed in
-       signoff/pending).
+     - The channels bench prints the worst gate-source, gate-drain or
+       drain-source difference (stress_v, with its device) and the worst
+       junction reverse bias (junction_v) of the 4.8 GHz run at every corner.
    * - DR-10
      - Injection moves the lock centre away from the counted free-running
        frequency, which the 1.2 % + 0.5 % budget left out.

@@ -31,16 +31,19 @@ iref    vdd_ip iref 100u
 * ----------------------------------------------------------------------------
 * Control lines through kit buffers
 * ----------------------------------------------------------------------------
+* The enable switch and the bank's largest switch present up to 1 pF, so en
+* and the code lines come through buf_8 cells. With buf_2 the bank's MSB
+* took several nanoseconds to switch at ss_cold.
 vs_en   s_en   0 pwl(0 0 {t_en} 0 {t_en + 100p} {vdd})
 vs_inj  s_inj  0 pwl(0 0 {t_inj} 0 {t_inj + 100p} {vdd * inj_on})
 vs_div  s_div  0 {vdd * div_on}
-xbuf_en   s_en   0 0 vdd vdd en      sky130_fd_sc_hd__buf_2
+xbuf_en   s_en   0 0 vdd vdd en      sky130_fd_sc_hd__buf_8
 xbuf_inj  s_inj  0 0 vdd vdd inj_en  sky130_fd_sc_hd__buf_2
 xbuf_div  s_div  0 0 vdd vdd div_en  sky130_fd_sc_hd__buf_2
-xbuf_b0   s_b0   0 0 vdd vdd b0      sky130_fd_sc_hd__buf_2
-xbuf_b1   s_b1   0 0 vdd vdd b1      sky130_fd_sc_hd__buf_2
-xbuf_b2   s_b2   0 0 vdd vdd b2      sky130_fd_sc_hd__buf_2
-xbuf_b3   s_b3   0 0 vdd vdd b3      sky130_fd_sc_hd__buf_2
+xbuf_b0   s_b0   0 0 vdd vdd b0      sky130_fd_sc_hd__buf_8
+xbuf_b1   s_b1   0 0 vdd vdd b1      sky130_fd_sc_hd__buf_8
+xbuf_b2   s_b2   0 0 vdd vdd b2      sky130_fd_sc_hd__buf_8
+xbuf_b3   s_b3   0 0 vdd vdd b3      sky130_fd_sc_hd__buf_8
 
 * ----------------------------------------------------------------------------
 * VCO through 100 ohm differential

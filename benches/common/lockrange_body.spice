@@ -2,7 +2,7 @@
 * lockrange_body.spice  free-running code 8, then locked either side
 * ============================================================================
 * The including deck sets span (0 runs one locked run at the centre). The
-* locked waveforms go to lock_lo.txt, lock_hi.txt or lock_mid.txt, and the
+* locked waveforms go to lock_lo, lock_hi or lock_mid, and the
 * input frequencies are printed for the post script. Figures pass between
 * runs as control variables, because each run's vectors leave with its plot.
 .include spice/maid_coil.spice
@@ -35,31 +35,50 @@ echo "f_free_ghz = $&f_free_ghz"
 set f_free_text = "$&f_free"
 set span_text = "$&span_now"
 
-* locked runs
+* locked runs, either side, or one at the centre when span is 0
+
+* lo side
 if $span_text > 0
-  set sides = ( lo hi )
-else
-  set sides = ( mid )
-end
-foreach side $sides
-  if $side eq lo
-    let fin_now = 2 * $f_free_text * (1 - $span_text)
-  end
-  if $side eq hi
-    let fin_now = 2 * $f_free_text * (1 + $span_text)
-  end
-  if $side eq mid
-    let fin_now = 2 * $f_free_text
-  end
-  set fin_text = "$&fin_now"
+  let fin_lo = 2 * $f_free_text * (1 - $span_text)
+  set fin_text = "$&fin_lo"
   alterparam fin = $fin_text
   alterparam inj_on = 1
   reset
   alter vnoise_sd dc = $noise_text
   save out tp tn
   tran 2p 80n 0 4p
-  echo "fin_$side = $fin_text"
-  wrdata lock_$side.txt v(out)
+  echo "fin_lo = $fin_text"
+  wrdata lock_lo v(out)
+  destroy all
+end
+
+* hi side
+if $span_text > 0
+  let fin_hi = 2 * $f_free_text * (1 + $span_text)
+  set fin_text = "$&fin_hi"
+  alterparam fin = $fin_text
+  alterparam inj_on = 1
+  reset
+  alter vnoise_sd dc = $noise_text
+  save out tp tn
+  tran 2p 80n 0 4p
+  echo "fin_hi = $fin_text"
+  wrdata lock_hi v(out)
+  destroy all
+end
+
+* mid side
+if $span_text = 0
+  let fin_mid = 2 * $f_free_text * (1)
+  set fin_text = "$&fin_mid"
+  alterparam fin = $fin_text
+  alterparam inj_on = 1
+  reset
+  alter vnoise_sd dc = $noise_text
+  save out tp tn
+  tran 2p 80n 0 4p
+  echo "fin_mid = $fin_text"
+  wrdata lock_mid v(out)
   destroy all
 end
 .endc
