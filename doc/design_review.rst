@@ -44,7 +44,9 @@ the fix that the circuits carry and the test or run that covers it.
        2.4 GHz gives a loop gain of 1.1 to 1.2 and start-up takes 32 to 65 ns.
      - high
      - Loop gain gm Rp/2 of 1.4 or more at code 15, ss_hot.
-     - startup row at codes 0 and 15, every corner.
+     - startup row at codes 0 and 15, every corner. The LC block bench
+       gives 1.364 at code 15 and ss_hot with the 2.8 mA tail, which is
+       listed in signoff/pending.
    * - DR-4
      - A sine-law fit of three phases at 1 % detuning hides the phase offset
        and the strong-injection form, so the model's edges land up to 1.7 %

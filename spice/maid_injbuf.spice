@@ -32,11 +32,11 @@ XRGN   vbias  gn     vss sky130_fd_pr__res_high_po w=0.35 l=20
 * Loads
 * ----------------------------------------------------------------------------
 * The swing at 5 GHz is set by node capacitance, so a larger resistor buys
-* little and costs headroom at 1.62 V. vinj gets about 700 ohm. iinj drives
-* the heavier tail gate and gets about 280 ohm, which brings its pole, and
-* so its phase lag, closer to the vinj side's.
-XRLV   vdd    vinj   vss sky130_fd_pr__res_high_po w=1 l=1
-XRLI   vdd    iinj   vss sky130_fd_pr__res_high_po w=2 l=0.5
+* little and costs headroom at 1.62 V. Both outputs get about 600 ohm,
+* because the injection tail gate loads iinj about as lightly as the mixer
+* gate loads vinj, and equal poles keep the two phases 180 degrees apart.
+XRLV   vdd    vinj   vss sky130_fd_pr__res_high_po w=1.5 l=1.7
+XRLI   vdd    iinj   vss sky130_fd_pr__res_high_po w=1.5 l=1.7
 
 * ----------------------------------------------------------------------------
 * Injection pair

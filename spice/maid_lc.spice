@@ -3,9 +3,11 @@
 * ============================================================================
 * The tank nodes sit at vdd through the coil's centre tap. The mixer's
 * drain and source are AC-coupled to the tank and biased at vms, the source
-* of a diode-connected lvt replica whose gate is at vdd. The mixer's gate is
-* also held at vdd, so its DC gate-source voltage equals the replica's and
-* tracks the lvt threshold over process and temperature.
+* of an lvt replica whose gate is at vmb, 0.8 vdd from a divider. The
+* mixer's gate is also held at vmb, so its DC gate-source voltage equals
+* the replica's and tracks the lvt threshold over process and temperature.
+* vmb sits below vdd so that the gate, swinging vinj on top, stays within
+* 1.98 V of the body at ff_cold.
 *
 * The enable switch sits in the tail's source rather than on the tail gate.
 * The tail gate then stays biased while en is low, so the oscillator starts
@@ -23,58 +25,49 @@ XCvbn  vbn  vss  sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8  $ 0.5 pF, quiet bias 
 * ----------------------------------------------------------------------------
 * Cross-coupled pair
 * ----------------------------------------------------------------------------
-XMp    tp   tn   cs   vss  sky130_fd_pr__nfet_01v8 w=400 l=0.15 ad=60 as=60 pd=400 ps=400  $ gm/Id near 14, loop gain 1.4 at ss_hot
+XMp    tp   tn   cs   vss  sky130_fd_pr__nfet_01v8 w=400 l=0.15 ad=60 as=60 pd=400 ps=400  $ gm/Id near 14, loop gain at code 15 and ss_hot
 XMn    tn   tp   cs   vss  sky130_fd_pr__nfet_01v8 w=400 l=0.15 ad=60 as=60 pd=400 ps=400  $ matches XMp
 
 * ----------------------------------------------------------------------------
-* Degenerated tail bias
+* Tail bias
 * ----------------------------------------------------------------------------
-* A 100 uA copy of iref is turned round by a PMOS mirror into one tail
-* unit with its own source resistor and a slice of the enable switch. The
-* tail is 30 such units, so the ratio to iref stays 1:30. The unit's source
-* resistor (about 830 ohm, gm R near 0.35) halves the rise in mean tail
-* current that the injection swing causes through the square law.
+* Two 100 uA copies of iref are turned round by a PMOS mirror. One feeds a
+* unit of the degenerated tail, the other a finger of the injection tail.
+* Each reference has its own slice of the enable switch.
 XMcopy pg   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ reference unit, 100 uA
 XMpd   pg   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=200 l=2 ad=30 as=30 pd=200 ps=200  $ low overdrive keeps XMcopy out of triode at ss_cold
 XMpm   nb   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=200 l=2 ad=30 as=30 pd=200 ps=200  $ matches XMpd
-XMnb   nb   nb   nbs  vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
+XMpi   ni   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=200 l=2 ad=30 as=30 pd=200 ps=200  $ matches XMpd
+
+XMnb   nb   nb   nbs  vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ degenerated tail unit
 XRnb   nbs  nbw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
-XMenr  nbw  vdd  vss  vss  sky130_fd_pr__nfet_01v8 w=26.7 l=0.15 ad=4 as=4 pd=26.7 ps=26.7  $ enable switch over 30
-XCnb   nb   vss  sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  $ 1 pF, holds nb against tail gate feedthrough
+XMenr  nbw  vdd  vss  vss  sky130_fd_pr__nfet_01v8 w=26.7 l=0.15 ad=4 as=4 pd=26.7 ps=26.7  $ XMen slice for 100 uA
+XCnb   nb   vss  sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  $ 1 pF, holds nb against feedthrough from cs
+
+XMni   ni   ni   niw  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ injection tail finger
+XMeni  niw  vdd  vss  vss  sky130_fd_pr__nfet_01v8 w=26.7 l=0.15 ad=4 as=4 pd=26.7 ps=26.7  $ XMen slice for 100 uA
+XCni   ni   vss  sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8  $ 0.5 pF, holds ni against kickback through XRtg
 
 * ----------------------------------------------------------------------------
-* Tail, 30 units
+* Degenerated tail, 15 units
 * ----------------------------------------------------------------------------
-XT01   cs   tg   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
-XT02   cs   tg   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
-XT03   cs   tg   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
-XT04   cs   tg   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
-XT05   cs   tg   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
-XT06   cs   tg   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
-XT07   cs   tg   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
-XT08   cs   tg   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
-XT09   cs   tg   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
-XT10   cs   tg   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
-XT11   cs   tg   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
-XT12   cs   tg   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
-XT13   cs   tg   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
-XT14   cs   tg   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
-XT15   cs   tg   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
-XT16   cs   tg   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
-XT17   cs   tg   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
-XT18   cs   tg   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
-XT19   cs   tg   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
-XT20   cs   tg   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
-XT21   cs   tg   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
-XT22   cs   tg   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
-XT23   cs   tg   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
-XT24   cs   tg   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
-XT25   cs   tg   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
-XT26   cs   tg   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
-XT27   cs   tg   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
-XT28   cs   tg   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
-XT29   cs   tg   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
-XT30   cs   tg   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
+* The unit's source resistor (about 830 ohm, gm R near 0.35) keeps this
+* half of the tail close to a current source. It takes no injection.
+XT01   cs   nb   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
+XT02   cs   nb   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
+XT03   cs   nb   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
+XT04   cs   nb   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
+XT05   cs   nb   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
+XT06   cs   nb   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
+XT07   cs   nb   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
+XT08   cs   nb   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
+XT09   cs   nb   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
+XT10   cs   nb   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
+XT11   cs   nb   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
+XT12   cs   nb   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
+XT13   cs   nb   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
+XT14   cs   nb   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
+XT15   cs   nb   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
 
 XRs01  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
 XRs02  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
@@ -91,28 +84,36 @@ XRs12  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
 XRs13  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
 XRs14  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
 XRs15  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
-XRs16  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
-XRs17  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
-XRs18  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
-XRs19  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
-XRs20  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
-XRs21  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
-XRs22  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
-XRs23  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
-XRs24  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
-XRs25  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
-XRs26  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
-XRs27  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
-XRs28  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
-XRs29  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
-XRs30  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
+
+* ----------------------------------------------------------------------------
+* Injection tail, 13 fingers
+* ----------------------------------------------------------------------------
+* Short fingers carry 1.3 mA on about 40 fF of gate, where degenerated
+* units would put about 0.3 pF on iinj. The length is 0.25 um rather than
+* the minimum because at 0.15 um the drain conductance is 33 %/V, and cs
+* sits up to 0.5 V above the replica's drain. Under injection the fingers
+* run above their nominal share, so the tail is 2.8 mA nominal to keep the
+* mean locked current below 3.3 mA at ff_cold.
+XI01   cs   tg   tsw  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ injection finger
+XI02   cs   tg   tsw  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ injection finger
+XI03   cs   tg   tsw  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ injection finger
+XI04   cs   tg   tsw  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ injection finger
+XI05   cs   tg   tsw  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ injection finger
+XI06   cs   tg   tsw  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ injection finger
+XI07   cs   tg   tsw  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ injection finger
+XI08   cs   tg   tsw  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ injection finger
+XI09   cs   tg   tsw  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ injection finger
+XI10   cs   tg   tsw  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ injection finger
+XI11   cs   tg   tsw  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ injection finger
+XI12   cs   tg   tsw  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ injection finger
+XI13   cs   tg   tsw  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ injection finger
 
 * Enable switch
-XMen   tsw  en   vss  vss  sky130_fd_pr__nfet_01v8 w=800 l=0.15 ad=120 as=120 pd=800 ps=800  $ 3 mV drop, matched by XMenr
+XMen   tsw  en   vss  vss  sky130_fd_pr__nfet_01v8 w=800 l=0.15 ad=120 as=120 pd=800 ps=800  $ 3 mV drop, matched by XMenr and XMeni
 
-* Tail gate bias and current injection
-XRtg   nb   tg   vss  sky130_fd_pr__res_high_po w=0.35 l=10  $ 10 kohm, isolates nb from iinj
-XCtg   iinj tg   sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6  $ 2 pF, six times the tail gate
+* Injection gate bias and current injection
+XRtg   ni   tg   vss  sky130_fd_pr__res_high_po w=0.35 l=10  $ 10 kohm, isolates ni from iinj
+XCtg   iinj tg   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  $ 1 pF, about 25 times the injection gate
 
 * ----------------------------------------------------------------------------
 * Mixing device
@@ -127,14 +128,18 @@ XRmd   md   vms  vss  sky130_fd_pr__res_high_po w=0.35 l=22  $ 20 kohm, under 1 
 XRms   ms   vms  vss  sky130_fd_pr__res_high_po w=0.35 l=22  $ 20 kohm, under 1 % of tank loss
 
 * Gate bias and voltage injection
-XRmg   vdd  mg   vss  sky130_fd_pr__res_high_po w=0.35 l=22  $ 20 kohm, far above the gate reactance
+XRmg   vmb  mg   vss  sky130_fd_pr__res_high_po w=0.35 l=22  $ 20 kohm, far above the gate reactance
 XCmg   vinj mg   sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8  $ 0.5 pF, ten times the mixer gate
 
 * ----------------------------------------------------------------------------
 * Mixer bias replica
 * ----------------------------------------------------------------------------
-XMrep  vdd  vdd  vms  vss  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ one mixer finger
+XMrep  vdd  vmb  vms  vss  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ one mixer finger
 XMsink vms  vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=2.5 l=6 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ about 12 uA, replica near threshold
 XCvms  vms  vss  sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8  $ 0.5 pF, quiet mixer source level
+
+XRmt   vdd  vmb  vss  sky130_fd_pr__res_high_po w=0.35 l=23.5  $ 20 kohm, top of the 0.8 vdd divider
+XRmb   vmb  vss  vss  sky130_fd_pr__res_high_po w=0.35 l=98.5  $ 80 kohm, 18 uA through the divider
+XCvmb  vmb  vss  sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8  $ 0.5 pF, quiet mixer gate level
 
 .ends maid_lc
