@@ -302,10 +302,12 @@ echo "supply_avg = $&supply_raw"
 # ----------------------------------------------------------------------------
 
 def locked_phase(folder, fin, after=60e-9):
-    """Tank phase against the injection at the mixer gate, in radians.
+    """Tank phase against the injection drive, in radians.
 
-    Each rising zero crossing of the tank is placed within the injection
-    period that contains it, and the circular mean is taken.
+    The drive is taken at the buffer's vinj output, ahead of the mixer's
+    0.5 pF coupling capacitor. Each rising zero crossing of the tank is
+    placed within the injection period that contains it, and the circular
+    mean is taken.
     """
     tank_time, (tank,) = read_columns(folder / "tank.txt")
     inj_time, (inj,) = read_columns(folder / "inj.txt")

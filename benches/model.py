@@ -7,7 +7,7 @@ model's lock edges at code 8 on the transistors.
 First form of the law (Adler, with a centre offset):
     x = delta + a sin(phi - phi0),    x = (fin/2 - f0) / f0
 where f0 is the free-running frequency of the code from the sweep, phi the
-tank's phase against the injection at the mixer gate, a the half-width and
+tank's phase against the injection drive (vinj), a the half-width and
 delta the centre offset. It is linear in (delta, a cos phi0, -a sin phi0).
 The model interpolates a and delta in tank capacitance (1/f0^2).
 """

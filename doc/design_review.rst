@@ -55,8 +55,9 @@ the fix that the circuits carry and the test or run that covers it.
      - Five detunings out to 0.8 of a first half-width at each fitting code,
        phase taken at the core, fit with phase offset, centre offset and K.
      - code8_inside and code8_outside, every corner. The model bench fits
-       the first (Adler) form with phase and centre offset. The fit of K is
-       listed in signoff/pending.
+       the first (Adler) form with phase and centre offset at five
+       detunings, with the phase taken at the buffer's vinj output. The fit
+       of K and the phase at the mixer gate are listed in signoff/pending.
    * - DR-5
      - A dead or truncated run reads as "failed to lock" and passes
        code8_outside.
