@@ -70,10 +70,12 @@ The curves below were drawn by `doc/plots.py` from the same run.
 
 ![Locked at 4.8 GHz](doc/locked_4g8.png)
 
-CI took about 57 minutes on 8 cores in that run, 56 of them in the
-sign-off's spec check. One whole-circuit locked run (80 ns at 4.8 GHz)
-took 60 to 66 s of CPU on one core at tt in the development runs of the
-same day.
+CI took 2,500 s (42 minutes) on 8 cores in its run of 2026-12-23 at
+commit 5ca0ead, nearly all of it in the sign-off's spec check, and about
+57 minutes in the run at commit 49636d5, which shared the machine with
+other simulations. Both runs gave the same figures. One whole-circuit
+locked run (80 ns at 4.8 GHz) took 60 to 66 s of CPU on one core at tt in
+the development runs of the same day.
 
 ## 3. Use
 
