@@ -5,7 +5,9 @@ maid design failures
 1. Testbench and tool failures
 ==============================
 
-Each note gives what failed, its cause and the fix.
+Each note gives what failed, its cause and the fix. The runs named are the
+development runs of 2026-12-23 (signoff sim of the bench concerned) and the
+first full sign-off run of that day on the first cut.
 
 1.1 Transient stops at the enable edge
 --------------------------------------
@@ -59,6 +61,12 @@ enable and code lines now come through buf_8 cells.
 
 2. Circuit failures
 ===================
+
+The figures below come from development runs of 2026-12-23: the block
+benches in benches/blocks (maid_lc_tb, maid_lc_range, maid_injbuf_tb,
+maid_outbuf_tb, maid_tspc16_tb) and working copies of the lockrange deck
+run through signoff sim, each at the corner that the note names. None of
+them comes from the sign-off run.
 
 2.1 Weak tail injection
 -----------------------
