@@ -25,8 +25,9 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     log = (folder / "run.log").read_text() if (folder / "run.log").is_file() else ""
     printed = dict(re.findall(r"^fin_(lo|hi|mid) = ([-+0-9.eE]+)\s*$", log, re.M))
-    if not printed:
-        print("lockpost: no input frequency in run.log", file=sys.stderr)
+    if set(printed) not in ({"lo", "hi"}, {"mid"}):
+        print(f"lockpost: run.log gives input frequencies for {sorted(printed) or 'no side'}, "
+              "not for both sides or the centre alone", file=sys.stderr)
         return 2
 
     indices = []
