@@ -11,12 +11,16 @@
 * ----------------------------------------------------------------------------
 * Blocks
 * ----------------------------------------------------------------------------
-xcoil  tp tn vdd vss                        maid_coil
-xlc    tp tn vinj iinj iref vbn en vdd vss  maid_lc
-xbank  tp tn b0 b1 b2 b3 vdd vss            maid_bank
+xcoil  tp tn ct vss                         maid_coil
+xcore  tp tn vinj iinj iref vbn en b0 b1 b2 b3 vdd vss  maid_core
 xinj   inp inn vinj iinj vbn inj_en vdd vss maid_injbuf
 xout   tp tn out clk vdd vss                maid_outbuf
 xdiv   clk div_en div16 vdd vss             maid_tspc16
+
+* Centre-tap lead. Every other connection to the tank is AC-coupled, so
+* this 0 V source carries the pair's drain current, which the benches read
+* as the tail current without probing inside the drawn core.
+vtap   vdd ct 0
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads
