@@ -16,7 +16,10 @@
 * ----------------------------------------------------------------------------
 * Fixed tank capacitance
 * ----------------------------------------------------------------------------
-XCfix  tp   tn   sky130_fd_pr__cap_mim_m3_1 w=23.77 l=23.77  $ sets code 0 near 2.675 GHz with all tank loads
+* Split in two with opposite plates, so the bottom plate's capacitance to
+* the substrate loads tp and tn alike.
+XCfixp tp   tn   sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4  $ half of the fixed capacitance, code 0 near 2.68 GHz
+XCfixn tn   tp   sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4  $ matches XCfixp
 
 * ----------------------------------------------------------------------------
 * Bit 0, weight 1

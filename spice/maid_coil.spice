@@ -15,10 +15,17 @@
 .param coil_half  = {1n/(1+coil_k)}
 .param coil_rhalf = 1.508
 
+* Tank trunk inside the drawn core, coil pin to the pair, on met5 and met4.
+* A capacitance-only extraction cannot see it, so it is lumped here at its
+* budget of 0.05 ohm a side at 125 C, with the top metal's coefficients.
+.param trunk_r    = 0.037
+
 .subckt maid_coil tp tn ct vss
-Lp    tp  mp  {coil_half}
+Rtp   tp  lp  {trunk_r} tc1=3.5e-3 tc2=-7.5e-7
+Lp    lp  mp  {coil_half}
 Rp    mp  ct  {coil_rhalf} tc1=3.5e-3 tc2=-7.5e-7
-Ln    mn  tn  {coil_half}
+Ln    mn  ln  {coil_half}
+Rtn   ln  tn  {trunk_r} tc1=3.5e-3 tc2=-7.5e-7
 Rn    mn  ct  {coil_rhalf} tc1=3.5e-3 tc2=-7.5e-7
 Kpn   Lp  Ln  {coil_k}
 Cp    tp  vss 40f

@@ -25,8 +25,8 @@ XCvbn  vbn  vss  sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8  $ 0.5 pF, quiet bias 
 * ----------------------------------------------------------------------------
 * Cross-coupled pair
 * ----------------------------------------------------------------------------
-XMp    tp   tn   cs   vss  sky130_fd_pr__nfet_01v8 w=400 l=0.15 ad=60 as=60 pd=400 ps=400  $ gm/Id near 14, loop gain at code 15 and ss_hot
-XMn    tn   tp   cs   vss  sky130_fd_pr__nfet_01v8 w=400 l=0.15 ad=60 as=60 pd=400 ps=400  $ matches XMp
+XMp    tp   tn   cs   vss  sky130_fd_pr__nfet_01v8 w=560 l=0.15 ad=84 as=84 pd=560 ps=560  $ loop gain 1.58 at code 15 and ss_hot, drawn as 5 um fingers
+XMn    tn   tp   cs   vss  sky130_fd_pr__nfet_01v8 w=560 l=0.15 ad=84 as=84 pd=560 ps=560  $ matches XMp
 
 * ----------------------------------------------------------------------------
 * Tail bias
@@ -41,15 +41,15 @@ XMpi   ni   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=200 l=2 ad=30 as=30 pd=
 
 XMnb   nb   nb   nbs  vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ degenerated tail unit
 XRnb   nbs  nbw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
-XMenr  nbw  vdd  vss  vss  sky130_fd_pr__nfet_01v8 w=26.7 l=0.15 ad=4 as=4 pd=26.7 ps=26.7  $ XMen slice for 100 uA
+XMenr  nbw  vdd  vss  vss  sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=0.9 as=0.9 pd=6 ps=6  $ XMen slice for 100 uA
 XCnb   nb   vss  sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  $ 1 pF, holds nb against feedthrough from cs
 
 XMni   ni   ni   niw  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ injection tail finger
-XMeni  niw  vdd  vss  vss  sky130_fd_pr__nfet_01v8 w=26.7 l=0.15 ad=4 as=4 pd=26.7 ps=26.7  $ XMen slice for 100 uA
+XMeni  niw  vdd  vss  vss  sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=0.9 as=0.9 pd=6 ps=6  $ XMen slice for 100 uA
 XCni   ni   vss  sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8  $ 0.5 pF, holds ni against kickback through XRtg
 
 * ----------------------------------------------------------------------------
-* Degenerated tail, 15 units
+* Degenerated tail, 19 units
 * ----------------------------------------------------------------------------
 * The unit's source resistor (about 830 ohm, gm R near 0.35) keeps this
 * half of the tail close to a current source. It takes no injection.
@@ -68,6 +68,10 @@ XT12   cs   nb   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725
 XT13   cs   nb   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
 XT14   cs   nb   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
 XT15   cs   nb   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
+XT16   cs   nb   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
+XT17   cs   nb   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
+XT18   cs   nb   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
+XT19   cs   nb   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
 
 XRs01  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
 XRs02  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
@@ -84,6 +88,10 @@ XRs12  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
 XRs13  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
 XRs14  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
 XRs15  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
+XRs16  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
+XRs17  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
+XRs18  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
+XRs19  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
 
 * ----------------------------------------------------------------------------
 * Injection tail, 13 fingers
@@ -92,8 +100,9 @@ XRs15  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
 * units would put about 0.3 pF on iinj. The length is 0.25 um rather than
 * the minimum because at 0.15 um the drain conductance is 33 %/V, and cs
 * sits up to 0.5 V above the replica's drain. Under injection the fingers
-* run above their nominal share, so the tail is 2.8 mA nominal to keep the
-* mean locked current below 3.3 mA at ff_cold.
+* run above their nominal share. The tail is 3.2 mA nominal (19 degenerated
+* units and 13 fingers), because start-up at code 15 and ss_hot needs a
+* loop gain of 1.5 with the coil at Q 7.5.
 XI01   cs   tg   tsw  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ injection finger
 XI02   cs   tg   tsw  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ injection finger
 XI03   cs   tg   tsw  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ injection finger
@@ -109,7 +118,7 @@ XI12   cs   tg   tsw  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.43
 XI13   cs   tg   tsw  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ injection finger
 
 * Enable switch
-XMen   tsw  en   vss  vss  sky130_fd_pr__nfet_01v8 w=800 l=0.15 ad=120 as=120 pd=800 ps=800  $ 3 mV drop, matched by XMenr and XMeni
+XMen   tsw  en   vss  vss  sky130_fd_pr__nfet_01v8 w=192 l=0.15 ad=28.8 as=28.8 pd=192 ps=192  $ 6 um for each 100 uA, about 15 mV drop at ss_hot
 
 * Injection gate bias and current injection
 XRtg   ni   tg   vss  sky130_fd_pr__res_high_po w=0.35 l=10  $ 10 kohm, isolates ni from iinj
