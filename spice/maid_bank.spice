@@ -18,8 +18,8 @@
 * ----------------------------------------------------------------------------
 * Split in two with opposite plates, so the bottom plate's capacitance to
 * the substrate loads tp and tn alike.
-XCfixp tp   tn   sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4  $ half of the fixed capacitance, code 0 near 2.68 GHz
-XCfixn tn   tp   sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4  $ matches XCfixp
+XCfixp tp   tn   sky130_fd_pr__cap_mim_m3_1 w=15.75 l=15.75  $ half of the fixed capacitance, code 0 near 2.66 GHz
+XCfixn tn   tp   sky130_fd_pr__cap_mim_m3_1 w=15.75 l=15.75  $ matches XCfixp
 
 * ----------------------------------------------------------------------------
 * Bit 0, weight 1
