@@ -5,6 +5,8 @@
 
 Reads the input frequencies that the deck printed in run.log and the output
 waveforms it wrote, and prints the worst lock index and the duty cycle.
+Every run of these decks must lock, so a period that misses a rail raises
+its index above 1 (see the lock measurement) and none needs the live check.
 """
 
 import os
@@ -42,6 +44,7 @@ def main():
         print(f"lock_index_{side} = {result['lock_index']:.6g}")
         print(f"duty_{side}_pct = {result['duty_pct']:.6g}")
         print(f"full_swing_edges_{side} = {result['full_swing_edges']}")
+        print(f"rail_shortfall_{side}_v = {result['rail_shortfall_v']:.6g}")
         if side == "mid":
             print(f"duty_pct = {result['duty_pct']:.6g}")
 

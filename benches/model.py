@@ -24,6 +24,9 @@ FIT_CODES = (0, 15)
 CAL_ERROR = 0.012
 CHANNEL_OFFSET = 0.005
 EDGE_STEP = 0.01
+# Half the smallest free-running swing of the design (0.20 V peak
+# differential at code 15, ss_hot), and many times a dead tank's noise.
+LIVE_TANK_V = 0.1
 
 
 def fit(points):
@@ -100,6 +103,14 @@ def main():
         print(f"code8_{name}_index = {result['lock_index']:.4g}")
         print(f"code8_{name}_tank_v = {result['tank_amplitude']:.4g}")
         print(f"code8_{name}_full_swing_edges = {result['full_swing_edges']}")
+        print(f"code8_{name}_rail_shortfall_v = {result['rail_shortfall_v']:.4g}")
+
+    # runs that must fail to lock count only from a live oscillator
+    for name in ("outside_low", "outside_high"):
+        try:
+            mb.lock.require_live(results[name], results[name]["tank_amplitude"], LIVE_TANK_V)
+        except mb.lock.InvalidWaveform as error:
+            raise mb.BenchError(f"code8_{name}: {error}") from error
 
     mb.report({
         "code8_inside_index": mb.lock.worst_of_locked(

@@ -12,9 +12,13 @@ def main():
     for code, f in enumerate(table):
         print(f"f_code{code}_ghz = {f / 1e9:.5f}")
 
+    # A curve that turns back gives a negative step, which is printed and
+    # left for the rows to judge.
     steps = [100 * (table[c] / table[c + 1] - 1) for c in range(15)]
-    if min(steps) <= 0:
-        raise mb.BenchError("the tuning curve is not monotonic: " + ", ".join(f"{s:.2f}" for s in steps))
+    for code, step in enumerate(steps):
+        print(f"step_code{code}_pct = {step:.4g}")
+    bends = sum(step <= 0 for step in steps)
+    print(f"steps_not_falling = {bends}")
 
     results = mb.calibrate(corner.folder, table)
     for result in results:

@@ -5,8 +5,21 @@
 
 Over the last 50 output periods the mean period must equal twice the input
 period within 0.1 %, and no single period may differ from twice the input
-period by more than 5 %. The lock index is the larger of the two errors, each
-divided by its own limit, so the output is locked when the index is at most 1.
+period by more than 5 %. Every one of those periods must also reach within
+10 % of both rails. The lock index is the largest of three terms, so the
+output is locked when the index is at most 1:
+
+    mean term    mean period error divided by its limit
+    period term  worst single period error divided by its limit
+    rail term    0 when every period reaches both rails, otherwise the
+                 worst distance from a rail divided by 10 % of the supply
+
+The rail term is above 1 exactly when a period misses a rail, and it leaves
+the index of a full-swing output unchanged.
+
+A run that must fail to lock is judged only when the oscillator behind it
+was alive: its tank swing must reach the bench's minimum and at least half
+of its last 50 periods must hold a full-swing rising edge (require_live).
 """
 
 import argparse
@@ -19,6 +32,7 @@ PERIODS = 50
 MEAN_LIMIT = 1e-3
 PERIOD_LIMIT = 0.05
 RAIL_SHARE = 0.1
+LIVE_SHARE = 0.5
 
 LOCKED = "locked"
 UNLOCKED = "unlocked"
@@ -100,6 +114,17 @@ def full_swing_edges(time, value, vdd):
     return count
 
 
+def rail_shortfall(time, value, rises, vdd):
+    """Worst distance from either rail, over each period between rises."""
+    starts = np.searchsorted(time, rises[:-1], side="left")
+    ends = np.searchsorted(time, rises[1:], side="right")
+    worst = 0.0
+    for start, end in zip(starts, ends):
+        span = value[max(start - 1, 0):end + 1]
+        worst = max(worst, vdd - span.max(), span.min())
+    return float(worst)
+
+
 def measure(time, value, f_in, vdd, stop=None):
     """Lock index, duty cycle and the figures behind them."""
     check_waveform(time, value, stop)
@@ -116,7 +141,11 @@ def measure(time, value, f_in, vdd, stop=None):
     nominal = 2.0 / f_in
     mean_error = abs(periods.mean() - nominal) / nominal
     period_error = np.max(np.abs(periods - nominal)) / nominal
-    index = max(mean_error / MEAN_LIMIT, period_error / PERIOD_LIMIT)
+    shortfall = rail_shortfall(time, value, rises, vdd)
+    rail_term = shortfall / (RAIL_SHARE * vdd)
+    if rail_term <= 1:
+        rail_term = 0.0
+    index = max(mean_error / MEAN_LIMIT, period_error / PERIOD_LIMIT, rail_term)
 
     falls = crossings(time, value, level, rising=False)
     falls = falls[(falls > rises[0]) & (falls < rises[-1])]
@@ -125,14 +154,39 @@ def measure(time, value, f_in, vdd, stop=None):
     else:
         duty = 100.0 * np.mean((falls - rises[:-1]) / periods)
 
+    window = (time >= rises[0]) & (time <= rises[-1])
     return {
         "lock_index": float(index),
         "mean_error_pct": 100.0 * mean_error,
         "period_error_pct": 100.0 * period_error,
+        "rail_shortfall_v": shortfall,
         "duty_pct": float(duty),
         "full_swing_edges": full_swing_edges(time, value, vdd),
+        "window_full_swing_edges": full_swing_edges(time[window], value[window], vdd),
         "verdict": LOCKED if index <= 1 else UNLOCKED,
     }
+
+
+# ----------------------------------------------------------------------------
+# Runs that must fail to lock
+# ----------------------------------------------------------------------------
+
+def require_live(result, tank_amplitude, minimum):
+    """Raise InvalidWaveform unless the oscillator behind a run was alive.
+
+    An unlocked verdict counts only from a live oscillator, so a dead tank
+    or an output stuck near mid-rail can never pass as a failure to lock.
+    """
+    if not (math.isfinite(tank_amplitude) and math.isfinite(minimum) and minimum > 0):
+        raise InvalidWaveform("tank amplitude and its minimum must be finite and positive")
+    if tank_amplitude < minimum:
+        raise InvalidWaveform(f"tank amplitude {tank_amplitude:.4g} V below the live minimum "
+                              f"{minimum:.4g} V: the oscillator is dead")
+    needed = math.ceil(LIVE_SHARE * PERIODS)
+    edges = result["window_full_swing_edges"]
+    if edges < needed:
+        raise InvalidWaveform(f"{edges} full-swing edges over the measured periods, {needed} needed "
+                              "for a live output")
 
 
 # ----------------------------------------------------------------------------
@@ -166,11 +220,19 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=1.8, help="supply in V")
     parser.add_argument("--stop", type=float, help="stop time the run had to reach, in s")
     parser.add_argument("--name", default="lock_index", help="name of the printed index")
+    parser.add_argument("--must-fail", action="store_true",
+                        help="the run must fail to lock: judge it only from a live oscillator")
+    parser.add_argument("--tank", type=float, help="tank amplitude of the run, peak differential, in V")
+    parser.add_argument("--tank-min", type=float, help="least tank amplitude of a live oscillator, in V")
     args = parser.parse_args(argv)
 
     try:
+        if args.must_fail and (args.tank is None or args.tank_min is None):
+            raise InvalidWaveform("a run that must fail to lock needs --tank and --tank-min")
         time, value = read_waveform(args.waveform)
         result = measure(time, value, args.fin, args.vdd, args.stop)
+        if args.must_fail:
+            require_live(result, args.tank, args.tank_min)
     except InvalidWaveform as error:
         print(f"invalid waveform: {error}", file=sys.stderr)
         return 2
@@ -178,6 +240,7 @@ def main(argv=None):
     print(f"{args.name} = {result['lock_index']:.6g}")
     print(f"{args.name}_duty_pct = {result['duty_pct']:.6g}")
     print(f"{args.name}_full_swing_edges = {result['full_swing_edges']}")
+    print(f"{args.name}_rail_shortfall_v = {result['rail_shortfall_v']:.6g}")
     print(f"verdict: {result['verdict']}")
     return 0
 

@@ -9,14 +9,18 @@
 * ----------------------------------------------------------------------------
 * Parking holds clock_gated high and pulls every stage's precharge node
 * low, so each q sits high and each a low, and no gate is left on a
-* floating node.
+* floating node. clk keeps toggling while parked, so the clk device of the
+* pull-down stack is placed at the top: the stack's middle node then rests
+* near vdd less a threshold instead of being kicked below ground, which
+* put 2.21 V across the enable device. Each pfet stack's middle node x is
+* tied to vdd while parked, because charge pumped above vdd while running
+* would otherwise stay there.
 XMen  park         div_en       vss         vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ four small gates, no speed need
 XPen  park         div_en       vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XMen
-XMg1  clock_gated  div_en       gate_stack  vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ stacked pull-down, 3 GHz at ss_hot
-XMg2  gate_stack   clk          vss         vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XMg1
+XMg1  clock_gated  clk          gate_stack  vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ stacked pull-down, 3 GHz at ss_hot, clk on top
+XMg2  gate_stack   div_en       vss         vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XMg1
 XPg1  clock_gated  clk          vdd         vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ rise matched to the stacked fall
-XPg2  clock_gated  div_en       vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ only holds clock_gated high when parked
-
+XPg2  clock_gated  div_en       vdd         vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58 $ twice XPg1, so clk couples little into the parked clock_gated
 * ----------------------------------------------------------------------------
 * Stage 1, clocked at the input rate
 * ----------------------------------------------------------------------------
@@ -30,6 +34,7 @@ XM17  q1           b1           vdd         vdd  sky130_fd_pr__pfet_01v8 w=1.2  
 XM18  q1           clock_gated  z1          vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ stacked pull-down, as XM17
 XM19  z1           b1           vss         vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ as XM18
 XM1p  b1           park         vss         vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ park pull-down, minimum to load b least
+XP1p  x1           div_en       vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ parks x1 at vdd, minimum to load x least
 
 * ----------------------------------------------------------------------------
 * Stage 2
@@ -44,6 +49,7 @@ XM27  q2           b2           vdd         vdd  sky130_fd_pr__pfet_01v8 w=1.0  
 XM28  q2           q1           z2          vss  sky130_fd_pr__nfet_01v8 w=0.8  l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ stacked pull-down, as XM27
 XM29  z2           b2           vss         vss  sky130_fd_pr__nfet_01v8 w=0.8  l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ as XM28
 XM2p  b2           park         vss         vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ park pull-down, minimum to load b least
+XP2p  x2           div_en       vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ parks x2 at vdd, minimum to load x least
 
 * ----------------------------------------------------------------------------
 * Stage 3
@@ -58,6 +64,7 @@ XM37  q3           b3           vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.8  
 XM38  q3           q2           z3          vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ stacked pull-down, as XM37
 XM39  z3           b3           vss         vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as XM38
 XM3p  b3           park         vss         vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ park pull-down, minimum to load b least
+XP3p  x3           div_en       vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ parks x3 at vdd, minimum to load x least
 
 * ----------------------------------------------------------------------------
 * Stage 4
@@ -72,6 +79,7 @@ XM47  q4           b4           vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.8  
 XM48  q4           q3           z4          vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ stacked pull-down, as XM47
 XM49  z4           b4           vss         vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as XM48
 XM4p  b4           park         vss         vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ park pull-down, minimum to load b least
+XP4p  x4           div_en       vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ parks x4 at vdd, minimum to load x least
 
 * ----------------------------------------------------------------------------
 * Output

@@ -102,6 +102,124 @@ def test_small_swing_counts_no_full_edges():
 
 
 # ----------------------------------------------------------------------------
+# Rails
+# ----------------------------------------------------------------------------
+
+def squeezed(low, high, period=T_OUT):
+    time, value = regular(period)
+    return time, low + (high - low) * value / VDD
+
+
+def test_mid_rail_half_rate_is_not_locked():
+    # 0.6 V around mid-rail misses each rail by 0.6 V, 10 % of 1.8 V is 0.18 V
+    result = lock.measure(*squeezed(0.6, 1.2), F_IN, VDD)
+    assert result["verdict"] == lock.UNLOCKED
+    assert result["rail_shortfall_v"] == pytest.approx(0.6, abs=1e-9)
+    assert result["lock_index"] == pytest.approx(0.6 / 0.18, rel=0.01)
+
+
+@pytest.mark.parametrize("low, high, shortfall", [(0.3, 1.6, 0.3), (0.2, 1.5, 0.3)])
+def test_rail_term_takes_the_farther_rail(low, high, shortfall):
+    result = lock.measure(*squeezed(low, high), F_IN, VDD)
+    assert result["rail_shortfall_v"] == pytest.approx(shortfall, abs=1e-9)
+    assert result["lock_index"] == pytest.approx(shortfall / 0.18, rel=0.01)
+    assert result["verdict"] == lock.UNLOCKED
+
+
+def test_near_rails_keeps_the_timing_index():
+    # within 5 % of both rails and 0.05 % slow: the index is the mean term, 0.5
+    time, value = regular(T_OUT * 1.0005)
+    result = lock.measure(time, 0.09 + 1.62 * value / VDD, F_IN, VDD)
+    assert result["lock_index"] == pytest.approx(0.5, rel=0.02)
+    assert result["verdict"] == lock.LOCKED
+
+
+def test_one_runt_period_fails():
+    time, value = regular(T_OUT)
+    start = 0.3e-9 + 60 * T_OUT
+    runt = (time > start) & (time < start + T_OUT)
+    value[runt] = np.minimum(value[runt], 1.2)
+    result = lock.measure(time, value, F_IN, VDD)
+    assert result["verdict"] == lock.UNLOCKED
+    assert result["lock_index"] == pytest.approx(0.6 / 0.18, rel=0.01)
+
+
+def test_runt_before_the_last_periods_is_ignored():
+    time, value = regular(T_OUT)
+    start = 0.3e-9 + 5 * T_OUT
+    runt = (time > start) & (time < start + T_OUT)
+    value[runt] = np.minimum(value[runt], 1.2)
+    result = lock.measure(time, value, F_IN, VDD)
+    assert result["verdict"] == lock.LOCKED
+    assert result["rail_shortfall_v"] < 1e-9
+
+
+# ----------------------------------------------------------------------------
+# Runs that must fail to lock
+# ----------------------------------------------------------------------------
+
+def dead(stop=70 * T_OUT, step=1e-12, sigma=0.005, seed=7):
+    time = np.arange(0.0, stop, step)
+    noise = np.random.default_rng(seed).normal(0.0, sigma, time.size)
+    return time, VDD / 2 + noise
+
+
+def beating(count=70):
+    # free-running 3 % slow, pulled by 2 % at a beat of 15 periods
+    spans = T_OUT * (1.03 + 0.02 * np.sin(2 * np.pi * np.arange(count) / 15))
+    rises = 0.3e-9 + np.concatenate([[0.0], np.cumsum(spans)])
+    falls = rises[:-1] + spans / 2
+    return clock(rises, falls, rises[-1] + 0.4 * T_OUT), spans
+
+
+def test_dead_output_is_invalid_as_a_must_fail_run():
+    result = lock.measure(*dead(), F_IN, VDD)
+    assert result["verdict"] == lock.UNLOCKED
+    with pytest.raises(lock.InvalidWaveform, match="dead"):
+        lock.require_live(result, 0.004, 0.1)
+    with pytest.raises(lock.InvalidWaveform, match="full-swing"):
+        lock.require_live(result, 0.3, 0.1)
+
+
+def test_beating_oscillator_is_a_valid_unlocked_run():
+    (time, value), spans = beating()
+    result = lock.measure(time, value, F_IN, VDD)
+    last = spans[-50:]
+    mean_term = abs(last.mean() - T_OUT) / T_OUT / 1e-3
+    period_term = np.max(np.abs(last - T_OUT)) / T_OUT / 0.05
+    assert result["verdict"] == lock.UNLOCKED
+    assert result["lock_index"] == pytest.approx(max(mean_term, period_term), rel=0.01)
+    assert result["lock_index"] == pytest.approx(30, rel=0.05)
+    assert result["window_full_swing_edges"] >= 49
+    lock.require_live(result, 0.3, 0.1)
+
+
+@pytest.mark.parametrize("tank, minimum, live", [(0.3, 0.1, True), (0.1, 0.3, False)])
+def test_tank_minimum_in_both_orders(tank, minimum, live):
+    (time, value), _ = beating()
+    result = lock.measure(time, value, F_IN, VDD)
+    if live:
+        lock.require_live(result, tank, minimum)
+    else:
+        with pytest.raises(lock.InvalidWaveform):
+            lock.require_live(result, tank, minimum)
+
+
+def test_dead_must_fail_run_exits_non_zero(tmp_path):
+    path = write(tmp_path / "out.txt", *dead())
+    arguments = [path, "--fin", str(F_IN), "--must-fail", "--tank-min", "0.1"]
+    assert lock.main(arguments + ["--tank", "0.004"]) == 2
+    assert lock.main(arguments) == 2
+
+
+def test_live_must_fail_run_exits_zero(tmp_path, capsys):
+    (time, value), _ = beating()
+    path = write(tmp_path / "out.txt", time, value)
+    assert lock.main([path, "--fin", str(F_IN), "--must-fail", "--tank", "0.3", "--tank-min", "0.1"]) == 0
+    assert "verdict: unlocked" in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------
 # Worst case over runs
 # ----------------------------------------------------------------------------
 
