@@ -24,8 +24,7 @@ def main():
         target, offset = item
         fin = target * 25e6 * offset
         tag = f"lock_{target}_{int(round(offset * 1000))}"
-        review = item == (192, 1.0)
-        return item, mb.locked_run(corner, tag, codes[target], fin, f_noise=fin / 2, review=review)
+        return item, mb.locked_run(corner, tag, codes[target], fin)
 
     results = dict(mb.parallel(one, runs))
     for (target, offset), result in results.items():
@@ -34,10 +33,7 @@ def main():
         print(f"tank_amplitude_{name} = {result['tank_amplitude']:.4g}")
 
     typical = results[(192, 1.0)]
-    print(f"tail_current_ma = {1e3 * typical['tail_avg']:.4g}")
-    print(f"stress_v = {typical['stress_v']:.4g}")
-    print(f"stress_at: {typical['stress_name']}")
-    print(f"junction_v = {typical['junction_v']:.4g}")
+    print(f"tail_current_ma = {typical['tail_ma']:.4g}")
     mb.report({
         "lock_index_4g8": typical["lock_index"],
         "lock_index": mb.lock.worst_of_locked(r["lock_index"] for r in results.values()),

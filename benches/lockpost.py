@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 
 from maid import lock  # noqa: E402
 
-STOP = 80e-9
+STOP = 40e-9
 
 
 def main():

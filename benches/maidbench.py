@@ -72,18 +72,6 @@ def deck(corner, title, params, control, extra="", static_code=True):
     return "\n".join(lines)
 
 
-def noise_control(f_noise):
-    """Size the start-up noise from the tank's input-referred .noise."""
-    return f"""
-noise v(tp,tn) inoise_ac lin 1 {f_noise:.6e} {f_noise:.6e}
-let noise_density = inoise_spectrum
-let noise_sd = noise_density / sqrt(2 * 9.97e-12)
-echo "noise_density = $&noise_density"
-alter vnoise_sd dc = $&noise_sd
-setplot const
-"""
-
-
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
@@ -159,7 +147,11 @@ def code_end(code):
 
 
 def code_lines(vdd):
-    """Bank code lines that step through codes 0 to 15 in one run."""
+    """Bank code lines that step through codes 0 to 15 in one run.
+
+    The lines switch both ways, so each takes the larger, pull-up resistance
+    of the buf_8 that drives it on chip.
+    """
     lines = []
     for bit in range(4):
         points = []
@@ -168,23 +160,25 @@ def code_lines(vdd):
             begin = code_start(code) + (0.2e-9 if code else 0.0)
             points.append(f"{begin:.4e} {level:.3f} {code_end(code):.4e} {level:.3f}")
         lines.append(f"vs_b{bit} s_b{bit} 0 pwl({' '.join(points)})")
+        lines.append(f"rdrv_b{bit} s_b{bit} b{bit} {{r_buf8_up}}")
     return "\n".join(lines)
 
 
 def sweep(corner, tag="sweep"):
     """Free-running frequency of all 16 codes in one run.
 
-    The oscillator starts from noise at code 0 and runs there for 35 ns,
-    then the code steps every 11 ns, so each code starts from the full
-    amplitude of the one before. The last 6 ns of each code are measured.
+    The oscillator starts from a current kick at code 0 and runs there for
+    35 ns, then the code steps every 11 ns, so each code starts from the
+    full amplitude of the one before. The last 6 ns of each code are
+    measured.
     """
     stop = code_end(15)
-    control = noise_control(2.4e9) + f"""
+    control = f"""
 save tp tn
 tran 2p {stop:.4e} 0 5p
 wrdata sweep.txt v(tp)-v(tn)
 """
-    params = {"inj_on": 0, "div_on": 0, "t_en": "0.1n", "fin": 4.8e9}
+    params = {"inj_on": 0, "div_on": 0, "t_en": "0.1n", "fin": 4.8e9, "noise_from": 1, "kick": "100u"}
     folder, _ = run(corner.folder, tag,
                     deck(corner, "maid free-running sweep", params, control,
                          extra=code_lines(corner.vdd), static_code=False))
@@ -243,56 +237,55 @@ def report(figures):
 # Locked whole-circuit runs
 # ----------------------------------------------------------------------------
 
-LOCK_STOP = 80e-9
+LOCK_STOP = 40e-9
+LOCK_WINDOW = 20e-9
+TAIL = "i(v.xdut.vtap)"
 
 
-TOP_PORTS = "inp inn iref en b0 b1 b2 b3 inj_en div_en out div16 tp tn vdd_ip 0".split()
-PAIR = ("@m.xdut.xlc.xmp.msky130_fd_pr__nfet_01v8[id]", "@m.xdut.xlc.xmn.msky130_fd_pr__nfet_01v8[id]")
+def locked_run(corner, tag, code, fin, f_noise=None, extra_save="", extra_control="", stress=None):
+    """Whole circuit at one code and input frequency, injection on at 2 ns.
 
-
-def locked_run(corner, tag, code, fin, f_noise=2.4e9, extra_save="", extra_control="", review=False):
-    """Whole circuit at one code and input frequency, injection on at 10 ns.
-
-    With review set, the run also prints the mean tail current (the pair's
-    two drain currents) and the worst terminal differences of every MOS.
+    The run has no start-up noise. Injection starts the oscillator, so the
+    transient takes no noise breakpoints and needs no .noise first, and
+    f_noise is ignored (the model bench still passes it). The tail current
+    is read through the centre-tap source, outside the core. stress, a
+    device list from mos_terminals, adds the terminal-difference review.
     """
+    window = f"from={LOCK_STOP - LOCK_WINDOW:.4e} to={LOCK_STOP:.4e}"
     names = []
-    if review:
-        devices = mos_terminals([corner.netlist, ROOT / "spice" / "maid.spice"], ports=TOP_PORTS)
-        stress, names = stress_control(devices)
-        extra_save += f" {PAIR[0]} {PAIR[1]} {stress_nodes(devices)}"
-        extra_control += f"""
-let tail_current = {PAIR[0]} + {PAIR[1]}
-meas tran tail_raw avg tail_current from=55n to={LOCK_STOP:.4e}
-echo "tail_avg = $&tail_raw"
-{stress}
-"""
-    control = noise_control(f_noise) + f"""
-save out tp tn i(vdd_ip) {extra_save}
+    if stress:
+        review, names = stress_control(stress)
+        extra_save += " " + stress_nodes(stress)
+        extra_control += "\n" + review
+    control = f"""
+save out tp tn i(vdd_ip) {TAIL} {extra_save}
 tran 2p {LOCK_STOP:.4e} 0 4p
 wrdata out.txt v(out)
 wrdata tank.txt v(tp)-v(tn)
-meas tran supply_raw avg i(vdd_ip) from=55n to={LOCK_STOP:.4e}
+meas tran supply_raw avg i(vdd_ip) {window}
 echo "supply_avg = $&supply_raw"
+meas tran tail_raw avg {TAIL} {window}
+echo "tail_avg = $&tail_raw"
 {extra_control}
 """
-    params = {"code": code, "fin": f"{fin:.6e}", "inj_on": 1, "div_on": 0}
+    params = {"code": code, "fin": f"{fin:.6e}", "inj_on": 1, "div_on": 0, "noise_from": 1}
     folder, figures = run(corner.folder, tag, deck(corner, f"maid locked at {fin / 1e9:.4f} GHz", params, control))
-    if "supply_avg" not in figures:
-        raise BenchError(f"{tag}: no supply measurement")
+    missing = [key for key in ("supply_avg", "tail_avg") if key not in figures]
+    if stress:
+        missing += [key for key in ("stress_v", "junction_v", "stress_device") if key not in figures]
+    if missing:
+        raise BenchError(f"{tag}: figures missing: {', '.join(missing)}")
     time, value = lock.read_waveform(folder / "out.txt")
     try:
         result = lock.measure(time, value, fin, corner.vdd, stop=LOCK_STOP)
     except lock.InvalidWaveform as error:
         raise BenchError(f"{tag}: {error}") from error
     tank_time, (tank,) = read_columns(folder / "tank.txt")
-    result["tank_amplitude"] = amplitude(tank_time, tank, after=60e-9)
+    result["tank_amplitude"] = amplitude(tank_time, tank, after=LOCK_STOP - LOCK_WINDOW)
     result["power_mw"] = -1e3 * corner.vdd * figures["supply_avg"]
+    result["tail_ma"] = 1e3 * figures["tail_avg"]
     result.update(figures)
-    if review:
-        missing = [key for key in ("tail_avg", "stress_v", "junction_v", "stress_device") if key not in figures]
-        if missing:
-            raise BenchError(f"{tag}: review figures missing: {', '.join(missing)}")
+    if stress:
         result["stress_name"] = names[int(figures["stress_device"])]
     return result
 
@@ -301,7 +294,7 @@ echo "supply_avg = $&supply_raw"
 # Phase of a locked run
 # ----------------------------------------------------------------------------
 
-def locked_phase(folder, fin, after=60e-9):
+def locked_phase(folder, fin, after=LOCK_STOP - LOCK_WINDOW):
     """Tank phase against the injection drive, in radians.
 
     The drive is taken at the buffer's vinj output, ahead of the mixer's
@@ -333,6 +326,7 @@ def locked_phase(folder, fin, after=60e-9):
 # ----------------------------------------------------------------------------
 
 MOS = re.compile(r"^sky130_fd_pr__(nfet|pfet)_")
+TOP_PORTS = "inp inn iref en b0 b1 b2 b3 inj_en div_en out div16 tp tn vdd_ip 0".split()
 
 
 def subcircuits(paths):
@@ -361,7 +355,7 @@ def subcircuits(paths):
     return found
 
 
-def mos_terminals(paths, top="maid", instance="xdut", ports=None):
+def mos_terminals(paths, top="maid", instance="xdut", ports=TOP_PORTS):
     """Flattened (name, kind, d, g, s, b) of every MOS below one instance."""
     cells = subcircuits(paths)
     devices = []

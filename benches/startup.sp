@@ -22,7 +22,7 @@ echo "noise_density = $&noise_density"
 alter vnoise_sd dc = $&noise_sd
 
 save tp tn en div16
-tran 2p 100n 0 4p
+tran 2p 70n 0 4p
 wrdata startup.txt v(tp)-v(tn) v(en) v(div16)
 .endc
 .end

@@ -20,8 +20,8 @@ sys.path.insert(0, str(ROOT))
 
 from maid import lock  # noqa: E402
 
-STOP = 100e-9
-MEASURE_FROM = 70e-9
+STOP = 70e-9
+MEASURE_FROM = 45e-9
 
 
 def main():
@@ -40,7 +40,7 @@ def main():
     rises = lock.crossings(time, tank, 0.0)
     rises = rises[rises > MEASURE_FROM]
     if rises.size < 20:
-        print(f"startup: {rises.size} tank cycles after 70 ns: no oscillation", file=sys.stderr)
+        print(f"startup: {rises.size} tank cycles after {MEASURE_FROM * 1e9:.0f} ns: no oscillation", file=sys.stderr)
         return 2
     f_free = (rises.size - 1) / (rises[-1] - rises[0])
     late = time > MEASURE_FROM

@@ -3,47 +3,55 @@
 * ============================================================================
 * The bank code lines s_b0 to s_b3 come from code_static.spice or from the
 * deck. Parameters set by the including deck (defaults below):
-*   fin      VCO frequency (Hz), vamp its peak differential EMF (V)
-*   t_en     oscillator enable edge, t_inj injection enable edge (s)
-*   div_on   1 keeps the divide-by-16 running, 0 parks it
-*   inj_on   1 enables injection at t_inj, 0 keeps it gated off
-*   t_noise  step of the start-up noise (s)
+*   fin         VCO frequency (Hz), vamp its peak differential EMF (V)
+*   t_en        oscillator enable edge, t_inj injection enable edge (s)
+*   div_on      1 keeps the divide-by-16 running, 0 parks it
+*   inj_on      1 enables injection at t_inj, 0 keeps it gated off
+*   t_noise     step of the start-up noise (s)
+*   noise_from  start of the start-up noise (s), past the stop to leave it out
+*   kick        peak of a 100 ps differential current kick at t_en (A)
 
-.param fin     = 4.8e9
-.param vamp    = 0.3
-.param vcm     = 0.9
-.param t_en    = 0.5n
-.param t_inj   = 10n
-.param div_on  = 0
-.param inj_on  = 1
-.param t_noise = 9.97p
+.param fin        = 4.8e9
+.param vamp       = 0.3
+.param vcm        = 0.9
+.param t_en       = 0.5n
+.param t_inj      = 2n
+.param div_on     = 0
+.param inj_on     = 1
+.param t_noise    = 9.97p
+.param noise_from = 0
+.param kick       = 0
 
 * ----------------------------------------------------------------------------
 * Device and supplies
 * ----------------------------------------------------------------------------
 * The IP has a supply of its own (vdd_ip), so its power excludes the bench's
-* buffers and loads. iref is drawn from it because the IP's budget counts it.
+* loads. iref is drawn from it because the IP's budget counts it.
 xdut    inp inn iref en b0 b1 b2 b3 inj_en div_en out div16 tp tn vdd_ip 0 maid
 vdd     vdd    0    {vdd}
 vdd_ip  vdd_ip 0    {vdd}
 iref    vdd_ip iref 100u
 
 * ----------------------------------------------------------------------------
-* Control lines through kit buffers
+* Control lines
 * ----------------------------------------------------------------------------
-* The enable switch and the bank's largest switch present up to 1 pF, so en
-* and the code lines come through buf_8 cells. With buf_2 the bank's MSB
-* took several nanoseconds to switch at ss_cold.
-vs_en   s_en   0 pwl(0 0 {t_en} 0 {t_en + 100p} {vdd})
-vs_inj  s_inj  0 pwl(0 0 {t_inj} 0 {t_inj + 100p} {vdd * inj_on})
-vs_div  s_div  0 {vdd * div_on}
-xbuf_en   s_en   0 0 vdd vdd en      sky130_fd_sc_hd__buf_8
-xbuf_inj  s_inj  0 0 vdd vdd inj_en  sky130_fd_sc_hd__buf_2
-xbuf_div  s_div  0 0 vdd vdd div_en  sky130_fd_sc_hd__buf_2
-xbuf_b0   s_b0   0 0 vdd vdd b0      sky130_fd_sc_hd__buf_8
-xbuf_b1   s_b1   0 0 vdd vdd b1      sky130_fd_sc_hd__buf_8
-xbuf_b2   s_b2   0 0 vdd vdd b2      sky130_fd_sc_hd__buf_8
-xbuf_b3   s_b3   0 0 vdd vdd b3      sky130_fd_sc_hd__buf_8
+* Each line is a source behind the output resistance of the kit cell that
+* drives it on chip (buf_8 for en and the code lines, buf_2 for inj_en and
+* div_en), in place of the cell itself. The resistances are small-signal
+* values measured in ngspice at tt with the output at either rail, and every
+* corner uses them. A line that switches keeps its source's edge and takes
+* the resistance of the level it switches to.
+.param r_buf8_up   = 522
+.param r_buf8_down = 176
+.param r_buf2_up   = 2110
+.param r_buf2_down = 708
+
+vs_en     s_en   0       pwl(0 0 {t_en} 0 {t_en + 100p} {vdd})
+vs_inj    s_inj  0       pwl(0 0 {t_inj} 0 {t_inj + 100p} {vdd * inj_on})
+vs_div    s_div  0       {vdd * div_on}
+rdrv_en   s_en   en      {r_buf8_up}
+rdrv_inj  s_inj  inj_en  {r_buf2_down + (r_buf2_up - r_buf2_down) * inj_on}
+rdrv_div  s_div  div_en  {r_buf2_down + (r_buf2_up - r_buf2_down) * div_on}
 
 * ----------------------------------------------------------------------------
 * VCO through 100 ohm differential
@@ -56,19 +64,24 @@ rvco_n  vco_n  inn 50
 * ----------------------------------------------------------------------------
 * Output loads
 * ----------------------------------------------------------------------------
+* div16 sees the CLK pin capacitance of a dfrtp_1 (kit Liberty, tt) rather
+* than the flop, because the flop's state is never read.
 xload_out  out   0 0 vdd vdd out_b  sky130_fd_sc_hd__inv_4
 cload_out  out   0 10f
-xload_div  div16 0 vdd 0 0 vdd vdd q_div sky130_fd_sc_hd__dfrtp_1
+cload_div  div16 0 1.79f
 
 * ----------------------------------------------------------------------------
-* Start-up noise across the tank
+* Start-up
 * ----------------------------------------------------------------------------
 * A seeded Gaussian current with a flat density up to 1/(2 t_noise). The
 * control block sets its size from the tank's input-referred .noise, so
 * i_sd = i_n / sqrt(2 t_noise), through vnoise_sd. The step is 9.97 ps, not
 * 10 ps, because noise breakpoints that land on the sources' own breakpoints
-* stop the transient with 'timestep too small'.
-vnoise     noise_u  0 dc 0 trrandom(2 {t_noise} 0 1 0)
+* stop the transient with 'timestep too small'. Every noise step is a
+* breakpoint that cuts the time step, so runs that need no noise start it
+* after their stop (noise_from) and start from the kick or the injection.
+vnoise     noise_u  0 dc 0 trrandom(2 {t_noise} {noise_from} 1 0)
 vnoise_sd  noise_sd 0 dc 0
 bnoise     tp tn i = v(noise_u) * v(noise_sd)
 inoise_ac  tp tn dc 0 ac 1
+ikick      tp tn pulse(0 {kick} {t_en} 20p 20p 100p)

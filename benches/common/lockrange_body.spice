@@ -10,19 +10,17 @@
 .include benches/common/harness.spice
 .include benches/common/code_static.spice
 
-.param inj_on = 0
-.param div_on = 0
+.param inj_on     = 0
+.param div_on     = 0
+.param noise_from = 1
+.param kick       = 100u
 
 vpar_span par_span 0 {span}
 
 .control
 set num_threads=1
 
-* free-running from noise, injection gated off
-noise v(tp,tn) inoise_ac lin 1 2.4e9 2.4e9
-let noise_sd = inoise_spectrum / sqrt(2 * 9.97e-12)
-set noise_text = "$&noise_sd"
-alter vnoise_sd dc = $noise_text
+* free-running from the kick, injection gated off
 save tp tn par_span
 tran 2p 50n 0 4p
 let tank = v(tp) - v(tn)
@@ -36,6 +34,8 @@ set f_free_text = "$&f_free"
 set span_text = "$&span_now"
 
 * locked runs, either side, or one at the centre when span is 0
+* Each starts from the injection at t_inj and stops at 40 ns, the stop time
+* that the post script checks.
 
 * lo side
 if $span_text > 0
@@ -44,9 +44,8 @@ if $span_text > 0
   alterparam fin = $fin_text
   alterparam inj_on = 1
   reset
-  alter vnoise_sd dc = $noise_text
   save out tp tn
-  tran 2p 80n 0 4p
+  tran 2p 40n 0 4p
   echo "fin_lo = $fin_text"
   wrdata lock_lo v(out)
   destroy all
@@ -59,9 +58,8 @@ if $span_text > 0
   alterparam fin = $fin_text
   alterparam inj_on = 1
   reset
-  alter vnoise_sd dc = $noise_text
   save out tp tn
-  tran 2p 80n 0 4p
+  tran 2p 40n 0 4p
   echo "fin_hi = $fin_text"
   wrdata lock_hi v(out)
   destroy all
@@ -74,9 +72,8 @@ if $span_text = 0
   alterparam fin = $fin_text
   alterparam inj_on = 1
   reset
-  alter vnoise_sd dc = $noise_text
   save out tp tn
-  tran 2p 80n 0 4p
+  tran 2p 40n 0 4p
   echo "fin_mid = $fin_text"
   wrdata lock_mid v(out)
   destroy all
