@@ -145,3 +145,137 @@ A second reading of the plan and the specification found the cases below.
        code8_inside_index the larger of the two inside ones.
      - tests/test_lock.py (both reductions, unequal values in both orders),
        model bench.
+
+3. Review of the first cut
+==========================
+
+The first cut was read as a whole (netlists, benches, locked waveforms and
+the figures of a full sign-off run), and the rewritten plan was then read
+again by a reviewer who had no part in it. The findings below were worked
+as concrete cases. The figures in the last column name their runs, all of
+2026-12-23.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-11
+     - With div_en low, the parked divide-by-16's clock gate output was held
+       only by a 0.42 um pfet while clk still toggled, and one device saw
+       2.21 V at ff_cold.
+     - high
+     - The clock gate's pull-down stack is swapped (clk on top), its parked
+       pull-up is 3 um, and each stage's pfet-stack node is pulled to vdd
+       while parked. STATUS_DR11
+     - The stress bench (make stress, on the schematic at ff_cold and
+       ff_hot) prints the worst terminal difference with its device and the
+       worst junction reverse bias. The kit states no maximum junction
+       voltage for its 1.8 V devices, and its model cards give a breakdown
+       parameter of 11.7 V (nfet_01v8) and 12.69 V (pfet_01v8).
+   * - DR-12
+     - CI measured 40 minutes and 316 CPU-minutes on 8 cores, and would not
+       finish on a 2-core machine, before the extracted core made each run
+       dearer.
+     - high
+     - Static control lines behind the kit driver's output resistance,
+       locked runs from injection at 2 ns to 40 ns with no start-up noise,
+       and free-running runs started by a kick. Each lever is shown at tt
+       in doc/ci_time.rst.
+     - .ci/run prints its wall and CPU time. STATUS_DR12
+   * - DR-13
+     - The first cut's loop gain at code 15 and ss_hot was 1.36, and a
+       capacitance-only extraction hides the trunk and gate resistance.
+     - high
+     - Tail 3.2 mA (19 degenerated units and 13 injection fingers), pair
+       560 um in 5 um fingers contacted at both ends, fixed capacitor
+       trimmed to keep the tuning range, and the trunk's 0.05 ohm a side at
+       125 C lumped in the coil's leads. Loop gain 1.544 at code 15 and
+       ss_hot (make loopgain, on the schematic).
+     - startup on the extracted core at every corner, make crossings, make
+       loopgain.
+   * - DR-14
+     - The drawn-core configuration could never pass, because its deck
+       loaded undrawn blocks and two drawn cells left their joining metal
+       unchecked.
+     - high
+     - One drawn cell, maid_core (LC core and bank), listed as the leaf.
+       Its lock-range deck includes the undrawn blocks' netlists.
+     - signoff run signoff/maid_core.toml (DRC, LVS, extraction,
+       core_lock_range at five corners).
+   * - DR-15
+     - The channels bench probed the pair's drain currents by device name,
+       and the stress review walked inner nets, which an extracted core
+       renumbers.
+     - high
+     - The tail current is read through the 0 V source vtap in the coil's
+       centre-tap lead, 3.384 mA against 3.385 mA from the two drain
+       currents at tt. The stress review is its own bench and refuses to
+       run on an extracted core. signoff run leaves it out, because no row
+       uses it.
+     - channels on the extracted core at every corner.
+   * - DR-16
+     - A layout with sizes of its own would keep a planted netlist slip out
+       of the extracted core.
+     - high
+     - layout/maid_core.py takes every size from spice/. The core's planted
+       faults are built with make layout.
+     - The faults check (bank_bit2_size, fixed_cap_unsplit).
+   * - DR-17
+     - The first-form model's edges missed the transistors' on one side at
+       four corners.
+     - medium
+     - Fitting runs out to 0.9 of each side's first estimate, a law whose
+       edges may differ, phase at the mixer gate, edges of code 8 from the
+       SystemVerilog model.
+     - code8_inside and code8_outside. The fit is not built yet and is
+       listed in signoff/pending (model_phase_law).
+   * - DR-18
+     - A tuning curve that is not monotonic made the tuning bench exit with
+       an error, so a fault that bends the curve was a crash, not a catch.
+     - low
+     - The bench prints every step and the calibration figures for any
+       curve and lets the rows fail.
+     - The planted fault bank_bit2_size, which bends the curve at codes 4
+       and 12 and fails cal_error.
+   * - DR-19
+     - lock.py judged a half-rate output of 0.6 V swing around mid-rail as
+       locked, and a dead output at mid-rail as unlocked.
+     - medium
+     - The lock index takes a rail term, above 1 when any of the 50
+       measured periods misses a rail by more than 10 % of the supply. A
+       run that must fail to lock is invalid unless its tank swing reaches
+       0.1 V and half of its measured periods hold a full-swing edge.
+     - tests/test_lock.py (mid-rail wave, dead output, live beating
+       output, both orders), channels and model benches.
+
+4. Budgets of the plan
+======================
+
+Three budgets of the plan were missed by the first cut. They are the
+plan's, not the specification's, so each is either met or shown by the
+measured rows to serve its purpose.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Budget
+     - Figure
+     - Outcome
+   * - Loop gain of 1.4 (now 1.5) at code 15, ss_hot
+     - 1.544 (make loopgain, schematic, trunk included)
+     - Met.
+   * - Tail 1:30 of iref, mean locked tail current below 3.3 mA
+     - 1:32 (3.2 mA nominal), STATUS_TAIL
+     - Not met. The ratio was raised for the loop gain. The budget serves
+       the power row and the lock margin, and both hold: STATUS_POWER
+   * - Mixer drive of 0.35 V peak at 5 GHz, ss_hot
+     - 0.284 V (injection buffer block bench, first cut)
+     - Not met. It serves the lock range at the narrowest corner, and
+       lock_range holds 2.5 % either side at every corner on the extracted
+       core: STATUS_LOCKRANGE
