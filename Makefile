@@ -79,8 +79,9 @@ core: layout
 	mkdir -p build/pex
 	$(PYTHON) layout/merge_fingers.py build/extracted/maid_core.spice build/pex/maid_core.spice
 
-pex: layout
-	$(SIGNOFF) extract $(CORE) maid_core
+# startup through signoff/maid.toml, which runs on build/pex (make core), and
+# the core's own lock range
+pex: core
 	$(SIGNOFF) sim $(CONFIG) startup
 	$(SIGNOFF) sim $(CORE) lockrange
 

@@ -130,3 +130,82 @@ on its gate, over the 3.3 mA limit. Source degeneration of about 830 ohm
 With both steering switches briefly off at an inj_en edge, the buffer's
 tail starved and its outputs jumped by up to 0.34 V for one period. The
 enable drivers now rise fast and fall slowly, so the switches overlap.
+
+3. Failures met on the drawn core and the repairs
+=================================================
+
+The runs named below are development runs of 2026-12-23, on the schematic
+unless a note says the extracted core.
+
+3.1 Parked clock gate over 1.98 V
+---------------------------------
+
+The first fix of the parked divide-by-16 swapped the clock gate's pull-down
+stack and widened its parked pull-up to 3 um, and still left 2.38 V on
+xm22 while parked (maid_tspc16_tb, ff_cold). Each stage's pfet-stack node
+is pumped above vdd while the divider runs and keeps that charge once both
+pfets turn off. Pull-ups on div_en (XP1p to XP4p) now tie those nodes to
+vdd while parked. The parked current at ff_hot rose from 420 to 816 nA,
+inside the 1 uA budget. On the whole circuit locked at 4.8 GHz the worst
+divider device fell from 2.209 V to 2.014 V at ff_cold.
+
+3.2 Divider bench clock harsher than the IP's
+---------------------------------------------
+
+A kit inverter driving clk directly overshot to 2.13 to 2.23 V at
+ff_cold, against 2.05 V in the whole circuit, so the parked figures were
+set by the bench. maid_tspc16_tb now drives clk through copies of the
+output stage's last inverter and its two branches. With an inv_1 feeding
+those copies, clk reached only 0.55 V at ss_cold and 3 GHz and the ratio
+measurement failed, so the feeding cell is an inv_2.
+
+3.3 Loading clk stops the divider at ss_cold
+--------------------------------------------
+
+To keep clk inside the rails at ff_cold, an 8 fF MIM on clk, a 2 kohm
+series resistor and a 20 kohm gate resistor on the counter branch were
+each tried (maid_tspc16_tb, ss_cold, 3 GHz). Each cut clk's swing at
+ss_cold to 0.66 to 0.83 V and the divider stopped. The counter branch
+only just drives clk at ss_cold, so none was adopted. The remaining
+excess over 1.98 V is listed in signoff/pending (dr11_stress).
+
+3.4 Channels bench probe lost with the new hierarchy
+----------------------------------------------------
+
+Once the LC core moved into maid_core, the channels bench stopped on its
+tail-current probe (@m.xdut.xlc.xmp...), which no longer named a device
+(channels, tt). The tail current is now read through the 0 V source in the
+coil's centre-tap lead, 3.384 mA against 3.385 mA from the two drain
+currents.
+
+3.5 Start-up noise sets the time step of every run
+--------------------------------------------------
+
+A locked run took 222 s of CPU at tt, and its 40,160 steps averaged 2 ps
+against a 4 ps maximum (doc/ci_time.rst). Every 9.97 ps step of the noise
+source is a breakpoint after which ngspice restarts at a tenth of the
+step. Locked runs now start from the injection and free-running runs from
+a kick, and only the start-up bench keeps the noise.
+
+3.6 Extracted core several times dearer
+---------------------------------------
+
+The first extraction of maid_core held 384 MOS, one per drawn finger, and
+the start-up bench took 14.2 CPU-minutes at tt against 3.1 on the
+schematic. layout/merge_fingers.py writes parallel fingers as one
+instance with M and the kit's mult, and keeps every parasitic capacitor.
+The same bench then took 3.1 CPU-minutes, and its frequencies moved by
+0.2 % (2.4069 to 2.4011 GHz at code 0).
+
+3.7 Tuning range lost to the extracted tank wiring
+--------------------------------------------------
+
+On the first extracted core, code 0 ran at 2.40 GHz at tt against 2.68 GHz
+on the schematic, and code 15 at 2.01 GHz against 2.14 GHz (startup, tt,
+extracted core). Each tank node carried about 660 fF of extracted
+capacitance against the 30 fF that the schematic estimated: 160 fF to the
+substrate under the wide met5 and met4 trunk, 130 fF to the pair's common
+source, 120 fF between tp and tn, and the MIMs' fringe (about 0.5 fF per um
+of edge), which the kit's MIM model leaves out. The fixed part of it cuts
+the ratio of code 0 to code 15 from 1.25 to 1.19, below the 1.20 that the
+corners need, so trimming the fixed capacitor alone cannot restore it.
