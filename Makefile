@@ -73,9 +73,9 @@ KLAYOUTPY ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 layout:
 	$(KLAYOUTPY) layout/maid_core.py
 
-# Magic's extraction, fingers merged, for the rows of signoff/maid.toml
+# Magic's extraction, fingers merged, for the rows of both configurations
 core: layout
-	$(SIGNOFF) extract $(CORE) maid_core
+	$(SIGNOFF) extract layout/extract.toml maid_core
 	mkdir -p build/pex
 	$(PYTHON) layout/merge_fingers.py build/extracted/maid_core.spice build/pex/maid_core.spice
 
