@@ -43,9 +43,9 @@ XDUT   inp inn vinj iinj vbn inj_en vdd 0 maid_injbuf
 * ----------------------------------------------------------------------------
 * The tank is held still by 0.1 ohm across it, so the mixer and tail gates
 * load the buffer in their running bias state without an oscillation on top.
-* The figures probe maid_lc's own gate nets, mg and tg.
+* The figures probe the LC core's own gate nets, mg and tg, at bank code 0.
 Xcoil  tp tn vcore 0 maid_coil
-XLC    tp tn vinj iinj iref vbn vcore vcore 0 maid_lc
+XCORE  tp tn vinj iinj iref vbn vcore 0 0 0 0 vcore 0 maid_core
 Rstill tp    tn    0.1
 
 * wire estimates of the top level
@@ -55,7 +55,7 @@ cwb    vbn   0     5f
 
 .control
 set num_threads=1
-save v(vinj) v(iinj) v(xlc.mg) v(xlc.tg) v(vdd) i(Vdd)
+save v(vinj) v(iinj) v(xcore.xlc.mg) v(xcore.xlc.tg) v(vdd) i(Vdd)
 
 * ----------------------------------------------------------------------------
 * 4.6 GHz
@@ -64,12 +64,12 @@ save v(vinj) v(iinj) v(xlc.mg) v(xlc.tg) v(vdd) i(Vdd)
 alterparam fin = 4.6e9
 reset
 tran 1p 22n
-linearize v(xlc.mg) v(xlc.tg)
+linearize v(xcore.xlc.mg) v(xcore.xlc.tg)
 let t  = time[17000,21999]
 let w  = 2*pi*4.6e9
-let s  = v(xlc.mg)[17000,21999]
+let s  = v(xcore.xlc.mg)[17000,21999]
 let zm = 2*mean(s*cos(w*t)) + j(2*mean(s*sin(w*t)))
-let s  = v(xlc.tg)[17000,21999]
+let s  = v(xcore.xlc.tg)[17000,21999]
 let zt = 2*mean(s*cos(w*t)) + j(2*mean(s*sin(w*t)))
 let mix_pk  = mag(zm)
 let tail_pk = mag(zt)
@@ -85,7 +85,7 @@ echo "phase_4g6_deg = $&phase"
 alterparam fin = 5.0e9
 reset
 tran 1p 30n
-wrdata injbuf_5g0.txt v(vinj) v(iinj) v(xlc.mg) v(xlc.tg)
+wrdata injbuf_5g0.txt v(vinj) v(iinj) v(xcore.xlc.mg) v(xcore.xlc.tg)
 
 * DC levels, before, during and after enable
 meas tran v_off1 avg v(vinj)   from=5n  to=10n > /dev/null
@@ -94,9 +94,9 @@ meas tran v_off2 avg v(vinj)   from=25n to=30n > /dev/null
 meas tran i_off1 avg v(iinj)   from=5n  to=10n > /dev/null
 meas tran i_on   avg v(iinj)   from=17n to=22n > /dev/null
 meas tran i_off2 avg v(iinj)   from=25n to=30n > /dev/null
-meas tran t_off1 avg v(xlc.tg) from=5n  to=10n > /dev/null
-meas tran t_on   avg v(xlc.tg) from=17n to=22n > /dev/null
-meas tran t_off2 avg v(xlc.tg) from=25n to=30n > /dev/null
+meas tran t_off1 avg v(xcore.xlc.tg) from=5n  to=10n > /dev/null
+meas tran t_on   avg v(xcore.xlc.tg) from=17n to=22n > /dev/null
+meas tran t_off2 avg v(xcore.xlc.tg) from=25n to=30n > /dev/null
 let vinj_rise = 1000*(v_on - v_off1)
 let vinj_fall = 1000*(v_off2 - v_on)
 let iinj_rise = 1000*(i_on - i_off1)
@@ -127,12 +127,12 @@ echo "idd_off_ma = $&idd_off_ma"
 echo "power_mw = $&power_mw"
 
 * fundamentals, enabled and gated off
-linearize v(vinj) v(iinj) v(xlc.mg) v(xlc.tg)
+linearize v(vinj) v(iinj) v(xcore.xlc.mg) v(xcore.xlc.tg)
 let w   = 2*pi*5.0e9
 let t   = time[17000,21999]
-let s   = v(xlc.mg)[17000,21999]
+let s   = v(xcore.xlc.mg)[17000,21999]
 let zm  = 2*mean(s*cos(w*t)) + j(2*mean(s*sin(w*t)))
-let s   = v(xlc.tg)[17000,21999]
+let s   = v(xcore.xlc.tg)[17000,21999]
 let zt  = 2*mean(s*cos(w*t)) + j(2*mean(s*sin(w*t)))
 let s   = v(vinj)[17000,21999]
 let zv  = 2*mean(s*cos(w*t)) + j(2*mean(s*sin(w*t)))
