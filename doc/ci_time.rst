@@ -279,7 +279,22 @@ times dearer, and CI 116 to 143 CPU-minutes, inside the 180 CPU-minute
 budget. The longest single job is then the model bench at one corner,
 about 5 minutes of wall time with its two workers.
 
-5. Stress review
+5. The extracted core
+=====================
+
+Magic writes one device per drawn finger, so the extracted maid_core holds
+384 MOS (228 of them in the pair and its dummies) against 62 in the
+schematic. With one device per finger, the start-up bench took 14.2
+CPU-minutes at tt against 3.1 on the schematic (startup, tt, 2026-12-23).
+layout/merge_fingers.py writes the fingers that share model, size and nets
+as one instance with M and the kit's mult, which leaves 37 instances and
+every parasitic capacitor. On that netlist the same bench took 3.1
+CPU-minutes, with its frequencies 0.2 % from the unmerged run (2.4011
+against 2.4069 GHz at code 0), and the lock-range bench took 85 s of CPU at
+tt (lockrange, tt, 2026-12-23, extracted core). Both configurations
+simulate the merged netlist that make core writes.
+
+6. Stress review
 ================
 
 The terminal-difference review walks every MOS and inner net of the core,

@@ -171,7 +171,13 @@ as concrete cases. The figures in the last column name their runs, all of
      - high
      - The clock gate's pull-down stack is swapped (clk on top), its parked
        pull-up is 3 um, and each stage's pfet-stack node is pulled to vdd
-       while parked. STATUS_DR11
+       while parked. The divider's worst device fell from 2.209 V to 2.014 V at
+       ff_cold. The whole circuit still reaches 2.056 V at ff_cold and
+       2.041 V at ff_hot, on the output stage's output nfet (out swings
+       below ground under the feed-through of its input edge), and devices
+       with clk or inv3_out on their gate reach 2.01 to 2.05 V. Loading or
+       slowing clk stops the divider at ss_cold, so the excess is open and
+       listed in signoff/pending (dr11_stress).
      - The stress bench (make stress, on the schematic at ff_cold and
        ff_hot) prints the worst terminal difference with its device and the
        worst junction reverse bias. The kit states no maximum junction
@@ -271,7 +277,8 @@ measured rows to serve its purpose.
      - 1.544 (make loopgain, schematic, trunk included)
      - Met.
    * - Tail 1:30 of iref, mean locked tail current below 3.3 mA
-     - 1:32 (3.2 mA nominal), STATUS_TAIL
+     - 1:32 (3.2 mA nominal), 3.385 mA mean locked at 4.8 GHz (channels,
+       tt, schematic)
      - Not met. The ratio was raised for the loop gain. The budget serves
        the power row and the lock margin, and both hold: STATUS_POWER
    * - Mixer drive of 0.35 V peak at 5 GHz, ss_hot
