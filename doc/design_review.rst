@@ -202,8 +202,9 @@ as concrete cases. The figures in the last column name their runs, all of
        trimmed to keep the tuning range, and the trunk's 0.05 ohm a side at
        125 C lumped in the coil's leads. Loop gain 1.544 at code 15 and
        ss_hot (make loopgain, on the schematic).
-     - startup on the extracted core at every corner, make crossings, make
-       loopgain.
+     - startup at every corner (on the schematic until the rows move to the
+       extracted core, extracted_rows in signoff/pending), make crossings,
+       make loopgain.
    * - DR-14
      - The drawn-core configuration could never pass, because its deck
        loaded undrawn blocks and two drawn cells left their joining metal
@@ -223,14 +224,19 @@ as concrete cases. The figures in the last column name their runs, all of
        currents at tt. The stress review is its own bench and refuses to
        run on an extracted core. signoff run leaves it out, because no row
        uses it.
-     - channels on the extracted core at every corner.
+     - channels reads no inner net, so it can run on the extracted core.
+       Its rows still run on the schematic (extracted_rows in
+       signoff/pending).
    * - DR-16
      - A layout with sizes of its own would keep a planted netlist slip out
        of the extracted core.
      - high
      - layout/maid_core.py takes every size from spice/. The core's planted
        faults are built with make layout.
-     - The faults check (bank_bit2_size, fixed_cap_unsplit).
+     - The faults check (bank_bit2_size, fixed_cap_unsplit). While the rows
+       run on the schematic, these faults reach the simulated core through
+       its netlist, and the layout fault (pair_row2_uncrossed) reaches the
+       drawn core's LVS.
    * - DR-17
      - The first-form model's edges missed the transistors' on one side at
        four corners.

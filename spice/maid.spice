@@ -25,10 +25,12 @@ vtap   vdd ct 0
 * ----------------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------------
-* The tank wiring inside maid_core comes from its extraction. What is left
-* outside is the output stage's taps at the core's sides, about 30 um each.
-cw_tp    tp    vss  5f
-cw_tn    tn    vss  5f
+* Tank nodes run from the coil pins across the core to the bank and output
+* stage, about 150 um each on met4 over the substrate. The rows still run on
+* the schematic core, so the estimate stays until they move to its
+* extraction.
+cw_tp    tp    vss  30f
+cw_tn    tn    vss  30f
 cw_vinj  vinj  vss  10f
 cw_iinj  iinj  vss  10f
 cw_vbn   vbn   vss  5f
