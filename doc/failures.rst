@@ -209,3 +209,28 @@ source, 120 fF between tp and tn, and the MIMs' fringe (about 0.5 fF per um
 of edge), which the kit's MIM model leaves out. The fixed part of it cuts
 the ratio of code 0 to code 15 from 1.25 to 1.19, below the 1.20 that the
 corners need, so trimming the fixed capacitor alone cannot restore it.
+
+3.8 Extracted core, first closure attempt
+-----------------------------------------
+
+The extracted core's tuning was restored in a working copy by growing
+every bank capacitor pair by 8 % in area (XC0 9.02, XC1 12.76, XC2 18.04,
+XC3 25.51 um a side), its switches with them (56, 112, 224 and 448 um),
+and trimming the fixed capacitor halves to 12.02 um a side. On the
+extracted core code 0 then ran at 2.680 GHz at tt and 2.575 GHz at ss_hot,
+and code 15 at 2.142 GHz at tt and 2.252 GHz at ff_cold (startup, extracted
+core, 2026-12-23). The lock range at code 8 still failed on its high side
+at ss_hot (index 17.7) and ff_hot (12.2), with the upper edge between +2.0
+and +2.5 %, against +2.5 to +3.0 % on the schematic. Putting the top
+plates of XCmg and XCtg on the gates did not move it, a 1 pF XCmg or a
+2 pF XCtg made it worse, and a 0.25 pF XCmg lost the lower edge. Removing
+groups of parasitic capacitors from the extracted netlist (injection
+nodes, common source, tank) did not restore it either, so the shift is
+taken to come from the finger-level devices (112 fingers of 5 um against
+one 560 um device in the schematic) rather than from the wiring; this was
+not tested. The lock range is shifted down rather than narrow: at ff_hot
+the extracted core locks 2 % either side and its lower edge has ample
+margin. The attempt was not adopted, because on the schematic, where the
+rows still run, the smaller fixed capacitor would move code 15 above its
+row. It is the first attempt on record for maid_core:spec:core_lock_range
+and extracted_rows in signoff/pending.
