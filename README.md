@@ -79,20 +79,33 @@ the development runs of the same day.
 
 ## 3. Use
 
-The two everyday commands are given below.
+The everyday commands are given below.
 
 | Command | What it runs |
 |---|---|
 | `make typ` | the channels bench at the typical corner: sweep, calibration by the RTL on the model, whole-circuit locked runs at 4.6, 4.8 and 5.0 GHz |
-| `make check` | the lock measurement's tests, then `signoff run signoff/maid.toml` whole, then the pending list |
+| `make check` | the lock measurement's tests, the drawn core (`make core`), then `signoff run` on `signoff/maid_core.toml` and `signoff/maid.toml`, then the pending list |
+| `make layout` | `layout/maid_core.py` draws `build/layout/maid_core.gds` from the sizes in `spice/` |
+| `make core` | the layout, its extraction by Magic and the merged netlist `build/pex/maid_core.spice` |
+| `make pex` | `make core`, then the start-up and lock-range benches on the extracted core |
 
 `make corners` runs the channels bench at all five corners, and `make rtl`
-runs the calibration logic's bench in Icarus.
+runs the calibration logic's bench in Icarus. The runs below are made
+outside CI, on the schematic, because their benches probe devices by name.
+
+| Command | What it runs |
+|---|---|
+| `make stress` | worst terminal difference of every MOS, locked at 4.8 GHz, at ff_cold and ff_hot |
+| `make crossings` | each block's shortest bench at the five crossings of the specified ranges (doc/crossings.rst) |
+| `make loopgain` | loop gain of the core at code 15 at every corner and crossing |
+| `make dr1 CORNER=ss_cold` | lock edges at code 8 with each injection removed (doc/records) |
+| `make layout-plot` | `doc/maid_core_layout.png` from the built GDS |
 
 ## 4. Tools
 
 The project needs these tools on the PATH: ngspice, Icarus Verilog (iverilog
-and vvp), GNU make, Python 3 with numpy and pytest, the SKY130 PDK under
+and vvp), GNU make, Python 3 with numpy and pytest, Magic, Netgen, KLayout
+with a Python that imports klayout.db (`$PYTHON_EXE`), the SKY130 PDK under
 `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff`
 runs every bench at the corners of `signoff/maid.limits.toml` and judges each
 figure against the specification. Its last line is the verdict, and only
@@ -109,5 +122,7 @@ on the pending list, `signoff/pending`, which CI prints.
 | tb/ | logic testbenches |
 | benches/ | ngspice decks and command benches named as in the limits file, with block benches in benches/blocks |
 | maid/lock.py | lock index and duty cycle from an output waveform |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and design failure notes |
+| layout/ | layout script of maid_core, the Magic device cells it uses, the extraction setting and the finger merge |
+| signoff/ | sign-off configurations of the whole IP and the drawn core, the locked limits and the pending list |
+| benches/blocks/ | block benches and their configuration at the sign-off corners and the crossings |
+| doc/ | design review table, design failure notes, CI time, crossings and records |
