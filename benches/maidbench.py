@@ -242,7 +242,8 @@ LOCK_WINDOW = 20e-9
 TAIL = "i(v.xdut.vtap)"
 
 
-def locked_run(corner, tag, code, fin, f_noise=None, extra_save="", extra_control="", stress=None):
+def locked_run(corner, tag, code, fin, f_noise=None, extra_save="", extra_control="", stress=None,
+               stop=LOCK_STOP):
     """Whole circuit at one code and input frequency, injection on at 2 ns.
 
     The run has no start-up noise. Injection starts the oscillator, so the
@@ -250,8 +251,9 @@ def locked_run(corner, tag, code, fin, f_noise=None, extra_save="", extra_contro
     f_noise is ignored (the model bench still passes it). The tail current
     is read through the centre-tap source, outside the core. stress, a
     device list from mos_terminals, adds the terminal-difference review.
+    The measured window is the last LOCK_WINDOW before stop.
     """
-    window = f"from={LOCK_STOP - LOCK_WINDOW:.4e} to={LOCK_STOP:.4e}"
+    window = f"from={stop - LOCK_WINDOW:.4e} to={stop:.4e}"
     names = []
     if stress:
         review, names = stress_control(stress)
@@ -259,7 +261,7 @@ def locked_run(corner, tag, code, fin, f_noise=None, extra_save="", extra_contro
         extra_control += "\n" + review
     control = f"""
 save out tp tn i(vdd_ip) {TAIL} {extra_save}
-tran 2p {LOCK_STOP:.4e} 0 4p
+tran 2p {stop:.4e} 0 4p
 wrdata out.txt v(out)
 wrdata tank.txt v(tp)-v(tn)
 meas tran supply_raw avg i(vdd_ip) {window}
@@ -277,11 +279,11 @@ echo "tail_avg = $&tail_raw"
         raise BenchError(f"{tag}: figures missing: {', '.join(missing)}")
     time, value = lock.read_waveform(folder / "out.txt")
     try:
-        result = lock.measure(time, value, fin, corner.vdd, stop=LOCK_STOP)
+        result = lock.measure(time, value, fin, corner.vdd, stop=stop)
     except lock.InvalidWaveform as error:
         raise BenchError(f"{tag}: {error}") from error
     tank_time, (tank,) = read_columns(folder / "tank.txt")
-    result["tank_amplitude"] = amplitude(tank_time, tank, after=LOCK_STOP - LOCK_WINDOW)
+    result["tank_amplitude"] = amplitude(tank_time, tank, after=stop - LOCK_WINDOW)
     result["power_mw"] = -1e3 * corner.vdd * figures["supply_avg"]
     result["tail_ma"] = 1e3 * figures["tail_avg"]
     result.update(figures)

@@ -25,9 +25,8 @@ def tuning(run, label):
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     for corner in CORNERS:
         path = run / "spec" / "tuning" / corner / "freq_table.txt"
-        if path.is_file():
-            table = np.loadtxt(path) / 1e9
-            axes.plot(range(16), table, marker="o", markersize=3, label=corner)
+        table = np.loadtxt(path) / 1e9
+        axes.plot(range(16), table, marker="o", markersize=3, label=corner)
     axes.axhspan(2.3, 2.5, color="0.9", label="band, 2.3 to 2.5 GHz")
     axes.set_xlabel("bank code")
     axes.set_ylabel("free-running output (GHz)")
@@ -44,8 +43,9 @@ def locked(run, label):
     data = np.loadtxt(folder / "out.txt")
     tank = np.loadtxt(folder / "tank.txt")
     figure, axes = plt.subplots(2, 1, figsize=(6, 4), dpi=100, sharex=True)
-    span = data[:, 0] > 70e-9
-    axes[0].plot(tank[tank[:, 0] > 70e-9, 0] * 1e9, tank[tank[:, 0] > 70e-9, 1], linewidth=0.8)
+    start = data[-1, 0] - 10e-9
+    span = data[:, 0] > start
+    axes[0].plot(tank[tank[:, 0] > start, 0] * 1e9, tank[tank[:, 0] > start, 1], linewidth=0.8)
     axes[0].set_ylabel("tank (V)")
     axes[1].plot(data[span, 0] * 1e9, data[span, 1], linewidth=0.8)
     axes[1].set_ylabel("out (V)")
