@@ -237,7 +237,10 @@ def report(figures):
 # Locked whole-circuit runs
 # ----------------------------------------------------------------------------
 
-LOCK_STOP = 40e-9
+# Injection starts at 2 ns. At ss_hot the weakest channel run (target 184,
+# on frequency) still read 0.998 for a window ending at 40 ns, so runs last
+# 56 ns.
+LOCK_STOP = 56e-9
 LOCK_WINDOW = 20e-9
 TAIL = "i(v.xdut.vtap)"
 

@@ -25,11 +25,6 @@ CAL_ERROR = 0.012
 CHANNEL_OFFSET = 0.005
 EDGE_STEP = 0.01
 
-# At code 15 and ss_hot, 2.4 % from the free-running frequency, the output
-# reaches full swing only about 20 ns after injection starts (41 edges in a
-# 40 ns run), so the model's locked runs last 56 ns.
-STOP = 56e-9
-
 # Half the smallest free-running swing of the design (0.20 V peak
 # differential at code 15, ss_hot), and many times a dead tank's noise.
 LIVE_TANK_V = 0.1
@@ -58,10 +53,10 @@ def main():
         code, d = item
         fin = 2 * table[code] * (1 + d * FIRST_HALF_WIDTH)
         tag = f"fit_{code}_{int(round(d * 10)):+d}"
-        result = mb.locked_run(corner, tag, code, fin, f_noise=fin / 2, stop=STOP,
+        result = mb.locked_run(corner, tag, code, fin, f_noise=fin / 2,
                                extra_save="xdut.vinj", extra_control="wrdata inj.txt v(xdut.vinj)")
         folder = corner.folder / tag
-        result["phase"] = mb.locked_phase(folder, fin, after=STOP - mb.LOCK_WINDOW) if result["verdict"] == mb.lock.LOCKED else None
+        result["phase"] = mb.locked_phase(folder, fin) if result["verdict"] == mb.lock.LOCKED else None
         return item, fin, result
 
     laws = {}
@@ -102,7 +97,7 @@ def main():
 
     def at_code8(item):
         name, fin = item
-        return name, mb.locked_run(corner, f"code8_{name}", 8, fin, f_noise=fin / 2, stop=STOP)
+        return name, mb.locked_run(corner, f"code8_{name}", 8, fin, f_noise=fin / 2)
 
     results = dict(mb.parallel(at_code8, list(checks.items())))
     for name, result in results.items():

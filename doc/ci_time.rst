@@ -93,6 +93,16 @@ noise, but stops at 70 ns and measures the free-running frequency from
 45 ns. A start-up at the 50 ns limit (enable edge at 5 ns) still leaves
 15 ns of div16 edges to judge.
 
+The first full run with these levers showed that 40 ns is too short at
+the slow corners (CI run of 2026-12-23 at commit 8ce4bef, schematic). At
+ss_hot the channels run at target 184 on frequency read a lock index of
+0.998, against 0.0034 with the 80 ns runs of the first cut, and at code 15
+the model bench's fitting run 2.4 % above the free-running frequency gave
+only 41 output edges, so the bench stopped. The whole-circuit locked runs
+of the command benches (channels, model, stress) now last 56 ns and
+measure from 36 ns. The lock-range decks keep 40 ns, where the worst index
+was 0.102 (ss_hot).
+
 A maximum step of 8 ps would halve the cost again, but it moves the
 free-running frequency at code 7 from 2.39433 to 2.39097 GHz (-0.14 %, a
 40 ns run from the kick, tt, 2026-12-23, on the schematic), which is more
