@@ -192,7 +192,10 @@ as concrete cases. The figures in the last column name their runs, all of
        locked runs from injection at 2 ns to 40 ns with no start-up noise,
        and free-running runs started by a kick. Each lever is shown at tt
        in doc/ci_time.rst.
-     - .ci/run prints its wall and CPU time. STATUS_DR12
+     - .ci/run prints its wall and CPU time. The CI run of 2026-12-23 at
+       commit b5cd8b0 took 1,486 s and 169.1 CPU-minutes on 8 cores, with
+       both configurations and all four planted faults, and with the whole
+       IP's rows still on the schematic.
    * - DR-13
      - The first cut's loop gain at code 15 and ss_hot was 1.36, and a
        capacitance-only extraction hides the trunk and gate resistance.
@@ -280,15 +283,21 @@ measured rows to serve its purpose.
      - Figure
      - Outcome
    * - Loop gain of 1.4 (now 1.5) at code 15, ss_hot
-     - 1.544 (make loopgain, schematic, trunk included)
+     - 1.544 (make loopgain, ss_hot, schematic, 2026-12-23, trunk included)
      - Met.
    * - Tail 1:30 of iref, mean locked tail current below 3.3 mA
      - 1:32 (3.2 mA nominal), 3.385 mA mean locked at 4.8 GHz (channels,
        tt, schematic)
      - Not met. The ratio was raised for the loop gain. The budget serves
-       the power row and the lock margin, and both hold: STATUS_POWER
+       the power row and the lock margin, and both hold: 10.807 mW at tt, and
+       every channel locked at every corner with a worst index of 0.017
+       (ss_hot), in the CI run at commit b5cd8b0 on the schematic. The mean
+       locked tail current there is 3.16 to 3.63 mA.
    * - Mixer drive of 0.35 V peak at 5 GHz, ss_hot
-     - 0.284 V (injection buffer block bench, first cut)
-     - Not met. It serves the lock range at the narrowest corner, and
-       lock_range holds 2.5 % either side at every corner on the extracted
-       core: STATUS_LOCKRANGE
+     - 0.284 V (injbuf block bench, ss_hot, schematic, 2026-12-23)
+     - Not met. It serves the lock range at the narrowest corner.
+       lock_range holds 2.5 % either side at every corner on the schematic
+       (worst 0.102 at ss_hot, CI run at commit b5cd8b0), but the drawn
+       core fails on its high side at ss_hot and ff_hot (core_lock_range
+       17.8 at ff_hot, same run), so the purpose is not shown and the
+       budget stays in signoff/pending (budget_mixer_drive).

@@ -26,56 +26,71 @@ tail device, so the voltage and current injections add.
 
 ## 2. Results
 
-The table below is spec/table.md of the sign-off run made by CI on
-2026-12-23 at commit 49636d5 (signoff 1.6c, five corners, every analog
-block on transistors). Every transistor figure is from the schematic with
-estimated wire loads, because the core is not drawn yet, and the
-calibration figures are from the model with the frequency table of each
-corner's transistor sweep. The rows marked stretch gate nothing.
+The table below comes from spec/table.md of the two sign-off runs that CI
+made on 2026-12-23 at commit b5cd8b0 (signoff 1.6c, five corners):
+`signoff/maid.toml` for the whole IP and `signoff/maid_core.toml` for the
+drawn core. The last column says where each figure comes from. The whole
+IP's transistor rows still run on the schematic with estimated wire loads,
+because the extracted core does not yet hold its tuning range (see below),
+and the calibration rows come from the model with each corner's
+free-running table from the schematic's sweep. The rows marked stretch
+gate nothing.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Whole circuit divides by two, locked at 4.8 GHz after calibration (transistors) | at most 1 | 0.0026227 |  | tt | 0.0026227 | 0.0026227 | met on the schematic |
-| Locked at 4.6, 4.8 and 5.0 GHz and 0.5% either side, 300 mV peak differential, after calibration (transistors) | at most 1 | 0.0034351 |  | ss_hot | 0.0021959 | 0.0034351 | met on the schematic |
-| Output duty cycle, locked at 4.8 GHz (transistors) | at least 45, at most 55 | 48.324 | % | ss_cold | 48.324 | 50.995 | met on the schematic |
-| Supply power, locked at 4.8 GHz with the counter parked (transistors) | at most 12 | 10.121 | mW | tt | 10.121 | 10.121 | met on the schematic |
-| Output duty cycle, locked at code 8, over mismatch samples (transistors) | at least 45, at most 55 | 50.608 | % | tt sample 15 | 49.404 | 50.608 | met on the schematic |
-| Oscillation starts and the divide-by-16 toggles, injection off, codes 0 and 15 (transistors) | at most 50 | 13.93 | ns | ss_hot code=15 | 2.12 | 13.93 | met on the schematic |
-| Free-running output at code 0 (transistors) | at least 2.5 | 2.5505 | GHz | ss_hot code=0 | 2.5505 | 2.8149 | met on the schematic |
-| Free-running output at code 15 (transistors) | at most 2.3 | 2.2675 | GHz | ff_cold code=15 | 2.014 | 2.2675 | met on the schematic |
-| Largest frequency step between adjacent codes (transistor sweep) | at most 1.5 | 2.2241 | % | ss_hot | 1.8141 | 2.2241 | missed on the schematic (stretch) |
-| At code 8, locked 2.5% either side of the centre input frequency (extracted core) | at most 1 | 0.0059137 |  | ss_hot | 0.0016689 | 0.0059137 | met on the schematic |
-| At code 8, locked 5% either side of the centre input frequency (extracted core) | at most 1 | 32.945 |  | tt | 32.945 | 32.945 | missed on the schematic (stretch) |
-| Free-running output after calibration against its target, every target of the band (model) | at most 1.5 | 1.0274 | % | ss_cold | 0.8349 | 1.0274 | met on the schematic |
-| Calibration time, every target of the band (model) | at most 20 | 7.09 | us | tt | 7.09 | 7.09 | met on the schematic |
-| At code 8, transistors lock at the model's edges moved 1% inward | at most 1 | 0.010525 |  | ss_hot | 0.0030754 | 0.010525 | met on the schematic |
-| At code 8, transistors fail to lock at the model's edges moved 1% outward | at least 1 | 0.00092731 |  | ff_cold | 0.00092731 | 17.923 | missed on the schematic |
-| Output stage self-bias within 2% of its final value after a 1 us supply ramp (transistors) | at most 50 | 0 | ns | tt | 0 | 0 | met on the schematic |
-| Phase margin of the output stage's self-bias loop (transistors) | at least 60 | 86.259 | deg | ss_cold | 86.259 | 98.752 | met on the schematic |
-| Self-checking calibration bench around the model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Bank codes that the calibration bench reaches as results | at least 16 | 16 |  | tt | 16 | 16 | met |
-| Outputs still unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack of the routed logic, slow and fast corners | at least 0 | 0.5093 | ns | tt | 0.5093 | 0.5093 | met |
-| Worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.1383 | ns | tt | 0.1383 | 0.1383 | met |
-| Routing violations of the logic | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Row | Limit | Worst | Unit | Where | Status | From |
+|---|---|---|---|---|---|---|
+| Whole circuit divides by two, locked at 4.8 GHz after calibration (transistors) | at most 1 | 0.003341 |  | tt | met | schematic |
+| Locked at 4.6, 4.8 and 5.0 GHz and 0.5% either side, 300 mV peak differential, after calibration (transistors) | at most 1 | 0.016884 |  | ss_hot | met | schematic |
+| Output duty cycle, locked at 4.8 GHz (transistors) | at least 45, at most 55 | 48.324 | % | ss_cold | met | schematic |
+| Supply power, locked at 4.8 GHz with the counter parked (transistors) | at most 12 | 10.807 | mW | tt | met | schematic |
+| Output duty cycle, locked at code 8, over mismatch samples (transistors) | at least 45, at most 55 | 50.82 | % | tt sample 20 | met | schematic |
+| Oscillation starts and the divide-by-16 toggles, injection off, codes 0 and 15 (transistors) | at most 50 | 11.65 | ns | ss_cold code=0 | met | schematic |
+| Free-running output at code 0 (transistors) | at least 2.5 | 2.5499 | GHz | ss_hot code=0 | met | schematic |
+| Free-running output at code 15 (transistors) | at most 2.3 | 2.2583 | GHz | ff_cold code=15 | met | schematic |
+| Largest frequency step between adjacent codes (transistor sweep) | at most 1.5 | 2.1432 | % | ss_hot | missed (stretch) | schematic |
+| At code 8, locked 2.5% either side of the centre input frequency (extracted core) | at most 1 | 0.1021 |  | ss_hot | met | schematic |
+| At code 8, locked 5% either side of the centre input frequency (extracted core) | at most 1 | 34.741 |  | tt | missed (stretch) | schematic |
+| Free-running output after calibration against its target, every target of the band (model) | at most 1.5 | 1.3929 | % | ss_cold | met | model, on the schematic's sweep |
+| Calibration time, every target of the band (model) | at most 20 | 7.09 | us | tt | met | model, on the schematic's sweep |
+| At code 8, transistors lock at the model's edges moved 1% inward | at most 1 | 0.027253 |  | ss_hot | met | schematic, against the model |
+| At code 8, transistors fail to lock at the model's edges moved 1% outward | at least 1 | 0.0021678 |  | ff_cold | missed | schematic, against the model |
+| Output stage self-bias within 2% of its final value after a 1 us supply ramp (transistors) | at most 50 | 0 | ns | tt | met | schematic |
+| Phase margin of the output stage's self-bias loop (transistors) | at least 60 | 86.259 | deg | ss_cold | met | schematic |
+| Self-checking calibration bench around the model, failed checks | at most 0 | 0 |  | tt | met | logic on the model |
+| Bank codes that the calibration bench reaches as results | at least 16 | 16 |  | tt | met | logic on the model |
+| Outputs still unknown after reset | at most 0 | 0 |  | tt | met | logic on the model |
+| Worst setup slack of the routed logic, slow and fast corners | at least 0 | 0.5093 | ns | tt | met | logic flow |
+| Worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.1383 | ns | tt | met | logic flow |
+| Routing violations of the logic | at most 0 | 0 |  | tt | met | logic flow |
+| At code 8, locked 2.5% either side of the centre input frequency, drawn core extracted | at most 1 | 17.806 |  | ff_hot | missed | extracted core |
 
-One row is missed. At code 8 the transistors still lock 1 % outside the
-model's edges at four corners, because the first form of the lock model
-underestimates the lock range. It stands in `signoff/pending` with its
-figures, together with every part that is not built yet.
+Two binding rows are missed, and both stand in `signoff/pending` with
+their figures, together with every part that is not built yet. At code 8
+the transistors still lock 1 % outside the first-form lock model's edges at
+three corners, because that model underestimates the lock range. On the
+extracted core the lock range at code 8 fails on its high side at ss_hot
+and ff_hot, and the extracted tank wiring (about 660 fF a node against the
+30 fF estimate) moves the tuning curve below its rows, so the whole IP's
+rows stay on the schematic for now. A first attempt to close both is
+recorded in doc/failures.rst (3.7 and 3.8).
 
-The curves below were drawn by `doc/plots.py` from the same run.
+The drawn core is 284 um by 407 um (115,454 um2), passes DRC in KLayout and
+Magic and LVS against `spice/maid_core.spice`, and carries 3,887 fF of
+extracted wiring capacitance (same run). The plot below was drawn by
+`layout/plot.py` from the built GDS.
+
+![Drawn core](doc/maid_core_layout.png)
+
+The curves below were drawn by `doc/plots.py` from the same run of
+`signoff/maid.toml`.
 
 ![Tuning curve](doc/tuning.png)
 
 ![Locked at 4.8 GHz](doc/locked_4g8.png)
 
-CI took 2,500 s (42 minutes) on 8 cores in its run of 2026-12-23 at
-commit 5ca0ead, nearly all of it in the sign-off's spec check, and about
-57 minutes in the run at commit 49636d5, which shared the machine with
-other simulations. Both runs gave the same figures. One whole-circuit
-locked run (80 ns at 4.8 GHz) took 60 to 66 s of CPU on one core at tt in
-the development runs of the same day.
+CI took 1,486 s (24.8 minutes) of wall time and 169.1 CPU-minutes on 8
+cores in its run of 2026-12-23 at commit b5cd8b0, as printed by `.ci/run`.
+doc/ci_time.rst gives the cost of each bench and the levers that brought
+it there.
 
 ## 3. Use
 
