@@ -59,6 +59,16 @@ low bits switched off at once while the bank's largest switch, about
 the tank ran near 2.55 GHz for 5 ns inside the measuring window. The
 enable and code lines now come through buf_8 cells.
 
+1.6 Extraction fed back its own merged netlist
+----------------------------------------------
+
+Once signoff/maid_core.toml named the merged netlist as the core's
+extracted view, `signoff extract` on that configuration copied the merged
+netlist into build/extracted instead of writing Magic's, and the finger
+merge then stopped on devices already multiplied (make core, 2026-12-23).
+make core now extracts through layout/extract.toml, which lists the same
+cell without an extracted view.
+
 2. Circuit failures
 ===================
 
