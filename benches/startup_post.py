@@ -49,8 +49,14 @@ def main():
     enable_edge = lock.crossings(time, enable, vdd / 2)
     edges = np.sort(np.concatenate([lock.crossings(time, div16, vdd / 2, rising=True),
                                     lock.crossings(time, div16, vdd / 2, rising=False)]))
-    if enable_edge.size < 1 or edges.size < 4:
-        print("startup: no enable edge or div16 never toggled", file=sys.stderr)
+    if enable_edge.size < 1:
+        print("startup: no enable edge", file=sys.stderr)
+        return 2
+    # The output stage toggles the divider while its self-bias settles, so
+    # only edges after the enable count.
+    edges = edges[edges > enable_edge[0]]
+    if edges.size < 4:
+        print("startup: div16 never toggled after the enable", file=sys.stderr)
         return 2
     half = 8 / f_free
     good = np.abs(np.diff(edges) - half) < 0.1 * half

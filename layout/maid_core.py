@@ -3,7 +3,8 @@
 # =============================================================================
 """Writes build/layout/maid_core.gds.
 
-Every device's size comes from spice/maid_lc.spice and spice/maid_bank.spice.
+Every device's size, its finger count (nf) included, comes from
+spice/maid_lc.spice and spice/maid_bank.spice.
 The kit's own device procedures in Magic (layout/devices.tcl) draw each
 distinct device once into build/layout/; this script reads them as subcells
 and only places, mirrors, wires and labels them.
@@ -147,8 +148,6 @@ def stack(lo, hi, x0, y0, x1, y1):
 # Devices: one cell for each distinct device, drawn by the kit in Magic
 # -----------------------------------------------------------------------------
 
-WMAX = {"XMp": 5.0, "XMn": 5.0, "XMen": 20.0, "XM0s": 13.0, "XM1s": 13.0, "XM2s": 13.0, "XM3s": 13.0,
-        "XMpd": 25.0, "XMpm": 25.0, "XMpi": 25.0, "XMenr": 14.0, "XMeni": 14.0}
 RSEG = 25.0   # longest resistor segment; longer resistors are drawn as segments in series
 RES_SUFFIX = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
 
@@ -183,7 +182,7 @@ def mim_cell(w, l):
 
 def fingers(name):
     model, nets, p = DEV[name]
-    n = max(1, math.ceil(p["w"] / WMAX.get(name, 20.0) - 1e-9))
+    n = int(p.get("nf", 1))
     return n, p["w"] / n, p["l"]
 
 

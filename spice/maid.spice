@@ -25,12 +25,8 @@ vtap   vdd ct 0
 * ----------------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------------
-* Tank nodes run from the coil pins across the core to the bank and output
-* stage, about 150 um each on met4 over the substrate. The rows still run on
-* the schematic core, so the estimate stays until they move to its
-* extraction.
-cw_tp    tp    vss  30f
-cw_tn    tn    vss  30f
+* The tank wiring lies inside the drawn core, so its load comes from the
+* core's extraction. The nets below run outside the core.
 cw_vinj  vinj  vss  10f
 cw_iinj  iinj  vss  10f
 cw_vbn   vbn   vss  5f

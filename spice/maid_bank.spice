@@ -18,15 +18,15 @@
 * ----------------------------------------------------------------------------
 * Split in two with opposite plates, so the bottom plate's capacitance to
 * the substrate loads tp and tn alike.
-XCfixp tp   tn   sky130_fd_pr__cap_mim_m3_1 w=15.75 l=15.75  $ half of the fixed capacitance, code 0 near 2.66 GHz
-XCfixn tn   tp   sky130_fd_pr__cap_mim_m3_1 w=15.75 l=15.75  $ matches XCfixp
+XCfixp tp   tn   sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8  $ half of the fixed capacitance, code 0 near 2.67 GHz on the extracted core
+XCfixn tn   tp   sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8  $ matches XCfixp
 
 * ----------------------------------------------------------------------------
 * Bit 0, weight 1
 * ----------------------------------------------------------------------------
-XC0p   tp   a0   sky130_fd_pr__cap_mim_m3_1 w=8.68 l=8.68  $ 1 x LSB step at tt
-XC0n   tn   c0   sky130_fd_pr__cap_mim_m3_1 w=8.68 l=8.68  $ matches XC0p
-XM0s   a0   b0   c0   vss  sky130_fd_pr__nfet_01v8 w=52 l=0.15 ad=7.8 as=7.8 pd=52 ps=52  $ 1 x 52 um, on Q above 28 at ss_hot
+XC0p   tp   a0   sky130_fd_pr__cap_mim_m3_1 w=9.02 l=9.02  $ 1 x LSB step at tt
+XC0n   tn   c0   sky130_fd_pr__cap_mim_m3_1 w=9.02 l=9.02  $ matches XC0p
+XM0s   a0   b0   c0   vss  sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=4 ad=8.4 as=8.4 pd=56 ps=56  $ 1 x 56 um, on Q above 28 at ss_hot
 XM0a   a0   b0   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DC pull-down only
 XM0c   c0   b0   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DC pull-down only
 XM0p   h0   b0   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ feeds both divider legs, 17 uA
@@ -38,9 +38,9 @@ XR0dc  c0   vss  vss  sky130_fd_pr__res_high_po w=0.35 l=108  $ lower leg, about
 * ----------------------------------------------------------------------------
 * Bit 1, weight 2
 * ----------------------------------------------------------------------------
-XC1p   tp   a1   sky130_fd_pr__cap_mim_m3_1 w=12.28 l=12.28  $ 2 x LSB step at tt
-XC1n   tn   c1   sky130_fd_pr__cap_mim_m3_1 w=12.28 l=12.28  $ matches XC1p
-XM1s   a1   b1   c1   vss  sky130_fd_pr__nfet_01v8 w=104 l=0.15 ad=15.6 as=15.6 pd=104 ps=104  $ 2 x 52 um, on Q above 28 at ss_hot
+XC1p   tp   a1   sky130_fd_pr__cap_mim_m3_1 w=12.76 l=12.76  $ 2 x LSB step at tt
+XC1n   tn   c1   sky130_fd_pr__cap_mim_m3_1 w=12.76 l=12.76  $ matches XC1p
+XM1s   a1   b1   c1   vss  sky130_fd_pr__nfet_01v8 w=112 l=0.15 nf=8 ad=16.8 as=16.8 pd=112 ps=112  $ 2 x 56 um, on Q above 28 at ss_hot
 XM1a   a1   b1   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DC pull-down only
 XM1c   c1   b1   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DC pull-down only
 XM1p   h1   b1   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ feeds both divider legs, 17 uA
@@ -52,9 +52,9 @@ XR1dc  c1   vss  vss  sky130_fd_pr__res_high_po w=0.35 l=108  $ lower leg, about
 * ----------------------------------------------------------------------------
 * Bit 2, weight 4
 * ----------------------------------------------------------------------------
-XC2p   tp   a2   sky130_fd_pr__cap_mim_m3_1 w=17.37 l=17.37  $ 4 x LSB step at tt
-XC2n   tn   c2   sky130_fd_pr__cap_mim_m3_1 w=17.37 l=17.37  $ matches XC2p
-XM2s   a2   b2   c2   vss  sky130_fd_pr__nfet_01v8 w=208 l=0.15 ad=31.2 as=31.2 pd=208 ps=208  $ 4 x 52 um, on Q above 28 at ss_hot
+XC2p   tp   a2   sky130_fd_pr__cap_mim_m3_1 w=18.04 l=18.04  $ 4 x LSB step at tt
+XC2n   tn   c2   sky130_fd_pr__cap_mim_m3_1 w=18.04 l=18.04  $ matches XC2p
+XM2s   a2   b2   c2   vss  sky130_fd_pr__nfet_01v8 w=224 l=0.15 nf=16 ad=33.6 as=33.6 pd=224 ps=224  $ 4 x 56 um, on Q above 28 at ss_hot
 XM2a   a2   b2   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DC pull-down only
 XM2c   c2   b2   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DC pull-down only
 XM2p   h2   b2   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ feeds both divider legs, 17 uA
@@ -66,9 +66,9 @@ XR2dc  c2   vss  vss  sky130_fd_pr__res_high_po w=0.35 l=108  $ lower leg, about
 * ----------------------------------------------------------------------------
 * Bit 3, weight 8
 * ----------------------------------------------------------------------------
-XC3p   tp   a3   sky130_fd_pr__cap_mim_m3_1 w=24.56 l=24.56  $ 8 x LSB step at tt
-XC3n   tn   c3   sky130_fd_pr__cap_mim_m3_1 w=24.56 l=24.56  $ matches XC3p
-XM3s   a3   b3   c3   vss  sky130_fd_pr__nfet_01v8 w=416 l=0.15 ad=62.4 as=62.4 pd=416 ps=416  $ 8 x 52 um, on Q above 28 at ss_hot
+XC3p   tp   a3   sky130_fd_pr__cap_mim_m3_1 w=25.51 l=25.51  $ 8 x LSB step at tt
+XC3n   tn   c3   sky130_fd_pr__cap_mim_m3_1 w=25.51 l=25.51  $ matches XC3p
+XM3s   a3   b3   c3   vss  sky130_fd_pr__nfet_01v8 w=448 l=0.15 nf=32 ad=67.2 as=67.2 pd=448 ps=448  $ 8 x 56 um, on Q above 28 at ss_hot
 XM3a   a3   b3   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DC pull-down only
 XM3c   c3   b3   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DC pull-down only
 XM3p   h3   b3   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ feeds both divider legs, 17 uA

@@ -25,8 +25,8 @@ XCvbn  vbn  vss  sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8  $ 0.5 pF, quiet bias 
 * ----------------------------------------------------------------------------
 * Cross-coupled pair
 * ----------------------------------------------------------------------------
-XMp    tp   tn   cs   vss  sky130_fd_pr__nfet_01v8 w=560 l=0.15 ad=84 as=84 pd=560 ps=560  $ loop gain 1.58 at code 15 and ss_hot, drawn as 5 um fingers
-XMn    tn   tp   cs   vss  sky130_fd_pr__nfet_01v8 w=560 l=0.15 ad=84 as=84 pd=560 ps=560  $ matches XMp
+XMp    tp   tn   cs   vss  sky130_fd_pr__nfet_01v8 w=560 l=0.15 nf=112 ad=84 as=84 pd=560 ps=560  $ 5 um fingers, loop gain 1.65 at code 15 and ss_hot
+XMn    tn   tp   cs   vss  sky130_fd_pr__nfet_01v8 w=560 l=0.15 nf=112 ad=84 as=84 pd=560 ps=560  $ matches XMp
 
 * ----------------------------------------------------------------------------
 * Tail bias
@@ -35,9 +35,9 @@ XMn    tn   tp   cs   vss  sky130_fd_pr__nfet_01v8 w=560 l=0.15 ad=84 as=84 pd=5
 * unit of the degenerated tail, the other a finger of the injection tail.
 * Each reference has its own slice of the enable switch.
 XMcopy pg   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ reference unit, 100 uA
-XMpd   pg   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=200 l=2 ad=30 as=30 pd=200 ps=200  $ low overdrive keeps XMcopy out of triode at ss_cold
-XMpm   nb   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=200 l=2 ad=30 as=30 pd=200 ps=200  $ matches XMpd
-XMpi   ni   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=200 l=2 ad=30 as=30 pd=200 ps=200  $ matches XMpd
+XMpd   pg   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=200 l=2 nf=8 ad=30 as=30 pd=200 ps=200  $ low overdrive keeps XMcopy out of triode at ss_cold
+XMpm   nb   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=200 l=2 nf=8 ad=30 as=30 pd=200 ps=200  $ matches XMpd
+XMpi   ni   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=200 l=2 nf=8 ad=30 as=30 pd=200 ps=200  $ matches XMpd
 
 XMnb   nb   nb   nbs  vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ degenerated tail unit
 XRnb   nbs  nbw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
@@ -49,7 +49,7 @@ XMeni  niw  vdd  vss  vss  sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=0.9 as=0.9 pd=6
 XCni   ni   vss  sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8  $ 0.5 pF, holds ni against kickback through XRtg
 
 * ----------------------------------------------------------------------------
-* Degenerated tail, 19 units
+* Degenerated tail, 14 units
 * ----------------------------------------------------------------------------
 * The unit's source resistor (about 830 ohm, gm R near 0.35) keeps this
 * half of the tail close to a current source. It takes no injection.
@@ -67,11 +67,6 @@ XT11   cs   nb   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725
 XT12   cs   nb   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
 XT13   cs   nb   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
 XT14   cs   nb   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
-XT15   cs   nb   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
-XT16   cs   nb   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
-XT17   cs   nb   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
-XT18   cs   nb   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
-XT19   cs   nb   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
 
 XRs01  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
 XRs02  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
@@ -87,21 +82,16 @@ XRs11  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
 XRs12  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
 XRs13  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
 XRs14  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
-XRs15  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
-XRs16  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
-XRs17  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
-XRs18  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
-XRs19  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
 
 * ----------------------------------------------------------------------------
-* Injection tail, 13 fingers
+* Injection tail, 18 fingers
 * ----------------------------------------------------------------------------
-* Short fingers carry 1.3 mA on about 40 fF of gate, where degenerated
+* Short fingers carry 1.8 mA on about 55 fF of gate, where degenerated
 * units would put about 0.3 pF on iinj. The length is 0.25 um rather than
 * the minimum because at 0.15 um the drain conductance is 33 %/V, and cs
 * sits up to 0.5 V above the replica's drain. Under injection the fingers
-* run above their nominal share. The tail is 3.2 mA nominal (19 degenerated
-* units and 13 fingers), because start-up at code 15 and ss_hot needs a
+* run above their nominal share. The tail is 3.2 mA nominal (14 degenerated
+* units and 18 fingers), because start-up at code 15 and ss_hot needs a
 * loop gain of 1.5 with the coil at Q 7.5.
 XI01   cs   tg   tsw  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ injection finger
 XI02   cs   tg   tsw  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ injection finger
@@ -116,29 +106,40 @@ XI10   cs   tg   tsw  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.43
 XI11   cs   tg   tsw  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ injection finger
 XI12   cs   tg   tsw  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ injection finger
 XI13   cs   tg   tsw  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ injection finger
+XI14   cs   tg   tsw  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ injection finger
+XI15   cs   tg   tsw  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ injection finger
+XI16   cs   tg   tsw  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ injection finger
+XI17   cs   tg   tsw  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ injection finger
+XI18   cs   tg   tsw  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ injection finger
 
 * Enable switch
-XMen   tsw  en   vss  vss  sky130_fd_pr__nfet_01v8 w=192 l=0.15 ad=28.8 as=28.8 pd=192 ps=192  $ 6 um for each 100 uA, about 15 mV drop at ss_hot
+XMen   tsw  en   vss  vss  sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=10 ad=28.8 as=28.8 pd=192 ps=192  $ 6 um for each 100 uA, about 15 mV drop at ss_hot
 
 * Injection gate bias and current injection
 XRtg   ni   tg   vss  sky130_fd_pr__res_high_po w=0.35 l=10  $ 10 kohm, isolates ni from iinj
-XCtg   iinj tg   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  $ 1 pF, about 25 times the injection gate
+XCtg   iinj tg   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  $ 1 pF, about 18 times the injection gate
 
 * ----------------------------------------------------------------------------
 * Mixing device
 * ----------------------------------------------------------------------------
-XCmp   tp   md   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  $ 1 pF, lets md sit at vms
-XCmn   tn   ms   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  $ 1 pF, lets ms sit at vms
-XMx1   md   mg   ms   vss  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 20 um total, lock range against tank loading
-XMx2   md   mg   ms   vss  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 20 um total, lock range against tank loading
-XMx3   md   mg   ms   vss  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 20 um total, lock range against tank loading
-XMx4   md   mg   ms   vss  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 20 um total, lock range against tank loading
+* The coupling capacitors are 2 pF so that their reactance stays well below
+* the mixer's on resistance. The pumped mixer then loads the tank as loss
+* rather than capacitance; at 1 pF it pulled the locked centre down and
+* cost the upper lock edge on the extracted core.
+XCmp   tp   md   sky130_fd_pr__cap_mim_m3_1 w=31.7 l=31.7  $ 2 pF, lets md sit at vms
+XCmn   tn   ms   sky130_fd_pr__cap_mim_m3_1 w=31.7 l=31.7  $ 2 pF, lets ms sit at vms
+XMx1   md   mg   ms   vss  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 30 um total, lock range against tank loading
+XMx2   md   mg   ms   vss  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 30 um total, lock range against tank loading
+XMx3   md   mg   ms   vss  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 30 um total, lock range against tank loading
+XMx4   md   mg   ms   vss  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 30 um total, lock range against tank loading
+XMx5   md   mg   ms   vss  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 30 um total, lock range against tank loading
+XMx6   md   mg   ms   vss  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 30 um total, lock range against tank loading
 XRmd   md   vms  vss  sky130_fd_pr__res_high_po w=0.35 l=22  $ 20 kohm, under 1 % of tank loss
 XRms   ms   vms  vss  sky130_fd_pr__res_high_po w=0.35 l=22  $ 20 kohm, under 1 % of tank loss
 
 * Gate bias and voltage injection
 XRmg   vmb  mg   vss  sky130_fd_pr__res_high_po w=0.35 l=22  $ 20 kohm, far above the gate reactance
-XCmg   vinj mg   sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8  $ 0.5 pF, ten times the mixer gate
+XCmg   vinj mg   sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8  $ 0.5 pF, about nine times the mixer gate
 
 * ----------------------------------------------------------------------------
 * Mixer bias replica
