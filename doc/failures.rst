@@ -69,6 +69,16 @@ merge then stopped on devices already multiplied (make core, 2026-12-23).
 make core now extracts through layout/extract.toml, which lists the same
 cell without an extracted view.
 
+1.7 Start-up time counted from edges before the enable
+------------------------------------------------------
+
+At ff_cold the start-up bench printed a start-up time of -1.48 ns (startup,
+ff_cold, extracted core, 2026-12-23). The output stage toggles the divider
+while its self-bias settles, before en rises, and an edge at 3.5 ns
+happened to lie sixteen tank periods ahead of the first real edge, so the
+settling test took it as the start. The post script now counts only div16
+edges after the enable edge, and the same run gives 1.88 ns.
+
 2. Circuit failures
 ===================
 
@@ -244,3 +254,60 @@ margin. The attempt was not adopted, because on the schematic, where the
 rows still run, the smaller fixed capacitor would move code 15 above its
 row. It is the first attempt on record for maid_core:spec:core_lock_range
 and extracted_rows in signoff/pending.
+
+3.9 Lock range pulled down by the mixer's coupling
+--------------------------------------------------
+
+The second attempt took the cause of 3.8 apart on the extracted core at
+ss_hot and ff_hot, where the high side of the lock range failed (lockrange
+of signoff/maid_core.toml, working copies, 2026-12-23). The finger-level
+devices were only part of it: in the continuous models one 560 um device
+carries 6 % more current than 112 fingers of 5 um at the same bias
+(31.1 against 29.3 mA at 0.9 V gate and 1.2 V drain, tt), and a device
+written as w=560 nf=112 matches the fingers exactly. The wide devices of
+the schematic now carry the drawn finger count as nf, and the layout
+script reads it from there. The pull on the locked centre came from the
+mixer. Through 1 pF coupling capacitors the pumped mixer loads the tank
+partly as capacitance, which moves the locked centre down. The table below
+gives the lock index of the failing high side for each change alone and
+for sets of them (17.8 at ff_hot and 14.4 at ss_hot before).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - ff_hot
+     - ss_hot
+   * - buffer tail 2.2 mA instead of 1.7 mA
+     - 9.6
+     - 10.4
+   * - mixer 30 um instead of 20 um
+     - 10.1
+     - 10.3
+   * - 18 injection fingers and 14 degenerated units
+     - 9.8
+     - 10.1
+   * - mixer coupling 2 pF instead of 1 pF
+     - 10.6
+     - 10.9
+   * - mixer 30 um, 18 fingers, 2 pF coupling
+     - 0.30
+     - 0.71
+   * - the same with 3 pF coupling
+     - 0.56
+     - 1.26
+   * - the set of the fifth line with the 2.2 mA buffer tail
+     - 0.05
+     - 0.70
+
+The set of the fifth line was adopted. The buffer's extra current gained
+little beside it at ss_hot and would cost 0.9 mW. The bank was then
+grown 8 % as in 3.8 and the fixed capacitor halves trimmed to 11.8 um for
+the added mixer capacitance. On the extracted core the lock range then
+holds at five corners (worst index 0.13 at ss_hot), code 0 runs at
+2.569 GHz at ss_hot and code 15 at 2.246 GHz at ff_cold, start-up takes at
+most 11.0 ns, and the channels lock at tt, ss_cold and ss_hot with 10.71 mW
+at tt (lockrange, startup and channels, extracted core, 2026-12-23). The
+loop gain at code 15 and ss_hot with the finger-true pair is 1.65 (make
+loopgain, schematic). This is the second attempt for core_lock_range and
+extracted_rows, and it closes both.
