@@ -6,7 +6,7 @@ CONFIG  := signoff/maid.toml
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: typ corners startup lockrange tuning model outbuf stress crossings loopgain dr1 rtl flow plots test check clean layout core pex layout-plot
+.PHONY: typ corners startup lockrange lockrange-rows calsweep tuning model outbuf stress crossings loopgain dr1 rtl flow plots test check clean layout core pex layout-plot
 
 # -----------------------------------------------------------------------------
 # Transistor runs
@@ -18,8 +18,12 @@ typ:
 corners:
 	$(SIGNOFF) sim $(CONFIG) channels
 
-startup tuning model outbuf lockrange:
+startup tuning model outbuf:
 	$(SIGNOFF) sim $(CONFIG) $@
+
+# the fixed deck behind the lock_range row
+lockrange-rows:
+	$(SIGNOFF) sim $(CONFIG) lockrange
 
 # -----------------------------------------------------------------------------
 # Reviews and records outside CI
@@ -47,6 +51,36 @@ loopgain:
 
 dr1:
 	$(PYTHON) benches/dr1_share.py --corner $(CORNER)
+
+# Lock edges at one code by bisection, and calibration of every target. Each
+# corner's signoff run keeps its own folder, so a failed run is still read
+# into the record. The edge search runs two ngspice processes itself, so its
+# corners run one after another.
+RECORDS     := build/records
+ALL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+CODE        ?= 9
+EDGE_DIR     = $(RECORDS)/edges_code$(CODE)
+EDGE_CORNERS = $(if $(filter all,$(CORNERS)),$(ALL_CORNERS),$(if $(filter command line environment,$(origin CORNER)),$(CORNER),tt))
+
+lockrange:
+	@case "$(CODE)" in [0-9]|1[0-5]) ;; *) echo "CODE=$(CODE) is not an integer 0 to 15"; exit 1 ;; esac
+	rm -rf $(EDGE_DIR) && mkdir -p $(EDGE_DIR)
+	git describe --always --dirty > $(EDGE_DIR)/commit
+	for corner in $(EDGE_CORNERS); do \
+	    CODE=$(CODE) $(SIGNOFF) sim $(CONFIG) edges --corner $$corner --out $(EDGE_DIR)/$$corner \
+	        > $(EDGE_DIR)/$$corner.log 2>&1; \
+	    echo $$? > $(EDGE_DIR)/$$corner.status; \
+	    cat $(EDGE_DIR)/$$corner.log; \
+	done
+	$(PYTHON) benches/edges.py --record $(EDGE_DIR) doc/records/lockrange_code$(CODE).txt $(CODE) $(EDGE_CORNERS)
+
+calsweep:
+	rm -rf $(RECORDS)/calsweep && mkdir -p $(RECORDS)/calsweep
+	git describe --always --dirty > $(RECORDS)/calsweep/commit
+	printf '%s\n' $(ALL_CORNERS) | xargs -P 2 -I{} sh -c \
+	    '$(SIGNOFF) sim $(CONFIG) calsweep --corner {} --out $(RECORDS)/calsweep/{} \
+	        > $(RECORDS)/calsweep/{}.log 2>&1; echo $$? > $(RECORDS)/calsweep/{}.status'
+	$(PYTHON) benches/calsweep.py --record $(RECORDS)/calsweep doc/records/calsweep.txt $(ALL_CORNERS)
 
 # -----------------------------------------------------------------------------
 # Logic on the model
