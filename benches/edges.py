@@ -26,7 +26,7 @@ SIDES = {"low": -1, "high": +1}
 
 def bank_code(text):
     if text is None or not text.strip():
-        raise mb.BenchError("CODE is not set; give a bank code 0 to 15 (make lockrange CODE=9)")
+        raise mb.BenchError("CODE must be set to a bank code 0 to 15 (make lockrange CODE=9)")
     try:
         code = int(text.strip(), 10)
     except ValueError:
@@ -121,7 +121,7 @@ def main():
     low, low_out = edges["low"]
     high, high_out = edges["high"]
 
-    # The edge is the last locked frequency; the bracket's other end is printed beside it.
+    # The edge is the last locked frequency, and the unlocked end of its bracket is printed beside it.
     mb.report({
         "centre_ghz": centre / 1e9,
         "edge_low_ghz": low / 1e9,
@@ -229,7 +229,7 @@ def write_edges_record(folder, path, code, corners):
         trials = [line for line in run["lines"] if line.startswith("trial ")]
         lines.append(f"  {run['corner']}")
         lines += [f"    {line[len('trial '):]}" for line in trials] or ["    none"]
-    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+    pathlib.Path(path).write_text("".join(line.rstrip() + "\n" for line in lines))
     return all(run["failure"] is None for run in runs)
 
 
