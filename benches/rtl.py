@@ -7,6 +7,11 @@ The first follows the bank's planned tuning curve (2.67 to 2.14 GHz, steps
 near 1.5 %). On it the two bracketing counts of the bottom codes are only two
 counts apart, so code 15 is kept only for some start phases. The second has
 steps of 3 %, so every code, code 15 too, is the clear nearest of some target.
+
+After each calibration that ends in range, injection comes on at the
+channel's input frequency and the model must lock. Each table has its own
+phase law, with half-widths of 3.5 to 5 %, a centre offset near -1 % and K
+near 0.3, as the transistors show them.
 """
 
 import pathlib
@@ -16,10 +21,18 @@ import sys
 import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from maid import lock, phase_law  # noqa: E402
+
 SOURCES = ["rtl/maid_cal.sv", "model/maid_model.sv", "tb/maid_cal_tb.sv"]
+LAW = {
+    0:  {"A": 0.048, "K": 0.30, "phi0": 0.5, "delta": -0.010, "gamma": 0.003},
+    15: {"A": 0.035, "K": 0.28, "phi0": 0.9, "delta": -0.012, "gamma": 0.002},
+}
 TABLES = {
-    "planned": ([2.67e9 / (1 + 0.01657 * code) for code in range(16)], 160, 230),
-    "coarse": ([2.80e9 * 0.97 ** code for code in range(16)], 130, 235),
+    "planned": ([2.67e9 / (1 + 0.01657 * code) for code in range(16)], 160, 230, LAW),
+    "coarse": ([2.80e9 * 0.97 ** code for code in range(16)], 130, 235, LAW),
 }
 
 
@@ -33,11 +46,14 @@ def main():
         return 1
 
     failures, unknown, reached = 0, 0, 0
-    for name, (table, first, last) in TABLES.items():
+    for name, (table, first, last, law) in TABLES.items():
         path = work / f"{name}.txt"
         path.write_text("".join(f"{f:.6e}\n" for f in table))
-        done = subprocess.run(["vvp", "-n", str(binary), f"+freq_table={path}", "+seed=7",
-                               f"+first={first}", f"+last={last}"],
+        law_path = work / f"{name}_law.txt"
+        phase_law.write_law(law_path, law)
+        done = subprocess.run(["vvp", "-n", str(binary), f"+freq_table={path}", f"+law={law_path}",
+                               "+seed=7", f"+first={first}", f"+last={last}", f"+periods={lock.PERIODS}",
+                               f"+mean_limit={lock.MEAN_LIMIT}", f"+period_limit={lock.PERIOD_LIMIT}"],
                               capture_output=True, text=True, timeout=600)
         for line in done.stdout.splitlines():
             print(f"{name}: {line.replace(' = ', ': ')}")

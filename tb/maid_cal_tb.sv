@@ -6,9 +6,10 @@
 
 module maid_cal_tb;
 
-    localparam real REF_PERIOD_PS = 20000.0;
-    localparam real COUNT_HZ      = 12.5e6;
-    localparam real LIMIT_US      = 20.0;
+    localparam real REF_PERIOD_PS  = 20000.0;
+    localparam real COUNT_HZ       = 12.5e6;
+    localparam real LIMIT_US       = 20.0;
+    localparam real LOCK_SETTLE_NS = 40.0;
 
     logic       ref_clk = 1'b0;
     logic       rst_n   = 1'b0;
@@ -18,11 +19,18 @@ module maid_cal_tb;
     logic       div16;
     logic [3:0] code;
     logic       inj_en, div_en, done, out_of_range;
+    logic       out;
     real        f_free;
+    real        fin = 25.0e6 * 192;
+
+    int  lock_periods;
+    real mean_limit, period_limit;
+    real rises [0:1000];
 
     int failures = 0;
     int checks   = 0;
     int unknown  = 0;
+    int locks    = 0;
     logic [15:0] reached = 16'h0000;
 
     maid_cal cal (
@@ -30,9 +38,12 @@ module maid_cal_tb;
         .code, .inj_en, .div_en, .done, .out_of_range
     );
 
-    maid_model tank (.code, .en, .div_en, .div16, .f_free);
+    maid_model tank (.code, .en, .div_en, .div16, .f_free, .fin, .inj_en, .out);
 
     always #(REF_PERIOD_PS / 2) ref_clk = ~ref_clk;
+
+    // The VCO sits on the channel of the target throughout
+    always @(target) fin = 25.0e6 * target;
 
     // ------------------------------------------------------------------------
     // Checks
@@ -61,6 +72,41 @@ module maid_cal_tb;
         return best;
     endfunction
 
+    // Rising edges after the settling time, judged as maid/lock.py judges a
+    // waveform. A dead or stuck output is a failure, not an error.
+    task automatic check_lock();
+        int  count = 0;
+        real nominal = 2.0e12 / fin;
+        real worst = 0.0;
+        real mean;
+
+        #(LOCK_SETTLE_NS * 1000.0);
+        fork
+            begin
+                while (count <= lock_periods) begin
+                    @(posedge out);
+                    rises[count] = $realtime;
+                    count++;
+                end
+            end
+            #(10.0 * (lock_periods + 1) * nominal);
+        join_any
+        disable fork;
+
+        if (count <= lock_periods) begin
+            check(1'b0, "model output toggles once injection is on");
+            return;
+        end
+        mean = (rises[lock_periods] - rises[0]) / lock_periods;
+        for (int i = 0; i < lock_periods; i++)
+            if ($abs(rises[i + 1] - rises[i] - nominal) > worst)
+                worst = $abs(rises[i + 1] - rises[i] - nominal);
+        locks++;
+        check($abs(mean - nominal) / nominal <= mean_limit && worst / nominal <= period_limit,
+              $sformatf("model locks at %.4f GHz (mean error %.4f %%, worst period %.3f %%)",
+                        fin / 1.0e9, 100.0 * $abs(mean - nominal) / nominal, 100.0 * worst / nominal));
+    endtask
+
     task automatic judge(input int value, input real began);
         real error_counts = $abs(tank.table_hz[code] / COUNT_HZ - value);
         real top    = tank.table_hz[0] / COUNT_HZ;
@@ -81,6 +127,8 @@ module maid_cal_tb;
         end
         if (done === 1'b1 && !out_of_range)
             reached[code] = 1'b1;
+        if (done === 1'b1 && out_of_range === 1'b0)
+            check_lock();
     endtask
 
     task automatic wait_done(input real limit_us);
@@ -101,6 +149,10 @@ module maid_cal_tb;
 
         if (!$value$plusargs("first=%d", first)) first = 160;
         if (!$value$plusargs("last=%d", last))   last  = 230;
+        if (!$value$plusargs("periods=%d", lock_periods) || lock_periods < 2 || lock_periods > 1000)
+            $fatal(1, "maid_cal_tb: +periods=2..1000 is missing");
+        if (!$value$plusargs("mean_limit=%f", mean_limit) || !$value$plusargs("period_limit=%f", period_limit))
+            $fatal(1, "maid_cal_tb: +mean_limit and +period_limit are missing");
 
         // reset test: outputs known while held in reset and after release
         #(1.5 * REF_PERIOD_PS);
@@ -175,6 +227,7 @@ module maid_cal_tb;
 
         $display("failures = %0d", failures);
         $display("checks = %0d", checks);
+        $display("lock_checks = %0d", locks);
         $display("codes_reached = %0d", $countones(reached));
         $display("reached_mask = %b", reached);
         $display("unknown_outputs = %0d", unknown);
