@@ -116,9 +116,8 @@ def edges(table, law, code, folder):
     found = dict(re.findall(r"^edge side=(low|high) fin_hz=(\S+)", done.stdout, re.M))
     if (done.returncode != 0 or "edges_done" not in done.stdout or "FATAL" in done.stdout + done.stderr
             or set(found) != {"low", "high"}):
-        raise EdgeError(f"edge search at code {code} failed: "
-                        + (done.stderr.strip() or done.stdout.strip().splitlines()[-1:] and
-                           done.stdout.strip().splitlines()[-1] or "no output"))
+        lines = (done.stdout + done.stderr).strip().splitlines()
+        raise EdgeError(f"edge search at code {code} failed: " + (lines[-1] if lines else "no output"))
     low, high = float(found["low"]), float(found["high"])
     if not (math.isfinite(low) and math.isfinite(high) and low < high):
         raise EdgeError(f"edge search at code {code} gave {low} and {high} Hz")

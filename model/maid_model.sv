@@ -53,8 +53,8 @@ module maid_model #(
     endfunction
 
     task automatic read_law(input string path);
-        int    file, got, line_code;
-        string line;
+        int    file, got, line_code, first;
+        string line, extra;
         real   values [0:4];
         bit    seen [0:1];
 
@@ -66,10 +66,13 @@ module maid_model #(
         while (!$feof(file)) begin
             line = "";
             got = $fgets(line, file);
-            if (got == 0 || line.len() == 0 || line[0] == "#" || line[0] == "\n")
+            first = 0;
+            while (first < line.len() && (line[first] == " " || line[first] == "\t"))
+                first++;
+            if (got == 0 || first >= line.len() || line[first] == "#" || line[first] == "\n")
                 continue;
-            got = $sscanf(line, "%d %f %f %f %f %f", line_code,
-                          values[0], values[1], values[2], values[3], values[4]);
+            got = $sscanf(line, "%d %f %f %f %f %f %s", line_code,
+                          values[0], values[1], values[2], values[3], values[4], extra);
             if (got != 6)
                 $fatal(1, "maid_model: %s: a data line needs code A K phi0 delta gamma: %s", path, line);
             if (line_code != 0 && line_code != 15)
@@ -155,8 +158,9 @@ module maid_model #(
         return gamma * $cos(psi) + a * $sin(psi) / (1.0 + k * $cos(psi));
     endfunction
 
-    // dphi/dt = 2 pi f0 (x - delta - g(phi - phi0)), x = (fin/2 - f0) / f0,
-    // f0 the free-running frequency of the code, phi in rad and t in s
+    // dphi/dt = 2 pi f0 (x - delta - g(phi - phi0)), with x = (fin/2 - f0) / f0
+    // the detuning, f0 the free-running frequency of the code, delta the
+    // centre offset, phi in rad and t in s
     function automatic real phi_rate(input real phase, input real f0, input real x);
         return 2.0 * PI * f0 * (x - delta - g(phase - phi0));
     endfunction

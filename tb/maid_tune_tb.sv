@@ -23,7 +23,8 @@ module maid_tune_tb;
         .code, .inj_en, .div_en, .done, .out_of_range
     );
 
-    maid_model tank (.code, .en, .div_en, .div16, .f_free);
+    // Injection stays off, so no law file is needed
+    maid_model tank (.code, .en, .div_en, .div16, .f_free, .fin(0.0), .inj_en(1'b0), .out());
 
     always #(REF_PERIOD_PS / 2) ref_clk = ~ref_clk;
 

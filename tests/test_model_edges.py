@@ -1,6 +1,8 @@
 # ============================================================================
 # test_model_edges.py  tests of the model's lock edges in Icarus
 # ============================================================================
+import subprocess
+
 import pytest
 
 from maid import model_edges, phase_law
@@ -36,3 +38,18 @@ def test_missing_table_fails(tmp_path):
 def test_short_table_fails(tmp_path):
     with pytest.raises(model_edges.EdgeError):
         model_edges.edges(TABLE[:15], law(0.0), 8, tmp_path)
+
+
+def test_injection_without_a_law_is_fatal(tmp_path):
+    binary = tmp_path / "edges.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary)]
+                   + [str(model_edges.ROOT / source) for source in model_edges.SOURCES], check=True)
+    table = tmp_path / "table.txt"
+    table.write_text("".join(f"{value:.6e}\n" for value in TABLE))
+    arguments = ["code=8", "periods=50", "settle_ns=20", "resolution=1e-4", "mean_limit=1e-3",
+                 "period_limit=0.05", "inner_hz=4.7e9", "outer_low_hz=4.4e9", "outer_high_hz=5.0e9",
+                 "start_low=0", "start_high=0"]
+    done = subprocess.run(["vvp", "-n", str(binary), f"+freq_table={table}"] + [f"+{a}" for a in arguments],
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert "no +law=FILE" in done.stdout + done.stderr
