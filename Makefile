@@ -6,23 +6,23 @@ CONFIG  := signoff/maid.toml
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: typ corners startup lockrange lockrange-rows calsweep tuning model outbuf stress crossings loopgain dr1 rtl flow plots test check clean layout core pex layout-plot
+.PHONY: typ corners startup lockrange lockrange-rows calsweep model-check tuning model outbuf stress crossings loopgain dr1 rtl flow plots test check clean layout core pex layout-plot
 
 # -----------------------------------------------------------------------------
 # Transistor runs
 # -----------------------------------------------------------------------------
 
-typ:
+typ: core
 	$(SIGNOFF) sim $(CONFIG) channels --corner tt
 
-corners:
+corners: core
 	$(SIGNOFF) sim $(CONFIG) channels
 
-startup tuning model outbuf:
+startup tuning model outbuf: core
 	$(SIGNOFF) sim $(CONFIG) $@
 
 # the fixed deck behind the lock_range row
-lockrange-rows:
+lockrange-rows: core
 	$(SIGNOFF) sim $(CONFIG) lockrange
 
 # -----------------------------------------------------------------------------
@@ -62,7 +62,7 @@ CODE        ?= 9
 EDGE_DIR     = $(RECORDS)/edges_code$(CODE)
 EDGE_CORNERS = $(if $(filter all,$(CORNERS)),$(ALL_CORNERS),$(if $(filter command line environment,$(origin CORNER)),$(CORNER),tt))
 
-lockrange:
+lockrange: core
 	@case "$(CODE)" in [0-9]|1[0-5]) ;; *) echo "CODE=$(CODE) is not an integer 0 to 15"; exit 1 ;; esac
 	rm -rf $(EDGE_DIR) && mkdir -p $(EDGE_DIR)
 	git describe --always --dirty > $(EDGE_DIR)/commit
@@ -74,13 +74,28 @@ lockrange:
 	done
 	$(PYTHON) benches/edges.py --record $(EDGE_DIR) doc/records/lockrange_code$(CODE).txt $(CODE) $(EDGE_CORNERS)
 
-calsweep:
+calsweep: core
 	rm -rf $(RECORDS)/calsweep && mkdir -p $(RECORDS)/calsweep
 	git describe --always --dirty > $(RECORDS)/calsweep/commit
 	printf '%s\n' $(ALL_CORNERS) | xargs -P 2 -I{} sh -c \
 	    '$(SIGNOFF) sim $(CONFIG) calsweep --corner {} --out $(RECORDS)/calsweep/{} \
 	        > $(RECORDS)/calsweep/{}.log 2>&1; echo $$? > $(RECORDS)/calsweep/{}.status'
 	$(PYTHON) benches/calsweep.py --record $(RECORDS)/calsweep doc/records/calsweep.txt $(ALL_CORNERS)
+
+# The model against the transistors at code 8, at one corner (tt unless
+# CORNER is given): the model bench and the edge bench side by side.
+CHECK_CORNER = $(if $(filter command line environment,$(origin CORNER)),$(CORNER),tt)
+CHECK_DIR    = $(RECORDS)/model_check
+
+model-check: core
+	rm -rf $(CHECK_DIR) && mkdir -p $(CHECK_DIR)/model $(CHECK_DIR)/edges
+	git describe --always --dirty > $(CHECK_DIR)/commit
+	( $(SIGNOFF) sim $(CONFIG) model --corner $(CHECK_CORNER) --out $(CHECK_DIR)/model/$(CHECK_CORNER) \
+	      > $(CHECK_DIR)/model/$(CHECK_CORNER).log 2>&1; echo $$? > $(CHECK_DIR)/model/$(CHECK_CORNER).status ) & \
+	( CODE=8 $(SIGNOFF) sim $(CONFIG) edges --corner $(CHECK_CORNER) --out $(CHECK_DIR)/edges/$(CHECK_CORNER) \
+	      > $(CHECK_DIR)/edges/$(CHECK_CORNER).log 2>&1; echo $$? > $(CHECK_DIR)/edges/$(CHECK_CORNER).status ) & \
+	wait
+	$(PYTHON) benches/model_check.py $(CHECK_DIR) doc/records/model_check_$(CHECK_CORNER).txt $(CHECK_CORNER)
 
 # -----------------------------------------------------------------------------
 # Logic on the model

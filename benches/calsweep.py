@@ -13,7 +13,7 @@ LAST = 200
 
 def main():
     corner = mb.Corner()
-    print(f"core netlist: {edges.core_netlist(corner)}")
+    print(f"core netlist: {mb.core_netlist(corner)}")
     table = mb.sweep(corner)
     results = mb.calibrate(corner.folder, table, FIRST, LAST)
     for result in results:

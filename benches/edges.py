@@ -79,16 +79,11 @@ def find_edge(judge, start, direction, step=STEP, resolution=RESOLUTION, most_st
 # Whole circuit on the transistors
 # ----------------------------------------------------------------------------
 
-def core_netlist(corner):
-    cells = mb.subcircuits([corner.netlist])
-    return "schematic" if "maid_lc" in cells and "maid_bank" in cells else "extracted"
-
-
 def main():
     code = bank_code(os.environ.get("CODE"))
     corner = mb.Corner()
     print(f"bank code {code}, corner {corner.name}")
-    print(f"core netlist: {core_netlist(corner)}")
+    print(f"core netlist: {mb.core_netlist(corner)}")
 
     table = mb.sweep(corner)
     centre = 2 * table[code]

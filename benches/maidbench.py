@@ -51,6 +51,12 @@ class Corner:
         self.name = os.environ["SIGNOFF_CORNER"]
 
 
+def core_netlist(corner):
+    """Which netlist of maid_core the run simulates."""
+    cells = subcircuits([corner.netlist])
+    return "schematic" if "maid_lc" in cells and "maid_bank" in cells else "extracted"
+
+
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------

@@ -1,26 +1,41 @@
 # ============================================================================
-# model.py  lock model fit at codes 0 and 15, held at code 8
+# model.py  lock law fit at codes 0 and 15, held at code 8
 # ============================================================================
-"""Fits the phase law of the locked tank at codes 0 and 15 and checks the
-model's lock edges at code 8 on the transistors.
+"""Fits the strong-injection phase law (maid/phase_law.py) to locked runs of
+the whole circuit at codes 0 and 15, and holds the transistors at code 8 to
+the edges of maid_model.sv run in Icarus with the fitted law.
 
-First form of the law (Adler, with a centre offset):
-    x = delta + a sin(phi - phi0),    x = (fin/2 - f0) / f0
-where f0 is the free-running frequency of the code from the sweep, phi the
-tank's phase against the injection drive (vinj), a the half-width and
-delta the centre offset. It is linear in (delta, a cos phi0, -a sin phi0).
-The model interpolates a and delta in tank capacitance (1/f0^2).
+The detuning is x = (fin/2 - f0)/f0, with f0 the code's free-running
+frequency from the sweep. The tank's phase is taken against the injection
+drive at the core's vinj pin, which reaches the mixer gate through a
+capacitive divider (XCmg against the gate), so it carries the gate's phase.
+
+Each side's first estimate of its edge comes from two runs far outside the
+lock range. There the tank beats, and for the first-form law the beat
+Omega = f0 sqrt((x - delta)^2 - a^2) gives
+    delta = (B_low - B_high) / (4 P),   a^2 = (P - delta)^2 - B_high,
+with the probes at x = +P and -P and B = (Omega/f0)^2. Two fitting runs a
+side reach 0.45 and 0.9 of each side's estimate, and a third goes to 0.95
+of the edges of a first-form fit of those four, because the probes' sine
+law underestimates the edges of a strongly injected tank.
 """
 
+import math
 import sys
 
 import numpy as np
 
 import maidbench as mb
+from maid import model_edges, phase_law
 
-FIRST_HALF_WIDTH = 0.03
-DETUNINGS = (-0.8, -0.4, 0.0, 0.4, 0.8)
 FIT_CODES = (0, 15)
+PROBE = 0.12
+SHARES = (0.45, 0.9)
+RETRY_SHARE = 0.7
+REFINE_SHARE = 0.95
+SIDES = ("lo", "hi")
+PROBE_STOP = 36e-9
+RESIDUAL_LIMIT = 0.003
 CAL_ERROR = 0.012
 CHANNEL_OFFSET = 0.005
 EDGE_STEP = 0.01
@@ -28,66 +43,187 @@ EDGE_STEP = 0.01
 # Half the smallest free-running swing of the design (0.20 V peak
 # differential at code 15, ss_hot), and many times a dead tank's noise.
 LIVE_TANK_V = 0.1
+INJECTION = "xdut.vinj"
 
 
-def fit(points):
-    """Least-squares fit of x = delta + p sin(phi) + q cos(phi)."""
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def detuned(corner, table, code, x, tag, stop=mb.LOCK_STOP):
+    """Locked run at detuning x; adds the phase, or the beat when unlocked."""
+    fin = 2 * table[code] * (1 + x)
+    result = mb.locked_run(corner, tag, code, fin, extra_save=INJECTION,
+                           extra_control=f"wrdata inj.txt v({INJECTION})", stop=stop)
+    folder = corner.folder / tag
+    result["x"] = x
+    result["fin"] = fin
+    result["phase"] = None
+    result["beat"] = None
+    if result["verdict"] == mb.lock.LOCKED:
+        result["phase"] = mb.locked_phase(folder, fin, after=stop - mb.LOCK_WINDOW)
+    else:
+        mb.lock.require_live(result, result["tank_amplitude"], LIVE_TANK_V)
+        result["beat"] = abs(fin / 2 - mean_frequency(folder, corner.vdd, stop))
+    return result
+
+
+def mean_frequency(folder, vdd, stop):
+    """Mean output frequency over the measured window."""
+    time, value = mb.lock.read_waveform(folder / "out.txt")
+    rises = mb.lock.crossings(time, value, vdd / 2, rising=True)
+    rises = rises[rises > stop - mb.LOCK_WINDOW]
+    if rises.size < 10:
+        raise mb.BenchError(f"{folder.name}: {rises.size} output edges in the window")
+    return (rises.size - 1) / (rises[-1] - rises[0])
+
+
+def first_estimate(f0, high, low):
+    """Edges (x_low, x_high) from the two probe runs.
+
+    A probe that locked bounds its own side, and the other side is then
+    taken as its mirror about f0.
+    """
+    if high["beat"] is not None and low["beat"] is not None:
+        b_high, b_low = (high["beat"] / f0) ** 2, (low["beat"] / f0) ** 2
+        delta = (b_low - b_high) / (4 * PROBE)
+        square = (PROBE - delta) ** 2 - b_high
+        if square <= 0:
+            raise mb.BenchError("the probe runs give no lock range")
+        return delta - math.sqrt(square), delta + math.sqrt(square)
+    if high["beat"] is None and low["beat"] is None:
+        return low["x"], high["x"]
+    bound = high["x"] if high["beat"] is None else -low["x"]
+    return -bound, bound
+
+
+def first_form_edges(points):
+    """Edges delta -/+ a of the first-form law x = delta + a sin(phi - phi0)."""
+    if len(points) < 3:
+        raise mb.BenchError(f"{len(points)} locked fitting runs, 3 needed for a first form")
     x = np.array([p[0] for p in points])
     phi = np.array([p[1] for p in points])
     matrix = np.column_stack([np.ones_like(phi), np.sin(phi), np.cos(phi)])
     (delta, p, q), *_ = np.linalg.lstsq(matrix, x, rcond=None)
-    residual = float(np.sqrt(np.mean((matrix @ np.array([delta, p, q]) - x) ** 2)))
-    return {"delta": float(delta), "a": float(np.hypot(p, q)),
-            "phi0": float(np.arctan2(-q, p)), "residual": residual}
+    a = float(np.hypot(p, q))
+    return float(delta) - a, float(delta) + a
 
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
 
 def main():
     corner = mb.Corner()
+    print(f"core netlist: {mb.core_netlist(corner)}")
     table = mb.sweep(corner)
     for code in (0, 8, 15):
         print(f"f_code{code}_ghz = {table[code] / 1e9:.5f}")
 
-    runs = [(code, d) for code in FIT_CODES for d in DETUNINGS]
+    # first estimate of each side
+    probes = [(code, sign) for code in FIT_CODES for sign in (1, -1)]
+    probed = mb.parallel(lambda item: detuned(corner, table, item[0], item[1] * PROBE,
+                                              f"probe_{item[0]}_{SIDES[item[1] > 0]}", stop=PROBE_STOP),
+                         probes)
+    estimates = {}
+    for code in FIT_CODES:
+        high, low = [r for (c, _), r in zip(probes, probed) if c == code]
+        estimates[code] = first_estimate(table[code], high, low)
+        print(f"estimate_low_code{code}_pct = {100 * estimates[code][0]:.4g}")
+        print(f"estimate_high_code{code}_pct = {100 * estimates[code][1]:.4g}")
+
+    # fitting runs out to 0.9 of each side's estimate
+    plan = [(code, side, share) for code in FIT_CODES for side in (0, 1) for share in SHARES]
 
     def fitting(item):
-        code, d = item
-        fin = 2 * table[code] * (1 + d * FIRST_HALF_WIDTH)
-        tag = f"fit_{code}_{int(round(d * 10)):+d}"
-        result = mb.locked_run(corner, tag, code, fin, f_noise=fin / 2,
-                               extra_save="xdut.vinj", extra_control="wrdata inj.txt v(xdut.vinj)")
-        folder = corner.folder / tag
-        result["phase"] = mb.locked_phase(folder, fin) if result["verdict"] == mb.lock.LOCKED else None
-        return item, fin, result
+        code, side, share = item
+        x = share * estimates[code][side]
+        tag = f"fit_{code}_{SIDES[side]}{int(round(share * 100))}"
+        result = detuned(corner, table, code, x, tag)
+        if result["phase"] is None:
+            result = detuned(corner, table, code, RETRY_SHARE * x, tag + "_retry")
+        return item, result
 
-    laws = {}
-    fitted = mb.parallel(fitting, runs)
+    fitted = mb.parallel(fitting, plan)
+
+    # one run a side near the edges of a first-form fit of those runs
+    outer = {}
     for code in FIT_CODES:
-        points = []
-        for (c, d), fin, result in fitted:
-            if c != code:
-                continue
-            print(f"fit_index_{code}_{int(round(d * 10)):+d} = {result['lock_index']:.4g}")
-            if result["phase"] is not None:
-                points.append(((fin / 2 - table[code]) / table[code], result["phase"]))
-        if len(points) < 3:
-            raise mb.BenchError(f"code {code}: {len(points)} locked fitting runs, 3 needed")
-        law = fit(points)
-        laws[code] = law
-        print(f"half_width_code{code}_pct = {100 * law['a']:.4g}")
-        print(f"centre_offset_code{code}_pct = {100 * law['delta']:.4g}")
-        print(f"fit_residual_code{code}_pct = {100 * law['residual']:.4g}")
-        margin = law["a"] - abs(law["delta"]) - CAL_ERROR - CHANNEL_OFFSET
+        locked = [r for (c, _, _), r in fitted if c == code and r["phase"] is not None]
+        low, high = first_form_edges([(r["x"], r["phase"]) for r in locked])
+        outer[code] = (low, high)
+        print(f"first_form_low_code{code}_pct = {100 * low:.4g}")
+        print(f"first_form_high_code{code}_pct = {100 * high:.4g}")
+
+    def refining(item):
+        code, side = item
+        x = REFINE_SHARE * outer[code][side]
+        tag = f"fit_{code}_{SIDES[side]}{int(round(REFINE_SHARE * 100))}"
+        result = detuned(corner, table, code, x, tag)
+        if result["phase"] is None:
+            inner = max(SHARES) * estimates[code][side]
+            result = detuned(corner, table, code, 0.5 * (x + inner), tag + "_retry")
+        return (code, side, REFINE_SHARE), result
+
+    fitted += mb.parallel(refining, [(code, side) for code in FIT_CODES for side in (0, 1)])
+
+    # the law, in one phase orientation for both codes
+    law, points, sign = {}, {}, None
+    for code in FIT_CODES:
+        runs = [r for (c, _, _), r in fitted if c == code]
+        runs += [r for (c, _), r in zip(probes, probed) if c == code]
+        points[code] = [(r["x"], r["phase"]) for r in runs if r["phase"] is not None]
+        for (c, side, share), r in fitted:
+            if c == code:
+                name = f"code{code}_{SIDES[side]}{int(round(share * 100))}"
+                print(f"fit_x_{name}_pct = {100 * r['x']:.4g}")
+                print(f"fit_index_{name} = {r['lock_index']:.4g}")
+        try:
+            params, residual, sign = phase_law.fit(points[code], sign=sign)
+        except phase_law.LawError as error:
+            raise mb.BenchError(f"code {code}: {error}") from error
+        law[code] = params
+        print(f"fit_points_code{code} = {len(points[code])}")
+        print(f"fit_residual_code{code}_pct = {100 * residual:.4g}")
+        print(f"fit_sign_code{code} = {sign}")
+        for name in phase_law.NAMES:
+            print(f"law_{name}_code{code} = {params[name]:.6g}")
+        if residual > RESIDUAL_LIMIT:
+            raise mb.BenchError(f"code {code}: fit residual {100 * residual:.3g} % over "
+                                f"{100 * RESIDUAL_LIMIT:.3g} %")
+
+    law_path = corner.folder / "law.txt"
+    phase_law.write_law(law_path, law, comments=[f"fitted at {corner.name}"])
+    mb.write_table(corner.folder / "freq_table.txt", table)
+
+    # the model's edges at the fitting codes against the transistors' own
+    edges = {}
+    for code in (0, 15, 8):
+        try:
+            edges[code] = model_edges.edges(table, law_path, code, corner.folder / f"model_edges_{code}")
+        except model_edges.EdgeError as error:
+            raise mb.BenchError(str(error)) from error
+        low, high = edges[code]
+        print(f"model_edge_low_code{code}_pct = {100 * (low / (2 * table[code]) - 1):.4g}")
+        print(f"model_edge_high_code{code}_pct = {100 * (high / (2 * table[code]) - 1):.4g}")
+    for code in FIT_CODES:
+        low, high = edges[code]
+        locked = [x for x, _ in points[code]]
+        print(f"transistor_lowest_lock_code{code}_pct = {100 * min(locked):.4g}")
+        print(f"transistor_highest_lock_code{code}_pct = {100 * max(locked):.4g}")
+        outside = sum(not (low <= 2 * table[code] * (1 + x) <= high) for x in locked)
+        print(f"fit_points_outside_model_code{code} = {outside}")
+        if outside:
+            raise mb.BenchError(f"code {code}: {outside} locked fitting points lie outside the model's edges")
+        x_low, x_high = low / (2 * table[code]) - 1, high / (2 * table[code]) - 1
+        margin = min(x_high, -x_low) - CAL_ERROR - CHANNEL_OFFSET
         print(f"lock_margin_code{code}_pct = {100 * margin:.4g}")
 
-    # code 8 in tank capacitance between the fitting codes
-    share = (table[8] ** -2 - table[0] ** -2) / (table[15] ** -2 - table[0] ** -2)
-    a8 = laws[0]["a"] + share * (laws[15]["a"] - laws[0]["a"])
-    d8 = laws[0]["delta"] + share * (laws[15]["delta"] - laws[0]["delta"])
-    low_edge = 2 * table[8] * (1 + d8 - a8)
-    high_edge = 2 * table[8] * (1 + d8 + a8)
+    low_edge, high_edge = edges[8]
     print(f"model_edge_low_ghz = {low_edge / 1e9:.5f}")
     print(f"model_edge_high_ghz = {high_edge / 1e9:.5f}")
 
+    # code 8 on the transistors, 1 % inside and outside the model's edges
     checks = {
         "inside_low": low_edge * (1 + EDGE_STEP),
         "inside_high": high_edge * (1 - EDGE_STEP),
@@ -97,7 +233,7 @@ def main():
 
     def at_code8(item):
         name, fin = item
-        return name, mb.locked_run(corner, f"code8_{name}", 8, fin, f_noise=fin / 2)
+        return name, mb.locked_run(corner, f"code8_{name}", 8, fin)
 
     results = dict(mb.parallel(at_code8, list(checks.items())))
     for name, result in results.items():
@@ -124,6 +260,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except mb.BenchError as error:
+    except (mb.BenchError, mb.lock.InvalidWaveform) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,16 +1,56 @@
 # ============================================================================
 # stress.py  terminal differences of every MOS, locked at 4.8 GHz
 # ============================================================================
+import os
+import pathlib
+import re
 import sys
 
 import maidbench as mb
 
 TARGET = 192
 CORE_BLOCKS = ("maid_lc", "maid_bank")
+BLOCKS = ("xcore", "xinj", "xout", "xdiv")
+RATING_CARD = "sky130_fd_pr__nfet_01v8__tt.pm3.spice"
+BREAKDOWN = re.compile(r"^\+?\s*bvs\s*=\s*([-+0-9.eE]+)", re.M)
+
+
+def junction_rating():
+    """Junction breakdown bvs of the kit's typical nfet_01v8 card, in volts.
+
+    The kit states no maximum junction reverse bias for its 1.8 V devices,
+    so the breakdown parameter of the model card is the nearest rating.
+    """
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise mb.BenchError("PDK_ROOT unset: no model card for the junction rating")
+    card = pathlib.Path(root) / "sky130A" / "libs.ref" / "sky130_fd_pr" / "spice" / RATING_CARD
+    try:
+        values = {float(value) for value in BREAKDOWN.findall(card.read_text())}
+    except OSError as error:
+        raise mb.BenchError(f"{card}: unreadable ({error.strerror})") from error
+    if len(values) != 1:
+        raise mb.BenchError(f"{card}: expected one bvs value, found {sorted(values) or 'none'}")
+    return values.pop(), card
+
+
+def block_review(devices):
+    """ngspice lines that print the worst oxide figure of each block."""
+    lines = []
+    for block in BLOCKS:
+        members = [index for index, device in enumerate(devices) if device[0].startswith(f"xdut.{block}.")]
+        if not members:
+            raise mb.BenchError(f"no MOS under xdut.{block}")
+        lines.append(f"let worst_{block} = stress_{members[0]}")
+        for index in members[1:]:
+            lines += [f"if stress_{index} > worst_{block}", f"  let worst_{block} = stress_{index}", "end"]
+        lines.append(f'echo "stress_v_{block} = $&worst_{block}"')
+    return "\n".join(lines)
 
 
 def main():
     corner = mb.Corner()
+    rating, card = junction_rating()
 
     # The review names every device and inner net of the core, which an
     # extracted core renumbers, so it runs on the schematic alone.
@@ -27,13 +67,26 @@ def main():
         code = int(result["code"])
     print(f"code_target{TARGET} = {code}")
 
+    # The per-block lines read the review's own vectors, so they run after it.
+    review, names = mb.stress_control(devices)
     fin = TARGET * 25e6
-    result = mb.locked_run(corner, "stress", code, fin, stress=devices)
+    result = mb.locked_run(corner, "stress", code, fin, extra_save=mb.stress_nodes(devices),
+                           extra_control=review + "\n" + block_review(devices))
+    wanted = ["stress_v", "stress_device", "junction_v"] + [f"stress_v_{block}" for block in BLOCKS]
+    absent = [key for key in wanted if key not in result]
+    if absent:
+        raise mb.BenchError("stress figures missing: " + ", ".join(absent))
+
     print(f"lock_index_4g8 = {result['lock_index']:.4g}")
-    print(f"stress_at: {result['stress_name']}")
+    print(f"stress_at: {names[int(result['stress_device'])]}")
+    print(f"junction_rating: bvs of {card.name}")
     mb.report({
         "stress_v": result["stress_v"],
+        **{f"stress_v_{block}": result[f"stress_v_{block}"] for block in BLOCKS},
         "junction_v": result["junction_v"],
+        "junction_bvs_v": rating,
+        "duty_pct": result["duty_pct"],
+        "power_mw": result["power_mw"],
         "devices": len(devices),
     })
 

@@ -27,9 +27,9 @@ the fix that the circuits carry and the test or run that covers it.
      - Mixer reaches the tank through MIM capacitors of 1 pF or more, with
        drain and source biased through res_high_po. Its gate is biased from
        an lvt replica so that its gate-source voltage sits at threshold.
-     - lockrange at every corner. The run with vinj removed (share of the
-       voltage injection at ss_cold and ff_hot) has not been made yet and is
-       listed in signoff/pending.
+     - lockrange and core_lock_range at every corner. make dr1 records the
+       lock edges at code 8 with each injection removed, at ss_cold and
+       ff_hot (doc/records/dr1_injection_share.txt).
    * - DR-2
      - A square-law tail with 0.2 V overdrive, driven with 0.25 to 0.3 V at
        twice the output frequency, rectifies to 1.8 to 2.1 times its current,
@@ -44,9 +44,9 @@ the fix that the circuits carry and the test or run that covers it.
        2.4 GHz gives a loop gain of 1.1 to 1.2 and start-up takes 32 to 65 ns.
      - high
      - Loop gain gm Rp/2 of 1.4 or more at code 15, ss_hot.
-     - startup row at codes 0 and 15, every corner. The LC block bench
-       gives 1.364 at code 15 and ss_hot with the 2.8 mA tail, which is
-       listed in signoff/pending.
+     - startup row at codes 0 and 15, every corner, on the extracted core.
+       make loopgain gives 1.65 at code 15 and ss_hot with the finger-true
+       pair (see DR-13).
    * - DR-4
      - A sine-law fit of three phases at 1 % detuning hides the phase offset
        and the strong-injection form, so the model's edges land up to 1.7 %
@@ -55,9 +55,8 @@ the fix that the circuits carry and the test or run that covers it.
      - Five detunings out to 0.8 of a first half-width at each fitting code,
        phase taken at the core, fit with phase offset, centre offset and K.
      - code8_inside and code8_outside, every corner. The model bench fits
-       the first (Adler) form with phase and centre offset at five
-       detunings, with the phase taken at the buffer's vinj output. The fit
-       of K and the phase at the mixer gate are listed in signoff/pending.
+       the strong-injection law with phase offset, centre offset, K and an
+       edge term, and prints and bounds its residual (see DR-17).
    * - DR-5
      - A dead or truncated run reads as "failed to lock" and passes
        code8_outside.
@@ -85,18 +84,18 @@ the fix that the circuits carry and the test or run that covers it.
        tail gate by 0.25 V or more, so the tail stops or surges.
      - medium
      - inj_en steers the current into a dummy pair on the same loads.
-     - channels locked runs enable injection at 10 ns. The recorded run of
-       the tail-gate level across both inj_en edges is listed in
-       signoff/pending.
+     - channels locked runs (injection enabled at 2 ns). The tail-gate
+       level across both inj_en edges is recorded in
+       doc/records/dr8_tail_gate.txt (141 mV at most at tt).
    * - DR-9
      - Off bank switches with nodes at vdd see about 2.2 V gate to drain at
        ff_cold.
      - medium
      - Off switch nodes held near 1.0 V by a res_high_po divider. Terminal
        differences of 1.98 V at most on the ff_cold locked runs.
-     - The channels bench prints the worst gate-source, gate-drain or
-       drain-source difference (stress_v, with its device) and the worst
-       junction reverse bias (junction_v) of the 4.8 GHz run at every corner.
+     - The stress bench (make stress, on the schematic at ff_cold and
+       ff_hot) prints the worst terminal difference of each block and the
+       worst junction reverse bias (see DR-11).
    * - DR-10
      - Injection moves the lock centre away from the counted free-running
        frequency, which the 1.2 % + 0.5 % budget left out.
@@ -135,8 +134,8 @@ A second reading of the plan and the specification found the cases below.
      - medium
      - tune_top and tune_bottom are to be held on the extracted core at all
        five corners with the startup bench.
-     - Not built yet. The layout and its configuration are listed in
-       signoff/pending together with this rule.
+     - signoff/maid.toml gives maid_core its layout key, so tune_top,
+       tune_bottom and startup run on the extracted core at every corner.
    * - R2-3
      - Two runs outside the model's edges feed one figure. Taking the larger
        index passes a model whose one edge is 3 % too low.

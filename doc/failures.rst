@@ -311,3 +311,35 @@ at tt (lockrange, startup and channels, extracted core, 2026-12-23). The
 loop gain at code 15 and ss_hot with the finger-true pair is 1.65 (make
 loopgain, schematic). This is the second attempt for core_lock_range and
 extracted_rows, and it closes both.
+
+3.10 Output-stage overshoot, second and third attempts
+------------------------------------------------------
+
+The whole circuit locked at 4.8 GHz still puts 2.056 V across the output
+stage's out driver at ff_cold (make stress, schematic, 2026-12-23, on the
+core of 3.9). At a 1.98 V supply any node that a device holds at a rail
+is pushed past that rail by the gate-drain feed-through of the next edge,
+by about the feed-through capacitance times the slew times the holding
+resistance, so the limit leaves no room for overshoot at all.
+
+The second attempt, in a working copy, fed the output stage's inverters
+and drivers from local rails through res_high_po resistors, each with
+its own MIM to vss, so that the rails sat about 0.09 V inside the supply
+and the overshoot stayed within vdd and vss. The output stage fell to
+1.954 V at ff_cold, but the whole circuit still reached 2.051 V in the
+injection buffer at the inj_en edge, 1.991 V in the core and 1.988 V in
+the parked divider. The weaker pull-up of the local rails dropped the
+duty cycle at ss_cold from 48.3 % to 44.4 %, and wider pfets (XMp3 4 um,
+XMpo 8 um) brought it back only to 46.2 % (stress bench, schematic,
+ss_cold). A single MIM across both local rails first pushed the upper
+rail 50 mV above vdd. The third attempt isolated the parked clock gate
+with a series nfet and a small keeper, which brought the divider to
+1.985 V at ff_cold but stopped it dividing at 3 GHz at ss_hot, and cut
+clk's swing at ss_cold to 1.45 V.
+
+Neither was adopted, because neither closes the limit and the second
+costs margin on the binding duty row. The finding stays open in
+signoff/pending (dr11_stress) with the three attempts (3.1 and 3.3 are
+the first). Closing it needs rails held inside the supply for every
+block with rail-to-rail nodes (output stage, injection buffer switches
+and divider), with the duty cycle held at ss_cold.

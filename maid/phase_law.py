@@ -22,6 +22,9 @@ CODES = (0, 15)
 K_LIMIT = 0.95
 MIN_POINTS = 6
 SEARCH_POINTS = 1 << 16
+GAMMA_GAIN = 0.5
+SIGN_MARGIN = 0.9
+RESIDUAL_FLOOR = 1e-7
 
 
 class LawError(Exception):
@@ -144,22 +147,28 @@ def write_law(path, law, comments=()):
 # Fit
 # ----------------------------------------------------------------------------
 
-def _solve(x, phi, k, phi0):
+def _solve(x, phi, k, phi0, with_gamma=True):
     """Least squares of x on (delta, gamma, A) at one K and phi0."""
     psi = phi - phi0
-    matrix = np.column_stack([np.ones_like(psi), np.cos(psi), np.sin(psi) / (1.0 + k * np.cos(psi))])
+    columns = [np.ones_like(psi), np.sin(psi) / (1.0 + k * np.cos(psi))]
+    if with_gamma:
+        columns.append(np.cos(psi))
+    matrix = np.column_stack(columns)
     solution, _, rank, _ = np.linalg.lstsq(matrix, x, rcond=None)
-    if rank < 3:
+    if rank < len(columns):
         return math.inf, solution
-    return float(np.sqrt(np.mean((matrix @ solution - x) ** 2))), solution
+    residual = float(np.sqrt(np.mean((matrix @ solution - x) ** 2)))
+    delta, a = solution[0], solution[1]
+    gamma = solution[2] if with_gamma else 0.0
+    return residual, (delta, gamma, a)
 
 
-def _fit_one(x, phi):
+def _fit_one(x, phi, with_gamma=True):
     # coarse grid
     best = (math.inf, 0.0, 0.0)
     for k in np.linspace(-0.9, 0.9, 19):
         for phi0 in np.linspace(0.0, 2.0 * np.pi, 72, endpoint=False):
-            residual, _ = _solve(x, phi, k, phi0)
+            residual, _ = _solve(x, phi, k, phi0, with_gamma)
             if residual < best[0]:
                 best = (residual, float(k), float(phi0))
 
@@ -171,7 +180,7 @@ def _fit_one(x, phi):
             if abs(k) > K_LIMIT:
                 continue
             for phi0 in phi_best + step_phi * np.arange(-2, 3):
-                trial, _ = _solve(x, phi, k, phi0)
+                trial, _ = _solve(x, phi, k, phi0, with_gamma)
                 if trial < best[0]:
                     best = (trial, float(k), float(phi0))
         step_k /= 2.0
@@ -180,7 +189,7 @@ def _fit_one(x, phi):
     residual, k, phi0 = best
     if not math.isfinite(residual):
         raise LawError("the fitting points do not determine the law")
-    _, (delta, gamma, a) = _solve(x, phi, k, phi0)
+    _, (delta, gamma, a) = _solve(x, phi, k, phi0, with_gamma)
     params = {"A": float(a), "K": k, "phi0": phi0, "delta": float(delta), "gamma": float(gamma)}
 
     # the same g with a positive half-width
@@ -191,12 +200,27 @@ def _fit_one(x, phi):
     return params, residual
 
 
-def fit(points):
+def _fit_law(x, phi):
+    """The law with gamma only where the points need it.
+
+    Near K = 0 the gamma term is a rotation of the sine term, so on a few
+    points a free gamma trades against phi0 and A. gamma is kept only where
+    it cuts the residual by GAMMA_GAIN and stays below A.
+    """
+    plain, residual_plain = _fit_one(x, phi, with_gamma=False)
+    full, residual_full = _fit_one(x, phi, with_gamma=True)
+    if residual_full < GAMMA_GAIN * residual_plain - RESIDUAL_FLOOR and abs(full["gamma"]) < full["A"]:
+        return full, residual_full
+    return plain, residual_plain
+
+
+def fit(points, sign=None):
     """Fit the law to locked points (x, phi).
 
-    The measured phase may run against phi, so both signs are fitted and the
-    lower residual is kept (plus on a tie). Returns (params, residual, sign),
-    where the law holds for phi = sign x measured phase.
+    The measured phase may run against phi, so both signs are fitted and
+    plus is kept unless minus fits clearly better, or sign is given. Returns
+    (params, residual, sign), where the law holds for phi = sign x measured
+    phase.
     """
     try:
         rows = sorted((float(x), float(phi)) for x, phi in points)
@@ -209,9 +233,19 @@ def fit(points):
         raise LawError("a fitting point is not finite")
     x, phi = data[:, 0], data[:, 1]
 
-    plus, residual_plus = _fit_one(x, phi)
-    minus, residual_minus = _fit_one(x, -phi)
-    if residual_minus < residual_plus:
+    if sign not in (None, 1, -1):
+        raise LawError(f"sign {sign} is neither 1 nor -1")
+    if sign is not None:
+        params, residual = _fit_law(x, sign * phi)
+        if params["A"] <= 0:
+            raise LawError("the fit found no lock law")
+        return params, residual, sign
+    plus, residual_plus = _fit_law(x, phi)
+    minus, residual_minus = _fit_law(x, -phi)
+    # Mirroring the phase with K, gamma and phi0 gives the same edges, so
+    # the minus sign is taken only where it fits clearly better. This keeps
+    # the laws of both fitting codes in one orientation for interpolation.
+    if residual_minus < SIGN_MARGIN * residual_plus - RESIDUAL_FLOOR:
         params, residual, sign = minus, residual_minus, -1
     else:
         params, residual, sign = plus, residual_plus, 1

@@ -86,12 +86,23 @@ def test_fit_recovers_a_known_law():
 
 
 def test_fit_takes_the_phase_either_way():
+    # the mirrored phase fits a mirrored law with the same edges
     points = stable_points(LAW)
     forward = phase_law.fit(points)
     backward = phase_law.fit([(x, -phi) for x, phi in points])
-    assert (forward[2], backward[2]) == (1, -1)
-    assert backward[0] == pytest.approx(forward[0], abs=1e-9)
-    assert backward[1] == pytest.approx(forward[1], abs=1e-12)
+    assert backward[1] < 1e-6
+    for ours, theirs in zip(phase_law.edges(backward[0]), phase_law.edges(forward[0])):
+        assert ours == pytest.approx(theirs, abs=2e-4)
+    given = phase_law.fit([(x, -phi) for x, phi in points], sign=-1)
+    assert given[2] == -1
+    assert given[0]["A"] == pytest.approx(forward[0]["A"], rel=0.01)
+    assert given[0]["phi0"] == pytest.approx(forward[0]["phi0"], abs=0.01)
+
+
+def test_gamma_left_out_where_the_points_do_not_need_it():
+    params, _, _ = phase_law.fit(stable_points(dict(LAW, gamma=0.0)))
+    assert params["gamma"] == 0.0
+    assert params["A"] == pytest.approx(LAW["A"], rel=0.01)
 
 
 def test_fit_ignores_the_order_of_points():
