@@ -49,7 +49,7 @@ crossings:
 loopgain:
 	$(SIGNOFF) sim $(BLOCKS) loop
 
-dr1:
+dr1: core
 	$(PYTHON) benches/dr1_share.py --corner $(CORNER)
 
 # Lock edges at one code by bisection, and calibration of every target. Each

@@ -26,22 +26,25 @@ BLOCKS = ("maid_core", "maid_injbuf", "maid_outbuf", "maid_tspc16")
 KIT_CELL_NAMES = ("sky130_fd_sc_hd__inv_4",)
 
 STEP = 0.005
-CASE_RUNS = 12
+CASE_RUNS = 14
 LOCK_STOP = 40e-9
 LIVE_TANK_V = 0.1
 
 # Each case names the coupling capacitors that are moved off the buffer
 # onto their gate's own bias side: the mixer gate's XRmg end (vmb) or the
-# tail gate's XRtg end (ni).
+# tail gate's XRtg end (ni). On the extracted core a capacitor is found by
+# its two nets, the core's pin and the gate net.
 CASES = {
     "voltage only": {"XCtg": ("iinj", "ni")},
     "current only": {"XCmg": ("vinj", "vmb")},
     "both":         {},
 }
+GATE_NET = {"XCtg": "xlc_tg", "XCmg": "xlc_mg"}
+EXTRACTED = ROOT / "build" / "pex" / "maid_core.spice"
 
 # First step of each side, lower and upper, near the edges seen at ss_cold
-# on the schematic, so that a case's runs reach both edges.
-FIRST_STEP = {"voltage only": (9, 4), "current only": (4, 4), "both": (12, 8)}
+# on the extracted core, so that a case's runs reach both edges.
+FIRST_STEP = {"voltage only": (8, 5), "current only": (5, 4), "both": (14, 10)}
 
 
 class ShareError(Exception):
@@ -109,15 +112,34 @@ def retie(text, instance, old, new):
     return text[:match.start()] + line + text[match.end():]
 
 
-def netlist_copy(folder, moves):
+def retie_extracted(text, pin, gate, new):
+    """Move the pin end of the extracted MIM between pin and gate to new."""
+    pattern = re.compile(rf"^(X\S+\s+)({pin}\s+{gate}|{gate}\s+{pin})(\s+sky130_fd_pr__cap_mim_m3_1\s.*)$", re.M)
+    found = pattern.findall(text)
+    if len(found) != 1:
+        raise ShareError(f"extracted core: {len(found)} MIM capacitors between {pin} and {gate}")
+    match = pattern.search(text)
+    nets = match.group(2).split()
+    nets = [new if net == pin else net for net in nets]
+    line = f"{match.group(1)}{nets[0]} {nets[1]}{match.group(3)}"
+    return text[:match.start()] + line + text[match.end():]
+
+
+def netlist_copy(folder, moves, extracted):
     spice = folder / "spice"
     if spice.exists():
         shutil.rmtree(spice)
     shutil.copytree(ROOT / "spice", spice)
-    lc = (spice / "maid_lc.spice").read_text()
-    for instance, (old, new) in moves.items():
-        lc = retie(lc, instance, old, new)
-    (spice / "maid_lc.spice").write_text(lc)
+    if extracted:
+        core = EXTRACTED.read_text()
+        for instance, (old, new) in moves.items():
+            core = retie_extracted(core, old, GATE_NET[instance], "xlc_" + new)
+        (spice / "maid_core.spice").write_text(core)
+    else:
+        lc = (spice / "maid_lc.spice").read_text()
+        for instance, (old, new) in moves.items():
+            lc = retie(lc, instance, old, new)
+        (spice / "maid_lc.spice").write_text(lc)
 
     # absolute includes, because the decks run from their own folders
     core = spice / "maid_core.spice"
@@ -164,14 +186,14 @@ wrdata tank.txt v(tp)-v(tn)
 # ----------------------------------------------------------------------------
 
 class Case:
-    def __init__(self, name, folder, head, vdd):
+    def __init__(self, name, folder, head, vdd, extracted):
         self.name = name
         self.folder = folder
         if folder.exists():
             shutil.rmtree(folder)
         self.head = head
         self.vdd = vdd
-        self.spice, self.cells = netlist_copy(folder, CASES[name])
+        self.spice, self.cells = netlist_copy(folder, CASES[name], extracted)
         self.f_free = None
         self.runs = 0
         self.guard = threading.Lock()
@@ -248,21 +270,26 @@ def main():
     parser = argparse.ArgumentParser(description="lock edges at code 8 with one injection removed")
     parser.add_argument("--corner", required=True)
     parser.add_argument("--out", default=str(ROOT / "build" / "dr1"))
+    parser.add_argument("--schematic", action="store_true", help="the schematic core, not build/pex")
     args = parser.parse_args()
+    extracted = not args.schematic
+    if extracted and not EXTRACTED.is_file():
+        raise ShareError(f"no extracted core at {EXTRACTED} (make core)")
 
     corner = corner_settings(args.corner)
     base = pathlib.Path(args.out) / args.corner
     base.mkdir(parents=True, exist_ok=True)
     head = base / "header.spice"
     head.write_text(header(corner))
-    cases = {name: Case(name, base / name.replace(" ", "_"), head, float(corner["vdd"])) for name in CASES}
+    cases = {name: Case(name, base / name.replace(" ", "_"), head, float(corner["vdd"]), extracted)
+             for name in CASES}
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         list(pool.map(lambda case: case.free_running(), cases.values()))
         tasks = [(case, sign) for case in cases.values() for sign in (-1, 1)]
         edges = list(pool.map(lambda task: task[0].edge(task[1]), tasks))
 
-    lines = [f"Lock edges at code 8, corner {args.corner}, on the schematic",
+    lines = [f"Lock edges at code 8, corner {args.corner}, on the {'extracted core' if extracted else 'schematic'}",
              f"{'case':14s} {'f_free GHz':>10s} {'lower %':>9s} {'upper %':>9s} {'runs':>5s}"]
     for case in cases.values():
         (low, low_bound, low_runs), (high, high_bound, high_runs) = \

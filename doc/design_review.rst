@@ -173,15 +173,20 @@ as concrete cases. The figures in the last column name their runs, all of
        while parked. The divider's worst device fell from 2.209 V to 2.014 V at
        ff_cold. The whole circuit still reaches 2.056 V at ff_cold and
        2.041 V at ff_hot, on the output stage's output nfet (out swings
-       below ground under the feed-through of its input edge), and devices
-       with clk or inv3_out on their gate reach 2.01 to 2.05 V. Loading or
-       slowing clk stops the divider at ss_cold, so the excess is open and
-       listed in signoff/pending (dr11_stress).
+       below ground under the feed-through of its input edge), with the
+       injection buffer at 2.051 V at the inj_en edge and the core at
+       1.993 V. Loading clk stopped the divider at ss_cold, and local rails
+       inside the supply brought the output stage to 1.954 V but cost duty
+       margin at ss_cold and left the other blocks over the limit
+       (doc/failures.rst 3.1, 3.3 and 3.10). The excess is open and listed
+       in signoff/pending (dr11_stress) with the three attempts.
      - The stress bench (make stress, on the schematic at ff_cold and
        ff_hot) prints the worst terminal difference with its device and the
        worst junction reverse bias. The kit states no maximum junction
-       voltage for its 1.8 V devices, and its model cards give a breakdown
-       parameter of 11.7 V (nfet_01v8) and 12.69 V (pfet_01v8).
+       voltage for its 1.8 V devices. The bench reads the breakdown
+       parameter bvs of the nfet_01v8 model card (11.7 V) from the kit at
+       run time and prints it beside the worst junction, 2.328 V at ff_cold
+       (make stress, schematic, 2026-12-23).
    * - DR-12
      - CI measured 40 minutes and 316 CPU-minutes on 8 cores, and would not
        finish on a 2-core machine, before the extracted core made each run
@@ -199,14 +204,14 @@ as concrete cases. The figures in the last column name their runs, all of
      - The first cut's loop gain at code 15 and ss_hot was 1.36, and a
        capacitance-only extraction hides the trunk and gate resistance.
      - high
-     - Tail 3.2 mA (19 degenerated units and 13 injection fingers), pair
-       560 um in 5 um fingers contacted at both ends, fixed capacitor
-       trimmed to keep the tuning range, and the trunk's 0.05 ohm a side at
-       125 C lumped in the coil's leads. Loop gain 1.544 at code 15 and
-       ss_hot (make loopgain, on the schematic).
-     - startup at every corner (on the schematic until the rows move to the
-       extracted core, extracted_rows in signoff/pending), make crossings,
-       make loopgain.
+     - Tail 3.2 mA (14 degenerated units and 18 injection fingers), pair
+       560 um in 112 fingers of 5 um contacted at both ends and written
+       with nf=112 in the schematic, and the trunk's 0.045 ohm a side at
+       125 C lumped in the coil's leads. Loop gain 1.65 at code 15 and
+       ss_hot (make loopgain, schematic with the finger-true pair,
+       2026-12-23).
+     - startup at codes 0 and 15 at every corner on the extracted core,
+       make crossings, make loopgain.
    * - DR-14
      - The drawn-core configuration could never pass, because its deck
        loaded undrawn blocks and two drawn cells left their joining metal
@@ -226,19 +231,18 @@ as concrete cases. The figures in the last column name their runs, all of
        currents at tt. The stress review is its own bench and refuses to
        run on an extracted core. signoff run leaves it out, because no row
        uses it.
-     - channels reads no inner net, so it can run on the extracted core.
-       Its rows still run on the schematic (extracted_rows in
-       signoff/pending).
+     - channels reads no inner net and runs on the extracted core at every
+       corner.
    * - DR-16
      - A layout with sizes of its own would keep a planted netlist slip out
        of the extracted core.
      - high
      - layout/maid_core.py takes every size from spice/. The core's planted
        faults are built with make layout.
-     - The faults check (bank_bit2_size, fixed_cap_unsplit). While the rows
-       run on the schematic, these faults reach the simulated core through
-       its netlist, and the layout fault (pair_row2_uncrossed) reaches the
-       drawn core's LVS.
+     - The faults check. bank_bit2_size and fixed_cap_unsplit are built
+       with make core, so they reach the extracted core that the rows
+       simulate, and the layout fault pair_row2_uncrossed reaches the drawn
+       core's LVS.
    * - DR-17
      - The first-form model's edges missed the transistors' on one side at
        four corners.
@@ -246,8 +250,11 @@ as concrete cases. The figures in the last column name their runs, all of
      - Fitting runs out to 0.9 of each side's first estimate, a law whose
        edges may differ, phase at the mixer gate, edges of code 8 from the
        SystemVerilog model.
-     - code8_inside and code8_outside. The fit is not built yet and is
-       listed in signoff/pending (model_phase_law).
+     - code8_inside and code8_outside at every corner on the extracted
+       core, and make model-check (doc/records/model_check_tt.txt). The
+       phase is taken at the core's vinj pin, which reaches the mixer gate
+       through a capacitive divider, because the mixer gate is a net inside
+       the extracted core (DR-15).
    * - DR-18
      - A tuning curve that is not monotonic made the tuning bench exit with
        an error, so a fault that bends the curve was a crash, not a catch.

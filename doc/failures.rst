@@ -79,6 +79,42 @@ happened to lie sixteen tank periods ahead of the first real edge, so the
 settling test took it as the start. The post script now counts only div16
 edges after the enable edge, and the same run gives 1.88 ns.
 
+1.8 Free-running model stuck at one time point
+----------------------------------------------
+
+The first timed model hung at a single simulation time, and the logic
+bench ran into its 600 s time-out (rtl bench, 2026-12-23). The model
+waited (pi - theta)/(2 pi f0) for the next crossing, and when theta was
+left a fraction of a femtosecond short of pi the wait rounded to zero, so
+theta never advanced. The model now toggles after every free-running wait
+and keeps the rounding in theta, and the logic bench runs in 30 s.
+
+1.9 Edge record complete with a corner missing
+----------------------------------------------
+
+The record writer of make lockrange printed "figures missing" for a corner
+whose bench had printed no edge, yet reported the record as complete, so
+make would have passed. The record tests (tests/test_edges.py) caught it
+before any record was written. Such a corner is now marked failed in the
+table and make exits 1.
+
+1.10 Model edges at code 8 from two unlike laws
+-----------------------------------------------
+
+The first fit of the strong-injection law put the code-8 edges at -3.9 and
++2.5 % at tt, well inside the transistors, which locked 1 % outside both
+(model bench, tt, extracted core, 2026-12-23). Each fitting code matched
+its own points, but the two laws were unlike. Near K = 0 the gamma term is
+a rotation of the sine term, so on six points a free gamma traded against
+phi0 and A (code 0 came out with A = 0.004 and gamma = 0.039), and
+mirroring the phase fits exactly as well, so code 15 took the other
+orientation. Interpolating parameters between the two gave a law that
+neither code had. gamma is now kept only where it halves the residual,
+both codes are fitted in the orientation of code 0, and the fitting runs
+reach 0.95 of a first-form fit's edges, because the beat estimate of the
+probes fell short by up to 1 %. The same run then gave -5.64 and +3.49 %
+and held code 8 inside and outside at five corners.
+
 2. Circuit failures
 ===================
 
@@ -343,3 +379,19 @@ signoff/pending (dr11_stress) with the three attempts (3.1 and 3.3 are
 the first). Closing it needs rails held inside the supply for every
 block with rail-to-rail nodes (output stage, injection buffer switches
 and divider), with the duty cycle held at ss_cold.
+
+3.11 Calibration error near its limit on the extracted core
+-----------------------------------------------------------
+
+With the bank of 3.9, the CI run at commit c9368b7 met cal_error with
+1.460 % at ff_hot against the 1.5 % limit. Target 192 kept code 7 (+1.46 %)
+rather than code 8 (-0.61 %), because each count carries up to one count
+of quantisation, so the two bracketing counts tied and the lower code was
+kept. The worst error is therefore near s/2 + q rather than (s + q)/2, and
+the step from code 7 to 8 (2.07 %) was twice its neighbours'. A fit of the
+tank capacitance to the code gave effective weights of 1, 2.1, 4.4 and 9.1,
+because the small bits lose more of their step to the fixed wiring at
+their switch nodes. Bits 0, 1 and 2 were grown by 14, 8 and 3 % in area,
+with their switches, and the worst error fell to 1.364 % at ss_cold, with
+code 0 at 2.559 GHz at ss_hot and code 15 at 2.229 GHz at ff_cold (tuning,
+extracted core, five corners, 2026-12-23).

@@ -8,7 +8,11 @@
 * The divider draws current only while its bit is clear.
 *
 * The MIM capacitors and switches scale by 1, 2, 4 and 8, and the MIM side is
-* the LSB side times the square root of the weight. The on Q of each unit is
+* the LSB side times the square root of the weight, except that bits 0, 1
+* and 2 are 14, 8 and 3 % larger in area. On the extracted core the small
+* bits lose more of their step to the fixed wiring at their switch nodes,
+* and at binary sizes the steps from code 3 to 4 and 7 to 8 were twice
+* their neighbours'. The on Q of each unit is
 * at least 48 at tt and 28 at ss_hot, both at 2.4 GHz.
 
 .subckt maid_bank tp tn b0 b1 b2 b3 vdd vss
@@ -24,9 +28,9 @@ XCfixn tn   tp   sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8  $ matches XCfixp
 * ----------------------------------------------------------------------------
 * Bit 0, weight 1
 * ----------------------------------------------------------------------------
-XC0p   tp   a0   sky130_fd_pr__cap_mim_m3_1 w=9.02 l=9.02  $ 1 x LSB step at tt
-XC0n   tn   c0   sky130_fd_pr__cap_mim_m3_1 w=9.02 l=9.02  $ matches XC0p
-XM0s   a0   b0   c0   vss  sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=4 ad=8.4 as=8.4 pd=56 ps=56  $ 1 x 56 um, on Q above 28 at ss_hot
+XC0p   tp   a0   sky130_fd_pr__cap_mim_m3_1 w=9.62 l=9.62  $ 1 x LSB step at tt
+XC0n   tn   c0   sky130_fd_pr__cap_mim_m3_1 w=9.62 l=9.62  $ matches XC0p
+XM0s   a0   b0   c0   vss  sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=4 ad=9.6 as=9.6 pd=64 ps=64  $ scaled with XC0p, on Q above 28 at ss_hot
 XM0a   a0   b0   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DC pull-down only
 XM0c   c0   b0   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DC pull-down only
 XM0p   h0   b0   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ feeds both divider legs, 17 uA
@@ -38,9 +42,9 @@ XR0dc  c0   vss  vss  sky130_fd_pr__res_high_po w=0.35 l=108  $ lower leg, about
 * ----------------------------------------------------------------------------
 * Bit 1, weight 2
 * ----------------------------------------------------------------------------
-XC1p   tp   a1   sky130_fd_pr__cap_mim_m3_1 w=12.76 l=12.76  $ 2 x LSB step at tt
-XC1n   tn   c1   sky130_fd_pr__cap_mim_m3_1 w=12.76 l=12.76  $ matches XC1p
-XM1s   a1   b1   c1   vss  sky130_fd_pr__nfet_01v8 w=112 l=0.15 nf=8 ad=16.8 as=16.8 pd=112 ps=112  $ 2 x 56 um, on Q above 28 at ss_hot
+XC1p   tp   a1   sky130_fd_pr__cap_mim_m3_1 w=13.28 l=13.28  $ 2 x LSB step at tt
+XC1n   tn   c1   sky130_fd_pr__cap_mim_m3_1 w=13.28 l=13.28  $ matches XC1p
+XM1s   a1   b1   c1   vss  sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=8 ad=18 as=18 pd=120 ps=120  $ scaled with XC1p, on Q above 28 at ss_hot
 XM1a   a1   b1   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DC pull-down only
 XM1c   c1   b1   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DC pull-down only
 XM1p   h1   b1   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ feeds both divider legs, 17 uA
@@ -52,9 +56,9 @@ XR1dc  c1   vss  vss  sky130_fd_pr__res_high_po w=0.35 l=108  $ lower leg, about
 * ----------------------------------------------------------------------------
 * Bit 2, weight 4
 * ----------------------------------------------------------------------------
-XC2p   tp   a2   sky130_fd_pr__cap_mim_m3_1 w=18.04 l=18.04  $ 4 x LSB step at tt
-XC2n   tn   c2   sky130_fd_pr__cap_mim_m3_1 w=18.04 l=18.04  $ matches XC2p
-XM2s   a2   b2   c2   vss  sky130_fd_pr__nfet_01v8 w=224 l=0.15 nf=16 ad=33.6 as=33.6 pd=224 ps=224  $ 4 x 56 um, on Q above 28 at ss_hot
+XC2p   tp   a2   sky130_fd_pr__cap_mim_m3_1 w=18.34 l=18.34  $ 4 x LSB step at tt
+XC2n   tn   c2   sky130_fd_pr__cap_mim_m3_1 w=18.34 l=18.34  $ matches XC2p
+XM2s   a2   b2   c2   vss  sky130_fd_pr__nfet_01v8 w=232 l=0.15 nf=16 ad=34.8 as=34.8 pd=232 ps=232  $ scaled with XC2p, on Q above 28 at ss_hot
 XM2a   a2   b2   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DC pull-down only
 XM2c   c2   b2   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DC pull-down only
 XM2p   h2   b2   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ feeds both divider legs, 17 uA

@@ -105,8 +105,18 @@ The everyday commands are given below.
 | `make pex` | `make core`, then the start-up and lock-range benches on the extracted core |
 
 `make corners` runs the channels bench at all five corners, and `make rtl`
-runs the calibration logic's bench in Icarus. The runs below are made
-outside CI, on the schematic, because their benches probe devices by name.
+runs the calibration logic's bench in Icarus. The records below are too long
+for CI. Each writes a small table into doc/records that names its run.
+
+| Command | What it records |
+|---|---|
+| `make lockrange CODE=9` | lower and upper lock edges of the whole circuit at one code, each by bisection to 0.1 % of the input frequency, at tt or `CORNER=X`, or at all five with `CORNERS=all` |
+| `make calsweep` | the model's calibration of every target from 184 to 200 at every corner, with its code, error and time |
+| `make model-check` | the model's lock edges at code 8 against the transistors' edges found by bisection, at tt or `CORNER=X` |
+| `make lockrange-rows` | the fixed deck behind the lock_range row (2.5 % either side of code 8) |
+
+The runs below are made outside CI, on the schematic, because their benches
+probe devices by name.
 
 | Command | What it runs |
 |---|---|
@@ -133,11 +143,12 @@ on the pending list, `signoff/pending`, which CI prints.
 |---|---|
 | spice/ | one hand-written subcircuit a block, the coil model and the top level `maid.spice` |
 | rtl/maid_cal.sv | calibration logic |
-| model/maid_model.sv | real-number model of the tank and divide-by-16 for Icarus |
+| model/maid_model.sv | timed real-number model of the tank, its lock and the divide-by-16, for Icarus |
 | tb/ | logic testbenches |
 | benches/ | ngspice decks and command benches named as in the limits file, with block benches in benches/blocks |
 | maid/lock.py | lock index and duty cycle from an output waveform |
+| maid/phase_law.py, maid/model_edges.py | phase law of the locked tank and its fit, and the model's lock edges found in Icarus |
 | layout/ | layout script of maid_core, the Magic device cells it uses, the extraction setting and the finger merge |
 | signoff/ | sign-off configurations of the whole IP and the drawn core, the locked limits and the pending list |
 | benches/blocks/ | block benches and their configuration at the sign-off corners and the crossings |
-| doc/ | design review table, design failure notes, CI time, crossings and records |
+| doc/ | datasheet, design review table, design failure notes, CI time, crossings and records |
