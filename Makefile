@@ -39,15 +39,19 @@ stress:
 	$(SIGNOFF) sim $(CONFIG) stress --schematic --corner ff_cold
 	$(SIGNOFF) sim $(CONFIG) stress --schematic --corner ff_hot
 
-crossings:
+crossings: core
+	status=0; \
 	for corner in $(CROSSINGS); do \
-	    for bench in startup outbuf loop tspc injbuf; do \
-	        $(SIGNOFF) sim $(BLOCKS) $$bench --corner $$corner || exit 1; \
+	    $(SIGNOFF) sim $(BLOCKS) startup --corner $$corner || status=1; \
+	    $(SIGNOFF) sim $(BLOCKS) lockrange --corner $$corner || status=1; \
+	    for bench in outbuf loop tspc injbuf; do \
+	        $(SIGNOFF) sim $(BLOCKS) $$bench --schematic --corner $$corner || status=1; \
 	    done; \
-	done
+	done; \
+	exit $$status
 
 loopgain:
-	$(SIGNOFF) sim $(BLOCKS) loop
+	$(SIGNOFF) sim $(BLOCKS) loop --schematic
 
 dr1: core
 	$(PYTHON) benches/dr1_share.py --corner $(CORNER)

@@ -342,3 +342,17 @@ from the injection included.
      - 149
 
 Both corners exceed the 1.98 V rule on the output stage's xmno.
+
+7. CI with every row on the extracted core
+==========================================
+
+With every row of signoff/maid.toml on the extracted core, the model
+bench's 24 runs a corner (four probes, twelve fitting runs, four code-8
+runs and the sweep) and both bank faults built by make core, CI took
+749 s of wall time and 82.9 CPU-minutes on 8 cores (.ci/run, clean clone,
+commit e24a99f, 2026-12-23), against 1,486 s and 169.1 CPU-minutes at
+commit b5cd8b0 with the rows on the schematic. The merged extraction
+holds each tail array, injection array and bank switch as one instance
+with M, where the schematic writes every unit as its own instance, so a
+locked run costs less on the extraction than on the schematic. The spec
+check of signoff/maid.toml took 560 s of wall time and its faults 136 s.

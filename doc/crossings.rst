@@ -8,8 +8,10 @@ maid crossings
 The five sign-off corners pair slow devices with high passives and fast
 devices with low passives. The crossings below take the other pairings
 that the specified ranges (1.62 to 1.98 V, -40 to 125 C) allow. Each
-block's shortest bench was run once at each crossing on the schematic,
-with `make crossings` (benches/blocks/blocks.toml), on 2026-12-23.
+block's shortest bench was run once at each crossing with `make crossings`
+(benches/blocks/blocks.toml) at commit e24a99f on 2026-12-23. The start-up
+and lock-range benches ran on the drawn core's extraction, and the block
+benches, which probe nets inside the core, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -48,11 +50,11 @@ with `make crossings` (benches/blocks/blocks.toml), on 2026-12-23.
 2. LC core and bank
 ===================
 
-The start-up bench gives the rows below at each crossing. These runs used
-the start-up bench of the first cut (100 ns from noise) and the schematic
-with 30 fF of estimated tank wiring a side, before the bench was shortened
-to 70 ns. The loop gain comes from the loop bench (`make loopgain`), with
-the trunk's resistance in the coil leads, on the current schematic.
+The start-up bench and the lock-range bench give the figures below at
+each crossing, on the extracted core. The loop gain comes from the loop
+bench (`make loopgain`) on the schematic with the finger-true pair and the
+trunk's resistance in the coil leads, and the schematic carries no tank
+wiring, so its code 15 resonates 6 to 7 % higher than the extraction.
 
 .. list-table::
    :header-rows: 1
@@ -63,50 +65,61 @@ the trunk's resistance in the coil leads, on the current schematic.
      - Code 15 (GHz)
      - Swing at code 15 (V peak diff.)
      - Loop gain at code 15
+     - Lock range, code 8, 2.5 % (index)
    * - ff_hot_low_supply
-     - 3.28 / 8.40
-     - 2.763
-     - 2.2275
-     - 0.325
-     - 1.674
+     - 2.49 / 2.85
+     - 2.701
+     - 2.184
+     - 0.307
+     - 1.88
+     - 0.028
    * - ss_cold_high_supply
-     - 3.55 / 5.12
-     - 2.586
-     - 2.0461
-     - 0.410
-     - 3.113
+     - 2.64 / 3.10
+     - 2.612
+     - 2.047
+     - 0.388
+     - 3.71
+     - 0.019
    * - ss_low_passives_cold
-     - 3.38 / 3.87
-     - 2.783
-     - 2.2586
-     - 0.469
-     - 3.582
+     - 2.54 / 2.90
+     - 2.737
+     - 2.225
+     - 0.433
+     - 4.23
+     - 0.009
    * - ss_low_passives_hot
-     - 3.96 / 6.90
-     - 2.748
-     - 2.2292
-     - 0.316
-     - 1.825
+     - 3.59 / 4.23
+     - 2.686
+     - 2.183
+     - 0.294
+     - 1.91
+     - 13.3, missed
    * - ff_high_passives_hot
-     - 4.27 / 5.00
-     - 2.562
-     - 2.0119
-     - 0.252
-     - 1.432
+     - 2.56 / 4.09
+     - 2.575
+     - 2.004
+     - 0.245
+     - 1.62
+     - 0.257
 
-Every row holds (start-up at most 50 ns, code 0 at least 2.5 GHz, code 15
-at most 2.3 GHz). The closest are code 0 at ff_high_passives_hot (2.5 %
-margin) and code 15 at ss_low_passives_cold (1.8 % margin). The loop gain
-at ff_high_passives_hot is 1.43, below the 1.5 that the architecture
-budgets at ss_hot, where it is 1.544. The start-up there takes 5.0 ns from
-noise at code 15, so the budget's purpose holds at that crossing.
+Start-up and the tuning range hold at every crossing. The closest are
+code 0 at ff_high_passives_hot (3.0 % margin) and code 15 at
+ss_low_passives_cold (3.2 % margin). The loop gain is at least 1.62.
+
+The lock range at code 8 fails on its high side at ss_low_passives_hot
+(slow devices at 125 C and 1.62 V with low passives, free-running at
+2.375 GHz), where the low side holds (index 0.043). This is the pairing
+in which the injection is weakest against the fastest tank, and it lies
+outside the five sign-off corners, where lock_range and core_lock_range
+hold. It is not mended, and it is listed in signoff/pending
+(crossing_lock_range).
 
 3. Output stage, divide-by-16 and injection buffer
 ==================================================
 
 The table gives the output stage bench (outbuf), the divide-by-16 block
 bench (3 GHz clock, then parked) and the injection buffer block bench
-(5 GHz) at each crossing.
+(5 GHz) at each crossing, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -124,45 +137,46 @@ bench (3 GHz clock, then parked) and the injection buffer block bench
      - 97.4
      - 16
      - 468
-     - 0.266
-     - 0.240
+     - 0.242
+     - 0.218
      - -33.2
    * - ss_cold_high_supply
      - 0
      - 89.4
      - 16
      - 31
-     - 0.369
-     - 0.326
+     - 0.329
+     - 0.289
      - -36.8
    * - ss_low_passives_cold
      - 0
      - 88.7
      - 16
      - 31
-     - 0.329
-     - 0.297
+     - 0.298
+     - 0.267
      - -36.8
    * - ss_low_passives_hot
      - 0
      - 90.4
      - 16
      - 46
-     - 0.263
-     - 0.238
+     - 0.237
+     - 0.214
      - -34.6
    * - ff_high_passives_hot
      - 0
      - 98.7
      - 16
      - 468
-     - 0.270
-     - 0.243
-     - -31.1
+     - 0.247
+     - 0.221
+     - -31.2
 
 The output stage and the divider hold their rows at every crossing. The
-injection buffer misses the architecture's drive budgets (0.35 V on the
-mixer gate, 0.25 V on the tail gate) at the three hot crossings at 1.62 V,
-as it misses the mixer budget at ss_hot (0.284 V). These budgets serve the
-lock range, which is judged on the whole circuit by lock_range and
-core_lock_range. They are listed in signoff/pending (budget_mixer_drive).
+injection buffer misses the architecture's mixer drive budget (0.35 V) at
+every crossing and its tail drive budget (0.25 V) at the three hot
+crossings at 1.62 V, because the 30 um mixer loads vinj more than the
+first cut's 20 um. These budgets are printed, not binding. They serve the
+lock range, which holds at four of the five crossings and at every
+sign-off corner.

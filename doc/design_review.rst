@@ -197,9 +197,9 @@ as concrete cases. The figures in the last column name their runs, all of
        and free-running runs started by a kick. Each lever is shown at tt
        in doc/ci_time.rst.
      - .ci/run prints its wall and CPU time. The CI run of 2026-12-23 at
-       commit b5cd8b0 took 1,486 s and 169.1 CPU-minutes on 8 cores, with
-       both configurations and all four planted faults, and with the whole
-       IP's rows still on the schematic.
+       commit e24a99f took 749 s and 82.9 CPU-minutes on 8 cores, with
+       both configurations, all four planted faults and every row of the
+       whole IP on the extracted core.
    * - DR-13
      - The first cut's loop gain at code 15 and ss_hot was 1.36, and a
        capacitance-only extraction hides the trunk and gate resistance.
@@ -289,21 +289,23 @@ measured rows to serve its purpose.
      - Figure
      - Outcome
    * - Loop gain of 1.4 (now 1.5) at code 15, ss_hot
-     - 1.544 (make loopgain, ss_hot, schematic, 2026-12-23, trunk included)
-     - Met.
+     - 1.65 (make loopgain, ss_hot, schematic with the finger-true pair,
+       2026-12-23, trunk included)
+     - Met. It is at least 1.62 at every crossing (doc/crossings.rst).
    * - Tail 1:30 of iref, mean locked tail current below 3.3 mA
-     - 1:32 (3.2 mA nominal), 3.385 mA mean locked at 4.8 GHz (channels,
-       tt, schematic)
-     - Not met. The ratio was raised for the loop gain. The budget serves
-       the power row and the lock margin, and both hold: 10.807 mW at tt, and
-       every channel locked at every corner with a worst index of 0.017
-       (ss_hot), in the CI run at commit b5cd8b0 on the schematic. The mean
-       locked tail current there is 3.16 to 3.63 mA.
+     - 1:32 (3.2 mA nominal), 3.12 to 3.57 mA mean locked at 4.8 GHz
+       (channels, five corners, extracted core, CI run at commit e24a99f)
+     - Not met at tt (3.34 mA) and the fast corners. The ratio was raised
+       for the loop gain. The budget serves the power row and the lock
+       margin, and both hold: 10.71 mW at tt, and every channel locks at
+       every corner with a worst index of 0.015 (ss_hot), in the same run.
    * - Mixer drive of 0.35 V peak at 5 GHz, ss_hot
-     - 0.284 V (injbuf block bench, ss_hot, schematic, 2026-12-23)
-     - Not met. It serves the lock range at the narrowest corner.
-       lock_range holds 2.5 % either side at every corner on the schematic
-       (worst 0.102 at ss_hot, CI run at commit b5cd8b0), but the drawn
-       core fails on its high side at ss_hot and ff_hot (core_lock_range
-       17.8 at ff_hot, same run), so the purpose is not shown and the
-       budget stays in signoff/pending (budget_mixer_drive).
+     - 0.24 to 0.33 V at the crossings (injbuf block bench, schematic,
+       commit e24a99f), lower than the first cut's because the mixer is
+       now 30 um
+     - Not met. It serves the lock range, which holds 2.5 % either side of
+       code 8 at every sign-off corner on the extracted core
+       (core_lock_range, worst 0.139 at ss_hot, and lock_range, worst
+       0.138, CI run at commit e24a99f), so its purpose holds there. At
+       the crossing ss_low_passives_hot the high side fails (signoff/pending,
+       crossing_lock_range).

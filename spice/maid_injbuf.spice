@@ -42,12 +42,12 @@ XRLI   vdd    iinj   vss sky130_fd_pr__res_high_po w=1.5 l=1.7
 * Injection pair
 * ----------------------------------------------------------------------------
 * lvt at minimum length switches most of the tail from 300 mV differential
-* with the least capacitance. Two 15 um fingers on a shared drain.
-XM1    iinj   gp     sm   vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=4.35 as=8.7 pd=30.58 ps=61.16
-XM2    vinj   gn     sm   vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=4.35 as=8.7 pd=30.58 ps=61.16
+* with the least capacitance. Two 19 um fingers on a shared drain.
+XM1    iinj   gp     sm   vss sky130_fd_pr__nfet_01v8_lvt w=38 l=0.15 ad=5.51 as=11.02 pd=38.58 ps=77.16
+XM2    vinj   gn     sm   vss sky130_fd_pr__nfet_01v8_lvt w=38 l=0.15 ad=5.51 as=11.02 pd=38.58 ps=77.16
 
 * Each output carries a source-drain-shorted device on the opposite gate.
-* At 0.3 of the pair's width its overlaps cancel most of the pair's
+* At a quarter of the pair's width its overlaps cancel most of the pair's
 * gate-drain coupling, which otherwise sets the gated-off feedthrough near
 * -25 dB. A full-width device cancels more but costs 10% of the swing.
 XMN1   iinj   gn     iinj vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 ad=1.305 as=1.305 pd=10 ps=10
@@ -56,9 +56,9 @@ XMN2   vinj   gp     vinj vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 ad=1.305 as
 * ----------------------------------------------------------------------------
 * Dummy pair
 * ----------------------------------------------------------------------------
-* Half width to spare output capacitance. vbiasd lifts its gates so that sd
-* sits where sm does under signal, which keeps the tail current, and with it
-* the output DC level, the same in both states.
+* Narrower than the pair to spare output capacitance. vbiasd lifts its
+* gates so that sd sits near where sm does under signal, which keeps the
+* tail current, and with it the output DC level, the same in both states.
 XM3    iinj   vbiasd sd   vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 ad=2.175 as=4.35 pd=15.58 ps=30.58
 XM4    vinj   vbiasd sd   vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 ad=2.175 as=4.35 pd=15.58 ps=30.58
 
@@ -86,7 +86,9 @@ XMENN  enb    inj_en vss  vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as
 * ----------------------------------------------------------------------------
 * Tail mirror
 * ----------------------------------------------------------------------------
-* 17 units of the reference device at 100 uA each, 1.7 mA of the 1.75 mA
+* 22 units of the reference device at 100 uA each, 2.2 mA of the 2.25 mA.
+* Below 2.2 mA the lock range at code 8 fails on its high side with slow
+* devices at 125 C, 1.62 V and low passives.
 XMT1   tail   vbn    vss  vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMT2   tail   vbn    vss  vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMT3   tail   vbn    vss  vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
@@ -104,5 +106,10 @@ XMT14  tail   vbn    vss  vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.
 XMT15  tail   vbn    vss  vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMT16  tail   vbn    vss  vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMT17  tail   vbn    vss  vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMT18  tail   vbn    vss  vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMT19  tail   vbn    vss  vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMT20  tail   vbn    vss  vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMT21  tail   vbn    vss  vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMT22  tail   vbn    vss  vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 .ends maid_injbuf

@@ -1,0 +1,581 @@
+=====================================================
+maid, self-calibrating injection-locked divide-by-two
+=====================================================
+
+1. Description
+==============
+
+maid divides a differential 4.6 to 5.0 GHz VCO signal by two on SKY130
+(sky130A, 1.8 V devices) and returns a CMOS half-rate clock for the
+synthesizer of a 2.4 GHz radio. The divider is an LC oscillator near
+2.4 GHz that is injection-locked to its input. A 4-bit MIM bank retunes
+the tank on each channel change, because no single setting covers the
+band at every corner. Before a channel is used, the calibration logic
+gates the injection off, counts the free-running output through a TSPC
+divide-by-16 over 64 cycles of the 50 MHz reference, and searches for the
+bank code whose count is nearest the target on its pins.
+
+Injection is time-interleaved and dual. The VCO's true phase drives an
+NMOS mixing device across the tank, which pulls hardest near the output's
+crossings, and its complementary phase drives the tail, which injects
+hardest near the output's peaks. Driven 180 degrees apart, the two
+injections add (section 4.3).
+
+The blocks and their signals are shown below.
+
+.. code-block:: text
+
+    VCO, 100 ohm diff.                       coil 2 nH, Q 10 (lumped, off core)
+    inp/inn --> maid_injbuf --vinj--> maid_lc <--tp/tn--> maid_bank <-- code[3:0]
+               (CML, inj_en) --iinj-->  (pair, tail, mixer)
+                                             | tp/tn (AC-coupled)
+                                             v
+                                       maid_outbuf --> out (CMOS, f/2)
+                                             | clk
+                                             v
+                        div_en --> maid_tspc16 --> div16 --> maid_cal (RTL) <-- ref_clk, target[7:0], start, en
+                                                                 +--> code, inj_en, div_en, done, out_of_range
+
+The drawn core, maid_core, holds maid_lc and maid_bank. The coil is off
+the core and modelled as two coupled halves with a centre tap.
+
+2. Pins
+=======
+
+The IP is used through the pins below. Digital pins are 1.8 V CMOS, driven
+by or into sky130_fd_sc_hd cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - inp, inn
+     - in
+     - VCO signal, 300 mV peak differential (source EMF), 100 ohm
+       differential source, any common mode (AC-coupled inside)
+   * - iref
+     - in
+     - 100 uA bias current, flowing from vdd into the IP
+   * - en
+     - in
+     - oscillator enable
+   * - ref_clk
+     - in
+     - 50 MHz reference
+   * - rst_n
+     - in
+     - asynchronous reset, released synchronously in each clock domain
+   * - start
+     - in
+     - calibration request, one ref_clk cycle, also taken after reset
+   * - target[7:0]
+     - in
+     - target count N, output frequency N x 12.5 MHz (184, 192 and 200 for
+       4.6, 4.8 and 5.0 GHz)
+   * - out
+     - out
+     - half-rate clock, drives a sky130_fd_sc_hd__inv_4 and 10 fF
+   * - done, out_of_range, code[3:0]
+     - out
+     - calibration finished, target outside the bank, chosen code
+
+3. Operating conditions
+=======================
+
+Every figure of section 4 holds over the conditions below. The five
+sign-off corners combine them as listed in signoff/maid.limits.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Minimum
+     - Typical
+     - Maximum
+   * - Supply vdd (V)
+     - 1.62
+     - 1.8
+     - 1.98
+   * - Junction temperature (C)
+     - -40
+     - 27
+     - 125
+   * - Input frequency (GHz)
+     - 4.6
+     - 4.8
+     - 5.0
+   * - Input level (mV peak differential, source EMF)
+     -
+     - 300
+     -
+   * - Reference frequency (MHz)
+     -
+     - 50
+     -
+
+The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (slow devices,
+1.62 V, -40 and 125 C, high passives), and ff_cold and ff_hot (fast
+devices, 1.98 V, -40 and 125 C, low passives).
+
+4. Electrical characteristics
+=============================
+
+4.1 Sign-off figures
+--------------------
+
+The table below gives every row of the specification with its worst
+figure over the five corners, from the two sign-off runs that CI made at
+commit e24a99f on 2026-12-23 (signoff 1.6c). Transistor rows simulate the
+drawn core's extraction (maid_core, merged fingers) with the injection
+buffer, output stage and divider on their schematics. Calibration rows
+run the RTL on the model with each corner's free-running table from the
+extracted core's sweep. Stretch rows gate nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 12 12 18
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+     - From
+   * - Locked at 4.8 GHz after calibration, lock index
+     - at most 1
+     - 0.0020
+     - tt
+     - extracted core
+   * - Locked at 4.6, 4.8 and 5.0 GHz and 0.5 % either side, after
+       calibration, lock index
+     - at most 1
+     - 0.0150
+     - ss_hot
+     - extracted core
+   * - Output duty cycle, locked at 4.8 GHz (%)
+     - 45 to 55
+     - 48.32
+     - ss_cold
+     - extracted core
+   * - Supply power, locked at 4.8 GHz, counter parked (mW)
+     - at most 12
+     - 10.71
+     - tt
+     - extracted core
+   * - Duty cycle over 20 mismatch samples, code 8 (%)
+     - 45 to 55
+     - 50.85
+     - tt, sample 2
+     - extracted core
+   * - Start-up, injection off, codes 0 and 15 (ns)
+     - at most 50
+     - 10.69
+     - ss_cold, code 0
+     - extracted core
+   * - Free-running output at code 0 (GHz)
+     - at least 2.5
+     - 2.5605
+     - ss_hot
+     - extracted core
+   * - Free-running output at code 15 (GHz)
+     - at most 2.3
+     - 2.2300
+     - ff_cold
+     - extracted core
+   * - Lock 2.5 % either side of the centre at code 8, lock index
+     - at most 1
+     - 0.138
+     - ss_hot
+     - extracted core
+   * - Free-running output after calibration against its target (%)
+     - at most 1.5
+     - 1.364
+     - ss_cold
+     - model
+   * - Calibration time (us)
+     - at most 20
+     - 7.09
+     - every corner
+     - model
+   * - Code 8, locked 1 % inside the model's edges, lock index
+     - at most 1
+     - 0.0327
+     - ss_hot
+     - extracted core against the model
+   * - Code 8, unlocked 1 % outside the model's edges, lock index
+     - at least 1
+     - 9.72
+     - ss_hot
+     - extracted core against the model
+   * - Output stage self-bias settling after a 1 us ramp (ns)
+     - at most 50
+     - 0
+     - every corner
+     - schematic
+   * - Phase margin of the output stage's self-bias loop (deg)
+     - at least 60
+     - 86.3
+     - ss_cold
+     - schematic
+   * - Calibration bench on the model, failed checks
+     - 0
+     - 0
+     -
+     - logic on the model
+   * - Codes reached by the calibration bench
+     - 16
+     - 16
+     -
+     - logic on the model
+   * - Outputs unknown after reset
+     - 0
+     - 0
+     -
+     - logic in Icarus
+   * - Setup and hold slack of the routed logic (ns)
+     - at least 0
+     - 0.509 and 0.138
+     - slow and fast Liberty
+     - logic flow
+   * - Routing violations of the logic
+     - 0
+     - 0
+     -
+     - logic flow
+   * - Stretch: largest step between adjacent codes (%)
+     - at most 1.5
+     - 2.62, missed
+     - ss_hot
+     - extracted core
+   * - Stretch: lock 5 % either side of the centre at code 8, lock index
+     - at most 1
+     - 36.7, missed
+     - tt
+     - extracted core
+
+The mean locked tail current, read through the coil's centre-tap lead, is
+3.12 to 3.57 mA at 4.8 GHz (lowest at ss_hot, highest at ff_cold), and the
+whole circuit draws 8.87 to 12.77 mW there (the power row holds at the
+typical corner only, as specified). The steps near the top of the band are
+the largest, because a binary bank of equal capacitance steps moves the
+frequency most where the tank capacitance is least.
+
+4.2 Curves
+----------
+
+The tuning curve below is the free-running output of every code at the
+five corners, from the transistor sweep of the tuning bench on the
+extracted core (CI run at commit e24a99f, 2026-12-23).
+
+.. image:: tuning.png
+
+The lock range at code 9 was found by bisection of the input frequency to
+0.1 % on each side (make lockrange CODE=9 CORNERS=all, extracted core,
+doc/records/lockrange_code9.txt). The plot gives the lock index of every
+trial against the input frequency's offset from twice the free-running
+frequency.
+
+.. image:: lockrange.png
+
+The edges at code 9 are given below (same record). The lock range is
+narrowest at the hot corners, where the tank's Q and the injection
+buffer's drive are lowest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f0 (GHz)
+     - Lower edge (%)
+     - Upper edge (%)
+     - Half-width (%)
+     - Centre offset (%)
+   * - tt
+     - 2.27704
+     - -5.31
+     - +4.19
+     - 4.75
+     - -0.56
+   * - ss_cold
+     - 2.19997
+     - -7.12
+     - +5.12
+     - 6.12
+     - -1.00
+   * - ss_hot
+     - 2.16215
+     - -3.31
+     - +2.94
+     - 3.12
+     - -0.19
+   * - ff_cold
+     - 2.38297
+     - -6.50
+     - +5.25
+     - 5.88
+     - -0.62
+   * - ff_hot
+     - 2.34381
+     - -3.38
+     - +3.00
+     - 3.19
+     - -0.19
+
+The output locked at 4.8 GHz at the typical corner is shown below
+(channels bench, CI run at commit e24a99f, 2026-12-23).
+
+.. image:: locked_4g8.png
+
+The duty cycle at 4.8 GHz at the five corners and over the 20 mismatch
+samples at code 8 and tt is shown below (channels and matching benches,
+CI run at commit e24a99f, 2026-12-23).
+
+.. image:: duty.png
+
+4.3 Dual injection
+------------------
+
+The share of each injection was recorded at ss_cold and ff_hot by moving
+one coupling capacitor at a time from the buffer's output to its gate's
+own bias (make dr1, on the schematic, doc/records/dr1_injection_share.txt).
+
+.. image:: injection_share.png
+
+The table below gives the edges in 0.5 % steps (extracted core of commit
+e24a99f, 2026-12-23).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Injection
+     - Lower edge (%)
+     - Upper edge (%)
+   * - ss_cold
+     - voltage only
+     - -4.0
+     - +3.0
+   * - ss_cold
+     - current only
+     - -2.5
+     - +2.0
+   * - ss_cold
+     - both
+     - -7.0
+     - +4.5
+   * - ff_hot
+     - voltage only
+     - -2.0
+     - +1.5
+   * - ff_hot
+     - current only
+     - -1.5
+     - +1.5
+   * - ff_hot
+     - both
+     - -3.5
+     - +2.5
+
+With both injections the lower edge lies at or beyond the sum of the single
+edges and the upper edge one step short of it, so the injections add. The
+voltage injection pulls the locked centre down, which is why the mixer
+reaches the tank through 2 pF coupling capacitors (doc/failures.rst, 3.9).
+
+5. Calibration
+==============
+
+The calibration runs on ref_clk. After start (or the release of reset
+with en high) it gates the injection off, enables the divide-by-16 and
+waits 4 cycles for the oscillator. Each trial loads a code, waits 2 cycles,
+counts div16 over a 64-cycle window and waits 3 cycles before it reads the
+count. The search is a 4-bit successive approximation for the highest code
+whose count is not below the target, and a fifth trial measures the other
+code of the bracketing pair, so the nearer of the two is kept (the lower
+code on a tie). Then div_en falls, inj_en rises and done is set. If the
+target lies beyond the end codes, the end code is kept and out_of_range is
+set. The timing is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Step
+     - ref_clk cycles
+     - Time (us)
+   * - Wake after start
+     - 4
+     - 0.08
+   * - One trial (settle, window, read)
+     - 69
+     - 1.38
+   * - Whole search, five trials
+     - 349
+     - 6.98
+
+With a step s between codes and one count of resolution q (1/192), the
+worst error after calibration is (s + q)/2. The error of every target from
+184 to 200 at the five corners is recorded by make calsweep
+(doc/records/calsweep.txt) and plotted below.
+
+.. image:: calsweep.png
+
+Every target calibrates within 1.364 % (target 192 at ss_cold), no target
+is out of range, and every calibration takes 7.09 us (make calsweep,
+extracted core's sweep, commit e24a99f). The worst per corner is given
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst error (%)
+     - At target
+   * - tt
+     - 1.198
+     - 198
+   * - ss_cold
+     - 1.364
+     - 192
+   * - ss_hot
+     - 1.279
+     - 197
+   * - ff_cold
+     - 0.867
+     - 189
+   * - ff_hot
+     - 0.809
+     - 186
+
+Each count carries up to one count of quantisation (0.52 %), so two
+bracketing counts can tie, and the worst error lies near s/2 + q rather
+than (s + q)/2.
+
+6. Lock model
+=============
+
+model/maid_model.sv is a timed real-number model for Icarus. It turns the
+bank code into a free-running frequency f0 from a table measured on the
+transistors, produces div16 edges, and with injection on integrates the
+phase law of the locked tank in time, so that it locks, slips or beats.
+Its output out follows the tank phase theta.
+
+The law is written in the detuning x = (fin/2 - f0)/f0 and the tank's
+phase phi against the injection drive, with psi = phi - phi0:
+
+.. code-block:: text
+
+    dphi/dt = 2 pi f0 (x - delta - g(psi))
+    g(psi)  = gamma cos(psi) + A sin(psi) / (1 + K cos(psi))
+
+A is the half-width of the lock range, K the strong-injection term (the
+swing rises and falls with the lock phase), delta the centre offset and
+gamma a term that lets the upper and lower edges differ beyond the
+centre offset. A locked point satisfies x = delta + g(psi), so the edges
+are delta + min g and delta + max g. With gamma = 0 they are
+delta -/+ A / sqrt(1 - K^2).
+
+The parameters come from the model bench (benches/model.py) at each
+corner. Two runs 12 % outside the lock range at codes 0 and 15 give a
+first estimate of each side from the beat, two locked runs a side reach
+0.45 and 0.9 of it, and a third goes to 0.95 of the edges of a first-form
+fit of those four. The law is fitted to the six phases by least squares,
+with gamma kept only where it halves the residual, and the residual is
+printed and bounded at 0.3 %. The model interpolates every parameter in
+tank capacitance (1/f0^2) between codes 0 and 15. The edges at code 8,
+which the fit never uses, come from maid_model.sv itself in Icarus, and
+the transistors are run 1 % inside and outside them.
+
+The fitted laws at tt are given below (make model-check, tt, extracted
+core, commit e24a99f, doc/records/model_check_tt.txt). gamma was not
+needed at either code there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - A
+     - K
+     - phi0 (rad)
+     - delta
+     - Residual (%)
+   * - 0
+     - 0.0404
+     - 0.037
+     - 1.716
+     - -0.0062
+     - 0.012
+   * - 15
+     - 0.0489
+     - 0.129
+     - 1.550
+     - -0.0120
+     - 0.003
+
+At code 8 the model's edges lie at -5.48 and +3.58 % of twice the
+free-running frequency, and the transistors' edges, found by bisection to
+0.1 %, at -5.06 and +4.31 % (same record). The model is 0.44 % wide of the
+transistors on the low side and 0.70 % short on the high side, inside the
+1 % steps of the code-8 rows, which hold at all five corners in CI. The
+centre offset delta (-0.6 to -1.2 %) and the half-width A (4.0 to 4.9 %)
+leave a lock margin of 1.7 to 2.0 % at codes 0 and 15 after the 1.2 %
+calibration error and the 0.5 % channel offset. The margin is positive at
+every corner, least 0.49 % at code 0 and ss_hot (model bench, CI run at
+commit e24a99f).
+
+At ss_hot, the narrowest corner, the model's edges lie at -3.61 and
++2.45 % and the transistors' at -2.88 and +3.38 % (make model-check
+CORNER=ss_hot, extracted core, commit e24a99f), so the model is 0.76 %
+wide on the low side and 0.89 % short on the high side. Both misses are
+within the 1 % of the code-8 rows, but with little to spare. The plot
+below compares the two at both corners recorded.
+
+.. image:: model_check.png
+
+7. Layout
+=========
+
+The drawn core, maid_core, is drawn by layout/maid_core.py from the sizes
+in spice/, with the kit's Magic device cells. The cross-coupled pair is a
+common centroid with dummies, the tank halves and the mixer's coupling
+capacitors are mirror images, and the tail units, injection fingers and
+degeneration resistors stand in arrays with dummies. The tank trunk runs on
+met5 and met4 with 0.045 ohm a side at 125 C, lumped in the coil's leads,
+and the pair's fingers are 5 um, contacted at both ends.
+
+The core measures 125,767 um2 and carries 4,116 fF of extracted wiring
+capacitance. It passes DRC in KLayout and Magic and LVS against
+spice/maid_core.spice (signoff/maid_core.toml, CI run at commit e24a99f).
+The wide devices of the schematic carry the drawn finger count as nf, so
+the schematic and the extraction model the same fingers. The plot below
+was drawn by layout/plot.py from the built GDS.
+
+.. image:: maid_core_layout.png
+
+8. Rows not met
+===============
+
+Every binding row of the specification is met at the five corners. The
+two stretch rows are missed: the largest step between adjacent codes is
+2.62 % at ss_hot against 1.5 %, and lock 5 % either side of code 8 fails
+at tt (index 36.7), where the lock range at code 9 spans -5.3 to +4.2 %.
+
+At one crossing of the specified ranges outside the five sign-off corners
+(slow devices at 125 C and 1.62 V with low passives) the lock range at
+code 8 fails on its high side (index 13.3 at +2.5 %), while the low side
+and the other four crossings hold (doc/crossings.rst). It is listed in
+signoff/pending.
+
+One finding of the design review stays open. No MOS may see more than
+1.98 V between two terminals on the fast-corner locked runs, and the whole
+circuit reaches 2.056 V on the output stage's out driver at ff_cold and
+2.041 V at ff_hot (make stress, schematic, 2026-12-23). Three attempts and
+their figures are in doc/failures.rst (3.1, 3.3 and 3.10), and the item is
+listed in signoff/pending. The worst junction reverse bias is 2.33 V,
+against a breakdown parameter of 11.7 V in the kit's nfet_01v8 model
+card.
