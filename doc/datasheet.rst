@@ -343,7 +343,8 @@ CI run at commit e24a99f, 2026-12-23).
 
 The share of each injection was recorded at ss_cold and ff_hot by moving
 one coupling capacitor at a time from the buffer's output to its gate's
-own bias (make dr1, on the schematic, doc/records/dr1_injection_share.txt).
+own bias (make dr1, on the extracted core,
+doc/records/dr1_injection_share.txt).
 
 .. image:: injection_share.png
 

@@ -395,3 +395,18 @@ their switch nodes. Bits 0, 1 and 2 were grown by 14, 8 and 3 % in area,
 with their switches, and the worst error fell to 1.364 % at ss_cold, with
 code 0 at 2.559 GHz at ss_hot and code 15 at 2.229 GHz at ff_cold (tuning,
 extracted core, five corners, 2026-12-23).
+
+3.12 Lock range lost at the slow, hot, low-passive crossing
+-----------------------------------------------------------
+
+At the crossing ss_low_passives_hot (slow devices at 125 C and 1.62 V with
+low passives) the lock range at code 8 failed on its high side, index 13.3
+at +2.5 %, while its low side held (make crossings, extracted core, commit
+e24a99f, 2026-12-23). Low passives put the tank at 2.375 GHz, where the
+slow, hot injection buffer gives its least drive. Growing the injection
+tail to 20 fingers with 12 degenerated units left it failing (10.5), and
+a buffer tail of 2.0 mA with a 35 um pair as well (9.0). A buffer tail of
+2.2 mA with a 38 um pair mended it (0.133) and took ss_hot from 0.138 to
+0.088, for 0.94 mW more at tt (11.65 mW against the 12 mW row; lockrange
+of benches/blocks/blocks.toml and channels at tt, working copies,
+2026-12-23).

@@ -47,11 +47,11 @@ XM1    iinj   gp     sm   vss sky130_fd_pr__nfet_01v8_lvt w=38 l=0.15 ad=5.51 as
 XM2    vinj   gn     sm   vss sky130_fd_pr__nfet_01v8_lvt w=38 l=0.15 ad=5.51 as=11.02 pd=38.58 ps=77.16
 
 * Each output carries a source-drain-shorted device on the opposite gate.
-* At a quarter of the pair's width its overlaps cancel most of the pair's
+* At 0.35 of the pair's width its overlaps cancel most of the pair's
 * gate-drain coupling, which otherwise sets the gated-off feedthrough near
 * -25 dB. A full-width device cancels more but costs 10% of the swing.
-XMN1   iinj   gn     iinj vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 ad=1.305 as=1.305 pd=10 ps=10
-XMN2   vinj   gp     vinj vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 ad=1.305 as=1.305 pd=10 ps=10
+XMN1   iinj   gn     iinj vss sky130_fd_pr__nfet_01v8_lvt w=13.3 l=0.15 ad=1.929 as=1.929 pd=14.3 ps=14.3
+XMN2   vinj   gp     vinj vss sky130_fd_pr__nfet_01v8_lvt w=13.3 l=0.15 ad=1.929 as=1.929 pd=14.3 ps=14.3
 
 * ----------------------------------------------------------------------------
 * Dummy pair
