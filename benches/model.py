@@ -17,7 +17,8 @@ Omega = f0 sqrt((x - delta)^2 - a^2) gives
 with the probes at x = +P and -P and B = (Omega/f0)^2. Two fitting runs a
 side reach 0.45 and 0.9 of each side's estimate, and a third goes to 0.95
 of the edges of a first-form fit of those four, because the probes' sine
-law underestimates the edges of a strongly injected tank.
+law underestimates the edges of a strongly injected tank. From there each
+side steps outward by 0.75 % while it stays locked, at most four times.
 """
 
 import math
@@ -33,6 +34,8 @@ PROBE = 0.12
 SHARES = (0.45, 0.9)
 RETRY_SHARE = 0.7
 REFINE_SHARE = 0.95
+OUTWARD_STEP = 0.0075
+OUTWARD_STEPS = 4
 SIDES = ("lo", "hi")
 PROBE_STOP = 36e-9
 RESIDUAL_LIMIT = 0.003
@@ -162,13 +165,24 @@ def main():
         result = detuned(corner, table, code, x, tag)
         if result["phase"] is None:
             inner = max(SHARES) * estimates[code][side]
-            result = detuned(corner, table, code, 0.5 * (x + inner), tag + "_retry")
-        return (code, side, REFINE_SHARE), result
+            return [((code, side, REFINE_SHARE), detuned(corner, table, code, 0.5 * (x + inner), tag + "_retry"))]
 
-    fitted += mb.parallel(refining, [(code, side) for code in FIT_CODES for side in (0, 1)])
+        # The first-form edges can fall short of the transistors' by more
+        # than 1 %, so the side steps outward while it stays locked.
+        runs = [((code, side, REFINE_SHARE), result)]
+        direction = 1 if side else -1
+        for step in range(1, OUTWARD_STEPS + 1):
+            result = detuned(corner, table, code, x + direction * step * OUTWARD_STEP, f"{tag}_out{step}")
+            runs.append(((code, side, REFINE_SHARE + step / 100), result))
+            if result["phase"] is None:
+                break
+        return runs
+
+    refined = mb.parallel(refining, [(code, side) for code in FIT_CODES for side in (0, 1)])
+    fitted += [run for runs in refined for run in runs]
 
     # the law, in one phase orientation for both codes
-    law, points, sign = {}, {}, None
+    law, points, residuals, sign = {}, {}, {}, None
     for code in FIT_CODES:
         runs = [r for (c, _, _), r in fitted if c == code]
         runs += [r for (c, _), r in zip(probes, probed) if c == code]
@@ -183,6 +197,7 @@ def main():
         except phase_law.LawError as error:
             raise mb.BenchError(f"code {code}: {error}") from error
         law[code] = params
+        residuals[code] = residual
         print(f"fit_points_code{code} = {len(points[code])}")
         print(f"fit_residual_code{code}_pct = {100 * residual:.4g}")
         print(f"fit_sign_code{code} = {sign}")
@@ -211,7 +226,11 @@ def main():
         locked = [x for x, _ in points[code]]
         print(f"transistor_lowest_lock_code{code}_pct = {100 * min(locked):.4g}")
         print(f"transistor_highest_lock_code{code}_pct = {100 * max(locked):.4g}")
-        outside = sum(not (low <= 2 * table[code] * (1 + x) <= high) for x in locked)
+        # a point may lie outside by the fit's own residual or the edge
+        # search's resolution, whichever is larger
+        slack = max(residuals[code], 2 * model_edges.RESOLUTION)
+        outside = sum(not (low * (1 - slack) <= 2 * table[code] * (1 + x) <= high * (1 + slack))
+                      for x in locked)
         print(f"fit_points_outside_model_code{code} = {outside}")
         if outside:
             raise mb.BenchError(f"code {code}: {outside} locked fitting points lie outside the model's edges")

@@ -9,9 +9,13 @@ The five sign-off corners pair slow devices with high passives and fast
 devices with low passives. The crossings below take the other pairings
 that the specified ranges (1.62 to 1.98 V, -40 to 125 C) allow. Each
 block's shortest bench was run once at each crossing with `make crossings`
-(benches/blocks/blocks.toml) at commit e24a99f on 2026-12-23. The start-up
-and lock-range benches ran on the drawn core's extraction, and the block
-benches, which probe nets inside the core, on the schematic.
+(benches/blocks/blocks.toml) on 2026-12-23. The start-up and lock-range
+benches ran on the drawn core's extraction, and the block benches, which
+probe nets inside the core, on the schematic. The start-up, loop, output
+stage and divider figures come from commit e24a99f, whose core and
+divider are the ones signed off. The lock range was rerun at commit
+a197de1, after the injection buffer's tail was raised to 2.2 mA, and the
+injection buffer's bench at commit cf31d7e, the buffer signed off.
 
 .. list-table::
    :header-rows: 1
@@ -72,47 +76,45 @@ wiring, so its code 15 resonates 6 to 7 % higher than the extraction.
      - 2.184
      - 0.307
      - 1.88
-     - 0.028
+     - 0.058
    * - ss_cold_high_supply
      - 2.64 / 3.10
      - 2.612
      - 2.047
      - 0.388
      - 3.71
-     - 0.019
+     - 0.014
    * - ss_low_passives_cold
      - 2.54 / 2.90
      - 2.737
      - 2.225
      - 0.433
      - 4.23
-     - 0.009
+     - 0.006
    * - ss_low_passives_hot
      - 3.59 / 4.23
      - 2.686
      - 2.183
      - 0.294
      - 1.91
-     - 13.3, missed
+     - 0.133
    * - ff_high_passives_hot
      - 2.56 / 4.09
      - 2.575
      - 2.004
      - 0.245
      - 1.62
-     - 0.257
+     - 0.082
 
 Start-up and the tuning range hold at every crossing. The closest are
 code 0 at ff_high_passives_hot (3.0 % margin) and code 15 at
 ss_low_passives_cold (3.2 % margin). The loop gain is at least 1.62.
 
-The lock range at code 8 fails on its high side at ss_low_passives_hot
-(slow devices at 125 C and 1.62 V with low passives, free-running at
-2.375 GHz), where the low side holds (index 0.043). This is the pairing
-in which the injection is weakest against the fastest tank, and it lies
-outside the five sign-off corners, where lock_range and core_lock_range
-hold. It is not mended, and it is listed in signoff/pending
-(crossing_lock_range).
+The lock range at code 8 holds at every crossing. With the first cut's
+1.7 mA buffer tail it failed on its high side at ss_low_passives_hot
+(index 13.3, commit e24a99f), the pairing in which the injection is
+weakest against the fastest tank, and the buffer's tail was raised to
+2.2 mA (doc/failures.rst, 3.12).
 
 3. Output stage, divide-by-16 and injection buffer
 ==================================================
@@ -137,46 +139,45 @@ bench (3 GHz clock, then parked) and the injection buffer block bench
      - 97.4
      - 16
      - 468
-     - 0.242
-     - 0.218
-     - -33.2
+     - 0.260
+     - 0.239
+     - -34.0
    * - ss_cold_high_supply
      - 0
      - 89.4
      - 16
      - 31
-     - 0.329
-     - 0.289
-     - -36.8
+     - 0.370
+     - 0.333
+     - -39.3
    * - ss_low_passives_cold
      - 0
      - 88.7
      - 16
      - 31
-     - 0.298
-     - 0.267
-     - -36.8
+     - 0.351
+     - 0.317
+     - -39.2
    * - ss_low_passives_hot
      - 0
      - 90.4
      - 16
      - 46
-     - 0.237
-     - 0.214
-     - -34.6
+     - 0.268
+     - 0.245
+     - -36.1
    * - ff_high_passives_hot
      - 0
      - 98.7
      - 16
      - 468
-     - 0.247
-     - 0.221
-     - -31.2
+     - 0.216
+     - 0.197
+     - -31.0
 
 The output stage and the divider hold their rows at every crossing. The
 injection buffer misses the architecture's mixer drive budget (0.35 V) at
-every crossing and its tail drive budget (0.25 V) at the three hot
-crossings at 1.62 V, because the 30 um mixer loads vinj more than the
-first cut's 20 um. These budgets are printed, not binding. They serve the
-lock range, which holds at four of the five crossings and at every
-sign-off corner.
+the three hot crossings at 1.62 V and its tail drive budget (0.25 V) there
+too, because the 30 um mixer loads vinj more than the first cut's 20 um.
+These budgets are printed, not binding. They serve the lock range, which
+holds at every crossing and at every sign-off corner.

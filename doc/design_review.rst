@@ -175,7 +175,7 @@ as concrete cases. The figures in the last column name their runs, all of
        2.041 V at ff_hot, on the output stage's output nfet (out swings
        below ground under the feed-through of its input edge), with the
        injection buffer at 2.051 V at the inj_en edge and the core at
-       1.993 V. Loading clk stopped the divider at ss_cold, and local rails
+       1.996 V. Loading clk stopped the divider at ss_cold, and local rails
        inside the supply brought the output stage to 1.954 V but cost duty
        margin at ss_cold and left the other blocks over the limit
        (doc/failures.rst 3.1, 3.3 and 3.10). The excess is open and listed
@@ -185,8 +185,8 @@ as concrete cases. The figures in the last column name their runs, all of
        worst junction reverse bias. The kit states no maximum junction
        voltage for its 1.8 V devices. The bench reads the breakdown
        parameter bvs of the nfet_01v8 model card (11.7 V) from the kit at
-       run time and prints it beside the worst junction, 2.328 V at ff_cold
-       (make stress, schematic, 2026-12-23).
+       run time and prints it beside the worst junction, 2.340 V at ff_cold
+       (make stress, schematic, commit cf31d7e, 2026-12-23).
    * - DR-12
      - CI measured 40 minutes and 316 CPU-minutes on 8 cores, and would not
        finish on a 2-core machine, before the extracted core made each run
@@ -300,12 +300,10 @@ measured rows to serve its purpose.
        margin, and both hold: 10.71 mW at tt, and every channel locks at
        every corner with a worst index of 0.015 (ss_hot), in the same run.
    * - Mixer drive of 0.35 V peak at 5 GHz, ss_hot
-     - 0.24 to 0.33 V at the crossings (injbuf block bench, schematic,
-       commit e24a99f), lower than the first cut's because the mixer is
-       now 30 um
+     - 0.216 to 0.370 V at the crossings (injbuf block bench, schematic,
+       commit cf31d7e, buffer tail 2.2 mA), below 0.35 V at the three hot
+       crossings at 1.62 V because the mixer is now 30 um
      - Not met. It serves the lock range, which holds 2.5 % either side of
        code 8 at every sign-off corner on the extracted core
-       (core_lock_range, worst 0.139 at ss_hot, and lock_range, worst
-       0.138, CI run at commit e24a99f), so its purpose holds there. At
-       the crossing ss_low_passives_hot the high side fails (signoff/pending,
-       crossing_lock_range).
+       (core_lock_range and lock_range in CI) and at every crossing
+       (doc/crossings.rst), so its purpose holds.

@@ -27,68 +27,67 @@ tail device, so the voltage and current injections add.
 ## 2. Results
 
 The table below comes from spec/table.md of the two sign-off runs that CI
-made on 2026-12-23 at commit b5cd8b0 (signoff 1.6c, five corners):
+made on 2026-12-23 at commit e24a99f (signoff 1.6c, five corners):
 `signoff/maid.toml` for the whole IP and `signoff/maid_core.toml` for the
-drawn core. The last column says where each figure comes from. The whole
-IP's transistor rows still run on the schematic with estimated wire loads,
-because the extracted core does not yet hold its tuning range (see below),
-and the calibration rows come from the model with each corner's
-free-running table from the schematic's sweep. The rows marked stretch
-gate nothing.
+drawn core. The last column says where each figure comes from. Transistor
+rows simulate the drawn core's extraction with the injection buffer,
+output stage and divider on their schematics; signoff labels such a run
+"on the schematic" because those three blocks have no layout. The
+calibration rows run the RTL on the model with each corner's free-running
+table from the extracted core's sweep. The rows marked stretch gate
+nothing.
 
 | Row | Limit | Worst | Unit | Where | Status | From |
 |---|---|---|---|---|---|---|
-| Whole circuit divides by two, locked at 4.8 GHz after calibration (transistors) | at most 1 | 0.003341 |  | tt | met | schematic |
-| Locked at 4.6, 4.8 and 5.0 GHz and 0.5% either side, 300 mV peak differential, after calibration (transistors) | at most 1 | 0.016884 |  | ss_hot | met | schematic |
-| Output duty cycle, locked at 4.8 GHz (transistors) | at least 45, at most 55 | 48.324 | % | ss_cold | met | schematic |
-| Supply power, locked at 4.8 GHz with the counter parked (transistors) | at most 12 | 10.807 | mW | tt | met | schematic |
-| Output duty cycle, locked at code 8, over mismatch samples (transistors) | at least 45, at most 55 | 50.82 | % | tt sample 20 | met | schematic |
-| Oscillation starts and the divide-by-16 toggles, injection off, codes 0 and 15 (transistors) | at most 50 | 11.65 | ns | ss_cold code=0 | met | schematic |
-| Free-running output at code 0 (transistors) | at least 2.5 | 2.5499 | GHz | ss_hot code=0 | met | schematic |
-| Free-running output at code 15 (transistors) | at most 2.3 | 2.2583 | GHz | ff_cold code=15 | met | schematic |
-| Largest frequency step between adjacent codes (transistor sweep) | at most 1.5 | 2.1432 | % | ss_hot | missed (stretch) | schematic |
-| At code 8, locked 2.5% either side of the centre input frequency (extracted core) | at most 1 | 0.1021 |  | ss_hot | met | schematic |
-| At code 8, locked 5% either side of the centre input frequency (extracted core) | at most 1 | 34.741 |  | tt | missed (stretch) | schematic |
-| Free-running output after calibration against its target, every target of the band (model) | at most 1.5 | 1.3929 | % | ss_cold | met | model, on the schematic's sweep |
-| Calibration time, every target of the band (model) | at most 20 | 7.09 | us | tt | met | model, on the schematic's sweep |
-| At code 8, transistors lock at the model's edges moved 1% inward | at most 1 | 0.027253 |  | ss_hot | met | schematic, against the model |
-| At code 8, transistors fail to lock at the model's edges moved 1% outward | at least 1 | 0.0021678 |  | ff_cold | missed | schematic, against the model |
-| Output stage self-bias within 2% of its final value after a 1 us supply ramp (transistors) | at most 50 | 0 | ns | tt | met | schematic |
-| Phase margin of the output stage's self-bias loop (transistors) | at least 60 | 86.259 | deg | ss_cold | met | schematic |
+| Whole circuit divides by two, locked at 4.8 GHz after calibration (transistors) | at most 1 | 0.0020158 |  | tt | met | extracted core |
+| Locked at 4.6, 4.8 and 5.0 GHz and 0.5% either side, 300 mV peak differential, after calibration (transistors) | at most 1 | 0.015031 |  | ss_hot | met | extracted core |
+| Output duty cycle, locked at 4.8 GHz (transistors) | at least 45, at most 55 | 48.321 | % | ss_cold | met | extracted core |
+| Supply power, locked at 4.8 GHz with the counter parked (transistors) | at most 12 | 10.712 | mW | tt | met | extracted core |
+| Output duty cycle, locked at code 8, over mismatch samples (transistors) | at least 45, at most 55 | 50.854 | % | tt sample 2 | met | extracted core |
+| Oscillation starts and the divide-by-16 toggles, injection off, codes 0 and 15 (transistors) | at most 50 | 10.69 | ns | ss_cold code=0 | met | extracted core |
+| Free-running output at code 0 (transistors) | at least 2.5 | 2.5605 | GHz | ss_hot code=0 | met | extracted core |
+| Free-running output at code 15 (transistors) | at most 2.3 | 2.23 | GHz | ff_cold code=15 | met | extracted core |
+| Largest frequency step between adjacent codes (transistor sweep) | at most 1.5 | 2.6197 | % | ss_hot | missed (stretch) | extracted core |
+| At code 8, locked 2.5% either side of the centre input frequency (extracted core) | at most 1 | 0.13784 |  | ss_hot | met | extracted core |
+| At code 8, locked 5% either side of the centre input frequency (extracted core) | at most 1 | 36.685 |  | tt | missed (stretch) | extracted core |
+| Free-running output after calibration against its target, every target of the band (model) | at most 1.5 | 1.3641 | % | ss_cold | met | model, on the extracted core's sweep |
+| Calibration time, every target of the band (model) | at most 20 | 7.09 | us | tt | met | model, on the extracted core's sweep |
+| At code 8, transistors lock at the model's edges moved 1% inward | at most 1 | 0.03268 |  | ss_hot | met | extracted core, against the model |
+| At code 8, transistors fail to lock at the model's edges moved 1% outward | at least 1 | 9.7187 |  | ss_hot | met | extracted core, against the model |
+| Output stage self-bias within 2% of its final value after a 1 us supply ramp (transistors) | at most 50 | 0 | ns | tt | met | schematic (output stage) |
+| Phase margin of the output stage's self-bias loop (transistors) | at least 60 | 86.259 | deg | ss_cold | met | schematic (output stage) |
 | Self-checking calibration bench around the model, failed checks | at most 0 | 0 |  | tt | met | logic on the model |
 | Bank codes that the calibration bench reaches as results | at least 16 | 16 |  | tt | met | logic on the model |
-| Outputs still unknown after reset | at most 0 | 0 |  | tt | met | logic on the model |
+| Outputs still unknown after reset | at most 0 | 0 |  | tt | met | logic in Icarus |
 | Worst setup slack of the routed logic, slow and fast corners | at least 0 | 0.5093 | ns | tt | met | logic flow |
 | Worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.1383 | ns | tt | met | logic flow |
 | Routing violations of the logic | at most 0 | 0 |  | tt | met | logic flow |
-| At code 8, locked 2.5% either side of the centre input frequency, drawn core extracted | at most 1 | 17.806 |  | ff_hot | missed | extracted core |
+| At code 8, locked 2.5% either side of the centre input frequency, drawn core extracted | at most 1 | 0.1388 |  | ss_hot | met | extracted core |
 
-Two binding rows are missed, and both stand in `signoff/pending` with
-their figures, together with every part that is not built yet. At code 8
-the transistors still lock 1 % outside the first-form lock model's edges at
-three corners, because that model underestimates the lock range. On the
-extracted core the lock range at code 8 fails on its high side at ss_hot
-and ff_hot, and the extracted tank wiring (about 660 fF a node against the
-30 fF estimate) moves the tuning curve below its rows, so the whole IP's
-rows stay on the schematic for now. A first attempt to close both is
-recorded in doc/failures.rst (3.7 and 3.8).
+Every binding row is met at the five corners. The injection buffer's tail
+was raised to 2.2 mA after this run (doc/failures.rst, 3.12), which moves
+the lock figures and adds 0.94 mW at tt. doc/datasheet.rst gives
+the electrical characteristics, the curves and the records behind them.
+One finding of the design review is open and stands in `signoff/pending`:
+the whole circuit puts up to 2.056 V across one device at ff_cold against
+the 1.98 V terminal limit (doc/failures.rst, 3.10).
 
-The drawn core is 284 um by 407 um (115,454 um2), passes DRC in KLayout and
-Magic and LVS against `spice/maid_core.spice`, and carries 3,887 fF of
-extracted wiring capacitance (same run). The plot below was drawn by
+The drawn core measures 125,767 um2, passes DRC in KLayout and Magic and
+LVS against `spice/maid_core.spice`, and carries 4,116 fF of extracted
+wiring capacitance (same run). The plot below was drawn by
 `layout/plot.py` from the built GDS.
 
 ![Drawn core](doc/maid_core_layout.png)
 
 The curves below were drawn by `doc/plots.py` from the same run of
-`signoff/maid.toml`.
+`signoff/maid.toml`, and the datasheet holds the rest.
 
 ![Tuning curve](doc/tuning.png)
 
 ![Locked at 4.8 GHz](doc/locked_4g8.png)
 
-CI took 1,486 s (24.8 minutes) of wall time and 169.1 CPU-minutes on 8
-cores in its run of 2026-12-23 at commit b5cd8b0, as printed by `.ci/run`.
+CI took 749 s of wall time and 82.9 CPU-minutes on 8 cores in its
+run of 2026-12-23 at commit e24a99f, as printed by `.ci/run`.
 doc/ci_time.rst gives the cost of each bench and the levers that brought
 it there.
 
