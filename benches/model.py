@@ -112,6 +112,35 @@ def first_form_edges(points):
     return float(delta) - a, float(delta) + a
 
 
+def bracket_edges(params, runs):
+    """The law scaled and shifted so its edges meet the measured brackets.
+
+    With g scaled by s and the centre offset delta moved, the edges are
+    delta + s min g0 and delta + s max g0, so the two bracket middles fix
+    both. A side with no unlocked run beyond its outermost lock keeps the
+    fitted edge.
+    """
+    fitted = phase_law.edges(params)
+    targets = []
+    for index, sign in ((0, -1), (1, 1)):
+        locked = [r["x"] for r in runs if r["phase"] is not None and sign * r["x"] > 0]
+        unlocked = [r["x"] for r in runs if r["phase"] is None and sign * r["x"] > 0]
+        if not locked:
+            targets.append(fitted[index])
+            continue
+        outer = max(locked, key=lambda x: sign * x)
+        beyond = [x for x in unlocked if sign * x > sign * outer]
+        if not beyond:
+            targets.append(fitted[index])
+            continue
+        nearest = min(beyond, key=lambda x: sign * x)
+        targets.append(0.5 * (outer + nearest))
+    g_low, g_high = fitted[0] - params["delta"], fitted[1] - params["delta"]
+    scale = (targets[1] - targets[0]) / (g_high - g_low)
+    delta = targets[0] - scale * g_low
+    return dict(params, A=params["A"] * scale, gamma=params["gamma"] * scale, delta=delta)
+
+
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
@@ -196,6 +225,11 @@ def main():
             params, residual, sign = phase_law.fit(points[code], sign=sign)
         except phase_law.LawError as error:
             raise mb.BenchError(f"code {code}: {error}") from error
+        # The edges are set to the middle of each side's bracket between the
+        # outermost locked run and the first unlocked run beyond it, keeping
+        # the fitted shape (K, phi0, gamma/A), because the law's own
+        # extrapolation past the last locked point can miss by over 1 %.
+        params = bracket_edges(params, runs)
         law[code] = params
         residuals[code] = residual
         print(f"fit_points_code{code} = {len(points[code])}")

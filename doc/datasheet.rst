@@ -495,9 +495,13 @@ fit of those four. From there each side steps outward by 0.75 % while it
 stays locked, at most four times, because the first-form edges can fall
 more than 1 % short of the transistors'. The law is fitted to every
 locked phase by least squares, with gamma kept only where it halves the
-residual, and the residual is printed and bounded at 0.3 %. The model's
-own edges at codes 0 and 15 must enclose every locked fitting point,
-within the fit's residual or twice the edge search's resolution. The model interpolates every parameter in
+residual, and the residual is printed and bounded at 0.3 %. The fitted
+shape is then scaled and shifted so that its edges at codes 0 and 15 fall
+in the middle of each side's bracket, between the outermost locked run and
+the first unlocked run beyond it, because the law's own extrapolation past
+its last locked point can miss by more than 1 %. The model's own edges at
+codes 0 and 15 must enclose every locked fitting point, within the fit's
+residual or twice the edge search's resolution. The model interpolates every parameter in
 tank capacitance (1/f0^2) between codes 0 and 15. The edges at code 8,
 which the fit never uses, come from maid_model.sv itself in Icarus, and
 the transistors are run 1 % inside and outside them.

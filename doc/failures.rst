@@ -115,6 +115,29 @@ reach 0.95 of a first-form fit's edges, because the beat estimate of the
 probes fell short by up to 1 %. The same run then gave -5.64 and +3.49 %
 and held code 8 inside and outside at five corners.
 
+1.11 Model short of the transistors' low edge at ff_cold
+-------------------------------------------------------
+
+With the 2.2 mA buffer tail the transistors at ff_cold locked 1 % outside
+the model's lower edge at code 8 (code8_outside 0.0019, CI run at commit
+cf31d7e). The probes' beat and the first-form fit put the lower edges of
+codes 0 and 15 at -6.4 and -6.9 %, while the transistors lock to about
+-8.5 %, so the outermost fitting points stopped 2 % inside the edge and
+the law's extrapolation fell short. Each side now steps outward by
+0.75 % from the refined point while it stays locked, at most four times.
+At code 0 the steps locked to -7.57 % and lost lock at -8.32 %, and the
+law's edge came out at -7.56 %, 0.009 % inside its own outermost point
+and within the fit's 0.13 % residual, so the check of the fitting points
+against the model's edges allows the larger of the residual and twice
+the edge search's resolution. The same corner then held code8_inside
+(0.0051) and code8_outside (30.5) (model bench, ff_cold, extracted core,
+2026-12-23). In CI at commit ac59970 the law then overshot instead: at
+ss_cold its lower edge at code 15 came out at -10.9 %, beyond the
+unlocked run at -9.59 %, and code8_inside failed (54.2). The fitted law's
+shape is now kept and its edges at codes 0 and 15 are set to the middle
+of each side's bracket between the outermost locked and the first
+unlocked run, which puts that edge at -9.22 %.
+
 2. Circuit failures
 ===================
 
