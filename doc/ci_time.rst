@@ -356,3 +356,9 @@ holds each tail array, injection array and bank switch as one instance
 with M, where the schematic writes every unit as its own instance, so a
 locked run costs less on the extraction than on the schematic. The spec
 check of signoff/maid.toml took 560 s of wall time and its faults 136 s.
+
+The model bench then grew its outward steps (up to four more runs a side)
+and the injection buffer's tail rose to 2.2 mA. CI at commit 489ee44 took
+904 s of wall time and 98.9 CPU-minutes on 8 cores (.ci/run, clean clone,
+2026-12-23), with the spec check of signoff/maid.toml at 706 s of wall
+time and its faults at 141 s, inside the 30 minutes and 180 CPU-minutes.

@@ -132,7 +132,7 @@ devices, 1.98 V, -40 and 125 C, low passives).
 
 The table below gives every row of the specification with its worst
 figure over the five corners, from the two sign-off runs that CI made at
-commit e24a99f on 2026-12-23 (signoff 1.6c). Transistor rows simulate the
+commit 489ee44 on 2026-12-23 (signoff 1.6c). Transistor rows simulate the
 drawn core's extraction (maid_core, merged fingers) with the injection
 buffer, output stage and divider on their schematics. Calibration rows
 run the RTL on the model with each corner's free-running table from the
@@ -149,29 +149,29 @@ extracted core's sweep. Stretch rows gate nothing.
      - From
    * - Locked at 4.8 GHz after calibration, lock index
      - at most 1
-     - 0.0020
+     - 0.0021
      - tt
      - extracted core
    * - Locked at 4.6, 4.8 and 5.0 GHz and 0.5 % either side, after
        calibration, lock index
      - at most 1
-     - 0.0150
+     - 0.0173
      - ss_hot
      - extracted core
    * - Output duty cycle, locked at 4.8 GHz (%)
      - 45 to 55
-     - 48.32
+     - 48.33
      - ss_cold
      - extracted core
    * - Supply power, locked at 4.8 GHz, counter parked (mW)
      - at most 12
-     - 10.71
+     - 11.63
      - tt
      - extracted core
    * - Duty cycle over 20 mismatch samples, code 8 (%)
      - 45 to 55
-     - 50.85
-     - tt, sample 2
+     - 50.89
+     - tt, sample 19
      - extracted core
    * - Start-up, injection off, codes 0 and 15 (ns)
      - at most 50
@@ -180,23 +180,23 @@ extracted core's sweep. Stretch rows gate nothing.
      - extracted core
    * - Free-running output at code 0 (GHz)
      - at least 2.5
-     - 2.5605
+     - 2.5604
      - ss_hot
      - extracted core
    * - Free-running output at code 15 (GHz)
      - at most 2.3
-     - 2.2300
+     - 2.2299
      - ff_cold
      - extracted core
    * - Lock 2.5 % either side of the centre at code 8, lock index
      - at most 1
-     - 0.138
+     - 0.084
      - ss_hot
      - extracted core
    * - Free-running output after calibration against its target (%)
      - at most 1.5
-     - 1.364
-     - ss_cold
+     - 1.275
+     - ss_hot
      - model
    * - Calibration time (us)
      - at most 20
@@ -205,12 +205,12 @@ extracted core's sweep. Stretch rows gate nothing.
      - model
    * - Code 8, locked 1 % inside the model's edges, lock index
      - at most 1
-     - 0.0327
+     - 0.0256
      - ss_hot
      - extracted core against the model
    * - Code 8, unlocked 1 % outside the model's edges, lock index
      - at least 1
-     - 9.72
+     - 10.9
      - ss_hot
      - extracted core against the model
    * - Output stage self-bias settling after a 1 us ramp (ns)
@@ -255,13 +255,13 @@ extracted core's sweep. Stretch rows gate nothing.
      - extracted core
    * - Stretch: lock 5 % either side of the centre at code 8, lock index
      - at most 1
-     - 36.7, missed
+     - 22.7, missed
      - tt
      - extracted core
 
 The mean locked tail current, read through the coil's centre-tap lead, is
-3.12 to 3.57 mA at 4.8 GHz (lowest at ss_hot, highest at ff_cold), and the
-whole circuit draws 8.87 to 12.77 mW there (the power row holds at the
+3.12 to 3.66 mA at 4.8 GHz (lowest at ss_hot, highest at ff_cold), and the
+whole circuit draws 9.50 to 13.90 mW there (the power row holds at the
 typical corner only, as specified). The steps near the top of the band are
 the largest, because a binary bank of equal capacitance steps moves the
 frequency most where the tank capacitance is least.
@@ -273,11 +273,12 @@ The records in doc/records behind sections 4.2 to 6 were made at commit
 a197de1. Its injection buffer differs from the one signed off only in the
 width of the two neutralising devices (9 um against 13.3 um), which lowers
 the buffer's drive by about 1 % (0.2206 against 0.2158 V on the mixer gate,
-injbuf block bench, ff_high_passives_hot, schematic).
+injbuf block bench, ff_high_passives_hot, schematic). Its model bench
+fitted the law without the outward steps and the bracket of section 6.
 
 The tuning curve below is the free-running output of every code at the
 five corners, from the transistor sweep of the tuning bench on the
-extracted core (CI run at commit e24a99f, 2026-12-23).
+extracted core (CI run at commit 489ee44, 2026-12-23).
 
 .. image:: tuning.png
 
@@ -334,13 +335,13 @@ buffer's drive are lowest.
      - -0.41
 
 The output locked at 4.8 GHz at the typical corner is shown below
-(channels bench, CI run at commit e24a99f, 2026-12-23).
+(channels bench, CI run at commit 489ee44, 2026-12-23).
 
 .. image:: locked_4g8.png
 
 The duty cycle at 4.8 GHz at the five corners and over the 20 mismatch
 samples at code 8 and tt is shown below (channels and matching benches,
-CI run at commit e24a99f, 2026-12-23).
+CI run at commit 489ee44, 2026-12-23).
 
 .. image:: duty.png
 
@@ -573,7 +574,7 @@ rows, which hold at all five corners in CI. The model's own edges at codes
 0 and 15 enclose every locked fitting point. The centre offset delta and
 the half-width leave a positive lock margin at codes 0 and 15 at every
 corner after the 1.2 % calibration error and the 0.5 % channel offset
-(model bench, MARGIN_RUN).
+(model bench, CI run at commit 489ee44), least 0.97 % at code 0 and ss_hot.
 
 .. image:: model_check.png
 
@@ -590,7 +591,7 @@ and the pair's fingers are 5 um, contacted at both ends.
 
 The core measures 125,767 um2 and carries 4,116 fF of extracted wiring
 capacitance. It passes DRC in KLayout and Magic and LVS against
-spice/maid_core.spice (signoff/maid_core.toml, CI run at commit e24a99f).
+spice/maid_core.spice (signoff/maid_core.toml, CI run at commit 489ee44).
 The wide devices of the schematic carry the drawn finger count as nf, so
 the schematic and the extraction model the same fingers. The plot below
 was drawn by layout/plot.py from the built GDS.
@@ -603,7 +604,7 @@ was drawn by layout/plot.py from the built GDS.
 Every binding row of the specification is met at the five corners. The
 two stretch rows are missed: the largest step between adjacent codes is
 2.62 % at ss_hot against 1.5 %, and lock 5 % either side of code 8 fails
-at tt (index 36.7), where the lock range at code 9 spans -5.3 to +4.2 %.
+at tt (index 22.7), where the lock range at code 9 spans -6.8 to +4.8 %.
 
 One finding of the design review stays open. No MOS may see more than
 1.98 V between two terminals on the fast-corner locked runs, and the whole

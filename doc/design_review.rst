@@ -197,7 +197,7 @@ as concrete cases. The figures in the last column name their runs, all of
        and free-running runs started by a kick. Each lever is shown at tt
        in doc/ci_time.rst.
      - .ci/run prints its wall and CPU time. The CI run of 2026-12-23 at
-       commit e24a99f took 749 s and 82.9 CPU-minutes on 8 cores, with
+       commit 489ee44 took 904 s and 98.9 CPU-minutes on 8 cores, with
        both configurations, all four planted faults and every row of the
        whole IP on the extracted core.
    * - DR-13
@@ -293,12 +293,12 @@ measured rows to serve its purpose.
        2026-12-23, trunk included)
      - Met. It is at least 1.62 at every crossing (doc/crossings.rst).
    * - Tail 1:30 of iref, mean locked tail current below 3.3 mA
-     - 1:32 (3.2 mA nominal), 3.12 to 3.57 mA mean locked at 4.8 GHz
-       (channels, five corners, extracted core, CI run at commit e24a99f)
-     - Not met at tt (3.34 mA) and the fast corners. The ratio was raised
+     - 1:32 (3.2 mA nominal), 3.12 to 3.66 mA mean locked at 4.8 GHz
+       (channels, five corners, extracted core, CI run at commit 489ee44)
+     - Not met at tt (3.38 mA) and the fast corners. The ratio was raised
        for the loop gain. The budget serves the power row and the lock
-       margin, and both hold: 10.71 mW at tt, and every channel locks at
-       every corner with a worst index of 0.015 (ss_hot), in the same run.
+       margin, and both hold: 11.63 mW at tt, and every channel locks at
+       every corner with a worst index of 0.017 (ss_hot), in the same run.
    * - Mixer drive of 0.35 V peak at 5 GHz, ss_hot
      - 0.216 to 0.370 V at the crossings (injbuf block bench, schematic,
        commit cf31d7e, buffer tail 2.2 mA), below 0.35 V at the three hot

@@ -27,7 +27,7 @@ tail device, so the voltage and current injections add.
 ## 2. Results
 
 The table below comes from spec/table.md of the two sign-off runs that CI
-made on 2026-12-23 at commit e24a99f (signoff 1.6c, five corners):
+made on 2026-12-23 at commit 489ee44 (signoff 1.6c, five corners):
 `signoff/maid.toml` for the whole IP and `signoff/maid_core.toml` for the
 drawn core. The last column says where each figure comes from. Transistor
 rows simulate the drawn core's extraction with the injection buffer,
@@ -39,21 +39,21 @@ nothing.
 
 | Row | Limit | Worst | Unit | Where | Status | From |
 |---|---|---|---|---|---|---|
-| Whole circuit divides by two, locked at 4.8 GHz after calibration (transistors) | at most 1 | 0.0020158 |  | tt | met | extracted core |
-| Locked at 4.6, 4.8 and 5.0 GHz and 0.5% either side, 300 mV peak differential, after calibration (transistors) | at most 1 | 0.015031 |  | ss_hot | met | extracted core |
-| Output duty cycle, locked at 4.8 GHz (transistors) | at least 45, at most 55 | 48.321 | % | ss_cold | met | extracted core |
-| Supply power, locked at 4.8 GHz with the counter parked (transistors) | at most 12 | 10.712 | mW | tt | met | extracted core |
-| Output duty cycle, locked at code 8, over mismatch samples (transistors) | at least 45, at most 55 | 50.854 | % | tt sample 2 | met | extracted core |
+| Whole circuit divides by two, locked at 4.8 GHz after calibration (transistors) | at most 1 | 0.0020736 |  | tt | met | extracted core |
+| Locked at 4.6, 4.8 and 5.0 GHz and 0.5% either side, 300 mV peak differential, after calibration (transistors) | at most 1 | 0.017331 |  | ss_hot | met | extracted core |
+| Output duty cycle, locked at 4.8 GHz (transistors) | at least 45, at most 55 | 48.328 | % | ss_cold | met | extracted core |
+| Supply power, locked at 4.8 GHz with the counter parked (transistors) | at most 12 | 11.632 | mW | tt | met | extracted core |
+| Output duty cycle, locked at code 8, over mismatch samples (transistors) | at least 45, at most 55 | 50.891 | % | tt sample 19 | met | extracted core |
 | Oscillation starts and the divide-by-16 toggles, injection off, codes 0 and 15 (transistors) | at most 50 | 10.69 | ns | ss_cold code=0 | met | extracted core |
-| Free-running output at code 0 (transistors) | at least 2.5 | 2.5605 | GHz | ss_hot code=0 | met | extracted core |
-| Free-running output at code 15 (transistors) | at most 2.3 | 2.23 | GHz | ff_cold code=15 | met | extracted core |
-| Largest frequency step between adjacent codes (transistor sweep) | at most 1.5 | 2.6197 | % | ss_hot | missed (stretch) | extracted core |
-| At code 8, locked 2.5% either side of the centre input frequency (extracted core) | at most 1 | 0.13784 |  | ss_hot | met | extracted core |
-| At code 8, locked 5% either side of the centre input frequency (extracted core) | at most 1 | 36.685 |  | tt | missed (stretch) | extracted core |
-| Free-running output after calibration against its target, every target of the band (model) | at most 1.5 | 1.3641 | % | ss_cold | met | model, on the extracted core's sweep |
+| Free-running output at code 0 (transistors) | at least 2.5 | 2.5604 | GHz | ss_hot code=0 | met | extracted core |
+| Free-running output at code 15 (transistors) | at most 2.3 | 2.2299 | GHz | ff_cold code=15 | met | extracted core |
+| Largest frequency step between adjacent codes (transistor sweep) | at most 1.5 | 2.6192 | % | ss_hot | missed (stretch) | extracted core |
+| At code 8, locked 2.5% either side of the centre input frequency (extracted core) | at most 1 | 0.083959 |  | ss_hot | met | extracted core |
+| At code 8, locked 5% either side of the centre input frequency (extracted core) | at most 1 | 22.706 |  | tt | missed (stretch) | extracted core |
+| Free-running output after calibration against its target, every target of the band (model) | at most 1.5 | 1.2754 | % | ss_hot | met | model, on the extracted core's sweep |
 | Calibration time, every target of the band (model) | at most 20 | 7.09 | us | tt | met | model, on the extracted core's sweep |
-| At code 8, transistors lock at the model's edges moved 1% inward | at most 1 | 0.03268 |  | ss_hot | met | extracted core, against the model |
-| At code 8, transistors fail to lock at the model's edges moved 1% outward | at least 1 | 9.7187 |  | ss_hot | met | extracted core, against the model |
+| At code 8, transistors lock at the model's edges moved 1% inward | at most 1 | 0.02555 |  | ss_hot | met | extracted core, against the model |
+| At code 8, transistors fail to lock at the model's edges moved 1% outward | at least 1 | 10.943 |  | ss_hot | met | extracted core, against the model |
 | Output stage self-bias within 2% of its final value after a 1 us supply ramp (transistors) | at most 50 | 0 | ns | tt | met | schematic (output stage) |
 | Phase margin of the output stage's self-bias loop (transistors) | at least 60 | 86.259 | deg | ss_cold | met | schematic (output stage) |
 | Self-checking calibration bench around the model, failed checks | at most 0 | 0 |  | tt | met | logic on the model |
@@ -62,11 +62,9 @@ nothing.
 | Worst setup slack of the routed logic, slow and fast corners | at least 0 | 0.5093 | ns | tt | met | logic flow |
 | Worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.1383 | ns | tt | met | logic flow |
 | Routing violations of the logic | at most 0 | 0 |  | tt | met | logic flow |
-| At code 8, locked 2.5% either side of the centre input frequency, drawn core extracted | at most 1 | 0.1388 |  | ss_hot | met | extracted core |
+| At code 8, locked 2.5% either side of the centre input frequency, drawn core extracted | at most 1 | 0.08492 |  | ss_hot | met | extracted core |
 
-Every binding row is met at the five corners. The injection buffer's tail
-was raised to 2.2 mA after this run (doc/failures.rst, 3.12), which moves
-the lock figures and adds 0.94 mW at tt. doc/datasheet.rst gives
+Every binding row is met at the five corners. doc/datasheet.rst gives
 the electrical characteristics, the curves and the records behind them.
 One finding of the design review is open and stands in `signoff/pending`:
 the whole circuit puts up to 2.056 V across one device at ff_cold against
@@ -86,8 +84,8 @@ The curves below were drawn by `doc/plots.py` from the same run of
 
 ![Locked at 4.8 GHz](doc/locked_4g8.png)
 
-CI took 749 s of wall time and 82.9 CPU-minutes on 8 cores in its
-run of 2026-12-23 at commit e24a99f, as printed by `.ci/run`.
+CI took 904 s of wall time and 98.9 CPU-minutes on 8 cores in its
+run of 2026-12-23 at commit 489ee44, as printed by `.ci/run`.
 doc/ci_time.rst gives the cost of each bench and the levers that brought
 it there.
 
