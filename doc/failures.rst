@@ -433,3 +433,13 @@ a buffer tail of 2.0 mA with a 35 um pair as well (9.0). A buffer tail of
 0.088, for 0.94 mW more at tt (11.65 mW against the 12 mW row; lockrange
 of benches/blocks/blocks.toml and channels at tt, working copies,
 2026-12-23).
+
+3.13 Gated-off feedthrough after the wider buffer pair
+------------------------------------------------------
+
+With the buffer pair widened to 38 um for the 2.2 mA tail, the
+neutralising devices XMN1 and XMN2 stayed at 9 um, and the gated-off
+feedthrough to vinj rose to -25.9 dB at ff_high_passives_hot against the
+architecture's -30 dB (injbuf block bench, schematic, commit a197de1).
+At 0.35 of the pair's width (13.3 um) it is -31.0 dB there, for about 1 %
+of the drive (same bench, commit cf31d7e).
