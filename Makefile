@@ -28,16 +28,14 @@ lockrange-rows: core
 # -----------------------------------------------------------------------------
 # Reviews and records outside CI
 # -----------------------------------------------------------------------------
-# The stress review and the block benches probe devices by name, so they run
-# on the schematic.
+# The block benches probe devices by name, so they run on the schematic.
 
 BLOCKS    := benches/blocks/blocks.toml
 CROSSINGS := ff_hot_low_supply ss_cold_high_supply ss_low_passives_cold ss_low_passives_hot ff_high_passives_hot
 CORNER    ?= ss_cold
 
 stress:
-	$(SIGNOFF) sim $(CONFIG) stress --schematic --corner ff_cold
-	$(SIGNOFF) sim $(CONFIG) stress --schematic --corner ff_hot
+	$(SIGNOFF) run $(STRESS)
 
 crossings: core
 	status=0; \
@@ -121,6 +119,9 @@ plots:
 # kit's device cells (layout/devices.tcl in Magic), sizes from spice/.
 
 CORE      := signoff/maid_core.toml
+# The stress review names every device and inner net, so its configuration
+# gives maid_core no layout and runs on the schematic.
+STRESS    := signoff/maid_stress.toml
 KLAYOUTPY ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
 layout:
@@ -152,6 +153,7 @@ check: test core
 	status=0; \
 	$(SIGNOFF) run $(CORE) || status=1; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
+	$(SIGNOFF) run $(STRESS) || status=1; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status
 

@@ -24,11 +24,11 @@ Rsn    sn    tn   50
 * ----------------------------------------------------------------------------
 * Device under test and its loads
 * ----------------------------------------------------------------------------
-Xdut   tp tn out clk vdd 0  maid_outbuf
+Xdut   tp tn out clk vdd vdd 0 vdd_l vss_l  maid_outbuf
 Cout   out   0    10f
 Xnext  out 0 0 vdd vdd next  sky130_fd_sc_hd__inv_4
 Cnext  next  0    10f
-Xdiv   clk vdd div16 vdd 0  maid_tspc16
+Xdiv   clk vdd div16 vdd_l vss_l  maid_tspc16
 Xflop  div16 vdd vdd 0 0 vdd vdd q  sky130_fd_sc_hd__dfrtp_1
 
 * ----------------------------------------------------------------------------

@@ -312,12 +312,19 @@ which an extracted netlist renumbers, so it is a bench of its own (stress)
 that runs on the schematic only, at ff_cold and ff_hot. It calibrates for
 target 192, runs one locked run at 4.8 GHz and prints stress_v (the worst
 gate-source, gate-drain or drain-source difference), stress_at (the device)
-and junction_v (the worst junction reverse bias). signoff run executes no
-bench that no row uses, so the review adds nothing to CI.
+and junction_v (the worst junction reverse bias). Since the inner rails
+closed the limit (doc/failures.rst 3.14), its own configuration,
+signoff/maid_stress.toml, gives maid_core no layout and judges stress_v in
+the row terminal_stress (at most 1.98 V), and make check runs it in CI
+with its planted fault, bank_feed_on_supply.
 
-The table below gives its figures (stress bench, 2026-12-23, on the
-schematic). The worst difference is taken over the whole 40 ns run, start
-from the injection included.
+The table below gives its figures (signoff run signoff/maid_stress.toml,
+2026-12-24, on the schematic, before the commit that adds it; the two
+corners ran side by side in 66 s of wall time and 2.2 CPU-minutes, and
+the fault's run took 70 s more). The worst difference is taken over the
+whole run, start from the injection included. Before the inner rails the
+same review gave 2.056 V at ff_cold and 2.041 V at ff_hot on the output
+stage's xmno (stress bench, 2026-12-23).
 
 .. list-table::
    :header-rows: 1
@@ -327,21 +334,20 @@ from the injection included.
      - stress_v (V)
      - stress_at
      - junction_v (V)
-     - CPU (s)
    * - ff_cold
-     - 10
-     - 2.056
-     - xdut.xout.xmno
-     - 2.363
-     - 183
+     - 15
+     - 1.980
+     - xdut.xcore.xlc.xmenr
+     - 2.340
    * - ff_hot
-     - 9
-     - 2.041
-     - xdut.xout.xmno
-     - 2.223
-     - 149
+     - 14
+     - 1.980
+     - xdut.xcore.xlc.xmenr
+     - 2.217
 
-Both corners exceed the 1.98 V rule on the output stage's xmno.
+xmenr and xmeni, the core's always-on enable replicas, have their gates
+tied to vdd and their sources at ground, so they hold 1.98 V at DC; every
+other device stays at or below 1.952 V.
 
 7. CI with every row on the extracted core
 ==========================================

@@ -26,11 +26,12 @@ The blocks and their signals are shown below.
 .. code-block:: text
 
     VCO, 100 ohm diff.                       coil 2 nH, Q 10 (lumped, off core)
-    inp/inn --> maid_injbuf --vinj--> maid_lc <--tp/tn--> maid_bank <-- code[3:0]
-               (CML, inj_en) --iinj-->  (pair, tail, mixer)
+    inp/inn --> maid_injbuf --vinj--> maid_lc <--tp/tn--> maid_bank <-- maid_ctlbuf <-- code[3:0]
+               (CML, inj_en) --iinj-->  (pair, tail, mixer) <--------- maid_ctlbuf <-- en
                                              | tp/tn (AC-coupled)
                                              v
                                        maid_outbuf --> out (CMOS, f/2)
+                                       (inner rails vdd_l, vss_l)
                                              | clk
                                              v
                         div_en --> maid_tspc16 --> div16 --> maid_cal (RTL) <-- ref_clk, target[7:0], start, en
@@ -38,6 +39,15 @@ The blocks and their signals are shown below.
 
 The drawn core, maid_core, holds maid_lc and maid_bank. The coil is off
 the core and modelled as two coupled halves with a centre tap.
+
+The output stage's inverters run between inner rails, vdd_l and vss_l,
+that their own current holds 60 to 80 mV inside the supply, so that no
+device sees more than 1.98 V at the top of the supply range, where every
+rail-to-rail edge overshoots its rail. The divider, the injection
+buffer's enable gates, the bank's divider feeds and maid_ctlbuf, which
+buffers the core's enable and code lines, share them. While div_en is
+high the rails are shorted to the supply, so the divider counts with the
+whole supply at 1.62 V.
 
 2. Pins
 =======
@@ -606,11 +616,12 @@ two stretch rows are missed: the largest step between adjacent codes is
 2.62 % at ss_hot against 1.5 %, and lock 5 % either side of code 8 fails
 at tt (index 22.7), where the lock range at code 9 spans -6.8 to +4.8 %.
 
-One finding of the design review stays open. No MOS may see more than
-1.98 V between two terminals on the fast-corner locked runs, and the whole
-circuit reaches 2.056 V on the output stage's out driver at ff_cold and
-2.041 V at ff_hot (make stress, schematic, commit cf31d7e). Three attempts and
-their figures are in doc/failures.rst (3.1, 3.3 and 3.10), and the item is
-listed in signoff/pending. The worst junction reverse bias is 2.34 V,
-against a breakdown parameter of 11.7 V in the kit's nfet_01v8 model
-card.
+No MOS sees more than 1.98 V between two terminals on the fast-corner
+locked runs: the worst is 1.98 V, on the gates of the core's two
+always-on enable replicas, tied to vdd, and every other device stays at
+or below 1.952 V (terminal_stress row of signoff/maid_stress.toml,
+schematic, ff_cold and ff_hot). The inner rails that close this finding
+are described in doc/failures.rst (3.14). The worst junction reverse bias
+is 2.34 V, on the tank nodes at ff_cold, against a breakdown parameter
+of 11.7 V in the kit's nfet_01v8 model card; the kit states no maximum
+junction voltage for its 1.8 V devices.

@@ -93,9 +93,8 @@ the fix that the circuits carry and the test or run that covers it.
      - medium
      - Off switch nodes held near 1.0 V by a res_high_po divider. Terminal
        differences of 1.98 V at most on the ff_cold locked runs.
-     - The stress bench (make stress, on the schematic at ff_cold and
-       ff_hot) prints the worst terminal difference of each block and the
-       worst junction reverse bias (see DR-11).
+     - The terminal_stress row of signoff/maid_stress.toml (make stress,
+       and in CI through make check; see DR-11).
    * - DR-10
      - Injection moves the lock centre away from the counted free-running
        frequency, which the 1.2 % + 0.5 % budget left out.
@@ -168,25 +167,32 @@ as concrete cases. The figures in the last column name their runs, all of
        only by a 0.42 um pfet while clk still toggled, and one device saw
        2.21 V at ff_cold.
      - high
-     - The clock gate's pull-down stack is swapped (clk on top), its parked
-       pull-up is 3 um, and each stage's pfet-stack node is pulled to vdd
-       while parked. The divider's worst device fell from 2.209 V to 2.014 V at
-       ff_cold. The whole circuit still reaches 2.056 V at ff_cold and
-       2.041 V at ff_hot, on the output stage's output nfet (out swings
-       below ground under the feed-through of its input edge), with the
-       injection buffer at 2.051 V at the inj_en edge and the core at
-       1.996 V. Loading clk stopped the divider at ss_cold, and local rails
-       inside the supply brought the output stage to 1.954 V but cost duty
-       margin at ss_cold and left the other blocks over the limit
-       (doc/failures.rst 3.1, 3.3 and 3.10). The excess is open and listed
-       in signoff/pending (dr11_stress) with the three attempts.
-     - The stress bench (make stress, on the schematic at ff_cold and
-       ff_hot) prints the worst terminal difference with its device and the
-       worst junction reverse bias. The kit states no maximum junction
-       voltage for its 1.8 V devices. The bench reads the breakdown
-       parameter bvs of the nfet_01v8 model card (11.7 V) from the kit at
-       run time and prints it beside the worst junction, 2.340 V at ff_cold
-       (make stress, schematic, commit cf31d7e, 2026-12-23).
+     - At a 1.98 V supply every rail-to-rail node overshoots its rail by the
+       feed-through of its input edge (75 mV on out at ff_cold), and a
+       node held at a rail with ripple on it passes that rail, so fixes
+       inside the divider alone (2.014 V) and local rails for the output
+       stage alone (1.954 V there, duty at ss_cold 46.2 %) left the whole
+       circuit over the limit (doc/failures.rst 3.1, 3.3 and 3.10). The
+       output stage's inverters now run between inner rails held 60 to
+       80 mV inside the supply by their own current (XRrp, XRrn), shared
+       by the divider, the injection buffer's enable gates, new buffers
+       for the core's enable and code lines (maid_ctlbuf) and the bank's
+       divider feeds; the rails are shorted while the divider counts, and
+       wider output-stage devices hold the duty at ss_cold
+       (doc/failures.rst 3.14). Worst difference 1.98 V at ff_cold and
+       ff_hot: the gates of the core's two always-on enable replicas, tied
+       to vdd. The worst of the other devices is 1.952 V (output stage,
+       ff_cold), and by block at ff_cold: output stage 1.952 V, divider
+       1.932 V, control-line buffers 1.931 V, injection buffer 1.922 V.
+     - The terminal_stress row of signoff/maid_stress.toml, at most 1.98 V
+       at ff_cold and ff_hot on the schematic, run by make check in CI,
+       with the planted fault bank_feed_on_supply (a bank feed back on
+       vdd) caught. The bench prints the worst junction reverse bias beside
+       the breakdown parameter bvs of the kit's nfet_01v8 model card
+       (11.7 V), which it reads from the kit at run time, because the kit
+       states no maximum junction voltage for its 1.8 V devices: 2.340 V at
+       ff_cold, on the tank nodes (signoff run signoff/maid_stress.toml,
+       schematic, 2026-12-24, before the commit that adds it).
    * - DR-12
      - CI measured 40 minutes and 316 CPU-minutes on 8 cores, and would not
        finish on a 2-core machine, before the extracted core made each run

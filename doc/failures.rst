@@ -245,8 +245,8 @@ To keep clk inside the rails at ff_cold, an 8 fF MIM on clk, a 2 kohm
 series resistor and a 20 kohm gate resistor on the counter branch were
 each tried (maid_tspc16_tb, ss_cold, 3 GHz). Each cut clk's swing at
 ss_cold to 0.66 to 0.83 V and the divider stopped. The counter branch
-only just drives clk at ss_cold, so none was adopted. The remaining
-excess over 1.98 V is listed in signoff/pending (dr11_stress).
+only just drives clk at ss_cold, so none was adopted. The excess over
+1.98 V stayed open until the inner rails of 3.14.
 
 3.4 Channels bench probe lost with the new hierarchy
 ----------------------------------------------------
@@ -397,11 +397,11 @@ with a series nfet and a small keeper, which brought the divider to
 clk's swing at ss_cold to 1.45 V.
 
 Neither was adopted, because neither closes the limit and the second
-costs margin on the binding duty row. The finding stays open in
-signoff/pending (dr11_stress) with the three attempts (3.1 and 3.3 are
-the first). Closing it needs rails held inside the supply for every
-block with rail-to-rail nodes (output stage, injection buffer switches
-and divider), with the duty cycle held at ss_cold.
+costs margin on the binding duty row. The finding stayed open in
+signoff/pending with the three attempts (3.1 and 3.3 are the first).
+Closing it needed rails held inside the supply for every block with
+rail-to-rail nodes (output stage, injection buffer switches and
+divider), with the duty cycle held at ss_cold; 3.14 does that.
 
 3.11 Calibration error near its limit on the extracted core
 -----------------------------------------------------------
@@ -443,3 +443,50 @@ feedthrough to vinj rose to -25.9 dB at ff_high_passives_hot against the
 architecture's -30 dB (injbuf block bench, schematic, commit a197de1).
 At 0.35 of the pair's width (13.3 um) it is -31.0 dB there, for about 1 %
 of the drive (same bench, commit cf31d7e).
+
+3.14 Terminal stress closed with inner rails
+--------------------------------------------
+
+A review of every node's excursion on the whole circuit locked at
+4.8 GHz (make stress's deck with all nodes written, ff_cold, schematic,
+commit eb86d5b) showed why the limit was never met block by block: out
+and clk overshoot their rails by 72 to 75 mV, the injection buffer's
+enable node by 71 mV at the inj_en edge, and nodes held at a rail with
+ripple pass it by 1 to 16 mV: the bank's code lines, pumped through the
+switches' gates by the tank (b3 at 1.996 V), the core's enable line, the
+parked divider's stage nodes and, once the code lines were buffered, a
+bank divider feed whose drain rests at ground with the tank's ripple on
+it (1.990 V from drain to source). With the supply at the limit, any of
+them puts more than 1.98 V across a device.
+
+Fix: the output stage's inverters run between inner rails vdd_l and
+vss_l, held inside the supply by their own mean current in two
+res_high_po resistors of about 210 ohm, with 2 pF of MOS gate to ground
+on each rail (60 to 80 mV a side at ff_cold). The divider, the injection
+buffer's enable gates, the bank's divider feeds (a new port of the drawn
+core) and a new block, maid_ctlbuf, share them. maid_ctlbuf meets each
+of the core's enable and code lines with an inverter whose output holds
+still, so nothing couples back onto the pin, and drives the core from the
+inner rails. The first version put the MOS decoupling devices' drains on
+their gates, which made diodes that pulled vdd_l to 1.19 V and stopped
+the output; the gates now take the rails and the channels the supply.
+
+Two costs met and mended. The drop lowered the duty at ss_cold from
+48.3 % to 45.9 % (stress bench, schematic), because out rose in 82 ps and
+fell in 50 ps; XMp3 at 4 um and XMpo at 9 um brought it to 48.5 %, and
+after the next change 49.3 %. With the divider running at code 0 and
+ss_cold, the rails sat 180 mV inside the supply and clk swung only 0.11
+to 1.10 V, so the divider stopped (startup bench at code 0, ss_cold);
+wider devices in inv3 (2.2 and 6 um) and the counter branch (1.2 and
+2.6 um) alone did not restart it. The limit binds the locked state, with
+the divider parked, so XMbp and XMbn now short the resistors while
+div_en is high; the divider then counts at code 0 at ss_cold (start-up
+13.4 ns) and ss_hot (8.3 ns), on the extracted core.
+
+Result: the worst terminal difference is 1.98 V at ff_cold and ff_hot,
+on the gates of the core's two always-on enable replicas, tied to vdd;
+every other device stays at or below 1.952 V (signoff run
+signoff/maid_stress.toml, schematic, 2026-12-24, before the commit that
+adds it). The power at tt on the schematic is 11.758 mW against
+11.754 mW before (stress bench, tt). The row is now gated in CI.
+

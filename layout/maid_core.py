@@ -811,7 +811,7 @@ def trunk_width(g, budget=0.045):
     return width
 
 
-PORTS = ["tp", "tn", "vinj", "iinj", "iref", "vbn", "en", "b0", "b1", "b2", "b3", "vdd", "vss"]
+PORTS = ["tp", "tn", "vinj", "iinj", "iref", "vbn", "en", "b0", "b1", "b2", "b3", "vdd", "vdd_l", "vss"]
 LEFT = {"vss", "iref", "vbn", "b0", "b1", "b2", "b3", "h0", "h1", "h2", "h3", "md", "mg", "vmb", "nb", "ni",
         "pg", "ts", "a0", "a1", "a2", "a3"}
 TRUNK_W = 24.0

@@ -5,6 +5,8 @@
 * div_en) and its input (div16) are pins here. The tank nodes tp and tn are
 * brought out as test points for the testbench's noise source and probes.
 * The coil model comes from spice/maid_coil.spice, included by the deck.
+* vdd_l and vss_l are the inner rails that the output stage makes inside
+* the supply for every block with rail-to-rail nodes (spice/maid_outbuf.spice).
 
 .subckt maid inp inn iref en b0 b1 b2 b3 inj_en div_en out div16 tp tn vdd vss
 
@@ -12,10 +14,11 @@
 * Blocks
 * ----------------------------------------------------------------------------
 xcoil  tp tn ct vss                         maid_coil
-xcore  tp tn vinj iinj iref vbn en b0 b1 b2 b3 vdd vss  maid_core
-xinj   inp inn vinj iinj vbn inj_en vdd vss maid_injbuf
-xout   tp tn out clk vdd vss                maid_outbuf
-xdiv   clk div_en div16 vdd vss             maid_tspc16
+xctl   en b0 b1 b2 b3 en_i b0_i b1_i b2_i b3_i vdd_l vss_l vss  maid_ctlbuf
+xcore  tp tn vinj iinj iref vbn en_i b0_i b1_i b2_i b3_i vdd vdd_l vss  maid_core
+xinj   inp inn vinj iinj vbn inj_en vdd vss vdd_l vss_l  maid_injbuf
+xout   tp tn out clk div_en vdd vss vdd_l vss_l  maid_outbuf
+xdiv   clk div_en div16 vdd_l vss_l         maid_tspc16
 
 * Centre-tap lead. Every other connection to the tank is AC-coupled, so
 * this 0 V source carries the pair's drain current, which the benches read

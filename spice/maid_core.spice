@@ -8,7 +8,7 @@
 .include maid_lc.spice
 .include maid_bank.spice
 
-.subckt maid_core tp tn vinj iinj iref vbn en b0 b1 b2 b3 vdd vss
+.subckt maid_core tp tn vinj iinj iref vbn en b0 b1 b2 b3 vdd vdd_l vss
 xlc    tp tn vinj iinj iref vbn en vdd vss  maid_lc
-xbank  tp tn b0 b1 b2 b3 vdd vss            maid_bank
+xbank  tp tn b0 b1 b2 b3 vdd vdd_l vss      maid_bank
 .ends maid_core

@@ -2,7 +2,7 @@
 * maid_injbuf.spice  CML injection buffer with steered tail
 * ============================================================================
 
-.subckt maid_injbuf inp inn vinj iinj vbn inj_en vdd vss
+.subckt maid_injbuf inp inn vinj iinj vbn inj_en vdd vss vdd_l vss_l
 
 * ----------------------------------------------------------------------------
 * Gate bias
@@ -73,15 +73,18 @@ XMSOFF sd     goff   tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=5.8 as=
 * a minimum nfet, so both switches overlap at either edge. A gap with both
 * off starves the tail and lifts the outputs by up to 0.6 V for a few
 * hundred picoseconds. Overlap is harmless because both pairs put half the
-* tail on each load.
-XMGOP  goff   inj_en vdd  vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58 ps=8.58
-XMGON  goff   inj_en vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMGNP  gon    enb    vdd  vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58 ps=8.58
-XMGNN  gon    enb    vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* tail on each load. The enable gates run on the output stage's inner rails
+* (vdd_l, vss_l): the switch gates rest at a rail with the tail's ripple on
+* them, and enb's edge overshoots its rail, both by less than the inner
+* rails' drop.
+XMGOP  goff   inj_en vdd_l  vdd_l sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58 ps=8.58
+XMGON  goff   inj_en vss_l  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMGNP  gon    enb    vdd_l  vdd_l sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58 ps=8.58
+XMGNN  gon    enb    vss_l  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * enb only drives the small gates above, with a strong fall for a quick gon
-XMENP  enb    inj_en vdd  vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
-XMENN  enb    inj_en vss  vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
+XMENP  enb    inj_en vdd_l  vdd_l sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+XMENN  enb    inj_en vss_l  vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
 
 * ----------------------------------------------------------------------------
 * Tail mirror

@@ -2,7 +2,7 @@
 * maid_outbuf.spice  self-biased tank-to-CMOS output stage
 * ============================================================================
 
-.subckt maid_outbuf tp tn out clk vdd vss
+.subckt maid_outbuf tp tn out clk div_en vdd vss vdd_l vss_l
 
 * ----------------------------------------------------------------------------
 * Input coupling
@@ -30,30 +30,55 @@ XMpt  common_p  tail_bias vdd      vdd sky130_fd_pr__pfet_01v8_lvt w=12   l=0.35
 XRt   bias      tail_bias vss          sky130_fd_pr__res_high_po   w=0.35 l=10                                             $ 10 kohm, keeps the carrier off the tails
 
 * ----------------------------------------------------------------------------
+* Inner rails
+* ----------------------------------------------------------------------------
+* At 1.98 V every rail-to-rail node overshoots the rail that holds it by the
+* gate-drain feed-through of the edge on its input, up to 75 mV on out at
+* ff_cold, and a node held at a rail with ripple on it passes that rail, so
+* a device between such a node and the other rail would see more than
+* 1.98 V. The inverters below therefore run between inner rails, vdd_l and
+* vss_l, held inside the supply by the drop of their own mean current in
+* XRrp and XRrn, 60 to 80 mV a side. The divider, the injection buffer's
+* enable gates, the control-line buffers and the bank's divider feeds share
+* them. The limit binds the locked state, with the divider parked. While the
+* divider counts (div_en high), XMbp and XMbn short the resistors, because
+* at 1.62 V and -40 C the counter branch needs the whole supply to drive clk
+* at the top of the band.
+XRrp  vdd       vdd_l     vss       sky130_fd_pr__res_high_po   w=8    l=5                                              $ about 210 ohm at ff_cold
+XRrn  vss_l     vss       vss       sky130_fd_pr__res_high_po   w=8    l=5                                              $ as XRrp
+XCrp  vss       vdd_l     vss  vss  sky130_fd_pr__nfet_01v8     w=120  l=2    nf=12 ad=17.4 as=17.4 pd=144 ps=144       $ 2 pF of gate, keeps the edges' ripple near 20 mV
+XCrn  vdd       vss_l     vdd  vdd  sky130_fd_pr__pfet_01v8     w=120  l=2    nf=12 ad=17.4 as=17.4 pd=144 ps=144       $ as XCrp
+XMbn  vss_l     div_en    vss  vss  sky130_fd_pr__nfet_01v8     w=20   l=0.15 nf=4  ad=3    as=3    pd=20   ps=20         $ a tenth of XRrn at ss_cold
+XMbp  vdd_l     div_nb    vdd  vdd  sky130_fd_pr__pfet_01v8     w=40   l=0.15 nf=8  ad=6    as=6    pd=40   ps=40         $ as XMbn
+XMbi  div_nb    div_en    vss_l vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42            $ minimum, drives XMbp's gate only
+XMbq  div_nb    div_en    vdd_l vdd_l sky130_fd_pr__pfet_01v8   w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26            $ holds XMbp off at vdd_l, 60 mV below its source
+
+* ----------------------------------------------------------------------------
 * Inverters
 * ----------------------------------------------------------------------------
 * Each change of device type is AC-coupled into an inverter held at its own
 * threshold, because the amplifier's balance point and the thresholds of
 * low and standard threshold inverters drift apart across corners and would
-* skew the duty cycle.
+* skew the duty cycle. inv1 stays on the supply, because its output stops
+* short of the rails; the inverters after it run on the inner rails.
 XCa   amp_out   inv1_in             sky130_fd_pr__cap_mim_m3_1  w=5    l=5                                              $ 50 fF, several times the inverter's gate
 XRa   inv1_in   inv1_out  vss       sky130_fd_pr__res_high_po   w=0.35 l=50                                             $ 47 kohm, far above the coupling reactance
 XMn1  inv1_out  inv1_in   vss      vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ low threshold for gain at ss_cold
 XMp1  inv1_out  inv1_in   vdd      vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94  ps=3.94  $ threshold near mid-supply
-XMn2  inv2_out  inv1_out  vss      vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ same as XMn1, so the thresholds match
-XMp2  inv2_out  inv1_out  vdd      vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94  ps=3.94  $ same as XMp1
+XMn2  inv2_out  inv1_out  vss_l      vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ same as XMn1, so the thresholds match
+XMp2  inv2_out  inv1_out  vdd_l      vdd_l sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94  ps=3.94  $ same as XMp1
 
 XCb   inv2_out  inv3_in             sky130_fd_pr__cap_mim_m3_1  w=5    l=5                                              $ as XCa
 XRb   inv3_in   inv3_out  vss       sky130_fd_pr__res_high_po   w=0.35 l=50                                             $ as XRa
-XMn3  inv3_out  inv3_in   vss      vss sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58  $ drives both branches at fan-out near three
-XMp3  inv3_out  inv3_in   vdd      vdd sky130_fd_pr__pfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ twice the n width for equal edges
+XMn3  inv3_out  inv3_in   vss_l      vss sky130_fd_pr__nfet_01v8     w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98  ps=4.98  $ drives both branches at fan-out near four
+XMp3  inv3_out  inv3_in   vdd_l      vdd_l sky130_fd_pr__pfet_01v8     w=6    l=0.15 ad=1.74  as=1.74  pd=12.58  ps=12.58  $ 2.7 times XMn3: the pfet loses most on the inner rails at ss_cold
 
 * Output branch
-XMno  out       inv3_out  vss      vss sky130_fd_pr__nfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ inv_4 and 10 fF at 2.7 GHz
-XMpo  out       inv3_out  vdd      vdd sky130_fd_pr__pfet_01v8     w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ twice the n width for equal edges
+XMno  out       inv3_out  vss_l      vss sky130_fd_pr__nfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ inv_4 and 10 fF at 2.7 GHz
+XMpo  out       inv3_out  vdd_l      vdd_l sky130_fd_pr__pfet_01v8     w=9    l=0.15 ad=2.61  as=2.61  pd=18.58 ps=18.58 $ three times XMno, holds the duty at ss_cold on the inner rails
 
 * Counter branch
-XMnc  clk       inv3_out  vss      vss sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ the divider's clock gate only
-XMpc  clk       inv3_out  vdd      vdd sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94  ps=3.94  $ twice the n width for equal edges
+XMnc  clk       inv3_out  vss_l      vss sky130_fd_pr__nfet_01v8     w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98  ps=2.98  $ the divider's clock gate at 2.6 GHz
+XMpc  clk       inv3_out  vdd_l      vdd_l sky130_fd_pr__pfet_01v8     w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78  ps=5.78  $ twice XMnc and more, as XMp3
 
 .ends maid_outbuf

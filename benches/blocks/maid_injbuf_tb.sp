@@ -36,7 +36,7 @@ XBEN   enin  0 0 vdig vdig inj_en sky130_fd_sc_hd__buf_2
 * ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------
-XDUT   inp inn vinj iinj vbn inj_en vdd 0 maid_injbuf
+XDUT   inp inn vinj iinj vbn inj_en vdd 0 vdd 0 maid_injbuf
 
 * ----------------------------------------------------------------------------
 * Load, the biased LC core
@@ -45,7 +45,7 @@ XDUT   inp inn vinj iinj vbn inj_en vdd 0 maid_injbuf
 * load the buffer in their running bias state without an oscillation on top.
 * The figures probe the LC core's own gate nets, mg and tg, at bank code 0.
 Xcoil  tp tn vcore 0 maid_coil
-XCORE  tp tn vinj iinj iref vbn vcore 0 0 0 0 vcore 0 maid_core
+XCORE  tp tn vinj iinj iref vbn vcore 0 0 0 0 vcore vcore 0 maid_core
 Rstill tp    tn    0.1
 
 * wire estimates of the top level

@@ -23,7 +23,7 @@ Xbuf3  d3  0 0 vdig vdig b3  sky130_fd_sc_hd__buf_2
 * ----------------------------------------------------------------------------
 * Bank with the tank nodes held at vdd
 * ----------------------------------------------------------------------------
-Xbank  tp tn b0 b1 b2 b3 vdd 0  maid_bank
+Xbank  tp tn b0 b1 b2 b3 vdd vdd 0  maid_bank
 Rtp    tp     vdd  1g
 Rtn    tn     vdd  1g
 Iac    tn     tp   dc 0 ac 1

@@ -25,11 +25,11 @@ Rsn    sn     tn   50
 * ----------------------------------------------------------------------------
 * Device under test and its loads
 * ----------------------------------------------------------------------------
-Xdut   tp tn out clk vbuf 0  maid_outbuf
+Xdut   tp tn out clk vload vbuf 0 vdd_l vss_l  maid_outbuf
 Cout   out    0  10f
 Xnext  out 0 0 vload vload next  sky130_fd_sc_hd__inv_4
 Cnext  next   0  10f
-Xdiv   clk vload div16 vload 0   maid_tspc16
+Xdiv   clk vload div16 vdd_l vss_l  maid_tspc16
 Xflop  div16 vload vload 0 0 vload vload q  sky130_fd_sc_hd__dfrtp_1
 
 .control

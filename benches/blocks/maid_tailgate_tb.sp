@@ -46,8 +46,8 @@ XBEN   enin  0 0 vdig vdig inj_en sky130_fd_sc_hd__buf_2
 * ----------------------------------------------------------------------------
 Xcoil  tp tn ct 0 maid_coil
 Vtap   vdd ct 0
-Xcore  tp tn vinj iinj iref vbn en b0 b1 b2 b3 vdd 0 maid_core
-Xinj   inp inn vinj iinj vbn inj_en vdd 0 maid_injbuf
+Xcore  tp tn vinj iinj iref vbn en b0 b1 b2 b3 vdd vdd 0 maid_core
+Xinj   inp inn vinj iinj vbn inj_en vdd 0 vdd 0 maid_injbuf
 
 * wire estimates of the top level
 cwtp   tp    0 30f

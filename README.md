@@ -13,11 +13,12 @@ tail device, so the voltage and current injections add.
 
 ```
  VCO, 100 ohm diff.                       coil 2 nH, Q 10 (lumped, off core)
- inp/inn --> maid_injbuf --vinj--> maid_lc <--tp/tn--> maid_bank <-- code[3:0]
-            (CML, inj_en) --iinj-->  (pair, tail, mixer)
+ inp/inn --> maid_injbuf --vinj--> maid_lc <--tp/tn--> maid_bank <-- maid_ctlbuf <-- code[3:0]
+            (CML, inj_en) --iinj-->  (pair, tail, mixer) <--------- maid_ctlbuf <-- en
                                           | tp/tn (AC-coupled)
                                           v
                                     maid_outbuf --> out (CMOS, f/2)
+                                    (inner rails vdd_l, vss_l)
                                           | clk
                                           v
                      div_en --> maid_tspc16 --> div16 --> maid_cal (RTL) <-- ref_clk, target[7:0], start, en
@@ -66,9 +67,9 @@ nothing.
 
 Every binding row is met at the five corners. doc/datasheet.rst gives
 the electrical characteristics, the curves and the records behind them.
-One finding of the design review is open and stands in `signoff/pending`:
-the whole circuit puts up to 2.056 V across one device at ff_cold against
-the 1.98 V terminal limit (doc/failures.rst, 3.10).
+No MOS sees more than 1.98 V between two terminals on the locked runs at
+ff_cold and ff_hot (`signoff/maid_stress.toml`, on the schematic), which
+the output stage's inner rails bring about (doc/failures.rst, 3.14).
 
 The drawn core measures 125,767 um2, passes DRC in KLayout and Magic and
 LVS against `spice/maid_core.spice`, and carries 4,116 fF of extracted
@@ -96,7 +97,8 @@ The everyday commands are given below.
 | Command | What it runs |
 |---|---|
 | `make typ` | the channels bench at the typical corner: sweep, calibration by the RTL on the model, whole-circuit locked runs at 4.6, 4.8 and 5.0 GHz |
-| `make check` | the lock measurement's tests, the drawn core (`make core`), then `signoff run` on `signoff/maid_core.toml` and `signoff/maid.toml`, then the pending list |
+| `make check` | the lock measurement's tests, the drawn core (`make core`), then `signoff run` on `signoff/maid_core.toml`, `signoff/maid.toml` and `signoff/maid_stress.toml`, then the pending list |
+| `make stress` | `signoff run signoff/maid_stress.toml`: worst terminal difference of every MOS, locked at 4.8 GHz at ff_cold and ff_hot, on the schematic, with its planted fault |
 | `make layout` | `layout/maid_core.py` draws `build/layout/maid_core.gds` from the sizes in `spice/` |
 | `make core` | the layout, its extraction by Magic and the merged netlist `build/pex/maid_core.spice` |
 | `make pex` | `make core`, then the start-up and lock-range benches on the extracted core |
@@ -117,7 +119,6 @@ probe devices by name.
 
 | Command | What it runs |
 |---|---|
-| `make stress` | worst terminal difference of every MOS, locked at 4.8 GHz, at ff_cold and ff_hot |
 | `make crossings` | each block's shortest bench at the five crossings of the specified ranges (doc/crossings.rst) |
 | `make loopgain` | loop gain of the core at code 15 at every corner and crossing |
 | `make dr1 CORNER=ss_cold` | lock edges at code 8 with each injection removed (doc/records) |
@@ -146,6 +147,6 @@ on the pending list, `signoff/pending`, which CI prints.
 | maid/lock.py | lock index and duty cycle from an output waveform |
 | maid/phase_law.py, maid/model_edges.py | phase law of the locked tank and its fit, and the model's lock edges found in Icarus |
 | layout/ | layout script of maid_core, the Magic device cells it uses, the extraction setting and the finger merge |
-| signoff/ | sign-off configurations of the whole IP and the drawn core, the locked limits and the pending list |
+| signoff/ | sign-off configurations of the whole IP, the drawn core and the terminal stress review, the locked limits and the pending list |
 | benches/blocks/ | block benches and their configuration at the sign-off corners and the crossings |
 | doc/ | datasheet, design review table, design failure notes, CI time, crossings and records |
