@@ -31,7 +31,7 @@ The blocks and their signals are shown below.
                                              | tp/tn (AC-coupled)
                                              v
                                        maid_outbuf --> out (CMOS, f/2)
-                                       (inner rails vdd_l, vss_l)
+                                       (inner rails vdd_l, vss_l) <-- maid_supmon <-- vbn, div_en
                                              | clk
                                              v
                         div_en --> maid_tspc16 --> div16 --> maid_cal (RTL) <-- ref_clk, target[7:0], start, en
@@ -45,9 +45,11 @@ that their own current holds 60 to 80 mV inside the supply, so that no
 device sees more than 1.98 V at the top of the supply range, where every
 rail-to-rail edge overshoots its rail. The divider, the injection
 buffer's enable gates, the bank's divider feeds and maid_ctlbuf, which
-buffers the core's enable and code lines, share them. While div_en is
-high the rails are shorted to the supply, so the divider counts with the
-whole supply at 1.62 V.
+buffers the core's enable and code lines, share them. A supply monitor,
+maid_supmon, shorts the rails to the supply below a knee of 1.58 V at tt
+(1.74 to 1.88 V at the slow corners, 1.33 to 1.43 V at the fast ones) and
+while div_en is high, so that the output stage keeps its margin at
+1.62 V and the divider always counts with the whole supply.
 
 2. Pins
 =======

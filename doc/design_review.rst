@@ -177,13 +177,13 @@ as concrete cases. The figures in the last column name their runs, all of
        80 mV inside the supply by their own current (XRrp, XRrn), shared
        by the divider, the injection buffer's enable gates, new buffers
        for the core's enable and code lines (maid_ctlbuf) and the bank's
-       divider feeds; the rails are shorted while the divider counts, and
-       wider output-stage devices hold the duty at ss_cold
-       (doc/failures.rst 3.14). Worst difference 1.98 V at ff_cold and
-       ff_hot: the gates of the core's two always-on enable replicas, tied
-       to vdd. The worst of the other devices is 1.952 V (output stage,
-       ff_cold), and by block at ff_cold: output stage 1.952 V, divider
-       1.932 V, control-line buffers 1.931 V, injection buffer 1.922 V.
+       divider feeds. A supply monitor (maid_supmon) shorts the rails
+       below a knee that follows the resistor corner (1.58 V at tt, 1.74
+       to 1.88 V at the slow corners, 1.33 to 1.43 V at the fast ones)
+       and while div_en is high, because the drop cost the output stage its
+       margin at ss_cold (doc/failures.rst 3.14). Worst difference 1.98 V
+       at ff_cold and ff_hot: the gates of the core's two always-on enable
+       replicas, tied to vdd; every other device 1.960 V or less.
      - The terminal_stress row of signoff/maid_stress.toml, at most 1.98 V
        at ff_cold and ff_hot on the schematic, run by make check in CI,
        with the planted fault bank_feed_on_supply (a bank feed back on

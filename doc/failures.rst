@@ -444,8 +444,8 @@ architecture's -30 dB (injbuf block bench, schematic, commit a197de1).
 At 0.35 of the pair's width (13.3 um) it is -31.0 dB there, for about 1 %
 of the drive (same bench, commit cf31d7e).
 
-3.14 Terminal stress closed with inner rails
---------------------------------------------
+3.14 Terminal stress closed with inner rails and a supply monitor
+-----------------------------------------------------------------
 
 A review of every node's excursion on the whole circuit locked at
 4.8 GHz (make stress's deck with all nodes written, ff_cold, schematic,
@@ -471,22 +471,36 @@ inner rails. The first version put the MOS decoupling devices' drains on
 their gates, which made diodes that pulled vdd_l to 1.19 V and stopped
 the output; the gates now take the rails and the channels the supply.
 
-Two costs met and mended. The drop lowered the duty at ss_cold from
-48.3 % to 45.9 % (stress bench, schematic), because out rose in 82 ps and
-fell in 50 ps; XMp3 at 4 um and XMpo at 9 um brought it to 48.5 %, and
-after the next change 49.3 %. With the divider running at code 0 and
-ss_cold, the rails sat 180 mV inside the supply and clk swung only 0.11
-to 1.10 V, so the divider stopped (startup bench at code 0, ss_cold);
-wider devices in inv3 (2.2 and 6 um) and the counter branch (1.2 and
-2.6 um) alone did not restart it. The limit binds the locked state, with
-the divider parked, so XMbp and XMbn now short the resistors while
-div_en is high; the divider then counts at code 0 at ss_cold (start-up
-13.4 ns) and ss_hot (8.3 ns), on the extracted core.
+At 1.62 V and -40 C the same drop, about 120 mV in all, cost too much.
+The duty cycle fell from 48.3 % to 45.9 % (stress bench, schematic); the
+divider stopped at code 0, with clk swinging 0.11 to 1.10 V (startup bench
+at code 0, extracted core); the tuning sweep read code 8 as code 1,
+because 2 um drivers took 30 ns to lift bit 3's switch gates from the
+rails; and CI on the first version (commit f82c3d6) failed lock_channels
+(index 111), cal_error (7.39 %) and both code-8 rows at ss_cold, and took
+1,565 s. Wider output-stage devices brought the duty back to 48.5 %, but
+then the output dropped runt half-cycles in the model bench's
+far-detuned runs (out followed 28 to 46 of 52 tank cycles at +12 %,
+ss_cold), and only the original sizes followed them all.
 
-Result: the worst terminal difference is 1.98 V at ff_cold and ff_hot,
-on the gates of the core's two always-on enable replicas, tied to vdd;
-every other device stays at or below 1.952 V (signoff run
-signoff/maid_stress.toml, schematic, 2026-12-24, before the commit that
-adds it). The power at tt on the schematic is 11.758 mW against
-11.754 mW before (stress bench, tt). The row is now gated in CI.
+The rails are therefore engaged only where the limit binds. A new block,
+maid_supmon, compares half the supply with the drop of one 100 uA unit of
+the reference mirror across a res_high_po resistor, and shorts the rails'
+resistors below the knee: 1.58 V at tt, 1.74 and 1.88 V at ss_cold and
+ss_hot, 1.33 and 1.43 V at ff_cold and ff_hot (DC sweep of the supply,
+schematic, 2026-12-24). The knee follows the resistor's corner, which the
+sign-off corners pair with the process. With slow devices and low
+passives it falls below 1.62 V (1.30 V at -40 C), so the rails are also
+shorted while div_en is high and the divider counts with the whole
+supply. The output stage keeps its original sizes, the drivers of bits 2
+and 3 and of en in maid_ctlbuf are 4 and 8 um, and the coupling into inv3
+is 32 fF, which keeps inv3's input inside its rails while its bias
+settles (inv3's pfet reached 1.992 V at ff_cold at 50 fF).
 
+Result on the schematic (scratch runs of the stress bench at the five
+corners, 2026-12-24): the worst terminal difference at ff_cold and ff_hot
+is 1.98 V, on the gates of the core's two always-on enable replicas,
+tied to vdd; every other device stays at or below 1.960 V. The duty at
+ss_cold is 47.9 %, and the power at tt is 11.88 mW against 11.75 mW
+before: the monitor draws about 0.2 mW, and the inner rails take back
+part of it from the output stage. The row terminal_stress now gates CI (signoff/maid_stress.toml).

@@ -17,7 +17,8 @@ xcoil  tp tn ct vss                         maid_coil
 xctl   en b0 b1 b2 b3 en_i b0_i b1_i b2_i b3_i vdd_l vss_l vss  maid_ctlbuf
 xcore  tp tn vinj iinj iref vbn en_i b0_i b1_i b2_i b3_i vdd vdd_l vss  maid_core
 xinj   inp inn vinj iinj vbn inj_en vdd vss vdd_l vss_l  maid_injbuf
-xout   tp tn out clk div_en vdd vss vdd_l vss_l  maid_outbuf
+xsup   vbn div_en byp_p byp_n vdd vss vdd_l vss_l  maid_supmon
+xout   tp tn out clk byp_p byp_n vdd vss vdd_l vss_l  maid_outbuf
 xdiv   clk div_en div16 vdd_l vss_l         maid_tspc16
 
 * Centre-tap lead. Every other connection to the tank is AC-coupled, so

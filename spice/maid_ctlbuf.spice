@@ -32,17 +32,19 @@ XMrep  en_n  en   vdd_l vdd_l sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=
 * ----------------------------------------------------------------------------
 * Drivers
 * ----------------------------------------------------------------------------
-* Each bit's driver scales with the switch gate it holds against the
-* tank's ripple: 2 um of pfet to 64 um of switch in bit 0.
+* The drivers of bits 2 and 3 and of en grow with the gates they charge
+* (232 um and 448 um of bank switch, 192 um of enable device). At 2 um they
+* took 30 ns to lift bit 3's switch at ss_cold, on the inner rails, and
+* the tuning sweep's 11 ns steps read code 8 as code 1.
 XMd0n  b0_i  b0_n vss_l vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ holds an open switch's gate low
 XMd0p  b0_i  b0_n vdd_l vdd_l sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ holds a closed switch's gate high
 XMd1n  b1_i  b1_n vss_l vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ as XMd0n
 XMd1p  b1_i  b1_n vdd_l vdd_l sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ as XMd0p
-XMd2n  b2_i  b2_n vss_l vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ as XMd0n
-XMd2p  b2_i  b2_n vdd_l vdd_l sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ as XMd0p
-XMd3n  b3_i  b3_n vss_l vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ as XMd0n
-XMd3p  b3_i  b3_n vdd_l vdd_l sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ as XMd0p
-XMden  en_i  en_n vss_l vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ as XMd0n
-XMdep  en_i  en_n vdd_l vdd_l sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ as XMd0p
+XMd2n  b2_i  b2_n vss_l vss   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ holds an open switch's gate low
+XMd2p  b2_i  b2_n vdd_l vdd_l sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ charges 232 um of switch gate
+XMd3n  b3_i  b3_n vss_l vss   sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ holds an open switch's gate low
+XMd3p  b3_i  b3_n vdd_l vdd_l sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32  as=2.32  pd=16.6 ps=16.6 $ charges 448 um of switch gate
+XMden  en_i  en_n vss_l vss   sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ holds the enable device's gate low
+XMdep  en_i  en_n vdd_l vdd_l sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32  as=2.32  pd=16.6 ps=16.6 $ charges 192 um of enable gate
 
 .ends maid_ctlbuf

@@ -2,7 +2,7 @@
 * maid_outbuf.spice  self-biased tank-to-CMOS output stage
 * ============================================================================
 
-.subckt maid_outbuf tp tn out clk div_en vdd vss vdd_l vss_l
+.subckt maid_outbuf tp tn out clk byp_p byp_n vdd vss vdd_l vss_l
 
 * ----------------------------------------------------------------------------
 * Input coupling
@@ -40,18 +40,16 @@ XRt   bias      tail_bias vss          sky130_fd_pr__res_high_po   w=0.35 l=10  
 * vss_l, held inside the supply by the drop of their own mean current in
 * XRrp and XRrn, 60 to 80 mV a side. The divider, the injection buffer's
 * enable gates, the control-line buffers and the bank's divider feeds share
-* them. The limit binds the locked state, with the divider parked. While the
-* divider counts (div_en high), XMbp and XMbn short the resistors, because
-* at 1.62 V and -40 C the counter branch needs the whole supply to drive clk
-* at the top of the band.
+* them. Below about 1.7 V the limit has margin to spare and the drop would
+* cost the output stage and the divider their margin at 1.62 V, so there
+* the supply monitor (spice/maid_supmon.spice) turns XMbp and XMbn on and
+* shorts the resistors.
 XRrp  vdd       vdd_l     vss       sky130_fd_pr__res_high_po   w=8    l=5                                              $ about 210 ohm at ff_cold
 XRrn  vss_l     vss       vss       sky130_fd_pr__res_high_po   w=8    l=5                                              $ as XRrp
 XCrp  vss       vdd_l     vss  vss  sky130_fd_pr__nfet_01v8     w=120  l=2    nf=12 ad=17.4 as=17.4 pd=144 ps=144       $ 2 pF of gate, keeps the edges' ripple near 20 mV
 XCrn  vdd       vss_l     vdd  vdd  sky130_fd_pr__pfet_01v8     w=120  l=2    nf=12 ad=17.4 as=17.4 pd=144 ps=144       $ as XCrp
-XMbn  vss_l     div_en    vss  vss  sky130_fd_pr__nfet_01v8     w=20   l=0.15 nf=4  ad=3    as=3    pd=20   ps=20         $ a tenth of XRrn at ss_cold
-XMbp  vdd_l     div_nb    vdd  vdd  sky130_fd_pr__pfet_01v8     w=40   l=0.15 nf=8  ad=6    as=6    pd=40   ps=40         $ as XMbn
-XMbi  div_nb    div_en    vss_l vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42            $ minimum, drives XMbp's gate only
-XMbq  div_nb    div_en    vdd_l vdd_l sky130_fd_pr__pfet_01v8   w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26            $ holds XMbp off at vdd_l, 60 mV below its source
+XMbn  vss_l     byp_n     vss  vss  sky130_fd_pr__nfet_01v8     w=20   l=0.15 nf=4  ad=3    as=3    pd=20   ps=20         $ a tenth of XRrn at ss_cold
+XMbp  vdd_l     byp_p     vdd  vdd  sky130_fd_pr__pfet_01v8     w=40   l=0.15 nf=8  ad=6    as=6    pd=40   ps=40         $ as XMbn
 
 * ----------------------------------------------------------------------------
 * Inverters
@@ -68,17 +66,17 @@ XMp1  inv1_out  inv1_in   vdd      vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35
 XMn2  inv2_out  inv1_out  vss_l      vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ same as XMn1, so the thresholds match
 XMp2  inv2_out  inv1_out  vdd_l      vdd_l sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94  ps=3.94  $ same as XMp1
 
-XCb   inv2_out  inv3_in             sky130_fd_pr__cap_mim_m3_1  w=5    l=5                                              $ as XCa
+XCb   inv2_out  inv3_in             sky130_fd_pr__cap_mim_m3_1  w=4    l=4                                              $ as XCa
 XRb   inv3_in   inv3_out  vss       sky130_fd_pr__res_high_po   w=0.35 l=50                                             $ as XRa
-XMn3  inv3_out  inv3_in   vss_l      vss sky130_fd_pr__nfet_01v8     w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98  ps=4.98  $ drives both branches at fan-out near four
-XMp3  inv3_out  inv3_in   vdd_l      vdd_l sky130_fd_pr__pfet_01v8     w=6    l=0.15 ad=1.74  as=1.74  pd=12.58  ps=12.58  $ 2.7 times XMn3: the pfet loses most on the inner rails at ss_cold
+XMn3  inv3_out  inv3_in   vss_l      vss sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58  $ drives both branches at fan-out near three
+XMp3  inv3_out  inv3_in   vdd_l      vdd_l sky130_fd_pr__pfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ twice the n width for equal edges
 
 * Output branch
 XMno  out       inv3_out  vss_l      vss sky130_fd_pr__nfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ inv_4 and 10 fF at 2.7 GHz
-XMpo  out       inv3_out  vdd_l      vdd_l sky130_fd_pr__pfet_01v8     w=9    l=0.15 ad=2.61  as=2.61  pd=18.58 ps=18.58 $ three times XMno, holds the duty at ss_cold on the inner rails
+XMpo  out       inv3_out  vdd_l      vdd_l sky130_fd_pr__pfet_01v8     w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ twice the n width for equal edges
 
 * Counter branch
-XMnc  clk       inv3_out  vss_l      vss sky130_fd_pr__nfet_01v8     w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98  ps=2.98  $ the divider's clock gate at 2.6 GHz
-XMpc  clk       inv3_out  vdd_l      vdd_l sky130_fd_pr__pfet_01v8     w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78  ps=5.78  $ twice XMnc and more, as XMp3
+XMnc  clk       inv3_out  vss_l      vss sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ the divider's clock gate only
+XMpc  clk       inv3_out  vdd_l      vdd_l sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94  ps=3.94  $ twice the n width for equal edges
 
 .ends maid_outbuf

@@ -32,7 +32,7 @@ Ris    is    iinj 600
 * ----------------------------------------------------------------------------
 Xcore  tp tn vinj iinj iref vbn en b0 b1 b2 b3 vdd vdd 0  maid_core
 Xcoil  tp tn ct 0                                   maid_coil
-Xout   tp tn out clk 0 vdd 0 vdd_l vss_l            maid_outbuf
+Xout   tp tn out clk 0 vdd vdd 0 vdd_l vss_l        maid_outbuf
 Xnext  out 0 0 vdd vdd next                         sky130_fd_sc_hd__inv_4
 Cnext  next  0   10f
 Iprobe tp    tn  dc 0 ac 1

@@ -56,7 +56,7 @@ Ris    is     iinj  200
 Xlc    tp tn vinj iinj iref vbn en vdd 0  maid_lc
 Xbank  tp tn b0 b1 b2 b3 vdd vdd 0        maid_bank
 Xcoil  tp tn ct 0                         maid_coil
-Xout   tp tn out clk 0 vbuf 0 vdd_l vss_l maid_outbuf
+Xout   tp tn out clk 0 vbuf vbuf 0 vdd_l vss_l maid_outbuf
 Xnext  out 0 0 vdig vdig next             sky130_fd_sc_hd__inv_4
 Cnext  next   0  10f
 Cclk   clk    0  5f

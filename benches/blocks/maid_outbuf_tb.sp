@@ -25,7 +25,7 @@ Rsn    sn     tn   50
 * ----------------------------------------------------------------------------
 * Device under test and its loads
 * ----------------------------------------------------------------------------
-Xdut   tp tn out clk vload vbuf 0 vdd_l vss_l  maid_outbuf
+Xdut   tp tn out clk 0 vbuf vbuf 0 vdd_l vss_l  maid_outbuf
 Cout   out    0  10f
 Xnext  out 0 0 vload vload next  sky130_fd_sc_hd__inv_4
 Cnext  next   0  10f

@@ -29,14 +29,14 @@ Vdrv   vdrv   0  {vdd}
 * figures.
 Vck    cksrc  0  pulse(0 {vdd} 0 {edge} {edge} {0.5/fclk - edge} {1/fclk})
 Xckd   cksrc 0 0 vdrv vdrv ckin  sky130_fd_sc_hd__inv_2
-XMn3   ckpre  ckin   0     0     sky130_fd_pr__nfet_01v8 w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98  ps=4.98  $ as maid_outbuf XMn3
-XMp3   ckpre  ckin   vdrv  vdrv  sky130_fd_pr__pfet_01v8 w=6    l=0.15 ad=1.74  as=1.74  pd=12.58  ps=12.58  $ as maid_outbuf XMp3
+XMn3   ckpre  ckin   0     0     sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58  $ as maid_outbuf XMn3
+XMp3   ckpre  ckin   vdrv  vdrv  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ as maid_outbuf XMp3
 XMno   ckout  ckpre  0     0     sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ as maid_outbuf XMno
-XMpo   ckout  ckpre  vdrv  vdrv  sky130_fd_pr__pfet_01v8 w=9    l=0.15 ad=2.61  as=2.61  pd=18.58 ps=18.58 $ as maid_outbuf XMpo
+XMpo   ckout  ckpre  vdrv  vdrv  sky130_fd_pr__pfet_01v8 w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ as maid_outbuf XMpo
 Xnext  ckout 0 0 vdrv vdrv next  sky130_fd_sc_hd__inv_4
 Cnext  next   0  10f
-XMnc   clk    ckpre  0     0     sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98  ps=2.98  $ as maid_outbuf XMnc
-XMpc   clk    ckpre  vdrv  vdrv  sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78  ps=5.78  $ as maid_outbuf XMpc
+XMnc   clk    ckpre  0     0     sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ as maid_outbuf XMnc
+XMpc   clk    ckpre  vdrv  vdrv  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94  $ as maid_outbuf XMpc
 Ven    ensrc  0  pwl(0 {vdd} {tpark} {vdd} {tpark + 100p} 0)
 Xend   ensrc 0 0 vdrv vdrv div_en  sky130_fd_sc_hd__buf_2
 
