@@ -318,13 +318,13 @@ signoff/maid_stress.toml, gives maid_core no layout and judges stress_v in
 the row terminal_stress (at most 1.98 V), and make check runs it in CI
 with its planted fault, bank_feed_on_supply.
 
-The table below gives its figures (signoff run signoff/maid_stress.toml,
-2026-12-24, on the schematic, before the commit that adds it; the two
-corners ran side by side in 66 s of wall time and 2.2 CPU-minutes, and
-the fault's run took 70 s more). The worst difference is taken over the
-whole run, start from the injection included. Before the inner rails the
-same review gave 2.056 V at ff_cold and 2.041 V at ff_hot on the output
-stage's xmno (stress bench, 2026-12-23).
+The table below gives its figures (signoff/maid_stress.toml in the CI
+run at commit 917451b, 2026-12-24, on the schematic; its spec check took
+76 s of wall time with the two corners side by side, and its fault 76 s
+more). The worst difference is taken over the whole run, start from the
+injection included. Before the inner rails the same review gave 2.056 V
+at ff_cold and 2.041 V at ff_hot on the output stage's xmno (stress bench,
+2026-12-23).
 
 .. list-table::
    :header-rows: 1
@@ -343,11 +343,11 @@ stage's xmno (stress bench, 2026-12-23).
      - 14
      - 1.980
      - xdut.xcore.xlc.xmenr
-     - 2.217
+     - 2.218
 
 xmenr and xmeni, the core's always-on enable replicas, have their gates
 tied to vdd and their sources at ground, so they hold 1.98 V at DC; every
-other device stays at or below 1.952 V.
+other device stays at or below 1.961 V (the output stage at ff_cold).
 
 7. CI with every row on the extracted core
 ==========================================
@@ -368,3 +368,17 @@ and the injection buffer's tail rose to 2.2 mA. CI at commit 489ee44 took
 904 s of wall time and 98.9 CPU-minutes on 8 cores (.ci/run, clean clone,
 2026-12-23), with the spec check of signoff/maid.toml at 706 s of wall
 time and its faults at 141 s, inside the 30 minutes and 180 CPU-minutes.
+
+The inner rails added 37 MOS (the control-line buffers, the supply
+monitor and the rails' own devices) to the 172 of the whole circuit. In
+their first version they made a locked run about 14 % dearer (16.3
+against 14.3 s of CPU for one locked run at tt, schematic). The first version, without the supply
+monitor (commit f82c3d6), took 1,565 s and 142.0 CPU-minutes, partly
+because two start-up runs at the fast corners spent 13 to 14 minutes
+each after their operating points fell back to a transient (a cost not
+seen again at the later commit), and it failed at ss_cold
+(doc/failures.rst 3.14). CI at commit 917451b took 1,218 s of wall time
+and 124.0 CPU-minutes (.ci/run, clean clone, 2026-12-24), with the spec
+check of signoff/maid.toml at 843 s and its faults at 162 s, and the new
+stress configuration at 76 s and 76 s, inside the 30 minutes and
+180 CPU-minutes.

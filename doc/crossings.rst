@@ -9,13 +9,20 @@ The five sign-off corners pair slow devices with high passives and fast
 devices with low passives. The crossings below take the other pairings
 that the specified ranges (1.62 to 1.98 V, -40 to 125 C) allow. Each
 block's shortest bench was run once at each crossing with `make crossings`
-(benches/blocks/blocks.toml) on 2026-12-23. The start-up and lock-range
-benches ran on the drawn core's extraction, and the block benches, which
-probe nets inside the core, on the schematic. The start-up, loop, output
-stage and divider figures come from commit e24a99f, whose core and
-divider are the ones signed off. The lock range was rerun at commit
-a197de1, after the injection buffer's tail was raised to 2.2 mA, and the
-injection buffer's bench at commit cf31d7e, the buffer signed off.
+(benches/blocks/blocks.toml) at commit 917451b on 2026-12-24, the design
+signed off. The start-up and lock-range benches ran on the drawn core's
+extraction, and the block benches, which probe nets inside the core, on
+the schematic.
+
+The supply monitor engages the output stage's inner rails above its
+knee, which follows the resistor corner (DC sweep of the supply,
+schematic, 2026-12-24): 1.74 V at ss_cold_high_supply and 1.30 V at
+ss_low_passives_cold, so the rails are engaged at both crossings at
+1.98 V; 1.43 V at ff_hot_low_supply and below 1.40 V at
+ss_low_passives_hot, so they are also engaged there at 1.62 V; 1.93 V at
+ff_high_passives_hot, so they stay shorted there at 1.62 V. The terminal
+stress review is judged at ff_cold and ff_hot only and was not run at the
+crossings.
 
 .. list-table::
    :header-rows: 1
@@ -71,44 +78,46 @@ wiring, so its code 15 resonates 6 to 7 % higher than the extraction.
      - Loop gain at code 15
      - Lock range, code 8, 2.5 % (index)
    * - ff_hot_low_supply
-     - 2.49 / 2.85
+     - 1.62 / 6.55
      - 2.701
      - 2.184
      - 0.307
      - 1.88
      - 0.058
    * - ss_cold_high_supply
-     - 2.64 / 3.10
-     - 2.612
+     - 4.51 / 5.42
+     - 2.611
      - 2.047
-     - 0.388
+     - 0.387
      - 3.71
      - 0.014
    * - ss_low_passives_cold
-     - 2.54 / 2.90
+     - 4.34 / 5.06
      - 2.737
      - 2.225
      - 0.433
      - 4.23
-     - 0.006
+     - 0.005
    * - ss_low_passives_hot
-     - 3.59 / 4.23
+     - 4.86 / 7.03
      - 2.686
      - 2.183
-     - 0.294
+     - 0.293
      - 1.91
-     - 0.133
+     - 0.020
    * - ff_high_passives_hot
-     - 2.56 / 4.09
-     - 2.575
+     - 2.55 / 7.06
+     - 2.574
      - 2.004
-     - 0.245
+     - 0.244
      - 1.62
-     - 0.082
+     - 0.042
 
 Start-up and the tuning range hold at every crossing. The closest are
 code 0 at ff_high_passives_hot (3.0 % margin) and code 15 at
 ss_low_passives_cold (3.2 % margin). The loop gain is at least 1.62.
+Start-up is the time from en to the first of the divider's settled
+edges.
 
 The lock range at code 8 holds at every crossing. With the first cut's
 1.7 mA buffer tail it failed on its high side at ss_low_passives_hot
@@ -136,7 +145,7 @@ bench (3 GHz clock, then parked) and the injection buffer block bench
      - Gated feedthrough (dB)
    * - ff_hot_low_supply
      - 0
-     - 97.4
+     - 97.3
      - 16
      - 468
      - 0.260
@@ -144,7 +153,7 @@ bench (3 GHz clock, then parked) and the injection buffer block bench
      - -34.0
    * - ss_cold_high_supply
      - 0
-     - 89.4
+     - 88.9
      - 16
      - 31
      - 0.370
@@ -152,7 +161,7 @@ bench (3 GHz clock, then parked) and the injection buffer block bench
      - -39.3
    * - ss_low_passives_cold
      - 0
-     - 88.7
+     - 88.3
      - 16
      - 31
      - 0.351
@@ -160,7 +169,7 @@ bench (3 GHz clock, then parked) and the injection buffer block bench
      - -39.2
    * - ss_low_passives_hot
      - 0
-     - 90.4
+     - 90.2
      - 16
      - 46
      - 0.268
@@ -168,7 +177,7 @@ bench (3 GHz clock, then parked) and the injection buffer block bench
      - -36.1
    * - ff_high_passives_hot
      - 0
-     - 98.7
+     - 98.3
      - 16
      - 468
      - 0.216

@@ -143,10 +143,12 @@ devices, 1.98 V, -40 and 125 C, low passives).
 --------------------
 
 The table below gives every row of the specification with its worst
-figure over the five corners, from the two sign-off runs that CI made at
-commit 489ee44 on 2026-12-23 (signoff 1.6c). Transistor rows simulate the
-drawn core's extraction (maid_core, merged fingers) with the injection
-buffer, output stage and divider on their schematics. Calibration rows
+figure over the five corners, from the three sign-off runs that CI made
+at commit 917451b on 2026-12-24 (signoff 1.6c). Transistor rows simulate
+the drawn core's extraction (maid_core, merged fingers) with the injection
+buffer, output stage, divider, control-line buffers and supply monitor on
+their schematics; the terminal stress row runs on the schematic
+throughout. Calibration rows
 run the RTL on the model with each corner's free-running table from the
 extracted core's sweep. Stretch rows gate nothing.
 
@@ -161,53 +163,53 @@ extracted core's sweep. Stretch rows gate nothing.
      - From
    * - Locked at 4.8 GHz after calibration, lock index
      - at most 1
-     - 0.0021
+     - 0.0014
      - tt
      - extracted core
    * - Locked at 4.6, 4.8 and 5.0 GHz and 0.5 % either side, after
        calibration, lock index
      - at most 1
-     - 0.0173
+     - 0.0181
      - ss_hot
      - extracted core
    * - Output duty cycle, locked at 4.8 GHz (%)
      - 45 to 55
-     - 48.33
+     - 47.91
      - ss_cold
      - extracted core
    * - Supply power, locked at 4.8 GHz, counter parked (mW)
      - at most 12
-     - 11.63
+     - 11.76
      - tt
      - extracted core
    * - Duty cycle over 20 mismatch samples, code 8 (%)
      - 45 to 55
-     - 50.89
-     - tt, sample 19
+     - 48.80
+     - tt, sample 14
      - extracted core
    * - Start-up, injection off, codes 0 and 15 (ns)
      - at most 50
-     - 10.69
+     - 10.45
      - ss_cold, code 0
      - extracted core
    * - Free-running output at code 0 (GHz)
      - at least 2.5
-     - 2.5604
+     - 2.5599
      - ss_hot
      - extracted core
    * - Free-running output at code 15 (GHz)
      - at most 2.3
-     - 2.2299
+     - 2.2298
      - ff_cold
      - extracted core
    * - Lock 2.5 % either side of the centre at code 8, lock index
      - at most 1
-     - 0.084
+     - 0.086
      - ss_hot
      - extracted core
    * - Free-running output after calibration against its target (%)
      - at most 1.5
-     - 1.275
+     - 1.318
      - ss_hot
      - model
    * - Calibration time (us)
@@ -217,12 +219,12 @@ extracted core's sweep. Stretch rows gate nothing.
      - model
    * - Code 8, locked 1 % inside the model's edges, lock index
      - at most 1
-     - 0.0256
+     - 0.0236
      - ss_hot
      - extracted core against the model
    * - Code 8, unlocked 1 % outside the model's edges, lock index
      - at least 1
-     - 10.9
+     - 11.7
      - ss_hot
      - extracted core against the model
    * - Output stage self-bias settling after a 1 us ramp (ns)
@@ -267,36 +269,51 @@ extracted core's sweep. Stretch rows gate nothing.
      - extracted core
    * - Stretch: lock 5 % either side of the centre at code 8, lock index
      - at most 1
-     - 22.7, missed
+     - 22.6, missed
      - tt
      - extracted core
+   * - Terminal stress: worst gate-source, gate-drain or drain-source
+       voltage of any MOS, locked at 4.8 GHz (V)
+     - at most 1.98
+     - 1.98
+     - ff_cold and ff_hot
+     - schematic
 
 The mean locked tail current, read through the coil's centre-tap lead, is
 3.12 to 3.66 mA at 4.8 GHz (lowest at ss_hot, highest at ff_cold), and the
-whole circuit draws 9.50 to 13.90 mW there (the power row holds at the
+whole circuit draws 9.65 to 14.07 mW there (the power row holds at the
 typical corner only, as specified). The steps near the top of the band are
 the largest, because a binary bank of equal capacitance steps moves the
 frequency most where the tank capacitance is least.
 
+The worst terminal difference, 1.98 V, is on the gates of the core's two
+always-on enable replicas, tied to vdd; every other device stays at or
+below 1.961 V (output stage, ff_cold). The worst junction reverse bias is
+2.340 V at ff_cold, on the tank nodes, against the breakdown parameter
+bvs of 11.7 V in the kit's nfet_01v8 model card (same run).
+
 4.2 Curves
 ----------
 
-The records in doc/records behind sections 4.2 to 6 were made at commit
-a197de1. Its injection buffer differs from the one signed off only in the
-width of the two neutralising devices (9 um against 13.3 um), which lowers
-the buffer's drive by about 1 % (0.2206 against 0.2158 V on the mixer gate,
-injbuf block bench, ff_high_passives_hot, schematic). Its model bench
-fitted the law without the outward steps and the bracket of section 6.
+The records of the lock range at code 9, the calibration sweep and the
+model check behind sections 4.2 to 6 were made at commit 917451b, the
+design signed off. The record of the two injections' shares (section
+4.3) was made at commit a197de1, before the inner rails; its injection
+buffer differs from the one signed off in the width of the two
+neutralising devices (9 um against 13.3 um), which lowers the buffer's
+drive by about 1 % (0.2206 against 0.2158 V on the mixer gate, injbuf
+block bench, ff_high_passives_hot, schematic), and its output stage ran
+on the whole supply.
 
 The tuning curve below is the free-running output of every code at the
 five corners, from the transistor sweep of the tuning bench on the
-extracted core (CI run at commit 489ee44, 2026-12-23).
+extracted core (CI run at commit 917451b, 2026-12-24).
 
 .. image:: tuning.png
 
 The lock range at code 9 was found by bisection of the input frequency to
 0.1 % on each side (make lockrange CODE=9 CORNERS=all, extracted core,
-commit a197de1, doc/records/lockrange_code9.txt). The plot gives the
+commit 917451b, doc/records/lockrange_code9.txt). The plot gives the
 lock index of every trial against the input frequency's offset from
 twice the free-running frequency.
 
@@ -316,44 +333,45 @@ buffer's drive are lowest.
      - Half-width (%)
      - Centre offset (%)
    * - tt
-     - 2.27726
-     - -6.81
-     - +4.81
-     - 5.81
-     - -1.00
+     - 2.27676
+     - -6.62
+     - +4.69
+     - 5.66
+     - -0.97
    * - ss_cold
-     - 2.19971
-     - -8.88
-     - +5.94
-     - 7.41
-     - -1.47
+     - 2.19975
+     - -8.56
+     - +5.81
+     - 7.19
+     - -1.38
    * - ss_hot
-     - 2.16216
-     - -3.88
+     - 2.16182
+     - -3.75
      - +3.19
-     - 3.53
-     - -0.34
+     - 3.47
+     - -0.28
    * - ff_cold
-     - 2.38378
-     - -8.69
-     - +6.25
-     - 7.47
-     - -1.22
+     - 2.38269
+     - -8.44
+     - +6.12
+     - 7.28
+     - -1.16
    * - ff_hot
-     - 2.34382
-     - -4.25
+     - 2.34315
+     - -4.12
      - +3.44
-     - 3.84
-     - -0.41
+     - 3.78
+     - -0.34
+
 
 The output locked at 4.8 GHz at the typical corner is shown below
-(channels bench, CI run at commit 489ee44, 2026-12-23).
+(channels bench, CI run at commit 917451b, 2026-12-24).
 
 .. image:: locked_4g8.png
 
 The duty cycle at 4.8 GHz at the five corners and over the 20 mismatch
 samples at code 8 and tt is shown below (channels and matching benches,
-CI run at commit 489ee44, 2026-12-23).
+CI run at commit 917451b, 2026-12-24).
 
 .. image:: duty.png
 
@@ -445,9 +463,9 @@ worst error after calibration is (s + q)/2. The error of every target from
 
 .. image:: calsweep.png
 
-Every target calibrates within 1.193 % (target 198 at tt), no target is
-out of range, and every calibration takes 7.09 us (make calsweep, on the
-extracted core's sweep, commit a197de1). The worst per corner is given
+Every target calibrates within 1.318 % (target 189 at ss_hot), no target
+is out of range, and every calibration takes 7.09 us (make calsweep, on
+the extracted core's sweep, commit 917451b). The worst per corner is given
 below.
 
 .. list-table::
@@ -457,20 +475,20 @@ below.
      - Worst error (%)
      - At target
    * - tt
-     - 1.193
+     - 0.846
      - 198
    * - ss_cold
-     - 1.164
+     - 1.148
      - 200
    * - ss_hot
-     - 1.040
-     - 197
-   * - ff_cold
-     - 0.901
+     - 1.318
      - 189
+   * - ff_cold
+     - 0.822
+     - 192
    * - ff_hot
-     - 0.932
-     - 196
+     - 0.681
+     - 186
 
 Each count carries up to one count of quantisation (0.52 %), so two
 bracketing counts can tie, and the worst error lies near s/2 + q rather
@@ -520,9 +538,10 @@ which the fit never uses, come from maid_model.sv itself in Icarus, and
 the transistors are run 1 % inside and outside them.
 
 The fitted laws at tt are given below (make model-check, tt, extracted
-core, commit a197de1, doc/records/model_check_tt.txt). gamma was not
-needed at either code there. At ss_hot it was kept at both codes (0.019
-at code 0 and 0.017 at code 15, doc/records/model_check_ss_hot.txt).
+core, commit 917451b, doc/records/model_check_tt.txt). gamma was kept at
+code 15 there (0.011) and not needed at code 0. At ss_hot it was kept at
+both codes (0.022 at code 0 and 0.012 at code 15,
+doc/records/model_check_ss_hot.txt).
 
 .. list-table::
    :header-rows: 1
@@ -534,21 +553,21 @@ at code 0 and 0.017 at code 15, doc/records/model_check_ss_hot.txt).
      - delta
      - Residual (%)
    * - 0
-     - 0.0493
-     - 0.097
-     - 1.638
-     - -0.0101
-     - 0.018
+     - 0.0502
+     - 0.124
+     - 1.622
+     - -0.0111
+     - 0.023
    * - 15
-     - 0.0604
-     - 0.229
-     - 1.446
-     - -0.0190
-     - 0.002
+     - 0.0578
+     - 0.236
+     - 1.825
+     - -0.0085
+     - 0.017
 
 The model's edges at code 8 are compared below with the transistors',
 which the edge bench found by bisection to 0.1 % (make model-check at tt
-and ss_hot, extracted core, commit a197de1). Percentages are of twice the
+and ss_hot, extracted core, commit 917451b). Percentages are of twice the
 free-running frequency at code 8.
 
 .. list-table::
@@ -561,32 +580,32 @@ free-running frequency at code 8.
      - Difference (%)
    * - tt
      - low
-     - -7.15
-     - -6.56
-     - -0.62
+     - -6.66
+     - -6.31
+     - -0.37
    * - tt
      - high
-     - +4.13
+     - +4.49
      - +4.88
-     - -0.71
+     - -0.36
    * - ss_hot
      - low
-     - -4.02
-     - -3.44
-     - -0.60
+     - -4.00
+     - -3.31
+     - -0.71
    * - ss_hot
      - high
-     - +2.83
-     - +3.69
-     - -0.82
+     - +2.73
+     - +3.50
+     - -0.74
 
-The model lies 0.6 % wide of the transistors on the low side and 0.7 to
-0.8 % short on the high side at both corners, inside the 1 % of the code-8
-rows, which hold at all five corners in CI. The model's own edges at codes
+The model lies 0.4 to 0.7 % wide of the transistors on the low side and
+0.4 to 0.7 % short on the high side at tt and ss_hot, inside the 1 % of
+the code-8 rows, which hold at all five corners in CI. The model's own edges at codes
 0 and 15 enclose every locked fitting point. The centre offset delta and
 the half-width leave a positive lock margin at codes 0 and 15 at every
 corner after the 1.2 % calibration error and the 0.5 % channel offset
-(model bench, CI run at commit 489ee44), least 0.97 % at code 0 and ss_hot.
+(model bench, CI run at commit 917451b), least 0.89 % at code 0 and ss_hot.
 
 .. image:: model_check.png
 
@@ -601,9 +620,9 @@ degeneration resistors stand in arrays with dummies. The tank trunk runs on
 met5 and met4 with 0.045 ohm a side at 125 C, lumped in the coil's leads,
 and the pair's fingers are 5 um, contacted at both ends.
 
-The core measures 125,767 um2 and carries 4,116 fF of extracted wiring
+The core measures 126,009 um2 and carries 4,120 fF of extracted wiring
 capacitance. It passes DRC in KLayout and Magic and LVS against
-spice/maid_core.spice (signoff/maid_core.toml, CI run at commit 489ee44).
+spice/maid_core.spice (signoff/maid_core.toml, CI run at commit 917451b).
 The wide devices of the schematic carry the drawn finger count as nf, so
 the schematic and the extraction model the same fingers. The plot below
 was drawn by layout/plot.py from the built GDS.
@@ -616,13 +635,13 @@ was drawn by layout/plot.py from the built GDS.
 Every binding row of the specification is met at the five corners. The
 two stretch rows are missed: the largest step between adjacent codes is
 2.62 % at ss_hot against 1.5 %, and lock 5 % either side of code 8 fails
-at tt (index 22.7), where the lock range at code 9 spans -6.8 to +4.8 %.
+at tt (index 22.6), where the lock range at code 9 spans -6.6 to +4.7 %.
 
 No MOS sees more than 1.98 V between two terminals on the fast-corner
 locked runs: the worst is 1.98 V, on the gates of the core's two
 always-on enable replicas, tied to vdd, and every other device stays at
-or below 1.952 V (terminal_stress row of signoff/maid_stress.toml,
-schematic, ff_cold and ff_hot). The inner rails that close this finding
+or below 1.961 V (terminal_stress row of signoff/maid_stress.toml,
+schematic, ff_cold and ff_hot, CI run at commit 917451b). The inner rails that close this finding
 are described in doc/failures.rst (3.14). The worst junction reverse bias
 is 2.34 V, on the tank nodes at ff_cold, against a breakdown parameter
 of 11.7 V in the kit's nfet_01v8 model card; the kit states no maximum

@@ -183,7 +183,7 @@ as concrete cases. The figures in the last column name their runs, all of
        and while div_en is high, because the drop cost the output stage its
        margin at ss_cold (doc/failures.rst 3.14). Worst difference 1.98 V
        at ff_cold and ff_hot: the gates of the core's two always-on enable
-       replicas, tied to vdd; every other device 1.960 V or less.
+       replicas, tied to vdd; every other device 1.961 V or less.
      - The terminal_stress row of signoff/maid_stress.toml, at most 1.98 V
        at ff_cold and ff_hot on the schematic, run by make check in CI,
        with the planted fault bank_feed_on_supply (a bank feed back on
@@ -191,8 +191,8 @@ as concrete cases. The figures in the last column name their runs, all of
        the breakdown parameter bvs of the kit's nfet_01v8 model card
        (11.7 V), which it reads from the kit at run time, because the kit
        states no maximum junction voltage for its 1.8 V devices: 2.340 V at
-       ff_cold, on the tank nodes (signoff run signoff/maid_stress.toml,
-       schematic, 2026-12-24, before the commit that adds it).
+       ff_cold, on the tank nodes (signoff/maid_stress.toml, schematic, CI
+       run at commit 917451b).
    * - DR-12
      - CI measured 40 minutes and 316 CPU-minutes on 8 cores, and would not
        finish on a 2-core machine, before the extracted core made each run
@@ -202,10 +202,10 @@ as concrete cases. The figures in the last column name their runs, all of
        locked runs from injection at 2 ns to 40 ns with no start-up noise,
        and free-running runs started by a kick. Each lever is shown at tt
        in doc/ci_time.rst.
-     - .ci/run prints its wall and CPU time. The CI run of 2026-12-23 at
-       commit 489ee44 took 904 s and 98.9 CPU-minutes on 8 cores, with
-       both configurations, all four planted faults and every row of the
-       whole IP on the extracted core.
+     - .ci/run prints its wall and CPU time. The CI run of 2026-12-24 at
+       commit 917451b took 1,218 s and 124.0 CPU-minutes on 8 cores, with
+       the three configurations, all five planted faults and every row of
+       the whole IP on the extracted core.
    * - DR-13
      - The first cut's loop gain at code 15 and ss_hot was 1.36, and a
        capacitance-only extraction hides the trunk and gate resistance.
@@ -300,11 +300,11 @@ measured rows to serve its purpose.
      - Met. It is at least 1.62 at every crossing (doc/crossings.rst).
    * - Tail 1:30 of iref, mean locked tail current below 3.3 mA
      - 1:32 (3.2 mA nominal), 3.12 to 3.66 mA mean locked at 4.8 GHz
-       (channels, five corners, extracted core, CI run at commit 489ee44)
-     - Not met at tt (3.38 mA) and the fast corners. The ratio was raised
+       (channels, five corners, extracted core, CI run at commit 917451b)
+     - Not met at tt (3.37 mA) and the fast corners. The ratio was raised
        for the loop gain. The budget serves the power row and the lock
-       margin, and both hold: 11.63 mW at tt, and every channel locks at
-       every corner with a worst index of 0.017 (ss_hot), in the same run.
+       margin, and both hold: 11.76 mW at tt, and every channel locks at
+       every corner with a worst index of 0.018 (ss_hot), in the same run.
    * - Mixer drive of 0.35 V peak at 5 GHz, ss_hot
      - 0.216 to 0.370 V at the crossings (injbuf block bench, schematic,
        commit cf31d7e, buffer tail 2.2 mA), below 0.35 V at the three hot

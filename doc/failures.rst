@@ -500,7 +500,12 @@ settles (inv3's pfet reached 1.992 V at ff_cold at 50 fF).
 Result on the schematic (scratch runs of the stress bench at the five
 corners, 2026-12-24): the worst terminal difference at ff_cold and ff_hot
 is 1.98 V, on the gates of the core's two always-on enable replicas,
-tied to vdd; every other device stays at or below 1.960 V. The duty at
+tied to vdd; every other device stays at or below 1.961 V. The duty at
 ss_cold is 47.9 %, and the power at tt is 11.88 mW against 11.75 mW
 before: the monitor draws about 0.2 mW, and the inner rails take back
-part of it from the output stage. The row terminal_stress now gates CI (signoff/maid_stress.toml).
+part of it from the output stage. The row terminal_stress now gates CI
+(signoff/maid_stress.toml). The CI run at commit 917451b (clean clone,
+2026-12-24) signed off all three configurations: terminal stress 1.98 V
+at ff_cold and ff_hot, duty
+47.9 % at ss_cold and power 11.76 mW at tt on the extracted core, in
+1,218 s and 124.0 CPU-minutes.

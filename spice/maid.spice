@@ -6,7 +6,9 @@
 * brought out as test points for the testbench's noise source and probes.
 * The coil model comes from spice/maid_coil.spice, included by the deck.
 * vdd_l and vss_l are the inner rails that the output stage makes inside
-* the supply for every block with rail-to-rail nodes (spice/maid_outbuf.spice).
+* the supply for every block with rail-to-rail nodes (spice/maid_outbuf.spice);
+* the supply monitor xsup shorts them to the supply below its knee and while
+* div_en is high (spice/maid_supmon.spice).
 
 .subckt maid inp inn iref en b0 b1 b2 b3 inj_en div_en out div16 tp tn vdd vss
 

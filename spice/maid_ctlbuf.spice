@@ -7,10 +7,10 @@
 * the lines, and a line held at vdd with ripple on it passes vdd. Each line
 * therefore meets one small inverter, whose output never moves while the
 * code holds, so nothing couples back onto the pin, and a second inverter
-* on the inner rails of the output stage drives the core. The core's gates
-* then rest inside the supply by the inner rails' drop, which exceeds the
-* ripple. The code only changes between calibration steps, so speed costs
-* nothing here.
+* on the inner rails of the output stage drives the core. Wherever the
+* rails are engaged, the core's gates then rest inside the supply by the
+* rails' drop, which exceeds the ripple. The code only changes between
+* calibration steps, so speed costs nothing here.
 
 .subckt maid_ctlbuf en b0 b1 b2 b3 en_i b0_i b1_i b2_i b3_i vdd_l vss_l vss
 
