@@ -6,7 +6,7 @@ CONFIG  := signoff/maid.toml
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: typ corners startup lockrange lockrange-rows calsweep model-check tuning model outbuf stress crossings loopgain dr1 rtl flow plots test check clean layout core pex layout-plot
+.PHONY: typ corners startup lockrange lockrange-rows calsweep model-check tuning model outbuf stress crossings loopgain dr1 rtl flow plots test check clean layout core pex layout-plot knee
 
 # -----------------------------------------------------------------------------
 # Transistor runs
@@ -28,9 +28,12 @@ lockrange-rows: core
 # -----------------------------------------------------------------------------
 # Reviews and records outside CI
 # -----------------------------------------------------------------------------
-# The block benches probe devices by name, so they run on the schematic.
+# benches/blocks/blocks.toml runs the whole-circuit benches on the drawn
+# core's extraction; benches/blocks/blocks_schematic.toml runs the benches
+# that probe inside the blocks, and gives maid_core no layout.
 
 BLOCKS    := benches/blocks/blocks.toml
+BLOCKS_SCH := benches/blocks/blocks_schematic.toml
 CROSSINGS := ff_hot_low_supply ss_cold_high_supply ss_low_passives_cold ss_low_passives_hot ff_high_passives_hot
 CORNER    ?= ss_cold
 
@@ -43,13 +46,18 @@ crossings: core
 	    $(SIGNOFF) sim $(BLOCKS) startup --corner $$corner || status=1; \
 	    $(SIGNOFF) sim $(BLOCKS) lockrange --corner $$corner || status=1; \
 	    for bench in outbuf loop tspc injbuf; do \
-	        $(SIGNOFF) sim $(BLOCKS) $$bench --schematic --corner $$corner || status=1; \
+	        $(SIGNOFF) sim $(BLOCKS_SCH) $$bench --corner $$corner || status=1; \
 	    done; \
 	done; \
 	exit $$status
 
 loopgain:
-	$(SIGNOFF) sim $(BLOCKS) loop --schematic
+	$(SIGNOFF) sim $(BLOCKS_SCH) loop
+
+# The supply monitor's knee at the five sign-off corners and the five
+# crossings
+knee:
+	$(SIGNOFF) sim $(BLOCKS_SCH) supmon
 
 dr1: core
 	$(PYTHON) benches/dr1_share.py --corner $(CORNER)

@@ -57,7 +57,7 @@ def main():
     cells = mb.subcircuits([corner.netlist])
     missing = [name for name in CORE_BLOCKS if name not in cells]
     if missing:
-        raise mb.BenchError("the stress review needs the schematic core (signoff sim with --schematic); "
+        raise mb.BenchError("the stress review needs the schematic core (signoff/maid_stress.toml gives maid_core no layout); "
                             "no subcircuit " + ", ".join(missing))
     devices = mb.mos_terminals([corner.netlist, mb.ROOT / "spice" / "maid.spice"])
 

@@ -15,10 +15,10 @@ extraction, and the block benches, which probe nets inside the core, on
 the schematic.
 
 The supply monitor engages the output stage's inner rails above its
-knee, which follows the resistor corner (DC sweep of the supply,
+knee, which follows the resistor corner (make knee, supply swept at DC,
 schematic, 2026-12-24): 1.74 V at ss_cold_high_supply and 1.30 V at
 ss_low_passives_cold, so the rails are engaged at both crossings at
-1.98 V; 1.43 V at ff_hot_low_supply and below 1.40 V at
+1.98 V; 1.44 V at ff_hot_low_supply and 1.40 V at
 ss_low_passives_hot, so they are also engaged there at 1.62 V; 1.93 V at
 ff_high_passives_hot, so they stay shorted there at 1.62 V. The terminal
 stress review is judged at ff_cold and ff_hot only and was not run at the
@@ -82,14 +82,14 @@ wiring, so its code 15 resonates 6 to 7 % higher than the extraction.
      - 2.701
      - 2.184
      - 0.307
-     - 1.88
+     - 1.87
      - 0.058
    * - ss_cold_high_supply
      - 4.51 / 5.42
      - 2.611
      - 2.047
      - 0.387
-     - 3.71
+     - 3.70
      - 0.014
    * - ss_low_passives_cold
      - 4.34 / 5.06
@@ -103,19 +103,21 @@ wiring, so its code 15 resonates 6 to 7 % higher than the extraction.
      - 2.686
      - 2.183
      - 0.293
-     - 1.91
+     - 1.90
      - 0.020
    * - ff_high_passives_hot
      - 2.55 / 7.06
      - 2.574
      - 2.004
      - 0.244
-     - 1.62
+     - 1.61
      - 0.042
 
 Start-up and the tuning range hold at every crossing. The closest are
 code 0 at ff_high_passives_hot (3.0 % margin) and code 15 at
-ss_low_passives_cold (3.2 % margin). The loop gain is at least 1.62.
+ss_low_passives_cold (3.2 % margin). The loop gain is at least 1.61
+(make loopgain, 2026-12-24, with the bench's control lines through
+maid_ctlbuf and the supply monitor in place).
 Start-up is the time from en to the first of the divider's settled
 edges.
 

@@ -47,9 +47,10 @@ rail-to-rail edge overshoots its rail. The divider, the injection
 buffer's enable gates, the bank's divider feeds and maid_ctlbuf, which
 buffers the core's enable and code lines, share them. A supply monitor,
 maid_supmon, shorts the rails to the supply below a knee of 1.58 V at tt
-(1.74 to 1.88 V at the slow corners, 1.33 to 1.43 V at the fast ones) and
-while div_en is high, so that the output stage keeps its margin at
-1.62 V and the divider always counts with the whole supply.
+(1.74 to 1.88 V at the slow corners, 1.33 to 1.44 V at the fast ones;
+make knee, schematic) and while div_en is high, so that the output stage
+keeps its margin at 1.62 V and the divider always counts with the whole
+supply.
 
 2. Pins
 =======

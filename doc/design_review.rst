@@ -45,7 +45,7 @@ the fix that the circuits carry and the test or run that covers it.
      - high
      - Loop gain gm Rp/2 of 1.4 or more at code 15, ss_hot.
      - startup row at codes 0 and 15, every corner, on the extracted core.
-       make loopgain gives 1.65 at code 15 and ss_hot with the finger-true
+       make loopgain gives 1.62 at code 15 and ss_hot with the finger-true
        pair (see DR-13).
    * - DR-4
      - A sine-law fit of three phases at 1 % detuning hides the phase offset
@@ -179,9 +179,9 @@ as concrete cases. The figures in the last column name their runs, all of
        for the core's enable and code lines (maid_ctlbuf) and the bank's
        divider feeds. A supply monitor (maid_supmon) shorts the rails
        below a knee that follows the resistor corner (1.58 V at tt, 1.74
-       to 1.88 V at the slow corners, 1.33 to 1.43 V at the fast ones)
-       and while div_en is high, because the drop cost the output stage its
-       margin at ss_cold (doc/failures.rst 3.14). Worst difference 1.98 V
+       to 1.88 V at the slow corners, 1.33 to 1.44 V at the fast ones;
+       make knee) and while div_en is high, because the drop cost the
+       output stage its margin at ss_cold (doc/failures.rst 3.14). Worst difference 1.98 V
        at ff_cold and ff_hot: the gates of the core's two always-on enable
        replicas, tied to vdd; every other device 1.961 V or less.
      - The terminal_stress row of signoff/maid_stress.toml, at most 1.98 V
@@ -213,9 +213,10 @@ as concrete cases. The figures in the last column name their runs, all of
      - Tail 3.2 mA (14 degenerated units and 18 injection fingers), pair
        560 um in 112 fingers of 5 um contacted at both ends and written
        with nf=112 in the schematic, and the trunk's 0.045 ohm a side at
-       125 C lumped in the coil's leads. Loop gain 1.65 at code 15 and
+       125 C lumped in the coil's leads. Loop gain 1.62 at code 15 and
        ss_hot (make loopgain, schematic with the finger-true pair,
-       2026-12-23).
+       2026-12-24, commit 917451b's netlists with the bench's control
+       lines through maid_ctlbuf).
      - startup at codes 0 and 15 at every corner on the extracted core,
        make crossings, make loopgain.
    * - DR-14
@@ -234,9 +235,11 @@ as concrete cases. The figures in the last column name their runs, all of
      - high
      - The tail current is read through the 0 V source vtap in the coil's
        centre-tap lead, 3.384 mA against 3.385 mA from the two drain
-       currents at tt. The stress review is its own bench and refuses to
-       run on an extracted core. signoff run leaves it out, because no row
-       uses it.
+       currents at tt. The benches that probe devices or inner nets by name
+       (the stress review, the loop gain and the block benches) run only
+       from configurations that give maid_core no layout
+       (signoff/maid_stress.toml, benches/blocks/blocks_schematic.toml),
+       and the stress review also refuses an extracted core.
      - channels reads no inner net and runs on the extracted core at every
        corner.
    * - DR-16
@@ -295,9 +298,9 @@ measured rows to serve its purpose.
      - Figure
      - Outcome
    * - Loop gain of 1.4 (now 1.5) at code 15, ss_hot
-     - 1.65 (make loopgain, ss_hot, schematic with the finger-true pair,
-       2026-12-23, trunk included)
-     - Met. It is at least 1.62 at every crossing (doc/crossings.rst).
+     - 1.62 (make loopgain, ss_hot, schematic with the finger-true pair,
+       2026-12-24, trunk included)
+     - Met. It is at least 1.61 at every crossing (doc/crossings.rst).
    * - Tail 1:30 of iref, mean locked tail current below 3.3 mA
      - 1:32 (3.2 mA nominal), 3.12 to 3.66 mA mean locked at 4.8 GHz
        (channels, five corners, extracted core, CI run at commit 917451b)

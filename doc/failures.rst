@@ -145,7 +145,11 @@ The figures below come from development runs of 2026-12-23: the block
 benches in benches/blocks (maid_lc_tb, maid_lc_range, maid_injbuf_tb,
 maid_outbuf_tb, maid_tspc16_tb) and working copies of the lockrange deck
 run through signoff sim, each at the corner that the note names. None of
-them comes from the sign-off run.
+them comes from the sign-off run. maid_lc_tb, maid_lc_range,
+maid_outbuf_tb and two other first-cut benches (maid_lc_sweep,
+maid_lc_bankq) were removed on 2026-12-24, because no configuration ran
+them any more; maid_lc_tb also repeated the loop bench's measurement by
+a device probe. They remain in the project's history.
 
 2.1 Weak tail injection
 -----------------------
@@ -487,7 +491,7 @@ The rails are therefore engaged only where the limit binds. A new block,
 maid_supmon, compares half the supply with the drop of one 100 uA unit of
 the reference mirror across a res_high_po resistor, and shorts the rails'
 resistors below the knee: 1.58 V at tt, 1.74 and 1.88 V at ss_cold and
-ss_hot, 1.33 and 1.43 V at ff_cold and ff_hot (DC sweep of the supply,
+ss_hot, 1.33 and 1.44 V at ff_cold and ff_hot (make knee, supply swept at DC,
 schematic, 2026-12-24). The knee follows the resistor's corner, which the
 sign-off corners pair with the process. With slow devices and low
 passives it falls below 1.62 V (1.30 V at -40 C), so the rails are also
@@ -497,8 +501,8 @@ and 3 and of en in maid_ctlbuf are 4 and 8 um, and the coupling into inv3
 is 32 fF, which keeps inv3's input inside its rails while its bias
 settles (inv3's pfet reached 1.992 V at ff_cold at 50 fF).
 
-Result on the schematic (scratch runs of the stress bench at the five
-corners, 2026-12-24): the worst terminal difference at ff_cold and ff_hot
+Result on the schematic (the stress bench through a scratch configuration
+at the five corners, not committed, 2026-12-24): the worst terminal difference at ff_cold and ff_hot
 is 1.98 V, on the gates of the core's two always-on enable replicas,
 tied to vdd; every other device stays at or below 1.961 V. The duty at
 ss_cold is 47.9 %, and the power at tt is 11.88 mW against 11.75 mW

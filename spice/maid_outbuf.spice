@@ -66,7 +66,7 @@ XMp1  inv1_out  inv1_in   vdd      vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35
 XMn2  inv2_out  inv1_out  vss_l      vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ same as XMn1, so the thresholds match
 XMp2  inv2_out  inv1_out  vdd_l      vdd_l sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94  ps=3.94  $ same as XMp1
 
-XCb   inv2_out  inv3_in             sky130_fd_pr__cap_mim_m3_1  w=4    l=4                                              $ as XCa
+XCb   inv2_out  inv3_in             sky130_fd_pr__cap_mim_m3_1  w=4    l=4                                              $ 32 fF, keeps inv3_in inside its rails while its bias settles (1.99 V across XMp3 at 50 fF, ff_cold)
 XRb   inv3_in   inv3_out  vss       sky130_fd_pr__res_high_po   w=0.35 l=50                                             $ as XRa
 XMn3  inv3_out  inv3_in   vss_l      vss sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58  $ drives both branches at fan-out near three
 XMp3  inv3_out  inv3_in   vdd_l      vdd_l sky130_fd_pr__pfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ twice the n width for equal edges

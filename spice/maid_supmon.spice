@@ -9,9 +9,10 @@
 * reference mirror across a res_high_po resistor, and shorts the rails'
 * resistors (byp_p low, byp_n high) while the supply is below that knee.
 * The knee is 1.58 V at tt. It follows the resistor's corner, which the
-* sign-off corners pair with the process: 1.74 to 1.89 V with slow devices
+* sign-off corners pair with the process: 1.74 to 1.88 V with slow devices
 * and high passives, where the rails stay shorted at 1.62 V, and 1.33 to
-* 1.44 V with fast devices and low passives, where they engage at 1.98 V.
+* 1.44 V with fast devices and low passives, where they engage at 1.98 V
+* (make knee, which also covers the crossings).
 
 .subckt maid_supmon vbn div_en byp_p byp_n vdd vss vdd_l vss_l
 

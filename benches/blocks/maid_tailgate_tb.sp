@@ -47,6 +47,10 @@ XBEN   enin  0 0 vdig vdig inj_en sky130_fd_sc_hd__buf_2
 Xcoil  tp tn ct 0 maid_coil
 Vtap   vdd ct 0
 Xcore  tp tn vinj iinj iref vbn en b0 b1 b2 b3 vdd vdd 0 maid_core
+* The buffer's enable gates take the bench's supply and ground in place of
+* the output stage's inner rails, and the core's bank feeds the supply:
+* this bench judges drive and gating, not terminal stress, and the inner
+* rails sit within 80 mV of those levels.
 Xinj   inp inn vinj iinj vbn inj_en vdd 0 vdd 0 maid_injbuf
 
 * wire estimates of the top level

@@ -120,13 +120,15 @@ for CI. Each writes a small table into doc/records that names its run.
 | `make model-check` | the model's lock edges at code 8 against the transistors' edges found by bisection, at tt or `CORNER=X` |
 | `make lockrange-rows` | the fixed deck behind the lock_range row (2.5 % either side of code 8) |
 
-The runs below are made outside CI, on the schematic, because their benches
-probe devices by name.
+The runs below are made outside CI. Benches that probe devices by name run
+on the schematic (benches/blocks/blocks_schematic.toml); the start-up and
+lock-range benches of `make crossings` run on the drawn core's extraction.
 
 | Command | What it runs |
 |---|---|
 | `make crossings` | each block's shortest bench at the five crossings of the specified ranges (doc/crossings.rst) |
 | `make loopgain` | loop gain of the core at code 15 at every corner and crossing |
+| `make knee` | the supply at which the supply monitor engages the inner rails, at every corner and crossing |
 | `make dr1 CORNER=ss_cold` | lock edges at code 8 with each injection removed (doc/records) |
 | `make layout-plot` | `doc/maid_core_layout.png` from the built GDS |
 
@@ -154,5 +156,5 @@ on the pending list, `signoff/pending`, which CI prints.
 | maid/phase_law.py, maid/model_edges.py | phase law of the locked tank and its fit, and the model's lock edges found in Icarus |
 | layout/ | layout script of maid_core, the Magic device cells it uses, the extraction setting and the finger merge |
 | signoff/ | sign-off configurations of the whole IP, the drawn core and the terminal stress review, the locked limits and the pending list |
-| benches/blocks/ | block benches and their configuration at the sign-off corners and the crossings |
+| benches/blocks/ | block benches and their two configurations (on the drawn core's extraction, and on the schematic for benches that probe inside the blocks) at the sign-off corners and the crossings |
 | doc/ | datasheet, design review table, design failure notes, CI time, crossings and records |
