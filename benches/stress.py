@@ -10,7 +10,7 @@ import maidbench as mb
 
 TARGET = 192
 CORE_BLOCKS = ("maid_lc", "maid_bank")
-BLOCKS = ("xcore", "xinj", "xout", "xdiv", "xctl", "xsup")
+BLOCKS = ("xcore", "xinj", "xout", "xdiv", "xctl")
 RATING_CARD = "sky130_fd_pr__nfet_01v8__tt.pm3.spice"
 BREAKDOWN = re.compile(r"^\+?\s*bvs\s*=\s*([-+0-9.eE]+)", re.M)
 

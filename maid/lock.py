@@ -125,6 +125,20 @@ def rail_shortfall(time, value, rises, vdd):
     return float(worst)
 
 
+def window_index(time, value, rises, f_in, vdd):
+    """Lock index of the periods between consecutive rises, and its terms."""
+    periods = np.diff(rises)
+    nominal = 2.0 / f_in
+    mean_error = abs(periods.mean() - nominal) / nominal
+    period_error = np.max(np.abs(periods - nominal)) / nominal
+    shortfall = rail_shortfall(time, value, rises, vdd)
+    rail_term = shortfall / (RAIL_SHARE * vdd)
+    if rail_term <= 1:
+        rail_term = 0.0
+    index = max(mean_error / MEAN_LIMIT, period_error / PERIOD_LIMIT, rail_term)
+    return float(index), mean_error, period_error, shortfall
+
+
 def measure(time, value, f_in, vdd, stop=None):
     """Lock index, duty cycle and the figures behind them."""
     check_waveform(time, value, stop)
@@ -138,14 +152,7 @@ def measure(time, value, f_in, vdd, stop=None):
 
     rises = rises[-(PERIODS + 1):]
     periods = np.diff(rises)
-    nominal = 2.0 / f_in
-    mean_error = abs(periods.mean() - nominal) / nominal
-    period_error = np.max(np.abs(periods - nominal)) / nominal
-    shortfall = rail_shortfall(time, value, rises, vdd)
-    rail_term = shortfall / (RAIL_SHARE * vdd)
-    if rail_term <= 1:
-        rail_term = 0.0
-    index = max(mean_error / MEAN_LIMIT, period_error / PERIOD_LIMIT, rail_term)
+    index, mean_error, period_error, shortfall = window_index(time, value, rises, f_in, vdd)
 
     falls = crossings(time, value, level, rising=False)
     falls = falls[(falls > rises[0]) & (falls < rises[-1])]
@@ -165,6 +172,27 @@ def measure(time, value, f_in, vdd, stop=None):
         "window_full_swing_edges": full_swing_edges(time[window], value[window], vdd),
         "verdict": LOCKED if index <= 1 else UNLOCKED,
     }
+
+
+def first_lock(time, value, f_in, vdd, after, stop=None):
+    """Start of the first window of 50 locked periods that begins after a time.
+
+    Windows start at each rising edge after `after` in turn, and the first
+    whose lock index is at most 1 gives its first edge. None when no such
+    window ends within the waveform.
+    """
+    check_waveform(time, value, stop)
+    if not (f_in > 0 and math.isfinite(f_in)):
+        raise InvalidWaveform("input frequency must be positive")
+    rises = crossings(time, value, vdd / 2, rising=True)
+    starts = np.nonzero(rises >= after)[0]
+    for start in starts:
+        window = rises[start:start + PERIODS + 1]
+        if window.size < PERIODS + 1:
+            break
+        if window_index(time, value, window, f_in, vdd)[0] <= 1:
+            return float(window[0])
+    return None
 
 
 # ----------------------------------------------------------------------------

@@ -2,7 +2,7 @@
 * maid_outbuf.spice  self-biased tank-to-CMOS output stage
 * ============================================================================
 
-.subckt maid_outbuf tp tn out clk byp_p byp_n vdd vss vdd_l vss_l
+.subckt maid_outbuf tp tn out clk vdd vss vdd_l vss_l
 
 * ----------------------------------------------------------------------------
 * Input coupling
@@ -40,16 +40,12 @@ XRt   bias      tail_bias vss          sky130_fd_pr__res_high_po   w=0.35 l=10  
 * vss_l, held inside the supply by the drop of their own mean current in
 * XRrp and XRrn, 60 to 80 mV a side. The divider, the injection buffer's
 * enable gates, the control-line buffers and the bank's divider feeds share
-* them. Below about 1.7 V the limit has margin to spare and the drop would
-* cost the output stage and the divider their margin at 1.62 V, so there
-* the supply monitor (spice/maid_supmon.spice) turns XMbp and XMbn on and
-* shorts the resistors.
+* them. The rails stay engaged in every state, so the blocks on them are
+* sized for 1.62 V less the drop.
 XRrp  vdd       vdd_l     vss       sky130_fd_pr__res_high_po   w=8    l=5                                              $ about 210 ohm at ff_cold
 XRrn  vss_l     vss       vss       sky130_fd_pr__res_high_po   w=8    l=5                                              $ as XRrp
 XCrp  vss       vdd_l     vss  vss  sky130_fd_pr__nfet_01v8     w=120  l=2    nf=12 ad=17.4 as=17.4 pd=144 ps=144       $ 2 pF of gate, keeps the edges' ripple near 20 mV
 XCrn  vdd       vss_l     vdd  vdd  sky130_fd_pr__pfet_01v8     w=120  l=2    nf=12 ad=17.4 as=17.4 pd=144 ps=144       $ as XCrp
-XMbn  vss_l     byp_n     vss  vss  sky130_fd_pr__nfet_01v8     w=20   l=0.15 nf=4  ad=3    as=3    pd=20   ps=20         $ a tenth of XRrn at ss_cold
-XMbp  vdd_l     byp_p     vdd  vdd  sky130_fd_pr__pfet_01v8     w=40   l=0.15 nf=8  ad=6    as=6    pd=40   ps=40         $ as XMbn
 
 * ----------------------------------------------------------------------------
 * Inverters

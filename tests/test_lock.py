@@ -283,3 +283,56 @@ def test_command_prints_index(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "lock_index = " in printed
     assert "verdict: locked" in printed
+
+
+# ----------------------------------------------------------------------------
+# Time to lock
+# ----------------------------------------------------------------------------
+
+def slipping_then_locked(slips_until):
+    """Output 3 % slow up to a time, then exactly half-rate."""
+    rises, t = [], 0.3e-9
+    while t < slips_until:
+        rises.append(t)
+        t += T_OUT * 1.03
+    while len(rises) < 140:
+        rises.append(t)
+        t += T_OUT
+    rises = np.array(rises)
+    return clock(rises, rises + T_OUT / 2, rises[-1] + T_OUT), rises
+
+
+def test_first_lock_after_the_last_slow_period():
+    (time, value), rises = slipping_then_locked(20e-9)
+    start = lock.first_lock(time, value, F_IN, VDD, after=0.0)
+    # One 3 % period in 50 is a 0.06 % mean error, two are 0.12 %, so the
+    # first locked window starts one edge before the last slow period ends.
+    slow = np.nonzero(np.diff(rises) > T_OUT * 1.01)[0]
+    assert start == pytest.approx(rises[slow[-1]], abs=2e-12)
+
+
+def test_first_lock_takes_the_later_of_lock_and_after():
+    (time, value), _ = slipping_then_locked(10e-9)
+    early = lock.first_lock(time, value, F_IN, VDD, after=0.0)
+    late = lock.first_lock(time, value, F_IN, VDD, after=30e-9)
+    assert early < 10e-9 + T_OUT
+    assert 30e-9 <= late < 30e-9 + T_OUT
+
+
+def test_first_lock_of_a_wrong_ratio_is_none():
+    time, value = regular(3 / F_IN)
+    assert lock.first_lock(time, value, F_IN, VDD, after=0.0) is None
+
+
+def test_first_lock_of_a_truncated_run_is_invalid():
+    time, value = regular(T_OUT)
+    with pytest.raises(lock.InvalidWaveform):
+        lock.first_lock(time, value, F_IN, VDD, after=0.0, stop=time[-1] * 1.5)
+
+
+def test_first_lock_of_garbled_samples_is_invalid():
+    time, value = regular(T_OUT)
+    value = value.copy()
+    value[100] = np.nan
+    with pytest.raises(lock.InvalidWaveform):
+        lock.first_lock(time, value, F_IN, VDD, after=0.0)

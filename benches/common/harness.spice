@@ -6,6 +6,7 @@
 *   fin         VCO frequency (Hz), vamp its peak differential EMF (V)
 *   t_en        oscillator enable edge, t_inj injection enable edge (s)
 *   div_on      1 keeps the divide-by-16 running, 0 parks it
+*   div_parks   1 parks a running divide-by-16 at t_div (s)
 *   inj_on      1 enables injection at t_inj, 0 keeps it gated off
 *   t_noise     step of the start-up noise (s)
 *   noise_from  start of the start-up noise (s), past the stop to leave it out
@@ -17,6 +18,8 @@
 .param t_en       = 0.5n
 .param t_inj      = 2n
 .param div_on     = 0
+.param div_parks  = 0
+.param t_div      = 1
 .param inj_on     = 1
 .param t_noise    = 9.97p
 .param noise_from = 0
@@ -48,10 +51,10 @@ iref    vdd_ip iref 100u
 
 vs_en     s_en   0       pwl(0 0 {t_en} 0 {t_en + 100p} {vdd})
 vs_inj    s_inj  0       pwl(0 0 {t_inj} 0 {t_inj + 100p} {vdd * inj_on})
-vs_div    s_div  0       {vdd * div_on}
+vs_div    s_div  0       pwl(0 {vdd * div_on} {t_div} {vdd * div_on} {t_div + 100p} {vdd * div_on * (1 - div_parks)})
 rdrv_en   s_en   en      {r_buf8_up}
 rdrv_inj  s_inj  inj_en  {r_buf2_down + (r_buf2_up - r_buf2_down) * inj_on}
-rdrv_div  s_div  div_en  {r_buf2_down + (r_buf2_up - r_buf2_down) * div_on}
+rdrv_div  s_div  div_en  {r_buf2_down + (r_buf2_up - r_buf2_down) * div_on * (1 - div_parks)}
 
 * ----------------------------------------------------------------------------
 * VCO through 100 ohm differential
