@@ -6,7 +6,7 @@ CONFIG  := signoff/maid.toml
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: typ corners startup lockrange lockrange-rows calsweep model-check tuning model outbuf stress crossings loopgain dr1 rtl flow plots test check clean layout core pex layout-plot
+.PHONY: typ corners startup lockrange lockrange-rows calsweep mismatch model-check tuning model outbuf stress crossings loopgain dr1 rtl flow plots test check clean layout core pex layout-plot
 
 # -----------------------------------------------------------------------------
 # Transistor runs
@@ -34,7 +34,8 @@ lockrange-rows: core
 
 BLOCKS    := benches/blocks/blocks.toml
 BLOCKS_SCH := benches/blocks/blocks_schematic.toml
-CROSSINGS := ff_hot_low_supply ss_cold_high_supply ss_low_passives_cold ss_low_passives_hot ff_high_passives_hot
+CROSSINGS := ff_hot_low_supply ss_cold_high_supply ss_low_passives_cold ss_low_passives_hot ff_high_passives_hot \
+             ss_low_passives_cold_low_supply ff_high_passives_cold_high_supply ff_high_passives_hot_high_supply
 CORNER    ?= ss_cold
 
 stress:
@@ -86,6 +87,18 @@ calsweep: core
 	    '$(SIGNOFF) sim $(CONFIG) calsweep --corner {} --out $(RECORDS)/calsweep/{} \
 	        > $(RECORDS)/calsweep/{}.log 2>&1; echo $$? > $(RECORDS)/calsweep/{}.status'
 	$(PYTHON) benches/calsweep.py --record $(RECORDS)/calsweep doc/records/calsweep.txt $(ALL_CORNERS)
+
+# Duty and lock index over 200 fixed-seed mismatch samples at tt, code 8
+MISMATCH_SAMPLES := 200
+
+# signoff sim exits non-zero when a sample misses the duty row; the record is
+# still written, and benches/mismatch.py fails on any sample without figures.
+mismatch: core
+	rm -rf $(RECORDS)/mismatch && mkdir -p $(RECORDS)/mismatch
+	git describe --always --dirty > $(RECORDS)/mismatch/commit
+	$(SIGNOFF) sim $(CONFIG) matching --corner tt --samples $(MISMATCH_SAMPLES) --out $(RECORDS)/mismatch/run \
+	    > $(RECORDS)/mismatch/run.log 2>&1 || true
+	$(PYTHON) benches/mismatch.py $(RECORDS)/mismatch/run/spec/matching doc/records/mismatch_code8.txt $(MISMATCH_SAMPLES)
 
 # The model against the transistors at code 8, at one corner (tt unless
 # CORNER is given): the model bench and the edge bench side by side.

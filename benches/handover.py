@@ -11,9 +11,11 @@ TARGET = 192
 T_HAND = 20e-9
 HAND_STOP = T_HAND + 45e-9
 STATE_CODES = (0, 15)
-T_STATE = 120e-9
-STATE_STOP = 240e-9
+T_STATE = 80e-9
+STATE_STOP = 200e-9
 WINDOW = 10e-9
+SETTLE_FROM = 100e-9
+TAU_GRID = np.linspace(5e-9, 300e-9, 296)
 
 
 def handover(corner, code):
@@ -52,8 +54,35 @@ def windows(time, value, edges):
     return out
 
 
+def settled(times, freqs):
+    """Final value of f = f_end + a exp(-t/tau), tau searched on a grid.
+
+    The bank's switch nodes follow the inner rail through their res_high_po
+    dividers with a time constant near 60 ns at bit 3, which is longer than a
+    bench can wait, so the locked state's frequency is taken from the fit.
+    """
+    times, freqs = np.asarray(times), np.asarray(freqs)
+    best = None
+    for tau in TAU_GRID:
+        matrix = np.column_stack([np.ones_like(times), np.exp(-(times - times[0]) / tau)])
+        coeffs, *_ = np.linalg.lstsq(matrix, freqs, rcond=None)
+        error = float(np.sum((matrix @ coeffs - freqs) ** 2))
+        if best is None or error < best[0]:
+            best = (error, tau, coeffs)
+    _, tau, (final, step) = best
+    if tau >= TAU_GRID[-1] - 1e-12 and abs(step) > 5e-5 * final:
+        raise mb.BenchError(f"free-running frequency still moving {abs(step) / final * 1e6:.0f} ppm "
+                            f"at the end of the run: no settled value")
+    return float(final), float(tau)
+
+
 def states(corner, code):
-    """Free-running at one code, calibration state, then the locked state's bias."""
+    """Free-running at one code, calibration state, then the locked state's bias.
+
+    The locked state's bias is div_en low and inj_en high with no VCO
+    signal. The calibration state's frequency is its last window before the
+    switch, and the locked state's is the settled value of its windows.
+    """
     control = f"""
 save tp tn
 tran 2p {STATE_STOP:.4e} 0 5p
@@ -65,8 +94,12 @@ wrdata tank.txt v(tp)-v(tn)
     folder, _ = mb.run(corner.folder, f"states_{code}",
                        mb.deck(corner, f"maid free-running at code {code} in both states", params, control))
     time, (value,) = mb.read_columns(folder / "tank.txt")
-    edges = [(t, t + WINDOW) for t in np.arange(10e-9, STATE_STOP - 1e-12, WINDOW)]
-    return edges, windows(time, value, edges)
+    (calibrating,) = windows(time, value, [(T_STATE - WINDOW, T_STATE)])
+    starts = np.arange(SETTLE_FROM, STATE_STOP - WINDOW + 1e-12, WINDOW)
+    locked = windows(time, value, [(s, s + WINDOW) for s in starts])
+    final, tau = settled(starts + WINDOW / 2, locked)
+    return {"cal_ghz": calibrating / 1e9, "locked_last_ghz": locked[-1] / 1e9, "locked_ghz": final / 1e9,
+            "tau_ns": tau * 1e9, "shift_pct": 100 * (final / calibrating - 1)}
 
 
 def main():
@@ -77,16 +110,17 @@ def main():
         code = int(result["code"])
     print(f"code_target{TARGET} = {code}")
 
-    runs = mb.parallel(lambda item: item(), [lambda: handover(corner, code)] +
+    runs = mb.parallel(lambda job: job(), [lambda: handover(corner, code)] +
                        [lambda c=c: states(corner, c) for c in STATE_CODES])
     (result, lock_time), state_runs = runs[0], runs[1:]
-    for c, (edges, freqs) in zip(STATE_CODES, state_runs):
-        for (begin, _), f in zip(edges, freqs):
-            print(f"f_code{c}_at{begin * 1e9:.0f}ns_ghz = {f / 1e9:.6f}")
+    for c, figures in zip(STATE_CODES, state_runs):
+        for name, value in figures.items():
+            print(f"{name}_code{c} = {value:.7g}")
     mb.report({
         "handover_lock": result["lock_index"],
         "handover_time_ns": lock_time * 1e9,
         "handover_duty_pct": result["duty_pct"],
+        "cal_state_shift_pct": max(abs(figures["shift_pct"]) for figures in state_runs),
     })
 
 

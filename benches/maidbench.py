@@ -176,7 +176,7 @@ def sweep(corner, tag="sweep"):
     The oscillator starts from a current kick at code 0 and runs there for
     35 ns, then the code steps every 11 ns, so each code starts from the
     full amplitude of the one before. The last 6 ns of each code are
-    measured.
+    measured. The divider counts, as it does while calibration measures.
     """
     stop = code_end(15)
     control = f"""
@@ -184,7 +184,7 @@ save tp tn
 tran 2p {stop:.4e} 0 5p
 wrdata sweep.txt v(tp)-v(tn)
 """
-    params = {"inj_on": 0, "div_on": 0, "t_en": "0.1n", "fin": 4.8e9, "noise_from": 1, "kick": "100u"}
+    params = {"inj_on": 0, "div_on": 1, "t_en": "0.1n", "fin": 4.8e9, "noise_from": 1, "kick": "100u"}
     folder, _ = run(corner.folder, tag,
                     deck(corner, "maid free-running sweep", params, control,
                          extra=code_lines(corner.vdd), static_code=False))

@@ -9,6 +9,8 @@ import sys
 import maidbench as mb
 
 TARGET = 192
+CAL_CODE = 0
+CAL_STOP = 40e-9
 CORE_BLOCKS = ("maid_lc", "maid_bank")
 BLOCKS = ("xcore", "xinj", "xout", "xdiv", "xctl")
 RATING_CARD = "sky130_fd_pr__nfet_01v8__tt.pm3.spice"
@@ -70,20 +72,42 @@ def main():
     # The per-block lines read the review's own vectors, so they run after it.
     review, names = mb.stress_control(devices)
     fin = TARGET * 25e6
-    result = mb.locked_run(corner, "stress", code, fin, extra_save=mb.stress_nodes(devices),
-                           extra_control=review + "\n" + block_review(devices))
+
+    def locked():
+        return mb.locked_run(corner, "stress", code, fin, extra_save=mb.stress_nodes(devices),
+                             extra_control=review + "\n" + block_review(devices))
+
+    # Calibration state: the divider counts at code 0, the fastest tank,
+    # with injection off, from the enable edge on.
+    def calibrating():
+        control = f"""
+save {mb.stress_nodes(devices)}
+tran 2p {CAL_STOP:.4e} 0 4p
+{review}
+{block_review(devices)}
+"""
+        params = {"code": CAL_CODE, "div_on": 1, "inj_on": 0, "t_en": "0.1n", "noise_from": 1, "kick": "100u"}
+        return mb.run(corner.folder, "stress_cal",
+                      mb.deck(corner, "maid stress in the calibration state", params, control))[1]
+
+    result, cal = mb.parallel(lambda run: run(), [locked, calibrating])
     wanted = ["stress_v", "stress_device", "junction_v"] + [f"stress_v_{block}" for block in BLOCKS]
-    absent = [key for key in wanted if key not in result]
-    if absent:
-        raise mb.BenchError("stress figures missing: " + ", ".join(absent))
+    for name, figures in (("locked", result), ("calibration-state", cal)):
+        absent = [key for key in wanted if key not in figures]
+        if absent:
+            raise mb.BenchError(f"{name} stress figures missing: " + ", ".join(absent))
 
     print(f"lock_index_4g8 = {result['lock_index']:.4g}")
     print(f"stress_at: {names[int(result['stress_device'])]}")
+    print(f"stress_cal_at: {names[int(cal['stress_device'])]}")
     print(f"junction_rating: bvs of {card.name}")
     mb.report({
         "stress_v": result["stress_v"],
         **{f"stress_v_{block}": result[f"stress_v_{block}"] for block in BLOCKS},
         "junction_v": result["junction_v"],
+        "stress_cal_v": cal["stress_v"],
+        **{f"stress_cal_v_{block}": cal[f"stress_v_{block}"] for block in BLOCKS},
+        "junction_cal_v": cal["junction_v"],
         "junction_bvs_v": rating,
         "duty_pct": result["duty_pct"],
         "power_mw": result["power_mw"],

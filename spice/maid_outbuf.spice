@@ -55,16 +55,16 @@ XCrn  vdd       vss_l     vdd  vdd  sky130_fd_pr__pfet_01v8     w=120  l=2    nf
 * low and standard threshold inverters drift apart across corners and would
 * skew the duty cycle. inv1 stays on the supply, because its output stops
 * short of the rails; the inverters after it run on the inner rails.
-XCa   amp_out   inv1_in             sky130_fd_pr__cap_mim_m3_1  w=5    l=5                                              $ 50 fF, several times the inverter's gate
+XCa   amp_out   inv1_in             sky130_fd_pr__cap_mim_m3_1  w=4    l=4                                              $ 32 fF, several times the inverter's gate; at 50 fF inv1_out passed vdd at ff with high passives
 XRa   inv1_in   inv1_out  vss       sky130_fd_pr__res_high_po   w=0.35 l=50                                             $ 47 kohm, far above the coupling reactance
-XMn1  inv1_out  inv1_in   vss      vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ low threshold for gain at ss_cold
-XMp1  inv1_out  inv1_in   vdd      vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94  ps=3.94  $ threshold near mid-supply
-XMn2  inv2_out  inv1_out  vss_l      vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ same as XMn1, so the thresholds match
-XMp2  inv2_out  inv1_out  vdd_l      vdd_l sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94  ps=3.94  $ same as XMp1
+XMn1  inv1_out  inv1_in   vss      vss sky130_fd_pr__nfet_01v8_lvt w=1.65 l=0.15 ad=0.478 as=0.478 pd=3.88  ps=3.88  $ low threshold for gain at ss_cold, wide enough to drive inv2 at 2.8 GHz
+XMp1  inv1_out  inv1_in   vdd      vdd sky130_fd_pr__pfet_01v8_lvt w=3.3 l=0.35 ad=0.957 as=0.957 pd=7.18  ps=7.18  $ threshold near mid-supply
+XMn2  inv2_out  inv1_out  vss_l      vss sky130_fd_pr__nfet_01v8_lvt w=1.65 l=0.15 ad=0.478 as=0.478 pd=3.88  ps=3.88  $ same as XMn1, so the thresholds match
+XMp2  inv2_out  inv1_out  vdd_l      vdd_l sky130_fd_pr__pfet_01v8_lvt w=3.3 l=0.35 ad=0.957 as=0.957 pd=7.18  ps=7.18  $ same as XMp1
 
-XCb   inv2_out  inv3_in             sky130_fd_pr__cap_mim_m3_1  w=4    l=4                                              $ 32 fF, keeps inv3_in inside its rails while its bias settles (1.99 V across XMp3 at 50 fF, ff_cold)
+XCb   inv2_out  inv3_in             sky130_fd_pr__cap_mim_m3_1  w=4    l=4                                                $ 32 fF, keeps inv3_in inside its rails while its bias settles (1.99 V across XMp3 at 50 fF, ff_cold)
 XRb   inv3_in   inv3_out  vss       sky130_fd_pr__res_high_po   w=0.35 l=50                                             $ as XRa
-XMn3  inv3_out  inv3_in   vss_l      vss sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58  $ drives both branches at fan-out near three
+XMn3  inv3_out  inv3_in   vss_l      vss sky130_fd_pr__nfet_01v8     w=2.1  l=0.15 ad=0.609 as=0.609 pd=4.78  ps=4.78  $ pull-down of both branches, sized with XMnc for the divider at 2.8 GHz, ss_cold
 XMp3  inv3_out  inv3_in   vdd_l      vdd_l sky130_fd_pr__pfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ twice the n width for equal edges
 
 * Output branch
@@ -72,7 +72,7 @@ XMno  out       inv3_out  vss_l      vss sky130_fd_pr__nfet_01v8     w=3    l=0.
 XMpo  out       inv3_out  vdd_l      vdd_l sky130_fd_pr__pfet_01v8     w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ twice the n width for equal edges
 
 * Counter branch
-XMnc  clk       inv3_out  vss_l      vss sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ the divider's clock gate only
+XMnc  clk       inv3_out  vss_l      vss sky130_fd_pr__nfet_01v8     w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98  ps=2.98  $ drives the divider's clock gate at 2.8 GHz, ss_cold, on the inner rails
 XMpc  clk       inv3_out  vdd_l      vdd_l sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94  ps=3.94  $ twice the n width for equal edges
 
 .ends maid_outbuf
