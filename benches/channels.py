@@ -24,7 +24,7 @@ def main():
         target, offset = item
         fin = target * 25e6 * offset
         tag = f"lock_{target}_{int(round(offset * 1000))}"
-        return item, mb.locked_run(corner, tag, codes[target], fin)
+        return item, mb.locked_run(corner, tag, codes[target], fin, max_step=mb.LOCK_MAX_STEP)
 
     results = dict(mb.parallel(one, runs))
     for (target, offset), result in results.items():

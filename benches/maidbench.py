@@ -250,9 +250,15 @@ LOCK_STOP = 56e-9
 LOCK_WINDOW = 20e-9
 TAIL = "i(v.xdut.vtap)"
 
+# Runs judged by their lock index take 6 ps, which moves the free-running
+# frequency by -0.06 % against 4 ps. A run that reviews peak voltages keeps
+# 4 ps, because a coarser step samples below the peaks.
+LOCK_MAX_STEP = "6p"
+PEAK_MAX_STEP = "4p"
+
 
 def locked_run(corner, tag, code, fin, f_noise=None, extra_save="", extra_control="", stress=None,
-               stop=LOCK_STOP):
+               stop=LOCK_STOP, max_step=PEAK_MAX_STEP):
     """Whole circuit at one code and input frequency, injection on at 2 ns.
 
     The run has no start-up noise. Injection starts the oscillator, so the
@@ -260,7 +266,8 @@ def locked_run(corner, tag, code, fin, f_noise=None, extra_save="", extra_contro
     f_noise is ignored (the model bench still passes it). The tail current
     is read through the centre-tap source, outside the core. stress, a
     device list from mos_terminals, adds the terminal-difference review.
-    The measured window is the last LOCK_WINDOW before stop.
+    The measured window is the last LOCK_WINDOW before stop, and max_step
+    is the transient's maximum step.
     """
     window = f"from={stop - LOCK_WINDOW:.4e} to={stop:.4e}"
     names = []
@@ -270,7 +277,7 @@ def locked_run(corner, tag, code, fin, f_noise=None, extra_save="", extra_contro
         extra_control += "\n" + review
     control = f"""
 save out tp tn i(vdd_ip) {TAIL} {extra_save}
-tran 2p {stop:.4e} 0 4p
+tran 2p {stop:.4e} 0 {max_step}
 wrdata out.txt v(out)
 wrdata tank.txt v(tp)-v(tn)
 meas tran supply_raw avg i(vdd_ip) {window}

@@ -57,7 +57,8 @@ def detuned(corner, table, code, x, tag, stop=mb.LOCK_STOP):
     """Locked run at detuning x; adds the phase, or the beat when unlocked."""
     fin = 2 * table[code] * (1 + x)
     result = mb.locked_run(corner, tag, code, fin, extra_save=INJECTION,
-                           extra_control=f"wrdata inj.txt v({INJECTION})", stop=stop)
+                           extra_control=f"wrdata inj.txt v({INJECTION})", stop=stop,
+                           max_step=mb.LOCK_MAX_STEP)
     folder = corner.folder / tag
     result["x"] = x
     result["fin"] = fin
@@ -286,7 +287,7 @@ def main():
 
     def at_code8(item):
         name, fin = item
-        return name, mb.locked_run(corner, f"code8_{name}", 8, fin)
+        return name, mb.locked_run(corner, f"code8_{name}", 8, fin, max_step=mb.LOCK_MAX_STEP)
 
     results = dict(mb.parallel(at_code8, list(checks.items())))
     for name, result in results.items():

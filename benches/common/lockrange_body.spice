@@ -45,7 +45,7 @@ if $span_text > 0
   alterparam inj_on = 1
   reset
   save out tp tn
-  tran 2p 40n 0 4p
+  tran 2p 40n 0 6p
   echo "fin_lo = $fin_text"
   wrdata lock_lo v(out)
   destroy all
@@ -59,7 +59,7 @@ if $span_text > 0
   alterparam inj_on = 1
   reset
   save out tp tn
-  tran 2p 40n 0 4p
+  tran 2p 40n 0 6p
   echo "fin_hi = $fin_text"
   wrdata lock_hi v(out)
   destroy all
@@ -73,7 +73,7 @@ if $span_text = 0
   alterparam inj_on = 1
   reset
   save out tp tn
-  tran 2p 40n 0 4p
+  tran 2p 40n 0 6p
   echo "fin_mid = $fin_text"
   wrdata lock_mid v(out)
   destroy all
