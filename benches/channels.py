@@ -8,6 +8,10 @@ import maidbench as mb
 TARGETS = (184, 192, 200)
 OFFSETS = (0.995, 1.0, 1.005)
 
+# The slowest channel run at ss_hot (target 184, offset 1.005) reads 0.041
+# for a window ending at 44 ns, so channel runs stop there.
+STOP = 44e-9
+
 
 def main():
     corner = mb.Corner()
@@ -24,7 +28,7 @@ def main():
         target, offset = item
         fin = target * 25e6 * offset
         tag = f"lock_{target}_{int(round(offset * 1000))}"
-        return item, mb.locked_run(corner, tag, codes[target], fin, max_step=mb.LOCK_MAX_STEP)
+        return item, mb.locked_run(corner, tag, codes[target], fin, stop=STOP, max_step=mb.LOCK_MAX_STEP)
 
     results = dict(mb.parallel(one, runs))
     for (target, offset), result in results.items():

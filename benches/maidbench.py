@@ -243,9 +243,9 @@ def report(figures):
 # Locked whole-circuit runs
 # ----------------------------------------------------------------------------
 
-# Injection starts at 2 ns. At ss_hot the weakest channel run (target 184,
-# on frequency) still read 0.998 for a window ending at 40 ns, so runs last
-# 56 ns.
+# Injection starts at 2 ns. At ss_hot the model bench's fitting runs near
+# the high edge of code 15 still read over 1 for a window ending at 44 ns,
+# so runs last 56 ns unless a bench sets its own stop.
 LOCK_STOP = 56e-9
 LOCK_WINDOW = 20e-9
 TAIL = "i(v.xdut.vtap)"
