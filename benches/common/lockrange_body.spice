@@ -21,11 +21,12 @@ vpar_span par_span 0 {span}
 set num_threads=1
 
 * free-running from the kick, injection gated off
+* The kick's start settles by 18 ns, so 30 periods from there end before 34 ns.
 save tp tn par_span
-tran 2p 50n 0 4p
+tran 2p 34n 0 5p
 let tank = v(tp) - v(tn)
-meas tran free_a when tank=0 td=30n rise=1
-meas tran free_b when tank=0 td=30n rise=31
+meas tran free_a when tank=0 td=18n rise=1
+meas tran free_b when tank=0 td=18n rise=31
 let f_free = 30 / (free_b - free_a)
 let span_now = v(par_span)[0]
 let f_free_ghz = f_free / 1e9
