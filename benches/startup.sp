@@ -17,7 +17,7 @@ set num_threads=1
 * start-up noise sized from the tank's input-referred noise
 noise v(tp,tn) inoise_ac lin 1 2.4e9 2.4e9
 let noise_density = inoise_spectrum
-let noise_sd = noise_density / sqrt(2 * 9.97e-12)
+let noise_sd = noise_density / sqrt(2 * 39.97e-12)
 echo "noise_density = $&noise_density"
 alter vnoise_sd dc = $&noise_sd
 

@@ -21,7 +21,7 @@
 .param div_parks  = 0
 .param t_div      = 1
 .param inj_on     = 1
-.param t_noise    = 9.97p
+.param t_noise    = 39.97p
 .param noise_from = 0
 .param kick       = 0
 
@@ -78,11 +78,12 @@ cload_div  div16 0 1.79f
 * ----------------------------------------------------------------------------
 * A seeded Gaussian current with a flat density up to 1/(2 t_noise). The
 * control block sets its size from the tank's input-referred .noise, so
-* i_sd = i_n / sqrt(2 t_noise), through vnoise_sd. The step is 9.97 ps, not
-* 10 ps, because noise breakpoints that land on the sources' own breakpoints
-* stop the transient with 'timestep too small'. Every noise step is a
-* breakpoint that cuts the time step, so runs that need no noise start it
-* after their stop (noise_from) and start from the kick or the injection.
+* i_sd = i_n / sqrt(2 t_noise), through vnoise_sd. The step is 39.97 ps, not
+* 40 ps, because noise breakpoints that land on the sources' own breakpoints
+* stop the transient with 'timestep too small'. Its band of 12.5 GHz is
+* over four times the tank's frequency. Every noise step is a breakpoint
+* that cuts the time step, so runs that need no noise start it after their
+* stop (noise_from) and start from the kick or the injection.
 vnoise     noise_u  0 dc 0 trrandom(2 {t_noise} {noise_from} 1 0)
 vnoise_sd  noise_sd 0 dc 0
 bnoise     tp tn i = v(noise_u) * v(noise_sd)
