@@ -74,7 +74,10 @@ def deck(corner, title, params, control, extra="", static_code=True):
     if static_code:
         lines.append(f".include {ROOT / 'benches' / 'common' / 'code_static.spice'}")
     lines += [f".param {key} = {value}" for key, value in params.items()]
-    lines += [extra, ".control", "set num_threads=1", control.strip(), "quit", ".endc", ".end", ""]
+
+    # KLU factors the whole circuit in less time than ngspice's default
+    # Sparse solver. It breaks .noise, which no deck built here runs.
+    lines += [extra, ".control", "set num_threads=1", "option klu", control.strip(), "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 

@@ -19,6 +19,7 @@ vpar_span par_span 0 {span}
 
 .control
 set num_threads=1
+option klu
 
 * free-running from the kick, injection gated off
 * The kick's start settles by 18 ns, so 30 periods from there end before 34 ns.
@@ -37,6 +38,7 @@ set span_text = "$&span_now"
 * locked runs, either side, or one at the centre when span is 0
 * Each starts from the injection at t_inj and stops at 40 ns, the stop time
 * that the post script checks.
+* reset drops the solver option, so each run sets KLU again.
 
 * lo side
 if $span_text > 0
@@ -45,6 +47,7 @@ if $span_text > 0
   alterparam fin = $fin_text
   alterparam inj_on = 1
   reset
+  option klu
   save out tp tn
   tran 2p 40n 0 6p
   echo "fin_lo = $fin_text"
@@ -59,6 +62,7 @@ if $span_text > 0
   alterparam fin = $fin_text
   alterparam inj_on = 1
   reset
+  option klu
   save out tp tn
   tran 2p 40n 0 6p
   echo "fin_hi = $fin_text"
@@ -73,6 +77,7 @@ if $span_text = 0
   alterparam fin = $fin_text
   alterparam inj_on = 1
   reset
+  option klu
   save out tp tn
   tran 2p 40n 0 6p
   echo "fin_mid = $fin_text"
