@@ -382,3 +382,261 @@ and 124.0 CPU-minutes (.ci/run, clean clone, 2026-12-24), with the spec
 check of signoff/maid.toml at 843 s and its faults at 162 s, and the new
 stress configuration at 76 s and 76 s, inside the 30 minutes and
 180 CPU-minutes.
+
+8. Levers of the second cut
+===========================
+
+The second cut works on the same whole-circuit runs as section 2, now on
+the extracted core that make core writes. Each lever was measured on one
+locked run (channels bench deck, target 192 on frequency, code 5,
+4.8 GHz, corner tt, 2026-12-24, extracted core), with every lever above
+it applied. CPU is user and system time of the ngspice process. The same
+run repeated on this shared machine varied by up to 25 %, so every lever
+was run twice, interleaved with the others, and the smaller figure is
+given. The step counts do not vary.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - CPU before (s)
+     - CPU after (s)
+     - Steps after
+     - Lock index
+     - Duty delta (points)
+     - Power delta
+   * - Maximum step 6 ps in locked runs
+     - 15.9
+     - 11.5
+     - 9,363
+     - 0.0014 to 0.0048
+     - -0.016
+     - -0.01 %
+   * - Channel runs stop at 44 ns
+     - 11.5
+     - 9.8
+     - 7,363
+     - 0.0048 to 0.0055
+     - +0.001
+     - -0.17 %
+   * - KLU in place of ngspice's default Sparse solver
+     - 9.8
+     - 8.2
+     - 7,363
+     - 0.0055 to 0.0055
+     - 0.000
+     - 0.00 %
+
+The 6 ps step moves the free-running frequency at code 5 from 2.41190 to
+2.41052 GHz (-0.057 %, a 40 ns run from the kick, tt, 2026-12-24,
+extracted core), and 5 ps moves it to 2.41129 GHz (-0.026 %). The
+locked runs of the channels and model benches and of the lock-range
+decks (lockrange, lockwide, matching and the core's own lock range) take
+6 ps. The stress review keeps 4 ps, because a coarser step samples below
+the peaks that it reports, and the sweep keeps 5 ps. The power delta of
+the shorter channel runs comes from its average over the last 20 ns,
+which now starts 22 ns after the injection. KLU gives the same sweep
+frequencies within 1e-7 and the same lock index within 1e-8. It breaks
+.noise, so the start-up deck keeps the default solver. The lock-range
+decks set it again after every reset, which drops it.
+
+Two levers work outside the locked runs. The lock-range decks measured the
+free-running frequency of code 8 from 30 ns in a 50 ns run at 4 ps. They
+now measure it from 18 ns in a 34 ns run at the sweep's 5 ps, because the
+kick's start has settled within 0.01 % by 14 ns (channels bench sweep,
+code 0, tt, 2026-12-24, extracted core). The
+start-up noise takes steps of 39.97 ps in place of 9.97 ps, which leaves
+its band at 12.5 GHz, over four times the tank's frequency, and its
+density unchanged. Each noise step is a breakpoint, so the start-up run at
+tt takes 22,798 time steps in place of 35,170 (startup, code 0, tt,
+2026-12-24, extracted core).
+
+The table below gives the CPU time (user and system) of signoff sim of
+each bench at tt before and after the levers (2026-12-24, extracted core).
+The matching bench was run on its nominal sample alone (--samples 0).
+Each figure is one run, with the spread given above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU before (s)
+     - CPU after (s)
+     - Verdicts
+     - Largest frequency delta
+     - Largest duty delta (points)
+   * - model
+     - 469.8
+     - 299.2
+     - same 27 runs, same verdicts
+     - -0.052 % (code 8 high edge)
+     - not judged
+   * - channels
+     - 190.5
+     - 113.9
+     - all locked
+     - calibration codes unchanged
+     - -0.015
+   * - matching (a sample)
+     - 27.9
+     - 18.0
+     - locked
+     - -0.019 % (f_free)
+     - -0.015
+   * - startup (codes 0 and 15)
+     - 84.1
+     - 58.8
+     - started
+     - -0.005 % (f_free)
+     - not judged
+   * - lockrange
+     - 34.7
+     - 24.2
+     - locked
+     - -0.020 % (f_free)
+     - -0.015
+   * - tuning
+     - 49.2
+     - 45.3
+     - unchanged
+     - none at five digits
+     - not judged
+
+At tt the model bench ran the same 27 runs with the same verdicts. Its
+fitted edges at code 8 moved from 4.31687 and 4.83283 GHz to 4.31552 and
+4.83033 GHz, code8_inside read 0.0116 against 0.0094 and code8_outside
+27.69 against 28.10. The start-up times moved from 2.617 and 2.942 ns to
+2.615 and 2.968 ns (codes 0 and 15).
+
+The levers that shorten runs were checked at ss_hot. The table below gives
+the worst lock index of each bench's runs for windows ending at earlier
+stops, read from the waveforms of 56 ns runs (channels bench with 4 ps
+steps before the levers, model bench with 6 ps steps, ss_hot,
+2026-12-24, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs at ss_hot
+     - 40 ns
+     - 44 ns
+     - 48 ns
+     - 56 ns
+   * - Channels, worst of nine (184, offset 1.005)
+     - 0.079
+     - 0.041
+     - 0.027
+     - 0.016
+   * - Model, fit_15_hi95 (code 15, near the high edge)
+     - 1.62
+     - 1.044
+     - 0.506
+     - 0.106
+   * - Model, fit_15_hi90 (code 15, high side)
+     - 1.47
+     - 0.821
+     - 0.357
+     - 0.079
+   * - Model, code8_inside_high (code 8)
+     - 0.183
+     - 0.074
+     - 0.042
+     - 0.025
+
+The channel runs stop at 44 ns. With every lever the nine channel runs
+at ss_hot read at most 0.0405 (target 184, offset 1.005) with the same
+calibrated codes, and the typical run's duty cycle moved from 48.193 to
+48.181 % (channels, ss_hot, 2026-12-24, extracted core). The model bench
+keeps 56 ns, because its fitting run fit_15_hi95 would turn unlocked at 44 ns. With every lever, the model bench at ss_hot passed
+code8_inside (0.0252) and code8_outside (21.47), with fit residuals of
+0.0018 % and 0.011 % (model, ss_hot, 2026-12-24, extracted core). The
+lock-range bench at ss_hot read 0.0769 against 0.0785, with its
+free-running frequency at 2.2102 against 2.2109 GHz (-0.032 %).
+
+The levers below were measured and not taken (2026-12-24, extracted
+core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - Figure
+     - Run
+   * - Maximum step 8 ps in locked runs
+     - 8.6 s against 9.7 s at 6 ps in the same series, because its
+       7,024 steps cost more a step, and section 2 gives -0.14 % in
+       frequency
+     - locked run, tt
+   * - Model runs stop at 44 or 48 ns
+     - fitting run reads 1.044 at 44 ns, 0.506 at 48 ns
+     - model, ss_hot
+   * - Sweep start 25 ns, step 8 ns, window 6 ns
+     - code 8 +1.19 %, code 2 +0.27 %, 31.5 s against 51.3 s
+     - sweep, tt
+   * - Sweep start 25 ns, step 10 ns, window 5 ns
+     - -0.074 % at tt (code 5), +0.136 % at ss_hot (code 8), and the
+       calibrated code of target 185 at ss_hot moves from 5 to 4
+     - sweep, tt and ss_hot
+   * - Sweep start 25 ns alone
+     - -0.076 % at tt (code 5), +0.137 % at ss_hot (code 8)
+     - sweep, tt and ss_hot
+   * - Model sweep of codes 0, 8 and 15 alone
+     - code 8 +0.39 % at an 11 ns step, +2.5 % at 8 ns
+     - sweep, tt
+   * - Sweep window 4 ns
+     - 9 crossings, fewer than the 10 that a frequency needs
+     - sweep, tt
+
+A later start alone moves the sweep's frequencies by more than 0.1 %,
+so they depend on the phase of the oscillation at which each code step
+lands and not only on the time given to settle. The sweep's frequency at
+code 8 is also 0.50 % below that of a static code 8 started from the kick
+(2.31249 against 2.3241 GHz, channels bench sweep and matching deck, tt,
+2026-12-24, extracted core), which the lock-range decks measure.
+
+The projection takes each bench's saving at tt, in CPU-minutes, times its
+runs in CI. Every corner is costed as tt, which the channels bench bears
+out (200.4 s at ss_hot against 190.5 s at tt before the levers).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Saving a run at tt (s)
+     - Runs in CI
+     - Projected saving (CPU-min)
+   * - model
+     - 170.6
+     - 5 corners
+     - 14.2
+   * - channels
+     - 76.6
+     - 5 corners
+     - 6.4
+   * - matching
+     - 9.9
+     - 20 samples at tt
+     - 3.3
+   * - startup
+     - 12.7 a code
+     - 10 runs, and 5 of the planted fault at code 0
+     - 3.2
+   * - lockrange, lockwide and the core's lock range
+     - 10.4
+     - 11
+     - 1.9
+   * - tuning
+     - 3.9
+     - 5 corners, and 5 of the planted fault
+     - 0.7
+   * - Total
+     -
+     -
+     - 29.7
+
+The projected total of 29.7 CPU-minutes falls short of the 55 sought.
+The levers leave the planted faults as they were, and cut the two that
+rerun a bench (tuning and start-up) by the figures above. The stress
+bench takes KLU in its sweep and locked run, which is not counted. At
+ff_cold it read stress_v 1.980 V at code 15 and junction_v 2.340 V, as in
+section 6, in 62 s of CPU (stress, ff_cold, 2026-12-24, schematic).
