@@ -506,7 +506,10 @@ At tt the model bench ran the same 27 runs with the same verdicts. Its
 fitted edges at code 8 moved from 4.31687 and 4.83283 GHz to 4.31552 and
 4.83033 GHz, code8_inside read 0.0116 against 0.0094 and code8_outside
 27.69 against 28.10. The start-up times moved from 2.617 and 2.942 ns to
-2.615 and 2.968 ns (codes 0 and 15).
+2.615 and 2.968 ns (codes 0 and 15). At ss_hot the start-up bench took 56.9 s
+of CPU against 85.3 s, its start-up times moved from 9.286 and 9.666 ns
+to 9.292 and 9.139 ns, and its free-running frequencies by at most
+0.004 % (startup, ss_hot, 2026-12-24, extracted core).
 
 The levers that shorten runs were checked at ss_hot. The table below gives
 the worst lock index of each bench's runs for windows ending at earlier
