@@ -19,13 +19,15 @@ vpar_span par_span 0 {span}
 
 .control
 set num_threads=1
+option klu
 
 * free-running from the kick, injection gated off
+* The kick's start settles by 18 ns, so 30 periods from there end before 34 ns.
 save tp tn par_span
-tran 2p 50n 0 4p
+tran 2p 34n 0 5p
 let tank = v(tp) - v(tn)
-meas tran free_a when tank=0 td=30n rise=1
-meas tran free_b when tank=0 td=30n rise=31
+meas tran free_a when tank=0 td=18n rise=1
+meas tran free_b when tank=0 td=18n rise=31
 let f_free = 30 / (free_b - free_a)
 let span_now = v(par_span)[0]
 let f_free_ghz = f_free / 1e9
@@ -36,6 +38,7 @@ set span_text = "$&span_now"
 * locked runs, either side, or one at the centre when span is 0
 * Each starts from the injection at t_inj and stops at 40 ns, the stop time
 * that the post script checks.
+* reset drops the solver option, so each run sets KLU again.
 
 * lo side
 if $span_text > 0
@@ -44,8 +47,9 @@ if $span_text > 0
   alterparam fin = $fin_text
   alterparam inj_on = 1
   reset
+  option klu
   save out tp tn
-  tran 2p 40n 0 4p
+  tran 2p 40n 0 6p
   echo "fin_lo = $fin_text"
   wrdata lock_lo v(out)
   destroy all
@@ -58,8 +62,9 @@ if $span_text > 0
   alterparam fin = $fin_text
   alterparam inj_on = 1
   reset
+  option klu
   save out tp tn
-  tran 2p 40n 0 4p
+  tran 2p 40n 0 6p
   echo "fin_hi = $fin_text"
   wrdata lock_hi v(out)
   destroy all
@@ -72,8 +77,9 @@ if $span_text = 0
   alterparam fin = $fin_text
   alterparam inj_on = 1
   reset
+  option klu
   save out tp tn
-  tran 2p 40n 0 4p
+  tran 2p 40n 0 6p
   echo "fin_mid = $fin_text"
   wrdata lock_mid v(out)
   destroy all
