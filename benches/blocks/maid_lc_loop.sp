@@ -28,8 +28,8 @@ Rvs    vs    vinj 600
 Ris    is    iinj 600
 
 * ----------------------------------------------------------------------------
-* Core, coil, and output stage with its load and supply monitor (divider
-* parked, as in the locked state)
+* Core, coil, and output stage with its load (divider parked, as in the
+* locked state)
 * ----------------------------------------------------------------------------
 Xctl   en b0 b1 b2 b3 en_i b0_i b1_i b2_i b3_i vdd_l vss_l 0  maid_ctlbuf
 Xcore  tp tn vinj iinj iref vbn en_i b0_i b1_i b2_i b3_i vdd vdd_l 0  maid_core
