@@ -23,7 +23,7 @@ def handover(corner, code):
     fin = TARGET * 25e6
     control = f"""
 save out tp tn i(vdd_ip)
-tran 2p {HAND_STOP:.4e} 0 4p
+tran 2p {HAND_STOP:.4e} 0 {mb.LOCK_MAX_STEP}
 wrdata out.txt v(out)
 """
     params = {"code": code, "fin": f"{fin:.6e}", "div_on": 1, "div_parks": 1, "t_div": f"{T_HAND:.4e}",
@@ -83,9 +83,11 @@ def states(corner, code):
     signal. The calibration state's frequency is its last window before the
     switch, and the locked state's is the settled value of its windows.
     """
+    # The shift is a difference within one run, so the free-running runs take
+    # the locked runs' 6 ps step, whose bias on a frequency is common to both.
     control = f"""
 save tp tn
-tran 2p {STATE_STOP:.4e} 0 5p
+tran 2p {STATE_STOP:.4e} 0 {mb.LOCK_MAX_STEP}
 wrdata tank.txt v(tp)-v(tn)
 """
     params = {"code": code, "div_on": 1, "div_parks": 1, "t_div": f"{T_STATE:.4e}",

@@ -181,10 +181,11 @@ def sweep(corner, tag="sweep"):
     full amplitude of the one before. The last 6 ns of each code are
     measured. The divider counts, as it does while calibration measures.
     """
+    # 6 ps moves the 16 frequencies by at most 0.03 % against 5 ps.
     stop = code_end(15)
     control = f"""
 save tp tn
-tran 2p {stop:.4e} 0 5p
+tran 2p {stop:.4e} 0 {LOCK_MAX_STEP}
 wrdata sweep.txt v(tp)-v(tn)
 """
     params = {"inj_on": 0, "div_on": 1, "t_en": "0.1n", "fin": 4.8e9, "noise_from": 1, "kick": "100u"}

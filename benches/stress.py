@@ -50,7 +50,39 @@ def block_review(devices):
     return "\n".join(lines)
 
 
-def main():
+def locked(corner, devices, review):
+    """Calibration for 4.8 GHz, then one locked run with the review."""
+    table = mb.sweep(corner)
+    code = None
+    for result in mb.calibrate(corner.folder, table, TARGET, TARGET):
+        code = int(result["code"])
+    print(f"code_target{TARGET} = {code}")
+    result = mb.locked_run(corner, "stress", code, TARGET * 25e6, extra_save=mb.stress_nodes(devices),
+                           extra_control=review + "\n" + block_review(devices))
+    print(f"lock_index_4g8 = {result['lock_index']:.4g}")
+    return result, {"duty_pct": result["duty_pct"], "power_mw": result["power_mw"]}
+
+
+def calibrating(corner, devices, review):
+    """The divider counting at code 0, the fastest tank, injection off, from the enable edge on."""
+    control = f"""
+save {mb.stress_nodes(devices)}
+tran 2p {CAL_STOP:.4e} 0 4p
+{review}
+{block_review(devices)}
+"""
+    params = {"code": CAL_CODE, "div_on": 1, "inj_on": 0, "t_en": "0.1n", "noise_from": 1, "kick": "100u"}
+    _, figures = mb.run(corner.folder, "stress_cal",
+                        mb.deck(corner, "maid stress in the calibration state", params, control))
+    return figures, {}
+
+
+STATES = {"locked": locked, "calibration": calibrating}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in STATES:
+        raise mb.BenchError("usage: stress.py locked|calibration")
     corner = mb.Corner()
     rating, card = junction_rating()
 
@@ -63,61 +95,29 @@ def main():
                             "no subcircuit " + ", ".join(missing))
     devices = mb.mos_terminals([corner.netlist, mb.ROOT / "spice" / "maid.spice"])
 
-    table = mb.sweep(corner)
-    code = None
-    for result in mb.calibrate(corner.folder, table, TARGET, TARGET):
-        code = int(result["code"])
-    print(f"code_target{TARGET} = {code}")
-
     # The per-block lines read the review's own vectors, so they run after it.
     review, names = mb.stress_control(devices)
-    fin = TARGET * 25e6
-
-    def locked():
-        return mb.locked_run(corner, "stress", code, fin, extra_save=mb.stress_nodes(devices),
-                             extra_control=review + "\n" + block_review(devices))
-
-    # Calibration state: the divider counts at code 0, the fastest tank,
-    # with injection off, from the enable edge on.
-    def calibrating():
-        control = f"""
-save {mb.stress_nodes(devices)}
-tran 2p {CAL_STOP:.4e} 0 4p
-{review}
-{block_review(devices)}
-"""
-        params = {"code": CAL_CODE, "div_on": 1, "inj_on": 0, "t_en": "0.1n", "noise_from": 1, "kick": "100u"}
-        return mb.run(corner.folder, "stress_cal",
-                      mb.deck(corner, "maid stress in the calibration state", params, control))[1]
-
-    result, cal = mb.parallel(lambda run: run(), [locked, calibrating])
+    figures, extra = STATES[argv[0]](corner, devices, review)
     wanted = ["stress_v", "stress_device", "junction_v"] + [f"stress_v_{block}" for block in BLOCKS]
-    for name, figures in (("locked", result), ("calibration-state", cal)):
-        absent = [key for key in wanted if key not in figures]
-        if absent:
-            raise mb.BenchError(f"{name} stress figures missing: " + ", ".join(absent))
+    absent = [key for key in wanted if key not in figures]
+    if absent:
+        raise mb.BenchError("stress figures missing: " + ", ".join(absent))
 
-    print(f"lock_index_4g8 = {result['lock_index']:.4g}")
-    print(f"stress_at: {names[int(result['stress_device'])]}")
-    print(f"stress_cal_at: {names[int(cal['stress_device'])]}")
+    print(f"stress_at: {names[int(figures['stress_device'])]}")
     print(f"junction_rating: bvs of {card.name}")
     mb.report({
-        "stress_v": result["stress_v"],
-        **{f"stress_v_{block}": result[f"stress_v_{block}"] for block in BLOCKS},
-        "junction_v": result["junction_v"],
-        "stress_cal_v": cal["stress_v"],
-        **{f"stress_cal_v_{block}": cal[f"stress_v_{block}"] for block in BLOCKS},
-        "junction_cal_v": cal["junction_v"],
+        "stress_v": figures["stress_v"],
+        **{f"stress_v_{block}": figures[f"stress_v_{block}"] for block in BLOCKS},
+        "junction_v": figures["junction_v"],
         "junction_bvs_v": rating,
-        "duty_pct": result["duty_pct"],
-        "power_mw": result["power_mw"],
+        **extra,
         "devices": len(devices),
     })
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except mb.BenchError as error:
         print(f"stress: {error}", file=sys.stderr)
         sys.exit(1)

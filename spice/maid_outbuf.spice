@@ -19,14 +19,14 @@ XRn   gate_n    tail_bias vss       sky130_fd_pr__res_high_po   w=0.35 l=50     
 * ----------------------------------------------------------------------------
 * Low-threshold devices, because standard n and p devices stacked on their
 * tails need more than the 1.62 V supply at ss_cold.
-XMna  bias      gate_p    common_n vss sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ sets the gain at 2.7 GHz, ss_cold
-XMnb  amp_out   gate_n    common_n vss sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ as XMna
-XMpa  bias      gate_p    common_p vdd sky130_fd_pr__pfet_01v8_lvt w=6    l=0.35 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ balances XMna near mid-supply, minimum length
-XMpb  amp_out   gate_n    common_p vdd sky130_fd_pr__pfet_01v8_lvt w=6    l=0.35 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ as XMpa
+XMna  bias      gate_p    common_n vss sky130_fd_pr__nfet_01v8_lvt w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ gain and swing at 2.9 GHz at ss_cold, where the self-biased pair carries least current
+XMnb  amp_out   gate_n    common_n vss sky130_fd_pr__nfet_01v8_lvt w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ as XMna
+XMpa  bias      gate_p    common_p vdd sky130_fd_pr__pfet_01v8_lvt w=12   l=0.35 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ balances XMna near mid-supply, minimum length
+XMpb  amp_out   gate_n    common_p vdd sky130_fd_pr__pfet_01v8_lvt w=12   l=0.35 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ as XMpa
 
 * Tails
-XMnt  common_n  tail_bias vss      vss sky130_fd_pr__nfet_01v8_lvt w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ twice the pair, so little headroom is lost
-XMpt  common_p  tail_bias vdd      vdd sky130_fd_pr__pfet_01v8_lvt w=12   l=0.35 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ twice the pair, as XMnt
+XMnt  common_n  tail_bias vss      vss sky130_fd_pr__nfet_01v8_lvt w=12   l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ twice the pair, so little headroom is lost
+XMpt  common_p  tail_bias vdd      vdd sky130_fd_pr__pfet_01v8_lvt w=24   l=0.35 ad=6.96  as=6.96  pd=48.58 ps=48.58 $ twice the pair, as XMnt
 XRt   bias      tail_bias vss          sky130_fd_pr__res_high_po   w=0.35 l=10                                             $ 10 kohm, keeps the carrier off the tails
 
 * ----------------------------------------------------------------------------
