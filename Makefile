@@ -6,7 +6,7 @@ CONFIG  := signoff/maid.toml
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: typ corners startup lockrange lockrange-rows calsweep mismatch model-check tuning model outbuf stress crossings loopgain dr1 rtl flow plots test check clean layout core pex layout-plot
+.PHONY: typ corners startup lockrange lockrange-rows calsweep mismatch model-check tuning model outbuf stress crossings loopgain dr1 rtl flow plots test check clean layout core pex layout-plot knee
 
 # -----------------------------------------------------------------------------
 # Transistor runs
@@ -54,6 +54,10 @@ crossings: core
 
 loopgain:
 	$(SIGNOFF) sim $(BLOCKS_SCH) loop
+
+# The supply monitor's knee at the five sign-off corners and the crossings
+knee:
+	$(SIGNOFF) sim $(BLOCKS_SCH) supmon
 
 dr1: core
 	$(PYTHON) benches/dr1_share.py --corner $(CORNER)

@@ -12,7 +12,7 @@ TARGET = 192
 CAL_CODE = 0
 CAL_STOP = 40e-9
 CORE_BLOCKS = ("maid_lc", "maid_bank")
-BLOCKS = ("xcore", "xinj", "xout", "xdiv", "xctl")
+BLOCKS = ("xcore", "xinj", "xout", "xdiv", "xctl", "xsup")
 RATING_CARD = "sky130_fd_pr__nfet_01v8__tt.pm3.spice"
 BREAKDOWN = re.compile(r"^\+?\s*bvs\s*=\s*([-+0-9.eE]+)", re.M)
 

@@ -6,7 +6,9 @@
 * brought out as test points for the testbench's noise source and probes.
 * The coil model comes from spice/maid_coil.spice, included by the deck.
 * vdd_l and vss_l are the inner rails that the output stage makes inside
-* the supply for every block with rail-to-rail nodes (spice/maid_outbuf.spice).
+* the supply for every block with rail-to-rail nodes (spice/maid_outbuf.spice);
+* the supply monitor xsup shorts them to the supply below its knee and while
+* div_en is high (spice/maid_supmon.spice).
 
 .subckt maid inp inn iref en b0 b1 b2 b3 inj_en div_en out div16 tp tn vdd vss
 
@@ -17,7 +19,8 @@ xcoil  tp tn ct vss                         maid_coil
 xctl   en b0 b1 b2 b3 en_i b0_i b1_i b2_i b3_i vdd_l vss_l vss  maid_ctlbuf
 xcore  tp tn vinj iinj iref vbn en_i b0_i b1_i b2_i b3_i vdd vdd_l vss  maid_core
 xinj   inp inn vinj iinj vbn inj_en vdd vss vdd_l vss_l  maid_injbuf
-xout   tp tn out clk vdd vss vdd_l vss_l  maid_outbuf
+xsup   vbn div_en byp_p byp_n vdd vss vdd_l vss_l  maid_supmon
+xout   tp tn out clk byp_p byp_n vdd vss vdd_l vss_l  maid_outbuf
 xdiv   clk div_en div16 vdd_l vss_l         maid_tspc16
 
 * Centre-tap lead. Every other connection to the tank is AC-coupled, so

@@ -49,7 +49,7 @@ XMeni  niw  vdd  vss  vss  sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=0.9 as=0.9 pd=6
 XCni   ni   vss  sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8  $ 0.5 pF, holds ni against kickback through XRtg
 
 * ----------------------------------------------------------------------------
-* Degenerated tail, 11 units
+* Degenerated tail, 12 units
 * ----------------------------------------------------------------------------
 * The unit's source resistor (about 830 ohm, gm R near 0.35) keeps this
 * half of the tail close to a current source. It takes no injection.
@@ -64,6 +64,7 @@ XT08   cs   nb   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725
 XT09   cs   nb   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
 XT10   cs   nb   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
 XT11   cs   nb   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
+XT12   cs   nb   ts   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ tail unit
 
 XRs01  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
 XRs02  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
@@ -87,7 +88,7 @@ XRs14  ts   tsw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
 * units would put about 0.3 pF on iinj. The length is 0.25 um rather than
 * the minimum because at 0.15 um the drain conductance is 33 %/V, and cs
 * sits up to 0.5 V above the replica's drain. Under injection the fingers
-* run above their nominal share. The tail is 2.9 mA nominal (11 degenerated
+* run above their nominal share. The tail is 3.0 mA nominal (12 degenerated
 * units and 18 fingers): start-up at code 15 and ss_hot needs a loop gain
 * of 1.5 with the coil at Q 7.5, and the mean locked current stays below
 * 3.3 mA.

@@ -2,7 +2,7 @@
 * maid_outbuf.spice  self-biased tank-to-CMOS output stage
 * ============================================================================
 
-.subckt maid_outbuf tp tn out clk vdd vss vdd_l vss_l
+.subckt maid_outbuf tp tn out clk byp_p byp_n vdd vss vdd_l vss_l
 
 * ----------------------------------------------------------------------------
 * Input coupling
@@ -19,14 +19,14 @@ XRn   gate_n    tail_bias vss       sky130_fd_pr__res_high_po   w=0.35 l=50     
 * ----------------------------------------------------------------------------
 * Low-threshold devices, because standard n and p devices stacked on their
 * tails need more than the 1.62 V supply at ss_cold.
-XMna  bias      gate_p    common_n vss sky130_fd_pr__nfet_01v8_lvt w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ gain and swing at 2.9 GHz at ss_cold, where the self-biased pair carries least current
-XMnb  amp_out   gate_n    common_n vss sky130_fd_pr__nfet_01v8_lvt w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ as XMna
-XMpa  bias      gate_p    common_p vdd sky130_fd_pr__pfet_01v8_lvt w=12   l=0.35 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ balances XMna near mid-supply, minimum length
-XMpb  amp_out   gate_n    common_p vdd sky130_fd_pr__pfet_01v8_lvt w=12   l=0.35 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ as XMpa
+XMna  bias      gate_p    common_n vss sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ sets the gain at 2.7 GHz, ss_cold
+XMnb  amp_out   gate_n    common_n vss sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ as XMna
+XMpa  bias      gate_p    common_p vdd sky130_fd_pr__pfet_01v8_lvt w=6    l=0.35 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ balances XMna near mid-supply, minimum length
+XMpb  amp_out   gate_n    common_p vdd sky130_fd_pr__pfet_01v8_lvt w=6    l=0.35 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ as XMpa
 
 * Tails
-XMnt  common_n  tail_bias vss      vss sky130_fd_pr__nfet_01v8_lvt w=12   l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ twice the pair, so little headroom is lost
-XMpt  common_p  tail_bias vdd      vdd sky130_fd_pr__pfet_01v8_lvt w=24   l=0.35 ad=6.96  as=6.96  pd=48.58 ps=48.58 $ twice the pair, as XMnt
+XMnt  common_n  tail_bias vss      vss sky130_fd_pr__nfet_01v8_lvt w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ twice the pair, so little headroom is lost
+XMpt  common_p  tail_bias vdd      vdd sky130_fd_pr__pfet_01v8_lvt w=12   l=0.35 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ twice the pair, as XMnt
 XRt   bias      tail_bias vss          sky130_fd_pr__res_high_po   w=0.35 l=10                                             $ 10 kohm, keeps the carrier off the tails
 
 * ----------------------------------------------------------------------------
@@ -40,12 +40,16 @@ XRt   bias      tail_bias vss          sky130_fd_pr__res_high_po   w=0.35 l=10  
 * vss_l, held inside the supply by the drop of their own mean current in
 * XRrp and XRrn, 60 to 80 mV a side. The divider, the injection buffer's
 * enable gates, the control-line buffers and the bank's divider feeds share
-* them. The rails stay engaged in every state, so the blocks on them are
-* sized for 1.62 V less the drop.
+* them. Below about 1.7 V the limit has margin to spare and the drop would
+* cost the output stage and the divider their margin at 1.62 V, so there
+* the supply monitor (spice/maid_supmon.spice) turns XMbp and XMbn on and
+* shorts the resistors.
 XRrp  vdd       vdd_l     vss       sky130_fd_pr__res_high_po   w=8    l=5                                              $ about 210 ohm at ff_cold
 XRrn  vss_l     vss       vss       sky130_fd_pr__res_high_po   w=8    l=5                                              $ as XRrp
 XCrp  vss       vdd_l     vss  vss  sky130_fd_pr__nfet_01v8     w=120  l=2    nf=12 ad=17.4 as=17.4 pd=144 ps=144       $ 2 pF of gate, keeps the edges' ripple near 20 mV
 XCrn  vdd       vss_l     vdd  vdd  sky130_fd_pr__pfet_01v8     w=120  l=2    nf=12 ad=17.4 as=17.4 pd=144 ps=144       $ as XCrp
+XMbn  vss_l     byp_n     vss  vss  sky130_fd_pr__nfet_01v8     w=20   l=0.15 nf=4  ad=3    as=3    pd=20   ps=20         $ a tenth of XRrn at ss_cold
+XMbp  vdd_l     byp_p     vdd  vdd  sky130_fd_pr__pfet_01v8     w=40   l=0.15 nf=8  ad=6    as=6    pd=40   ps=40         $ as XMbn
 
 * ----------------------------------------------------------------------------
 * Inverters
@@ -55,16 +59,16 @@ XCrn  vdd       vss_l     vdd  vdd  sky130_fd_pr__pfet_01v8     w=120  l=2    nf
 * low and standard threshold inverters drift apart across corners and would
 * skew the duty cycle. inv1 stays on the supply, because its output stops
 * short of the rails; the inverters after it run on the inner rails.
-XCa   amp_out   inv1_in             sky130_fd_pr__cap_mim_m3_1  w=4    l=4                                              $ 32 fF, several times the inverter's gate; at 50 fF inv1_out passed vdd at ff with high passives
+XCa   amp_out   inv1_in             sky130_fd_pr__cap_mim_m3_1  w=5    l=5                                              $ 50 fF, several times the inverter's gate
 XRa   inv1_in   inv1_out  vss       sky130_fd_pr__res_high_po   w=0.35 l=50                                             $ 47 kohm, far above the coupling reactance
-XMn1  inv1_out  inv1_in   vss      vss sky130_fd_pr__nfet_01v8_lvt w=1.65 l=0.15 ad=0.478 as=0.478 pd=3.88  ps=3.88  $ low threshold for gain at ss_cold, wide enough to drive inv2 at 2.8 GHz
-XMp1  inv1_out  inv1_in   vdd      vdd sky130_fd_pr__pfet_01v8_lvt w=3.3 l=0.35 ad=0.957 as=0.957 pd=7.18  ps=7.18  $ threshold near mid-supply
-XMn2  inv2_out  inv1_out  vss_l      vss sky130_fd_pr__nfet_01v8_lvt w=1.65 l=0.15 ad=0.478 as=0.478 pd=3.88  ps=3.88  $ same as XMn1, so the thresholds match
-XMp2  inv2_out  inv1_out  vdd_l      vdd_l sky130_fd_pr__pfet_01v8_lvt w=3.3 l=0.35 ad=0.957 as=0.957 pd=7.18  ps=7.18  $ same as XMp1
+XMn1  inv1_out  inv1_in   vss      vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ low threshold for gain at ss_cold
+XMp1  inv1_out  inv1_in   vdd      vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94  ps=3.94  $ threshold near mid-supply
+XMn2  inv2_out  inv1_out  vss_l      vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ same as XMn1, so the thresholds match
+XMp2  inv2_out  inv1_out  vdd_l      vdd_l sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94  ps=3.94  $ same as XMp1
 
-XCb   inv2_out  inv3_in             sky130_fd_pr__cap_mim_m3_1  w=4    l=4                                                $ 32 fF, keeps inv3_in inside its rails while its bias settles (1.99 V across XMp3 at 50 fF, ff_cold)
+XCb   inv2_out  inv3_in             sky130_fd_pr__cap_mim_m3_1  w=4    l=4                                              $ 32 fF, keeps inv3_in inside its rails while its bias settles (1.99 V across XMp3 at 50 fF, ff_cold)
 XRb   inv3_in   inv3_out  vss       sky130_fd_pr__res_high_po   w=0.35 l=50                                             $ as XRa
-XMn3  inv3_out  inv3_in   vss_l      vss sky130_fd_pr__nfet_01v8     w=2.1  l=0.15 ad=0.609 as=0.609 pd=4.78  ps=4.78  $ pull-down of both branches, sized with XMnc for the divider at 2.8 GHz, ss_cold
+XMn3  inv3_out  inv3_in   vss_l      vss sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58  $ drives both branches at fan-out near three
 XMp3  inv3_out  inv3_in   vdd_l      vdd_l sky130_fd_pr__pfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ twice the n width for equal edges
 
 * Output branch
@@ -72,7 +76,7 @@ XMno  out       inv3_out  vss_l      vss sky130_fd_pr__nfet_01v8     w=3    l=0.
 XMpo  out       inv3_out  vdd_l      vdd_l sky130_fd_pr__pfet_01v8     w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ twice the n width for equal edges
 
 * Counter branch
-XMnc  clk       inv3_out  vss_l      vss sky130_fd_pr__nfet_01v8     w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98  ps=2.98  $ drives the divider's clock gate at 2.8 GHz, ss_cold, on the inner rails
+XMnc  clk       inv3_out  vss_l      vss sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ the divider's clock gate only
 XMpc  clk       inv3_out  vdd_l      vdd_l sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94  ps=3.94  $ twice the n width for equal edges
 
 .ends maid_outbuf
