@@ -513,3 +513,86 @@ part of it from the output stage. The row terminal_stress now gates CI
 at ff_cold and ff_hot, duty
 47.9 % at ss_cold and power 11.76 mW at tt on the extracted core, in
 1,218 s and 124.0 CPU-minutes.
+
+3.15 Inner rails engaged in every state, three attempts
+--------------------------------------------------------
+
+The design review's findings on the supply monitor (its knee inside the
+operating range with no hysteresis, near the top of the range with fast
+devices and high passives, and a tank during calibration that differs
+from the locking one) call for the inner rails to stay engaged in every
+state. Three attempts on a working branch (commits cee9133 to 1acefa7)
+removed the monitor and resized the blocks on the rails. None met every
+row, so the monitor stays, and the rails' rule stays open in
+signoff/pending.
+
+With the monitor removed and the signed-off sizes, the divider stopped at
+code 0 at ss_cold (startup, ss_cold, extracted core, commit cee9133): clk
+swung 0.14 to 1.26 V between rails of 0.07 and 1.55 V, and the output's
+duty fell to 43.6 % at 2.6 GHz. These block figures come from a scratch
+deck, not committed, that drives the output stage and the divider on
+their own inner rails from a 0.46 V peak differential sine through
+20 ohm; it reproduced the whole circuit's duty at ss_cold with the rails
+shorted (47.9 % against 47.9 %). The same deck with the rails shorted
+still divided at 3.0 GHz, so about 140 mV of rail drop costs the chain
+its margin.
+
+The first attempt sized the chain by a coordinate search in that deck,
+scored on the divider's ratio at 2.7 to 3.1 GHz with slow devices at
+-40 C and both passive corners, with duty at 2.4 GHz held within 3 points
+of 50 %. It doubled inv1 and inv2, widened XMn3 to 2.1 um and XMnc to
+1.2 um, and gave the clock gate's clocked device a low threshold. The
+divider then toggled at code 0 at every corner and crossing (startup,
+five corners, and ss_low_passives_cold_low_supply at 2.718 GHz, commit
+aca2fea), and the deck divided to 2.8 GHz at ss_cold and 3.0 GHz with low
+passives. The search's other results are listed below, because each
+closed one row and opened another.
+
+* A 92 fF XCb put 1.988 V across XMp3 at ff_cold while inv3's bias
+  settled, and 50 fF still 1.985 V, so XCb stays 32 fF.
+* With a 50 fF XCa, inv1 on the full supply passed vdd and put 1.982 V
+  across XMn1 with fast devices, high passives and -40 C, so XCa is now
+  32 fF. inv1 on the inner rails, or its nfet's source on vss_l, lost the
+  divider at 2.7 GHz at ss_cold.
+* With the divider counting at code 0 at ff_cold, q1 overshot the inner
+  rail by 0.22 V and a3 fell 0.13 V below ground, 2.006 V across XM32.
+  Three times the rails' decoupling made it worse (2.013 V). Moving each
+  output stack's clocked device next to vss and adding 2 fF of gate on
+  the y nodes and on a2 to a4 brought the divider to 1.970 V (stress_cal,
+  four fast corners, commit aca2fea); the worst device is then the core's
+  enable replica at 1.98 V.
+* The larger chain raised the power at tt to 11.67 mW. With 12 degenerated
+  tail units it is 11.42 mW and the mean tail current 3.23 mA, with a
+  loop gain of 1.563 at code 15 and ss_hot (channels, tt, and make
+  loopgain, commit aca2fea).
+
+The model bench then failed at ss_cold (model, ss_cold, commit aca2fea).
+Its probe 12 % above code 0 left the tank beating between 2.46 and
+2.70 GHz at 0.47 V, and the output held 14 full-swing edges of the 25
+that a live output needs. The scratch deck's output held every edge of a
+clean sine at 2.8 GHz and none at 2.9 GHz, so the distorted, beating tank
+is harder than a sine. The second attempt split the counter branch from
+the output branch (a low-threshold inv3 for the output alone, and the
+counter branch from its own inverter or from out): the output then
+followed a clean sine to 3.0 GHz at ss_cold, but the divider failed at
+2.6 GHz, because the clock gate's duty fell to 40 % and stage 1 no longer
+evaluated. The third attempt measured what the probe needs. In the
+probe's own deck, the rails' resistors at 0.8, 0.6 and 0.4 of their
+length gave 18, 30 and 39 full-swing edges, and moving 150 uA of the
+rail's current off vdd_l gave 42, while the stress limit leaves 6 to
+10 mV at the fast corners with the resistors as they are. Doubling the
+output stage's complementary pair passed the probe (30 edges), but the
+fitting run 5.8 % above code 0 then held 12 edges, even with the core's
+tail at 11 units and the buffer's at 21 to pay for the pair's 0.31 mW
+(model, ss_cold, commit 1acefa7).
+
+The rails' drop comes from resistors, which the corners pair with the
+process: slow devices take high passives and fast devices low, so the
+drop is largest where the chain is slowest and smallest where the stress
+is worst. A triode MOS in their place pairs the same way. The far-detuned
+runs need about 40 % less drop at ss_cold than the stress limit allows
+at ff_cold, so engaged rails cannot meet both with these blocks. The
+alternative left is the latched comparator with hysteresis whose
+threshold stays inside 1.70 to 1.90 V at every corner, crossing and
+three sigma of mismatch. That needs a reference that does not follow the
+resistor corner, which the IP does not have, so it is not built yet.
