@@ -31,22 +31,22 @@ XMn    tn   tp   cs   vss  sky130_fd_pr__nfet_01v8 w=560 l=0.15 nf=112 ad=84 as=
 * ----------------------------------------------------------------------------
 * Tail bias
 * ----------------------------------------------------------------------------
-* Two 50 uA copies of iref are turned round by a PMOS mirror. One feeds half
-* a unit of the degenerated tail, the other half a finger of the injection
-* tail, so each array runs at twice its reference. Each reference has its
-* own slice of the enable switch.
+* A 50 uA copy of iref is turned round by a PMOS mirror of gain 2 into two
+* 100 uA references. One feeds a unit of the degenerated tail, the other a
+* finger of the injection tail. Each reference has its own slice of the
+* enable switch.
 XMcopy pg   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08  $ half a reference unit, 50 uA, to save power
 XMpd   pg   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=100 l=2 nf=4 ad=15 as=15 pd=100 ps=100  $ low overdrive keeps XMcopy out of triode at ss_cold
-XMpm   nb   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=100 l=2 nf=4 ad=15 as=15 pd=100 ps=100  $ matches XMpd
-XMpi   ni   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=100 l=2 nf=4 ad=15 as=15 pd=100 ps=100  $ matches XMpd
+XMpm   nb   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=200 l=2 nf=8 ad=30 as=30 pd=200 ps=200  $ twice XMpd in the same fingers, 100 uA
+XMpi   ni   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=200 l=2 nf=8 ad=30 as=30 pd=200 ps=200  $ as XMpm
 
-XMnb   nb   nb   nbs  vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08  $ half a degenerated tail unit at 50 uA
-XRnb   nbs  nbw  vss  sky130_fd_pr__res_high_po w=2.85 l=12  $ twice the unit degeneration, the same drop at half the current
-XMenr  nbw  vdd  vss  vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ XMen slice for 50 uA
+XMnb   nb   nb   nbs  vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ degenerated tail unit
+XRnb   nbs  nbw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
+XMenr  nbw  vdd  vss  vss  sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=0.9 as=0.9 pd=6 ps=6  $ XMen slice for 100 uA
 XCnb   nb   vss  sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  $ 1 pF, holds nb against feedthrough from cs
 
-XMni   ni   ni   niw  vss  sky130_fd_pr__nfet_01v8 w=0.75 l=0.25 ad=0.2175 as=0.2175 pd=2.08 ps=2.08  $ half an injection tail finger at 50 uA
-XMeni  niw  vdd  vss  vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ XMen slice for 50 uA
+XMni   ni   ni   niw  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ injection tail finger
+XMeni  niw  vdd  vss  vss  sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=0.9 as=0.9 pd=6 ps=6  $ XMen slice for 100 uA
 XCni   ni   vss  sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8  $ 0.5 pF, holds ni against kickback through XRtg
 
 * ----------------------------------------------------------------------------
