@@ -754,16 +754,11 @@ def plan():
     n, w, l = fingers("XMpd")
     names = ["XMpd", "XMpm", "XMpi"]
     drains = [DEV[k][1][0] for k in names]
-    counts = [fingers(k)[0] for k in names]
-    if counts == [n, 2 * n, 2 * n] and n % 2 == 0:
-        # XMpd at half the mirrors' fingers: each unit holds one drain strip of it
-        unit = [drains[1], drains[2], drains[0], drains[2], drains[1]]
-        pattern = unit * (n // 2)
-    elif counts == [n, n, n] and n % 4 == 0:
+    if n % 4 == 0:
         unit = [drains[0], drains[1], drains[2], drains[2], drains[1], drains[0]]
         pattern = unit * (n // 4)
     else:
-        pattern = sum(([d] * ((c + 1) // 2) for d, c in zip(drains, counts)), [])
+        pattern = sum(([d] * ((n + 1) // 2) for d in drains), [])
     nf = 2 * len(pattern)
     strips = []
     for k in range(nf + 1):

@@ -89,9 +89,10 @@ XMENN  enb    inj_en vss_l  vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   
 * ----------------------------------------------------------------------------
 * Tail mirror
 * ----------------------------------------------------------------------------
-* 22 units of the reference device at 100 uA each, 2.2 mA of the 2.25 mA.
-* Below 2.2 mA the lock range at code 8 fails on its high side with slow
-* devices at 125 C, 1.62 V and low passives.
+* 21 units of the reference device at 100 uA each, 2.1 mA. With the core's
+* tail at 3.2 mA nominal, 2.0 mA lost the lock range at code 8 on its high
+* side with slow devices at 125 C, 1.62 V and low passives; the core now
+* runs 3.0 mA, and 2.1 mA keeps the ratio of injection to tail current.
 XMT1   tail   vbn    vss  vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMT2   tail   vbn    vss  vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMT3   tail   vbn    vss  vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
@@ -113,6 +114,5 @@ XMT18  tail   vbn    vss  vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.
 XMT19  tail   vbn    vss  vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMT20  tail   vbn    vss  vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMT21  tail   vbn    vss  vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMT22  tail   vbn    vss  vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 .ends maid_injbuf

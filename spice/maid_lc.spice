@@ -31,14 +31,13 @@ XMn    tn   tp   cs   vss  sky130_fd_pr__nfet_01v8 w=560 l=0.15 nf=112 ad=84 as=
 * ----------------------------------------------------------------------------
 * Tail bias
 * ----------------------------------------------------------------------------
-* A 50 uA copy of iref is turned round by a PMOS mirror of gain 2 into two
-* 100 uA references. One feeds a unit of the degenerated tail, the other a
-* finger of the injection tail. Each reference has its own slice of the
-* enable switch.
-XMcopy pg   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08  $ half a reference unit, 50 uA, to save power
-XMpd   pg   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=100 l=2 nf=4 ad=15 as=15 pd=100 ps=100  $ low overdrive keeps XMcopy out of triode at ss_cold
-XMpm   nb   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=200 l=2 nf=8 ad=30 as=30 pd=200 ps=200  $ twice XMpd in the same fingers, 100 uA
-XMpi   ni   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=200 l=2 nf=8 ad=30 as=30 pd=200 ps=200  $ as XMpm
+* Two 100 uA copies of iref are turned round by a PMOS mirror. One feeds a
+* unit of the degenerated tail, the other a finger of the injection tail.
+* Each reference has its own slice of the enable switch.
+XMcopy pg   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ reference unit, 100 uA
+XMpd   pg   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=200 l=2 nf=8 ad=30 as=30 pd=200 ps=200  $ low overdrive keeps XMcopy out of triode at ss_cold
+XMpm   nb   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=200 l=2 nf=8 ad=30 as=30 pd=200 ps=200  $ matches XMpd
+XMpi   ni   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=200 l=2 nf=8 ad=30 as=30 pd=200 ps=200  $ matches XMpd
 
 XMnb   nb   nb   nbs  vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ degenerated tail unit
 XRnb   nbs  nbw  vss  sky130_fd_pr__res_high_po w=2.85 l=6  $ unit degeneration
