@@ -316,3 +316,91 @@ measured rows to serve its purpose.
        code 8 at every sign-off corner on the extracted core
        (core_lock_range and lock_range in CI) and at every crossing
        (doc/crossings.rst), so its purpose holds.
+
+5. Review of the inner rails and of the plan beyond the specification
+=====================================================================
+
+The inner rails and the supply monitor that met the stress limit were
+reviewed against the netlists and the sign-off run at commit 2360e21, and
+the plan's sections on the rails, every block drawn and the quadrature
+variant were reviewed as a plan. The cases and what now covers them are
+given below. Figures name their runs; CI means the clean-clone run of
+.ci/run at commit f1f6084 (2026-12-24).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-20
+     - The monitor's knee lies inside the operating range with no
+       hysteresis (1.74 V at ss_cold, 1.88 V at ss_hot), so supply ripple
+       near the knee switches the rails by 60 to 80 mV.
+     - high
+     - Not fixed. Rails engaged in every state were built and lost the
+       model bench's far-detuned runs at ss_cold (doc/failures.rst 3.15).
+       The latched comparator that the plan allows in their place needs a
+       reference that does not follow the resistor corner.
+     - signoff/pending (rails_engaged_every_state).
+   * - DR-21
+     - The knee reaches 1.93 V with fast devices, high passives and
+       125 C, so near 1.98 V a part whose knee lies above its supply keeps
+       its rails shorted.
+     - high
+     - The stress review now runs at the four fast 1.98 V combinations.
+       At the nominal knee every one is met; the knee's mismatch is not
+       run.
+     - terminal_stress in signoff/maid_stress.toml (CI).
+   * - DR-22
+     - Engaged rails at 1.62 V with slow devices and low passives were
+       never run.
+     - medium
+     - The crossing ss_low_passives_cold_low_supply is added to make
+       crossings; its start-up, lock range and block benches are recorded
+       in doc/crossings.rst.
+     - make crossings.
+   * - DR-23
+     - Calibration counts a tank whose bank bias differs from the locking
+       one (hand estimate 300 to 400 ppm at code 0).
+     - low
+     - The handover bench runs the end of calibration on transistors and
+       holds the difference of the free-running frequency between the two
+       states to 0.05 % at codes 0 and 15. The tuning sweep runs with the
+       divider counting.
+     - handover_lock, handover_time and cal_state_shift in
+       signoff/maid.toml (CI).
+   * - DR-24
+     - Rails set by div_en trade a stopped divider at ss_cold for more
+       than 1.98 V during every calibration.
+     - high
+     - Not fixed, since the monitor still shorts the rails while div_en is
+       high. The calibration state is now judged (2.20 to 2.23 V on the
+       divider, CI). With rails engaged the divider met it after its
+       clocked pull-downs moved next to vss (doc/failures.rst 3.15).
+     - terminal_stress_cal in signoff/maid_stress.toml, in
+       signoff/pending.
+   * - DR-25
+     - The coupled pair's tuning range fails at ss_hot if its sequence
+       lies below resonance.
+     - high
+     - Belongs to the quadrature variant, which is not built.
+     - Not covered yet.
+   * - DR-26
+     - A wrong quadrature sequence would pass unseen.
+     - high
+     - Belongs to the quadrature variant, which is not built.
+     - Not covered yet.
+   * - DR-27
+     - Quadrature power over its first budget.
+     - medium
+     - Belongs to the quadrature variant, which is not built.
+     - Not covered yet.
+   * - DR-28
+     - The quadrature rows break CI's budget.
+     - high
+     - CI time was cut first (doc/ci_time.rst, sections 8 and 9).
+     - .ci/run's printed CPU and wall time.

@@ -596,3 +596,22 @@ alternative left is the latched comparator with hysteresis whose
 threshold stays inside 1.70 to 1.90 V at every corner, crossing and
 three sigma of mismatch. That needs a reference that does not follow the
 resistor corner, which the IP does not have, so it is not built yet.
+
+3.16 Power below 11.5 mW at tt
+------------------------------
+
+With the supply monitor kept, the whole circuit drew 11.76 mW at tt (CI
+at commit 917451b). Two tail units fewer (12 degenerated units, 3.0 mA
+nominal) gave 11.49 mW and a mean locked tail current of 3.22 mA (channels,
+tt, commit 2e1cb53 with the 2.2 mA buffer), with a loop gain of
+1.566 at code 15 and ss_hot (make loopgain). That left no margin, so the
+injection buffer's tail went from 22 to 21 units (2.1 mA), which keeps
+its ratio to the core's tail. The power at tt is then 11.32 mW, and the
+lock range at code 8 holds at the slow, hot, low-passive crossing (index
+0.29) and at ss_hot and ff_hot (channels at tt and lockrange of
+benches/blocks/blocks.toml, commit 1c0100a, extracted core).
+
+A first try halved the core's reference copy (XMcopy at 1.25 um, 50 uA,
+into a PMOS mirror of gain 2). The narrower device did not copy half the
+current, so the tail fell by 7 % and the loop gain at code 15 and ss_hot
+to 1.473 (make loopgain, commit 5ca1d07), and it was undone.
