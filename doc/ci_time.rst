@@ -643,3 +643,44 @@ rerun a bench (tuning and start-up) by the figures above. The stress
 bench takes KLU in its sweep and locked run, which is not counted. At
 ff_cold it read stress_v 1.980 V at code 15 and junction_v 2.340 V, as in
 section 6, in 62 s of CPU (stress, ff_cold, 2026-12-24, schematic).
+
+9. Benches added, levers of the third cut and CI before and after
+=================================================================
+
+The handover bench and the stress review at four corners in two states
+add whole-circuit runs. The handover bench at each of the five corners
+runs a sweep, calibration for 4.8 GHz, one 65 ns run through the end of
+calibration and four free-running runs of 150 ns (codes 0 and 15 in
+both states). The stress review runs at four corners, and its
+calibration-state run is a bench of its own (stress_cal), so that the
+planted fault, which judges the locked state, reruns the locked bench
+alone.
+
+Three more levers were taken. The sweep takes 6 ps, which moves its 16
+frequencies by at most 0.030 % against 5 ps (code 9, 2.27558 against
+2.27490 GHz; tuning, tt, 2026-12-24, extracted core, commit aca2fea).
+The handover bench's free-running runs take 6 ps too, because their
+figure is the difference of two runs with the same step. The stress
+review keeps 4 ps.
+
+CI was run on a clean clone on this machine, with nothing else running,
+before the work (commit 2360e21) and after it (commit AFTER_COMMIT), as
+printed by .ci/run on 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Commit
+     - Wall time (s)
+     - CPU time (CPU-minutes)
+   * - Before
+     - 2360e21
+     - BASE_WALL
+     - BASE_CPU
+   * - After
+     - AFTER_COMMIT
+     - AFTER_WALL
+     - AFTER_CPU
+
+CUT_SENTENCE

@@ -138,6 +138,21 @@ shape is now kept and its edges at codes 0 and 15 are set to the middle
 of each side's bracket between the outermost locked and the first
 unlocked run, which puts that edge at -9.22 %.
 
+1.12 Handover bench without a settled value
+-------------------------------------------
+
+The first handover bench measured both states in one 200 ns run per
+code, the calibration state up to 80 ns and the locked state's bias
+after it, and took the locked state's frequency from an exponential fit
+of its last 100 ns. In CI at commit f1f6084 the fit at tt found no time
+constant within 300 ns: code 0 still fell by about 20 ppm every 10 ns at
+200 ns, and the calibration state had risen by 6 ppm in its own last
+10 ns (handover, tt, extracted core). Both states drift slowly together,
+so the bench now runs each state from the same start for the same
+150 ns and compares their last 10 ns. Their own drift over the last
+30 ns is printed and stays within 16 ppm at tt and ff_cold, against the
+row's 500 ppm (handover, tt and ff_cold, commit 8c6fb46, extracted core).
+
 2. Circuit failures
 ===================
 

@@ -104,7 +104,7 @@ The everyday commands are given below.
 |---|---|
 | `make typ` | the channels bench at the typical corner: sweep, calibration by the RTL on the model, whole-circuit locked runs at 4.6, 4.8 and 5.0 GHz |
 | `make check` | the lock measurement's tests, the drawn core (`make core`), then `signoff run` on `signoff/maid_core.toml`, `signoff/maid.toml` and `signoff/maid_stress.toml`, then the pending list |
-| `make stress` | `signoff run signoff/maid_stress.toml`: worst terminal difference of every MOS, locked at 4.8 GHz at ff_cold and ff_hot, on the schematic, with its planted fault |
+| `make stress` | `signoff run signoff/maid_stress.toml`: worst terminal difference of every MOS, locked at 4.8 GHz and with the divider counting at code 0, at the four fast 1.98 V corners, on the schematic, with its planted fault |
 | `make layout` | `layout/maid_core.py` draws `build/layout/maid_core.gds` from the sizes in `spice/` |
 | `make core` | the layout, its extraction by Magic and the merged netlist `build/pex/maid_core.spice` |
 | `make pex` | `make core`, then the start-up and lock-range benches on the extracted core |
@@ -118,6 +118,7 @@ for CI. Each writes a small table into doc/records that names its run.
 | `make lockrange CODE=9` | lower and upper lock edges of the whole circuit at one code, each by bisection to 0.1 % of the input frequency, at tt or `CORNER=X`, or at all five with `CORNERS=all` |
 | `make calsweep` | the model's calibration of every target from 184 to 200 at every corner, with its code, error and time |
 | `make model-check` | the model's lock edges at code 8 against the transistors' edges found by bisection, at tt or `CORNER=X` |
+| `make mismatch` | duty cycle and lock index of the whole circuit locked at code 8 over 200 fixed-seed mismatch samples at tt |
 | `make lockrange-rows` | the fixed deck behind the lock_range row (2.5 % either side of code 8) |
 
 The runs below are made outside CI. Benches that probe devices by name run
