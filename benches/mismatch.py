@@ -38,7 +38,8 @@ def main(argv):
     rows = sample_figures(folder, count)
     duty = np.array([r[1] for r in rows])
     index = np.array([r[2] for r in rows])
-    commit = (folder.parent / "commit").read_text().strip() if (folder.parent / "commit").is_file() else "unknown"
+    stamp = folder.parents[2] / "commit"
+    commit = stamp.read_text().strip() if stamp.is_file() else "unknown"
 
     lines = [
         "# Duty cycle and lock index of the whole circuit locked at code 8, tt,",

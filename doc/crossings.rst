@@ -192,3 +192,71 @@ the three hot crossings at 1.62 V and its tail drive budget (0.25 V) there
 too, because the 30 um mixer loads vinj more than the first cut's 20 um.
 These budgets are printed, not binding. They serve the lock range, which
 holds at every crossing and at every sign-off corner.
+
+4. Crossings added for the inner rails
+======================================
+
+Three crossings were added to make crossings: slow devices with low
+passives at 1.62 V and -40 C (ss_low_passives_cold_low_supply), and fast
+devices with high passives at 1.98 V at -40 and 125 C
+(ff_high_passives_cold_high_supply, ff_high_passives_hot_high_supply).
+Each block's shortest bench ran there once (signoff sim of
+benches/blocks/blocks.toml and benches/blocks/blocks_schematic.toml,
+commit 13f52e8, 2026-12-24; start-up and lock range on the extracted
+core, the rest on the schematic). The figures are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_low_passives_cold_low_supply
+     - ff_high_passives_cold_high_supply
+     - ff_high_passives_hot_high_supply
+   * - Start-up, code 0 / 15 (ns)
+     - 4.60 / 6.51
+     - 2.64 / 4.12
+     - 4.33 / 6.25
+   * - Code 0 / 15 (GHz)
+     - 2.717 / 2.217
+     - 2.630 / 2.051
+     - 2.587 / 2.009
+   * - Lock range, code 8, 2.5 % (index)
+     - 0.008
+     - 0.009
+     - 0.047
+   * - Loop gain at code 15
+     - 3.78
+     - 3.88
+     - 1.68
+   * - Output stage settle (ns) / phase margin (deg)
+     - 0 / 88.2
+     - 0 / 96.9
+     - 0 / 100.8
+   * - Divide-by-16 ratio at 3 GHz / parked (nA)
+     - 16 / 15
+     - 16 / 26
+     - 16 / 816
+   * - Mixer gate / tail gate at 5 GHz (V peak)
+     - 0.321 / 0.292
+     - 0.343 / 0.308
+     - 0.254 / 0.230
+   * - Gated feedthrough (dB)
+     - -38.7
+     - -37.5
+     - -32.4
+   * - Supply monitor's knee (V)
+     - 1.299
+     - 1.783
+     - 1.934
+
+Every block holds its rows there. The supply monitor's knee at
+ss_low_passives_cold_low_supply is 1.30 V, so at 1.62 V with slow devices
+and low passives the rails are engaged while the output stage runs, the
+state that the design review's finding DR-22 names; the crossing's
+start-up and lock range hold in it, and the model bench, which lost its
+far-detuned runs on engaged rails at ss_cold, was not run there. At
+1.98 V with high passives the knee lies below the supply (1.78 and
+1.93 V), so the rails are engaged there; the 1.93 V knee at 125 C leaves
+50 mV, less than its mismatch (DR-21), which was not run. The injection
+buffer misses the architecture's drive budgets at the hot crossing, as
+at the other hot crossings (signoff/pending).
