@@ -143,15 +143,15 @@ devices, 1.98 V, -40 and 125 C, low passives).
 4.1 Sign-off figures
 --------------------
 
-The table below gives every row of the specification with its worst
-figure over the five corners, from the three sign-off runs that CI made
-at commit 917451b on 2026-12-24 (signoff 1.6c). Transistor rows simulate
-the drawn core's extraction (maid_core, merged fingers) with the injection
-buffer, output stage, divider, control-line buffers and supply monitor on
-their schematics; the terminal stress row runs on the schematic
-throughout. Calibration rows
-run the RTL on the model with each corner's free-running table from the
-extracted core's sweep. Stretch rows gate nothing.
+The table below gives every row with its worst figure over the corners,
+from the three sign-off runs that CI made at commit f1f6084 on 2026-12-24
+(signoff 1.6c). Transistor rows simulate the drawn core's extraction
+(maid_core, merged fingers) with the injection buffer, output stage,
+divider, control-line buffers and supply monitor on their schematics; the
+terminal stress rows run on the schematic throughout, at the four fast
+1.98 V corners. Calibration rows run the RTL on the model with each
+corner's free-running table from the extracted core's sweep. Stretch rows
+gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -162,143 +162,175 @@ extracted core's sweep. Stretch rows gate nothing.
      - Worst
      - Corner
      - From
-   * - Locked at 4.8 GHz after calibration, lock index
+   * - Whole circuit divides by two, locked at 4.8 GHz after calibration (transistors)
      - at most 1
-     - 0.0014
+     - 0.0087898
      - tt
      - extracted core
-   * - Locked at 4.6, 4.8 and 5.0 GHz and 0.5 % either side, after
-       calibration, lock index
+   * - Locked at 4.6, 4.8 and 5.0 GHz and 0.5% either side, 300 mV peak differential, after calibration (transistors)
      - at most 1
-     - 0.0181
+     - 0.047302
      - ss_hot
      - extracted core
-   * - Output duty cycle, locked at 4.8 GHz (%)
-     - 45 to 55
-     - 47.91
+   * - Output duty cycle, locked at 4.8 GHz (transistors) (%)
+     - at least 45, at most 55
+     - 47.89
      - ss_cold
      - extracted core
-   * - Supply power, locked at 4.8 GHz, counter parked (mW)
+   * - Supply power, locked at 4.8 GHz with the counter parked (transistors) (mW)
      - at most 12
-     - 11.76
+     - 11.315
      - tt
      - extracted core
-   * - Duty cycle over 20 mismatch samples, code 8 (%)
-     - 45 to 55
-     - 48.80
-     - tt, sample 14
+   * - Output duty cycle, locked at code 8, over mismatch samples (transistors) (%)
+     - at least 45, at most 55
+     - 48.921
+     - tt sample 7
      - extracted core
-   * - Start-up, injection off, codes 0 and 15 (ns)
+   * - Oscillation starts and the divide-by-16 toggles, injection off, codes 0 and 15 (transistors) (ns)
      - at most 50
-     - 10.45
-     - ss_cold, code 0
+     - 12.14
+     - ss_hot code=15
      - extracted core
-   * - Free-running output at code 0 (GHz)
+   * - Free-running output at code 0 (transistors) (GHz)
      - at least 2.5
-     - 2.5599
-     - ss_hot
+     - 2.5573
+     - ss_hot code=0
      - extracted core
-   * - Free-running output at code 15 (GHz)
+   * - Free-running output at code 15 (transistors) (GHz)
      - at most 2.3
-     - 2.2298
-     - ff_cold
+     - 2.2297
+     - ff_cold code=15
      - extracted core
-   * - Lock 2.5 % either side of the centre at code 8, lock index
-     - at most 1
-     - 0.086
-     - ss_hot
-     - extracted core
-   * - Free-running output after calibration against its target (%)
+   * - Largest frequency step between adjacent codes (transistor sweep) (%)
      - at most 1.5
-     - 1.318
+     - 2.6202, missed
      - ss_hot
-     - model
-   * - Calibration time (us)
+     - extracted core
+   * - At code 8, locked 2.5% either side of the centre input frequency (extracted core)
+     - at most 1
+     - 0.084059
+     - ss_hot
+     - extracted core
+   * - At code 8, locked 5% either side of the centre input frequency (extracted core)
+     - at most 1
+     - 28.96, missed
+     - tt
+     - extracted core
+   * - Free-running output after calibration against its target, every target of the band (model) (%)
+     - at most 1.5
+     - 1.2428
+     - ss_hot
+     - model, on the extracted core's sweep
+   * - Calibration time, every target of the band (model) (us)
      - at most 20
      - 7.09
-     - every corner
-     - model
-   * - Code 8, locked 1 % inside the model's edges, lock index
+     - tt
+     - model, on the extracted core's sweep
+   * - At code 8, transistors lock at the model's edges moved 1% inward
      - at most 1
-     - 0.0236
+     - 0.026088
      - ss_hot
-     - extracted core against the model
-   * - Code 8, unlocked 1 % outside the model's edges, lock index
+     - extracted core, against the model
+   * - At code 8, transistors fail to lock at the model's edges moved 1% outward
      - at least 1
-     - 11.7
+     - 11.642
      - ss_hot
-     - extracted core against the model
-   * - Output stage self-bias settling after a 1 us ramp (ns)
+     - extracted core, against the model
+   * - Output stage self-bias within 2% of its final value after a 1 us supply ramp (transistors) (ns)
      - at most 50
      - 0
-     - every corner
-     - schematic
-   * - Phase margin of the output stage's self-bias loop (deg)
+     - tt
+     - schematic (output stage)
+   * - Phase margin of the output stage's self-bias loop (transistors) (deg)
      - at least 60
-     - 86.3
+     - 86.253
      - ss_cold
-     - schematic
-   * - Calibration bench on the model, failed checks
+     - schematic (output stage)
+   * - Self-checking calibration bench around the model, failed checks
+     - at most 0
      - 0
-     - 0
-     -
+     - tt
      - logic on the model
-   * - Codes reached by the calibration bench
+   * - Bank codes that the calibration bench reaches as results
+     - at least 16
      - 16
-     - 16
-     -
+     - tt
      - logic on the model
-   * - Outputs unknown after reset
+   * - Outputs still unknown after reset
+     - at most 0
      - 0
-     - 0
-     -
+     - tt
      - logic in Icarus
-   * - Setup and hold slack of the routed logic (ns)
+   * - Worst setup slack of the routed logic, slow and fast corners (ns)
      - at least 0
-     - 0.509 and 0.138
-     - slow and fast Liberty
+     - 0.5093
+     - tt
+     - logic flow
+   * - Worst hold slack of the routed logic, slow and fast corners (ns)
+     - at least 0
+     - 0.1383
+     - tt
      - logic flow
    * - Routing violations of the logic
+     - at most 0
      - 0
-     - 0
-     -
+     - tt
      - logic flow
-   * - Stretch: largest step between adjacent codes (%)
-     - at most 1.5
-     - 2.62, missed
+   * - Locked after div_en falls and inj_en rises at the calibrated code, last 50 periods (transistors)
+     - at most 1
+     - not measured
+     - 
+     - extracted core
+   * - From inj_en rising to the first window of 50 locked periods (transistors) (ns)
+     - at most 100
+     - not measured
+     - 
+     - extracted core
+   * - Free-running frequency in the calibration state against the locked state's bias, codes 0 and 15 (transistors) (%)
+     - at most 0.05
+     - not measured
+     - 
+     - extracted core
+   * - At code 8, locked 2.5% either side of the centre input frequency, drawn core extracted
+     - at most 1
+     - 0.084641
      - ss_hot
      - extracted core
-   * - Stretch: lock 5 % either side of the centre at code 8, lock index
-     - at most 1
-     - 22.6, missed
-     - tt
-     - extracted core
-   * - Terminal stress: worst gate-source, gate-drain or drain-source
-       voltage of any MOS, locked at 4.8 GHz (V)
+   * - Worst gate-source, gate-drain or drain-source voltage of any MOS, locked at 4.8 GHz (transistors, schematic) (V)
      - at most 1.98
      - 1.98
-     - ff_cold and ff_hot
-     - schematic
+     - ff_cold
+     - schematic (whole circuit)
+   * - Worst gate-source, gate-drain or drain-source voltage of any MOS, divider counting at code 0, injection off (transistors, schematic) (V)
+     - at most 1.98
+     - 2.2306, missed
+     - ff_high_passives_cold
+     - schematic (whole circuit)
 
 The mean locked tail current, read through the coil's centre-tap lead, is
-3.12 to 3.66 mA at 4.8 GHz (lowest at ss_hot, highest at ff_cold), and the
-whole circuit draws 9.65 to 14.07 mW there (the power row holds at the
-typical corner only, as specified). The steps near the top of the band are
-the largest, because a binary bank of equal capacitance steps moves the
-frequency most where the tank capacitance is least.
+2.97 to 3.48 mA at 4.8 GHz (lowest at ss_hot, highest at ff_cold, 3.22 mA
+at tt), and the whole circuit draws 9.29 to 13.55 mW there (the power row
+holds at the typical corner only, as specified). The steps near the top
+of the band are the largest, because a binary bank of equal capacitance
+steps moves the frequency most where the tank capacitance is least.
 
-The worst terminal difference, 1.98 V, is on the gates of the core's two
-always-on enable replicas, tied to vdd; every other device stays at or
-below 1.961 V (output stage, ff_cold). The worst junction reverse bias is
-2.340 V at ff_cold, on the tank nodes, against the breakdown parameter
-bvs of 11.7 V in the kit's nfet_01v8 model card (same run).
+Locked, the worst terminal difference, 1.98 V, is on the gates of the
+core's two always-on enable replicas, tied to vdd; every other device
+stays at or below 1.972 V (output stage). With the divider counting at
+code 0 the supply monitor shorts the inner rails and the divider reaches
+2.20 to 2.23 V, which stands open (section 8). The worst junction reverse
+bias is 2.328 V, on the tank nodes, against the breakdown parameter bvs of
+11.7 V in the kit's nfet_01v8 model card (same runs).
 
 4.2 Curves
 ----------
 
 The records of the lock range at code 9, the calibration sweep and the
 model check behind sections 4.2 to 6 were made at commit 917451b, the
-design signed off. The record of the two injections' shares (section
+design signed off then, and were not rerun since the core's tail lost two
+units (3.0 mA nominal) and the injection buffer's one (2.1 mA), so their
+figures are those of the earlier netlist. The record of the two injections' shares (section
 4.3) was made at commit a197de1, before the inner rails; its injection
 buffer differs from the one signed off in the width of the two
 neutralising devices (9 um against 13.3 um), which lowers the buffer's
@@ -636,14 +668,16 @@ was drawn by layout/plot.py from the built GDS.
 Every binding row of the specification is met at the five corners. The
 two stretch rows are missed: the largest step between adjacent codes is
 2.62 % at ss_hot against 1.5 %, and lock 5 % either side of code 8 fails
-at tt (index 22.6), where the lock range at code 9 spans -6.6 to +4.7 %.
+at tt (index 28.96), CI run at commit f1f6084.
 
-No MOS sees more than 1.98 V between two terminals on the fast-corner
-locked runs: the worst is 1.98 V, on the gates of the core's two
-always-on enable replicas, tied to vdd, and every other device stays at
-or below 1.961 V (terminal_stress row of signoff/maid_stress.toml,
-schematic, ff_cold and ff_hot, CI run at commit 917451b). The inner rails that close this finding
-are described in doc/failures.rst (3.14). The worst junction reverse bias
-is 2.34 V, on the tank nodes at ff_cold, against a breakdown parameter
-of 11.7 V in the kit's nfet_01v8 model card; the kit states no maximum
-junction voltage for its 1.8 V devices.
+One row of the project's own is missed. With the divider counting at
+code 0 and injection off, the supply monitor shorts the inner rails, so
+the divider runs on the whole supply and reaches 2.20 to 2.23 V at the
+four fast 1.98 V corners (terminal_stress_cal, same run). The rails
+engaged in every state met that row and lost the model bench's
+far-detuned runs at ss_cold, in three attempts (doc/failures.rst, 3.15).
+The supply monitor therefore stays, with its knee inside the operating
+range, until a latched comparator with hysteresis and a reference that
+does not follow the resistor corner replaces it. Both stand in
+signoff/pending. The kit states no maximum junction voltage for its 1.8 V
+devices.

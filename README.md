@@ -28,36 +28,36 @@ tail device, so the voltage and current injections add.
 ## 2. Results
 
 The table below comes from spec/table.md of the three sign-off runs that
-CI made on 2026-12-24 at commit 917451b (signoff 1.6c, five corners):
-`signoff/maid.toml` for the whole IP, `signoff/maid_core.toml` for the
-drawn core and `signoff/maid_stress.toml` for the terminal stress at the
-two fast corners. The last column says where each figure comes from.
-Transistor rows simulate the drawn core's extraction with the injection
-buffer, output stage, divider, control-line buffers and supply monitor on
-their schematics; signoff labels such a run "on the schematic" because
-those blocks have no layout. The stress row runs on the schematic
-throughout, because it names every device and inner net. The
-calibration rows run the RTL on the model with each corner's
-free-running table from the extracted core's sweep. The rows marked
-stretch gate nothing.
+CI made on 2026-12-24 at commit f1f6084 (signoff 1.6c):
+`signoff/maid.toml` for the whole IP at five corners,
+`signoff/maid_core.toml` for the drawn core and `signoff/maid_stress.toml`
+for the terminal stress at the four fast 1.98 V corners. The last column
+says where each figure comes from. Transistor rows simulate the drawn
+core's extraction with the injection buffer, output stage, divider,
+control-line buffers and supply monitor on their schematics; signoff
+labels such a run "on the schematic" because those blocks have no layout.
+The stress rows run on the schematic throughout, because they name every
+device and inner net. The calibration rows run the RTL on the model with
+each corner's free-running table from the extracted core's sweep. The
+rows marked stretch gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Status | From |
 |---|---|---|---|---|---|---|
-| Whole circuit divides by two, locked at 4.8 GHz after calibration (transistors) | at most 1 | 0.0014125 |  | tt | met | extracted core |
-| Locked at 4.6, 4.8 and 5.0 GHz and 0.5% either side, 300 mV peak differential, after calibration (transistors) | at most 1 | 0.018052 |  | ss_hot | met | extracted core |
-| Output duty cycle, locked at 4.8 GHz (transistors) | at least 45, at most 55 | 47.911 | % | ss_cold | met | extracted core |
-| Supply power, locked at 4.8 GHz with the counter parked (transistors) | at most 12 | 11.763 | mW | tt | met | extracted core |
-| Output duty cycle, locked at code 8, over mismatch samples (transistors) | at least 45, at most 55 | 48.798 | % | tt sample 14 | met | extracted core |
-| Oscillation starts and the divide-by-16 toggles, injection off, codes 0 and 15 (transistors) | at most 50 | 10.45 | ns | ss_cold code=0 | met | extracted core |
-| Free-running output at code 0 (transistors) | at least 2.5 | 2.5599 | GHz | ss_hot code=0 | met | extracted core |
-| Free-running output at code 15 (transistors) | at most 2.3 | 2.2298 | GHz | ff_cold code=15 | met | extracted core |
-| Largest frequency step between adjacent codes (transistor sweep) | at most 1.5 | 2.6218 | % | ss_hot | missed (stretch) | extracted core |
-| At code 8, locked 2.5% either side of the centre input frequency (extracted core) | at most 1 | 0.085627 |  | ss_hot | met | extracted core |
-| At code 8, locked 5% either side of the centre input frequency (extracted core) | at most 1 | 22.578 |  | tt | missed (stretch) | extracted core |
-| Free-running output after calibration against its target, every target of the band (model) | at most 1.5 | 1.3175 | % | ss_hot | met | model, on the extracted core's sweep |
+| Whole circuit divides by two, locked at 4.8 GHz after calibration (transistors) | at most 1 | 0.0087898 |  | tt | met | extracted core |
+| Locked at 4.6, 4.8 and 5.0 GHz and 0.5% either side, 300 mV peak differential, after calibration (transistors) | at most 1 | 0.047302 |  | ss_hot | met | extracted core |
+| Output duty cycle, locked at 4.8 GHz (transistors) | at least 45, at most 55 | 47.89 | % | ss_cold | met | extracted core |
+| Supply power, locked at 4.8 GHz with the counter parked (transistors) | at most 12 | 11.315 | mW | tt | met | extracted core |
+| Output duty cycle, locked at code 8, over mismatch samples (transistors) | at least 45, at most 55 | 48.921 | % | tt sample 7 | met | extracted core |
+| Oscillation starts and the divide-by-16 toggles, injection off, codes 0 and 15 (transistors) | at most 50 | 12.14 | ns | ss_hot code=15 | met | extracted core |
+| Free-running output at code 0 (transistors) | at least 2.5 | 2.5573 | GHz | ss_hot code=0 | met | extracted core |
+| Free-running output at code 15 (transistors) | at most 2.3 | 2.2297 | GHz | ff_cold code=15 | met | extracted core |
+| Largest frequency step between adjacent codes (transistor sweep) | at most 1.5 | 2.6202 | % | ss_hot | missed (stretch) | extracted core |
+| At code 8, locked 2.5% either side of the centre input frequency (extracted core) | at most 1 | 0.084059 |  | ss_hot | met | extracted core |
+| At code 8, locked 5% either side of the centre input frequency (extracted core) | at most 1 | 28.96 |  | tt | missed (stretch) | extracted core |
+| Free-running output after calibration against its target, every target of the band (model) | at most 1.5 | 1.2428 | % | ss_hot | met | model, on the extracted core's sweep |
 | Calibration time, every target of the band (model) | at most 20 | 7.09 | us | tt | met | model, on the extracted core's sweep |
-| At code 8, transistors lock at the model's edges moved 1% inward | at most 1 | 0.023627 |  | ss_hot | met | extracted core, against the model |
-| At code 8, transistors fail to lock at the model's edges moved 1% outward | at least 1 | 11.678 |  | ss_hot | met | extracted core, against the model |
+| At code 8, transistors lock at the model's edges moved 1% inward | at most 1 | 0.026088 |  | ss_hot | met | extracted core, against the model |
+| At code 8, transistors fail to lock at the model's edges moved 1% outward | at least 1 | 11.642 |  | ss_hot | met | extracted core, against the model |
 | Output stage self-bias within 2% of its final value after a 1 us supply ramp (transistors) | at most 50 | 0 | ns | tt | met | schematic (output stage) |
 | Phase margin of the output stage's self-bias loop (transistors) | at least 60 | 86.253 | deg | ss_cold | met | schematic (output stage) |
 | Self-checking calibration bench around the model, failed checks | at most 0 | 0 |  | tt | met | logic on the model |
@@ -66,35 +66,41 @@ stretch gate nothing.
 | Worst setup slack of the routed logic, slow and fast corners | at least 0 | 0.5093 | ns | tt | met | logic flow |
 | Worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.1383 | ns | tt | met | logic flow |
 | Routing violations of the logic | at most 0 | 0 |  | tt | met | logic flow |
-| At code 8, locked 2.5% either side of the centre input frequency, drawn core extracted | at most 1 | 0.08643 |  | ss_hot | met | extracted core |
+| Locked after div_en falls and inj_en rises at the calibrated code, last 50 periods (transistors) | at most 1 |  |  |  | not measured | extracted core |
+| From inj_en rising to the first window of 50 locked periods (transistors) | at most 100 |  | ns |  | not measured | extracted core |
+| Free-running frequency in the calibration state against the locked state's bias, codes 0 and 15 (transistors) | at most 0.05 |  | % |  | not measured | extracted core |
+| At code 8, locked 2.5% either side of the centre input frequency, drawn core extracted | at most 1 | 0.084641 |  | ss_hot | met | extracted core |
 | Worst gate-source, gate-drain or drain-source voltage of any MOS, locked at 4.8 GHz (transistors, schematic) | at most 1.98 | 1.98 | V | ff_cold | met | schematic (whole circuit) |
+| Worst gate-source, gate-drain or drain-source voltage of any MOS, divider counting at code 0, injection off (transistors, schematic) | at most 1.98 | 2.2306 | V | ff_high_passives_cold | missed on the schematic | schematic (whole circuit) |
 
-Every binding row is met at the five corners. doc/datasheet.rst gives
-the electrical characteristics, the curves and the records behind them.
-No MOS sees more than 1.98 V between two terminals on the locked runs at
-ff_cold and ff_hot: the worst, 1.98 V, is on the gates of the core's two
-always-on enable replicas, tied to vdd, and every other device stays at or
-below 1.961 V. The output stage's inner rails and the supply monitor that
-engages them bring this about (doc/failures.rst, 3.14).
+Every binding row of the specification is met at the five corners. One
+row of the project's own is missed and stands in `signoff/pending`: with
+the divider counting, the supply monitor shorts the inner rails, and the
+divider reaches 2.23 V at the fast corners. Keeping the rails engaged in
+every state met that row but lost the model bench's far-detuned runs at
+ss_cold, so the monitor stays until a latched comparator with a reference
+that does not follow the resistor corner replaces it (doc/failures.rst,
+3.15). Locked, no MOS sees more than 1.98 V: the worst, 1.98 V, is on the
+gates of the core's two always-on enable replicas, tied to vdd, and every
+other device stays at or below 1.972 V. doc/datasheet.rst gives the
+electrical characteristics, the curves and the records behind them.
 
-The drawn core measures 126,009 um2, passes DRC in KLayout and Magic and
-LVS against `spice/maid_core.spice`, and carries 4,120 fF of extracted
-wiring capacitance (same run). The plot below was drawn by
-`layout/plot.py` from the built GDS.
+The drawn core measures 126,009 um2 and passes DRC in KLayout and Magic
+and LVS against `spice/maid_core.spice` (same run). The plot below was
+drawn by `layout/plot.py` from the built GDS at commit 917451b, whose core
+differs from today's by two tail units.
 
 ![Drawn core](doc/maid_core_layout.png)
 
-The curves below were drawn by `doc/plots.py` from the same run of
-`signoff/maid.toml`, and the datasheet holds the rest.
+The curves below were drawn by `doc/plots.py` from the run of
+`signoff/maid.toml` at commit 917451b, before the tail and the buffer were
+cut for power, and the datasheet holds the rest.
 
 ![Tuning curve](doc/tuning.png)
 
 ![Locked at 4.8 GHz](doc/locked_4g8.png)
 
-CI took 1,218 s of wall time and 124.0 CPU-minutes on 8 cores in its
-run of 2026-12-24 at commit 917451b, as printed by `.ci/run`.
-doc/ci_time.rst gives the cost of each bench and the levers that brought
-it there.
+CI_SENTENCE
 
 ## 3. Use
 
