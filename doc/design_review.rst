@@ -298,16 +298,22 @@ measured rows to serve its purpose.
      - Figure
      - Outcome
    * - Loop gain of 1.4 (now 1.5) at code 15, ss_hot
-     - 1.62 (make loopgain, ss_hot, schematic with the finger-true pair,
-       2026-12-24, trunk included)
-     - Met. It is at least 1.61 at every crossing (doc/crossings.rst).
+     - 1.566 with the tail at 3.0 mA nominal (make loopgain, ss_hot,
+       schematic with the finger-true pair, trunk included, commit
+       1c0100a); 1.62 at 3.2 mA before
+     - Met. It is 1.565 at ff_high_passives_hot (same run) and 1.68 at
+       ff_high_passives_hot_high_supply (doc/crossings.rst).
    * - Tail 1:30 of iref, mean locked tail current below 3.3 mA
-     - 1:32 (3.2 mA nominal), 3.12 to 3.66 mA mean locked at 4.8 GHz
-       (channels, five corners, extracted core, CI run at commit 917451b)
-     - Not met at tt (3.37 mA) and the fast corners. The ratio was raised
-       for the loop gain. The budget serves the power row and the lock
-       margin, and both hold: 11.76 mW at tt, and every channel locks at
-       every corner with a worst index of 0.018 (ss_hot), in the same run.
+     - 1:30 (3.0 mA nominal, 12 degenerated units and 18 injection
+       fingers), 2.97 to 3.48 mA mean locked at 4.8 GHz, 3.22 mA at tt
+       (channels, five corners, extracted core, CI run at commit f1f6084)
+     - Met at tt and the slow corners, not at ff_cold (3.48 mA) and
+       ff_hot (3.35 mA). Before the tail lost two units it was 1:32 and
+       3.37 mA at tt and 3.66 mA at ff_cold (CI at commit 917451b). The
+       budget serves the power row, which holds
+       at 11.32 mW at tt, and the lock margin, which holds with every
+       channel locked at every corner (worst index 0.047, ss_hot, same
+       run).
    * - Mixer drive of 0.35 V peak at 5 GHz, ss_hot
      - 0.216 to 0.370 V at the crossings (injbuf block bench, schematic,
        commit cf31d7e, buffer tail 2.2 mA), below 0.35 V at the three hot
