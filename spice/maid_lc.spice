@@ -25,7 +25,7 @@ XCvbn  vbn  vss  sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8  $ 0.5 pF, quiet bias 
 * ----------------------------------------------------------------------------
 * Cross-coupled pair
 * ----------------------------------------------------------------------------
-XMp    tp   tn   cs   vss  sky130_fd_pr__nfet_01v8 w=560 l=0.15 nf=112 ad=84 as=84 pd=560 ps=560  $ 5 um fingers, loop gain 1.62 at code 15 and ss_hot
+XMp    tp   tn   cs   vss  sky130_fd_pr__nfet_01v8 w=560 l=0.15 nf=112 ad=84 as=84 pd=560 ps=560  $ 5 um fingers, loop gain 1.57 at code 15 and ss_hot
 XMn    tn   tp   cs   vss  sky130_fd_pr__nfet_01v8 w=560 l=0.15 nf=112 ad=84 as=84 pd=560 ps=560  $ matches XMp
 
 * ----------------------------------------------------------------------------
