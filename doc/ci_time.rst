@@ -664,7 +664,7 @@ figure is the difference of two runs with the same step. The stress
 review keeps 4 ps.
 
 CI was run on a clean clone on this machine, with nothing else running,
-before the work (commit 2360e21) and after it (commit AFTER_COMMIT), as
+before the work (commit 2360e21) and after it (commit d4ee41a), as
 printed by .ci/run on 2026-12-24.
 
 .. list-table::
@@ -676,11 +676,17 @@ printed by .ci/run on 2026-12-24.
      - CPU time (CPU-minutes)
    * - Before
      - 2360e21
-     - BASE_WALL
-     - BASE_CPU
+     - 1,075
+     - 112.6
    * - After
-     - AFTER_COMMIT
-     - AFTER_WALL
-     - AFTER_CPU
+     - d4ee41a
+     - 1,027
+     - 108.4
 
-CUT_SENTENCE
+CI is 4.2 CPU-minutes and 48 s shorter, not the 40 CPU-minutes that the
+quadrature variant needs. The levers of sections 8 and 9 took out about
+30 CPU-minutes at tt by projection, and the handover bench (a sweep and
+five runs at five corners) and the stress review at four corners in two
+states put most of it back. A first run before the work, at 131.3
+CPU-minutes, ran beside other simulations on this machine and is not
+used.

@@ -28,7 +28,7 @@ tail device, so the voltage and current injections add.
 ## 2. Results
 
 The table below comes from spec/table.md of the three sign-off runs that
-CI made on 2026-12-24 at commit f1f6084 (signoff 1.6c):
+CI made on 2026-12-24 at commit d4ee41a (signoff 1.6c):
 `signoff/maid.toml` for the whole IP at five corners,
 `signoff/maid_core.toml` for the drawn core and `signoff/maid_stress.toml`
 for the terminal stress at the four fast 1.98 V corners. The last column
@@ -66,9 +66,9 @@ rows marked stretch gate nothing.
 | Worst setup slack of the routed logic, slow and fast corners | at least 0 | 0.5093 | ns | tt | met | logic flow |
 | Worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.1383 | ns | tt | met | logic flow |
 | Routing violations of the logic | at most 0 | 0 |  | tt | met | logic flow |
-| Locked after div_en falls and inj_en rises at the calibrated code, last 50 periods (transistors) | at most 1 |  |  |  | not measured | extracted core |
-| From inj_en rising to the first window of 50 locked periods (transistors) | at most 100 |  | ns |  | not measured | extracted core |
-| Free-running frequency in the calibration state against the locked state's bias, codes 0 and 15 (transistors) | at most 0.05 |  | % |  | not measured | extracted core |
+| Locked after div_en falls and inj_en rises at the calibrated code, last 50 periods (transistors) | at most 1 | 0.012598 |  | ss_hot | met | extracted core |
+| From inj_en rising to the first window of 50 locked periods (transistors) | at most 100 | 1.6841 | ns | ss_hot | met | extracted core |
+| Free-running frequency in the calibration state against the locked state's bias, codes 0 and 15 (transistors) | at most 0.05 | 0.024829 | % | tt | met | extracted core |
 | At code 8, locked 2.5% either side of the centre input frequency, drawn core extracted | at most 1 | 0.084641 |  | ss_hot | met | extracted core |
 | Worst gate-source, gate-drain or drain-source voltage of any MOS, locked at 4.8 GHz (transistors, schematic) | at most 1.98 | 1.98 | V | ff_cold | met | schematic (whole circuit) |
 | Worst gate-source, gate-drain or drain-source voltage of any MOS, divider counting at code 0, injection off (transistors, schematic) | at most 1.98 | 2.2306 | V | ff_high_passives_cold | missed on the schematic | schematic (whole circuit) |
@@ -100,7 +100,11 @@ cut for power, and the datasheet holds the rest.
 
 ![Locked at 4.8 GHz](doc/locked_4g8.png)
 
-CI_SENTENCE
+CI took 1,027 s of wall time and 108.4 CPU-minutes on 8 cores in its run
+of 2026-12-24 at commit d4ee41a, against 1,075 s and 112.6 CPU-minutes
+at commit 2360e21 on the same machine, as printed by `.ci/run`.
+doc/ci_time.rst gives the cost of each bench and the levers that brought
+it there.
 
 ## 3. Use
 
