@@ -574,7 +574,7 @@ first window of 50 locked periods after inj_en rises.
      - -0.0191
      - +0.0007
 
-The output locks within two periods of inj_en, because calibration leaves
+The output locks within 1.7 ns (four output periods) of inj_en, because calibration leaves
 the tank within 1.5 % of its target. At every corner the two states'
 frequencies differ by at most 0.025 %, against 0.05 %.
 
