@@ -267,7 +267,7 @@ def locked_run(corner, tag, code, fin, f_noise=None, extra_save="", extra_contro
 
     The run has no start-up noise. Injection starts the oscillator, so the
     transient takes no noise breakpoints and needs no .noise first, and
-    f_noise is ignored (the model bench still passes it). The tail current
+    f_noise is ignored (no bench passes it now). The tail current
     is read through the centre-tap source, outside the core. stress, a
     device list from mos_terminals, adds the terminal-difference review.
     The measured window is the last LOCK_WINDOW before stop, and max_step
