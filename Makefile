@@ -6,7 +6,7 @@ CONFIG  := signoff/maid.toml
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: typ corners startup lockrange lockrange-rows calsweep mismatch model-check tuning model outbuf stress crossings loopgain dr1 rtl flow plots test check clean layout core pex layout-plot knee
+.PHONY: typ corners startup lockrange lockrange-rows calsweep mismatch model-check tuning model outbuf stress crossings loopgain dr1 rtl flow plots test check clean layout core pex layout-plot threshold
 
 # -----------------------------------------------------------------------------
 # Transistor runs
@@ -55,9 +55,9 @@ crossings: core
 loopgain:
 	$(SIGNOFF) sim $(BLOCKS_SCH) loop
 
-# The supply monitor's knee at the five sign-off corners and the crossings
-knee:
-	$(SIGNOFF) sim $(BLOCKS_SCH) supmon
+# The rail selector's thresholds at the five sign-off corners and the crossings
+threshold:
+	$(SIGNOFF) sim $(BLOCKS_SCH) railsel
 
 dr1: core
 	$(PYTHON) benches/dr1_share.py --corner $(CORNER)

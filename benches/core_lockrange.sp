@@ -9,7 +9,7 @@ maid drawn core lock range at code 8, 2.5% either side of centre
 .include spice/maid_ctlbuf.spice
 .include spice/maid_injbuf.spice
 .include spice/maid_outbuf.spice
-.include spice/maid_supmon.spice
+.include spice/maid_railsel.spice
 .include spice/maid_tspc16.spice
 .include benches/common/lockrange_body.spice
 .end

@@ -22,7 +22,7 @@ KIT_MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / 
 HARNESS = ROOT / "benches" / "common" / "harness.spice"
 CODE_LINES = ROOT / "benches" / "common" / "code_static.spice"
 
-BLOCKS = ("maid_core", "maid_ctlbuf", "maid_injbuf", "maid_outbuf", "maid_supmon", "maid_tspc16")
+BLOCKS = ("maid_core", "maid_ctlbuf", "maid_injbuf", "maid_outbuf", "maid_railsel", "maid_tspc16")
 KIT_CELL_NAMES = ("sky130_fd_sc_hd__inv_4",)
 
 STEP = 0.005

@@ -24,17 +24,15 @@ Rsn    sn    tn   50
 * ----------------------------------------------------------------------------
 * Device under test and its loads
 * ----------------------------------------------------------------------------
-* The divider counts (div_en high), so the supply monitor shorts the inner
-* rails as it does in the IP. Its reference is a copy of the core's
-* reference unit, which the iref pin's 100 uA holds at its gate.
-Iref   vdd   vbn  100u
-XMref  vbn   vbn  0    0  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ as maid_lc XMref with its diode link
+* The divider counts (div_en high). The rail selector's latch is held open
+* (en_i low), so the inner rails take the comparator's decision at this
+* supply, the one that the IP latches when calibration starts.
 Xdut   tp tn out clk byp_p byp_n vdd 0 vdd_l vss_l  maid_outbuf
 Cout   out   0    10f
 Xnext  out 0 0 vdd vdd next  sky130_fd_sc_hd__inv_4
 Cnext  next  0    10f
 Xdiv   clk vdd div16 vdd_l vss_l  maid_tspc16
-Xsup   vbn vdd byp_p byp_n vdd 0 vdd_l vss_l  maid_supmon
+Xsup   0 vdd 0 byp_p byp_n vdd 0 vdd_l vss_l  maid_railsel
 Xflop  div16 vdd vdd 0 0 vdd vdd q  sky130_fd_sc_hd__dfrtp_1
 
 * ----------------------------------------------------------------------------

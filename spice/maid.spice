@@ -6,9 +6,10 @@
 * brought out as test points for the testbench's noise source and probes.
 * The coil model comes from spice/maid_coil.spice, included by the deck.
 * vdd_l and vss_l are the inner rails that the output stage makes inside
-* the supply for every block with rail-to-rail nodes (spice/maid_outbuf.spice);
-* the supply monitor xsup shorts them to the supply below its knee and while
-* div_en is high (spice/maid_supmon.spice).
+* the supply for every block with rail-to-rail nodes (spice/maid_outbuf.spice).
+* xsup shorts them to the supply below 1.76 V, a decision that it takes while
+* the IP is idle and holds through calibration and lock
+* (spice/maid_railsel.spice).
 
 .subckt maid inp inn iref en b0 b1 b2 b3 inj_en div_en out div16 tp tn vdd vss
 
@@ -19,7 +20,7 @@ xcoil  tp tn ct vss                         maid_coil
 xctl   en b0 b1 b2 b3 en_i b0_i b1_i b2_i b3_i vdd_l vss_l vss  maid_ctlbuf
 xcore  tp tn vinj iinj iref vbn en_i b0_i b1_i b2_i b3_i vdd vdd_l vss  maid_core
 xinj   inp inn vinj iinj vbn inj_en vdd vss vdd_l vss_l  maid_injbuf
-xsup   vbn div_en byp_p byp_n vdd vss vdd_l vss_l  maid_supmon
+xsup   en_i div_en inj_en byp_p byp_n vdd vss vdd_l vss_l  maid_railsel
 xout   tp tn out clk byp_p byp_n vdd vss vdd_l vss_l  maid_outbuf
 xdiv   clk div_en div16 vdd_l vss_l         maid_tspc16
 

@@ -42,7 +42,7 @@ XRt   bias      tail_bias vss          sky130_fd_pr__res_high_po   w=0.35 l=10  
 * enable gates, the control-line buffers and the bank's divider feeds share
 * them. Below about 1.7 V the limit has margin to spare and the drop would
 * cost the output stage and the divider their margin at 1.62 V, so there
-* the supply monitor (spice/maid_supmon.spice) turns XMbp and XMbn on and
+* the rail selector (spice/maid_railsel.spice) turns XMbp and XMbn on and
 * shorts the resistors.
 XRrp  vdd       vdd_l     vss       sky130_fd_pr__res_high_po   w=8    l=5                                              $ about 210 ohm at ff_cold
 XRrn  vss_l     vss       vss       sky130_fd_pr__res_high_po   w=8    l=5                                              $ as XRrp
