@@ -21,7 +21,7 @@
 XRa   vdd    v      vss    sky130_fd_pr__res_high_po w=1    l=61.7                                                                  $ 20 kohm, about 30 uA at the threshold
 XRb   v      h      vss    sky130_fd_pr__res_high_po w=1    l=129.6                                                                 $ 42 kohm, 1.76 V threshold at tt
 XRh   h      vss    vss    sky130_fd_pr__res_high_po w=1    l=4.6                                                                   $ 1.5 kohm, 20 mV of hysteresis
-XMh   h      byp_n  vss    vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58                           $ a tenth of XRh when on
+XMh   h      byp_n  vss    vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58                           $ far below XRh when on
 XR2a  v      n1     vss    sky130_fd_pr__res_high_po w=1    l=199.7                                                                 $ 64.7 kohm, flat from -40 to 125 C
 XR2b  v      n2     vss    sky130_fd_pr__res_high_po w=1    l=199.7                                                                 $ as XR2a
 XR1   n2     e2     vss    sky130_fd_pr__res_high_po w=1    l=61.7                                                                  $ 20 kohm, 4 uA a branch at the threshold
@@ -55,10 +55,10 @@ XQ2x  vss    vss    e2     sky130_fd_pr__pnp_05v5_W0p68L0p68                    
 * Comparator
 * ----------------------------------------------------------------------------
 * n2 rises past n1 at the threshold. Its offset reaches the threshold about
-* ten times larger, so the pair and its load are 400 um2 each (5.9 mV one
-* sigma of threshold at tt with the units' mismatch). Standard-threshold
-* devices match better than low-threshold ones, and the pair still has
-* 0.15 V for its tail at ss_cold, where Veb is 0.9 V.
+* ten times larger, so the pair and its load are 400 um2 each, for 6.5 mV
+* one sigma of threshold at tt with the units' mismatch. Standard-threshold
+* devices match better than low-threshold ones, and the pair still leaves
+* its tail 0.20 V at ss_cold, where Veb is 0.9 V, and 0.11 V at 125 C.
 XRbi  vdd    nb     vss    sky130_fd_pr__res_high_po w=0.35 l=162                                                                   $ 150 kohm, about 8 uA
 XMb   nb     nb     vss    vss sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58                           $ long, so the mirror holds at low headroom
 XMt   tail   nb     vss    vss sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58                           $ as XMb
