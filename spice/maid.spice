@@ -7,7 +7,7 @@
 * The coil model comes from spice/maid_coil.spice, included by the deck.
 * vdd_l and vss_l are the inner rails that the output stage makes inside
 * the supply for every block with rail-to-rail nodes (spice/maid_outbuf.spice).
-* xsup shorts them to the supply below 1.76 V, a decision that it takes while
+* xsup shorts them to the supply below about 1.76 V, a decision that it takes while
 * the IP is idle and holds through calibration and lock
 * (spice/maid_railsel.spice).
 

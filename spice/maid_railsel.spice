@@ -17,10 +17,10 @@
 * so it follows neither the resistor corner nor the process to first order.
 * R2 sets the zero temperature coefficient and Rb the level. XMh shorts XRh
 * while the rails are shorted, which lowers v and puts the rising threshold
-* 20 mV above the falling one.
+* 15 mV above the falling one.
 XRa   vdd    v      vss    sky130_fd_pr__res_high_po w=1    l=61.7                                                                  $ 20 kohm, about 30 uA at the threshold
-XRb   v      h      vss    sky130_fd_pr__res_high_po w=1    l=129.6                                                                 $ 42 kohm, 1.76 V threshold at tt
-XRh   h      vss    vss    sky130_fd_pr__res_high_po w=1    l=4.6                                                                   $ 1.5 kohm, 20 mV of hysteresis
+XRb   v      h      vss    sky130_fd_pr__res_high_po w=1    l=128.2                                                                 $ 41.5 kohm, 1.77 V rising threshold at tt
+XRh   h      vss    vss    sky130_fd_pr__res_high_po w=1    l=3.4                                                                   $ 1.1 kohm, 15 mV of hysteresis
 XMh   h      byp_n  vss    vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58                           $ far below XRh when on
 XR2a  v      n1     vss    sky130_fd_pr__res_high_po w=1    l=199.7                                                                 $ 64.7 kohm, flat from -40 to 125 C
 XR2b  v      n2     vss    sky130_fd_pr__res_high_po w=1    l=199.7                                                                 $ as XR2a
