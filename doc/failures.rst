@@ -630,3 +630,35 @@ A first try halved the core's reference copy (XMcopy at 1.25 um, 50 uA,
 into a PMOS mirror of gain 2). The narrower device did not copy half the
 current, so the tail fell by 7 % and the loop gain at code 15 and ss_hot
 to 1.473 (make loopgain, commit 5ca1d07), and it was undone.
+
+3.17 Latched rail selector in place of the supply monitor
+---------------------------------------------------------
+
+The rails' state is now taken from a comparator whose threshold is a
+bandgap sum scaled by resistor ratios (spice/maid_railsel.spice), latched
+while the IP is idle and held from the start of calibration. Its first
+cuts failed in five ways.
+
+* The kit's substrate PNP takes mult only into its mismatch, not into its
+  area, so a 1 to 8 pair written with mult=8 gave 7 mV of difference in
+  Veb where 54 mV was meant. The 24 outer units are written out one by one.
+* With a low-threshold input pair and load of 16 and 8 um2, the threshold
+  spread 29 mV one sigma over 30 mismatch samples at tt (scratch deck,
+  2026-12-24), because the pair's offset reaches the threshold about ten
+  times larger. Standard-threshold devices of 400 um2 took it to 6.5 mV
+  (railsel, tt, 30 samples).
+* With the second stage's PMOS as large as the load, the comparator's
+  output node carried 3 pF and did not follow 40 mV of 250 kHz ripple
+  across both thresholds while idle (ripple, tt, schematic). A 4 by 1 um
+  device of the same W/L follows it.
+* Long-channel pull-ups in the idle gate coupled en_i's rising edge into
+  idle and lifted it to 2.018 V at ff_cold, 0.12 V above the inner rail
+  and above the supply (stress_cal, ff_cold, schematic). Minimum pull-ups
+  behind a 200 kohm resistor keep the slow release and put 1.96 V on the
+  block's worst device.
+* The threshold bench first swept the supply up and down at DC to show the
+  hysteresis. In the compatibility mode that signoff gives ngspice for the
+  kit, a DC sweep does not follow the latching circuit from one point to
+  the next, so the downward sweep reported the rising threshold again. The
+  bench now holds byp_n in each state with a source and sweeps once for
+  each.
