@@ -1,8 +1,6 @@
 # ============================================================================
-# handover.py  end of calibration on transistors, tank in both states
+# handover.py  end of calibration runs and tank in both states
 # ============================================================================
-import sys
-
 import maidbench as mb
 
 TARGET = 192
@@ -73,40 +71,3 @@ wrdata tank.txt v(tp)-v(tn)
     earlier, last = windows(time, value, [(STATE_STOP - 4 * WINDOW, STATE_STOP - 3 * WINDOW),
                                           (STATE_STOP - WINDOW, STATE_STOP)])
     return last, 1e6 * (last / earlier - 1)
-
-
-def main():
-    corner = mb.Corner()
-    table = mb.sweep(corner)
-    code = None
-    for result in mb.calibrate(corner.folder, table, TARGET, TARGET):
-        code = int(result["code"])
-    print(f"code_target{TARGET} = {code}")
-
-    jobs = [lambda: handover(corner, code)]
-    jobs += [lambda c=c, s=s: free_running(corner, c, s) for c in STATE_CODES for s in ("cal", "locked")]
-    runs = mb.parallel(lambda job: job(), jobs)
-    (result, lock_time), states = runs[0], runs[1:]
-    shifts = []
-    for index, c in enumerate(STATE_CODES):
-        (cal, cal_drift), (locked, locked_drift) = states[2 * index:2 * index + 2]
-        shifts.append(100 * (locked / cal - 1))
-        print(f"cal_ghz_code{c} = {cal / 1e9:.7g}")
-        print(f"locked_ghz_code{c} = {locked / 1e9:.7g}")
-        print(f"shift_pct_code{c} = {shifts[-1]:.4g}")
-        print(f"cal_drift_ppm_code{c} = {cal_drift:.3g}")
-        print(f"locked_drift_ppm_code{c} = {locked_drift:.3g}")
-    mb.report({
-        "handover_lock": result["lock_index"],
-        "handover_time_ns": lock_time * 1e9,
-        "handover_duty_pct": result["duty_pct"],
-        "cal_state_shift_pct": max(abs(shift) for shift in shifts),
-    })
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except mb.BenchError as error:
-        print(f"handover: {error}", file=sys.stderr)
-        sys.exit(1)
