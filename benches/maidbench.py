@@ -23,6 +23,10 @@ sys.path.insert(0, str(ROOT))
 
 from maid import lock  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "layout"))
+
+import merge_fingers  # noqa: E402
+
 WORKERS = 2
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 FATAL = re.compile(r"(?i)(^error|\berror:|timestep too small|singular matrix|"
@@ -49,6 +53,23 @@ class Corner:
         self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.name = os.environ["SIGNOFF_CORNER"]
+        self.merged = merged_netlist(self.netlist, self.folder)
+
+
+def merged_netlist(netlist, folder):
+    """The netlist with parallel copies of a device written as one instance.
+
+    The schematic blocks repeat devices rather than multiply them, so that
+    each copy draws its own mismatch (the injection buffer's 21 tail
+    devices, the four fingers of each side of the inv_4 load). No corner
+    run draws mismatch, and one instance with M and the kit's mult set to
+    the count gives the same currents, charges and scaled mismatch at
+    fewer device evaluations.
+    """
+    text, _, _ = merge_fingers.merge(pathlib.Path(netlist).read_text(), keep_multiplied=True)
+    path = pathlib.Path(folder) / "cells_merged.spice"
+    path.write_text(text)
+    return path
 
 
 def core_netlist(corner):
@@ -66,7 +87,7 @@ def deck(corner, title, params, control, extra="", static_code=True):
     lines = [
         title,
         f".include {corner.header}",
-        f".include {corner.netlist}",
+        f".include {corner.merged}",
         f".include {ROOT / 'spice' / 'maid_coil.spice'}",
         f".include {ROOT / 'spice' / 'maid.spice'}",
         f".include {ROOT / 'benches' / 'common' / 'harness.spice'}",

@@ -31,10 +31,13 @@ def logical_lines(text):
     return lines
 
 
-def merge(text):
+def merge(text, keep_multiplied=False):
     out, groups, order = [], {}, []
+    cell = None
     for line in logical_lines(text):
         fields = line.split()
+        if fields and fields[0].lower() in (".subckt", ".ends"):
+            cell = fields[1] if fields[0].lower() == ".subckt" and len(fields) > 1 else None
         if not fields or not fields[0].upper().startswith("X"):
             out.append(line)
             continue
@@ -44,10 +47,14 @@ def merge(text):
             out.append(line)
             continue
         if any(key.lower() in ("m", "mult") for key in params):
+            if keep_multiplied:
+                out.append(line)
+                continue
             raise ValueError(f"device already multiplied: {line}")
         drain, gate, source, body, model = nets
         ends = tuple(sorted((drain, source)))
-        key = (model, ends, gate, body, params.get("w"), params.get("l"))
+        sizes = tuple(sorted((k, v) for k, v in params.items() if k not in GEOMETRY))
+        key = (cell, model, ends, gate, body, sizes)
         if key not in groups:
             groups[key] = {"name": fields[0], "nets": nets, "params": params, "sums": dict.fromkeys(GEOMETRY, 0.0),
                            "count": 0}
