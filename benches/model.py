@@ -42,6 +42,7 @@ RESIDUAL_LIMIT = 0.003
 CAL_ERROR = 0.012
 CHANNEL_OFFSET = 0.005
 EDGE_STEP = 0.01
+INSIDE_STOP = 44e-9
 
 # Half the smallest free-running swing of the design (0.20 V peak
 # differential at code 15, ss_hot), and many times a dead tank's noise.
@@ -285,9 +286,13 @@ def main():
         "outside_high": high_edge * (1 + EDGE_STEP),
     }
 
+    # The inside runs stop earlier, which only makes locking harder. The
+    # outside runs keep the full stop, because a shorter run could read a
+    # slow lock as a failure to lock.
     def at_code8(item):
         name, fin = item
-        return name, mb.locked_run(corner, f"code8_{name}", 8, fin, max_step=mb.LOCK_MAX_STEP)
+        stop = INSIDE_STOP if name.startswith("inside") else mb.LOCK_STOP
+        return name, mb.locked_run(corner, f"code8_{name}", 8, fin, stop=stop, max_step=mb.LOCK_MAX_STEP)
 
     results = dict(mb.parallel(at_code8, list(checks.items())))
     for name, result in results.items():
