@@ -9,9 +9,9 @@ import maidbench as mb
 TARGETS = (184, 192, 200)
 OFFSETS = (0.995, 1.0, 1.005)
 
-# The slowest channel run at ss_hot (target 184, offset 1.005) reads 0.041
-# for a window ending at 44 ns, so channel runs stop there.
-STOP = 44e-9
+# The slowest channel run at ss_hot (target 184, offset 1.005) reads 0.091
+# for a window ending at 40 ns, so channel runs stop there.
+STOP = 40e-9
 
 
 def locked(corner, codes, target, offset):
