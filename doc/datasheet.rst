@@ -531,9 +531,10 @@ than (s + q)/2.
 ----------------------
 
 The end of calibration is run on transistors at every corner by the
-handover bench: the divider counts at the code that calibration picks for
-4.8 GHz, then div_en falls and inj_en rises together, each behind a kit
-buffer's output resistance, and the output locks. The free-running
+channels bench, after its own calibration: the divider counts at the code
+that calibration picks for 4.8 GHz, then div_en falls and inj_en rises
+together, each behind a kit buffer's output resistance, and the output
+locks. The free-running
 frequency is also compared at codes 0 and 15 between the calibration
 state and the locked state's bias (div_en low, inj_en high, no input), in
 two 150 ns runs from the same start. The figures below come from the CI

@@ -373,7 +373,7 @@ given below. Figures name their runs; CI means the clean-clone run of
      - Calibration counts a tank whose bank bias differs from the locking
        one (hand estimate 300 to 400 ppm at code 0).
      - low
-     - The handover bench runs the end of calibration on transistors and
+     - The channels bench runs the end of calibration on transistors and
        holds the difference of the free-running frequency between the two
        states to 0.05 % at codes 0 and 15. The tuning sweep runs with the
        divider counting.
