@@ -690,3 +690,302 @@ five runs at five corners) and the stress review at four corners in two
 states put most of it back. A first run before the work, at 131.3
 CPU-minutes, ran beside other simulations on this machine and is not
 used.
+
+10. Levers of the fourth cut
+============================
+
+The fourth cut makes room for the quadrature variant. Each lever was
+measured with signoff sim of the bench it changes, before at commit
+64f6d7a and after at the commit that takes it, on this machine on
+2026-12-24 on the extracted core. CPU is user and system time of signoff
+sim. At most two benches ran at once, and later runs shared the machine
+with other simulations, so a bench's CPU varied by about 10 % between
+runs. Each lever also gives its step counts, which do not vary.
+
+The table below lists the levers taken, with the CPU of the bench they
+change and the time steps of its whole-circuit runs at one corner. Each
+row has every lever above it applied. The channels bench after its
+shorter runs took 233.4 s, beside other simulations, so its row gives
+steps alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - Commit
+     - Bench, corner tt
+     - CPU before (s)
+     - CPU after (s)
+     - Steps before
+     - Steps after
+   * - The handover run and the four state runs move into the channels
+       bench, after its calibration for 4.8 GHz
+     - b13245b
+     - channels and handover
+     - 303.7
+     - 242.9
+     - 244,116
+     - 210,669
+   * - Parallel copies of a device simulated as one instance with M
+     - 38e5cf2
+     - channels
+     - 242.9
+     - 220.6
+     - 210,669
+     - 210,669
+   * - The same, with code-8 runs that must lock stopping at 44 ns
+     - 3cb9f07
+     - model
+     - 340.5
+     - 293.9
+     - 272,916
+     - 268,916
+   * - Channel runs stop at 40 ns
+     - 46acda3
+     - channels
+     -
+     -
+     - 210,669
+     - 204,675
+   * - Output stage ramp at a 40 ps maximum step
+     - 7e4006b
+     - outbuf
+     - 41.6
+     - 30.4
+     - 61,448
+     - 36,177
+
+10.1 Handover in the channels bench
+-----------------------------------
+
+The handover bench ran its own sweep and calibration for 4.8 GHz, the
+same as the channels bench's. The channels bench now runs the handover
+run and the four 150 ns free-running runs at the code that its own
+calibration picks for target 192, ahead of its nine channel runs so that
+its two workers finish together. The rows handover_lock, handover_time
+and cal_state_shift read channels.handover_lock,
+channels.handover_time_ns and channels.cal_state_shift_pct. The
+channels figures keep their names. The bench no longer runs its
+33,447-step sweep and its calibration twice a corner. It picked code 5
+for target 192 as the handover bench did, and every figure of both
+benches came out unchanged at every printed digit (handover_lock 0.0051706,
+handover_time 0.13974 ns, cal_state_shift 0.024829 %, lock_index
+0.011654, duty 49.567 %, power 11.315 mW; channels, tt, commit
+b13245b). With every lever of this cut the bench took 2 minutes 12 s of
+wall time at ss_hot and 2 minutes 13 s at ss_cold, against its 40-minute
+limit, and read the handover figures of the datasheet at both corners
+(channels, ss_hot and ss_cold, commit 7e4006b).
+
+10.2 Parallel copies as one instance
+------------------------------------
+
+The schematic blocks repeat a device where its copies must draw their
+own mismatch, and the kit's inv_4 load holds four fingers a side. The
+command benches (tuning, channels, model, the stress review, and the
+edge and calibration records) now write the corner's netlist through
+layout/merge_fingers.py once, so that copies with the same model, sizes
+and nets in one subcircuit become one instance with M and mult set to
+their count. The script now keys copies by their subcircuit too, and
+passes devices that are already multiplied through for the benches, so
+make core still writes the same extracted core. The whole-circuit deck loses 20 of the injection buffer's 21 tail devices and
+6 of the load's 8, so 159 MOS are evaluated in place of 185. No corner
+run draws mismatch, and plain decks (matching among them) are left as
+they were.
+
+The same decks were run before and after at the same time (tt, commit
+38e5cf2). The 56 ns locked run fit_15_hi95 of the model bench took 9.20 s
+against 10.60 s, in the same 9,363 steps, with the same supply and tail
+currents at six digits and the tank within 0.16 uV. The sweep took
+36.5 s against 39.4 s, with the tank within 8.4 uV, so its 16
+frequencies are unchanged. At ss_hot every channel and handover figure
+matched the benches before the cut within 1e-3 of its value (lock_index
+0.047302 against 0.047301, cal_state_shift 0.0061573 % against
+0.0061570 %; channels and handover, ss_hot, commits 64f6d7a and
+38e5cf2). The stress review at ff_cold read stress_v 1.98 V and
+junction_v 2.328 V, as before (stress, ff_cold, commits 64f6d7a and
+7e4006b).
+
+10.3 Shorter runs
+-----------------
+
+The model bench's two code-8 runs inside the model's edges stop at
+44 ns, where they read at most 0.074 at ss_hot. A shorter run gives the
+lock less time, so it can only make code8_inside harder to meet. The two
+runs outside keep 56 ns, because a shorter run could read a slow lock as
+a failure to lock. The fitting runs and their law are untouched. The
+table below gives the model bench before and after, with the merge of
+section 10.2 (model, tt and ss_hot, commit 3cb9f07).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - ss_hot before
+     - ss_hot after
+   * - CPU (s)
+     - 340.5
+     - 293.9
+     - 270.3
+     - 254.8
+   * - Steps of all runs
+     - 272,916
+     - 268,916
+     - 244,827
+     - 240,827
+   * - code8_inside
+     - 0.0129
+     - 0.0266
+     - 0.0261
+     - 0.0737
+   * - code8_outside
+     - 27.739
+     - 27.738
+     - 11.642
+     - 11.642
+   * - Model edges at code 8 (GHz)
+     - 4.31691, 4.82411
+     - 4.31691, 4.82411
+     - 4.21221, 4.51095
+     - 4.21221, 4.51095
+
+The fitted law moved by at most 1e-4 of each parameter's value.
+
+The channel runs stop at 40 ns. The table below gives the lock index of
+the nine runs for windows ending at 40 and 44 ns, from the same
+waveforms (channels, tt and ss_hot, commit 38e5cf2). The bench's own
+runs at 40 ns gave the same figures (channels, tt at commit 46acda3 and
+ss_hot at commit 7e4006b).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 44 ns
+     - 40 ns
+   * - Worst lock index, tt
+     - 0.0116
+     - 0.0166
+   * - Worst lock index, ss_hot (184, offset 1.005)
+     - 0.047
+     - 0.091
+   * - Duty cycle at 4.8 GHz, tt (%)
+     - 49.567
+     - 49.567
+   * - Duty cycle at 4.8 GHz, ss_hot (%)
+     - 48.96
+     - 48.94
+   * - Power at 4.8 GHz, tt (mW)
+     - 11.315
+     - 11.304
+
+The output stage's supply ramp runs at 40 ps, ten steps a period of its
+2.4 GHz drive, in 36,177 steps in place of 61,448. The settled tail bias
+moved from 0.852959 to 0.852901 V at tt and from 0.790469 to 0.790359 V
+at ss_cold, outbuf_start stayed at 0 ns and outbuf_loop, an AC figure,
+at 91.765 and 86.253 degrees (outbuf, tt and ss_cold, commit 7e4006b).
+At ss_cold the bench took 24.4 s against 42.5 s.
+
+10.4 Levers not taken
+---------------------
+
+The levers below were measured and not taken (2026-12-24, extracted
+core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - Figure
+     - Run
+   * - The model's 0.45-share fitting runs stop at 44 ns
+     - their phases move by at most 0.012 rad, but the fitted law at
+       ss_hot moves (code 0 K from 0.015 to 0.156, phi0 from 1.61 to
+       2.40), and the model's code-8 edges move from 4.21221 and
+       4.51095 GHz to 4.21681 and 4.50441 GHz (+0.11 % and -0.15 %)
+     - model, ss_hot, commit 38e5cf2 with the change, and from the
+       56 ns waveforms at tt
+   * - Fewer fitting runs (no 0.45-share runs, or no refining run where
+       it falls within 0.1 % of detuning of the 0.9-share run)
+     - the fit needs six locked points a code, and at ss_hot both codes
+       have exactly six, so either change stops the bench
+     - model, ss_hot, commit 64f6d7a
+   * - The model's code-8 runs outside its edges stop at 44 ns
+     - a shorter run can read a slow lock as a failure to lock, which
+       weakens code8_outside
+     - not run
+   * - Start-up runs stop at 60 ns, frequency from 35 ns
+     - the free-running frequency moves by at most 0.006 % (ss_hot), but
+       a start-up at the 50 ns limit would leave 5 ns of div16 edges
+       in place of 15 ns
+     - startup, tt, ss_hot and ff_cold
+   * - abstol 1e-10 and vntol 1e-5 in the locked runs
+     - 10.10 s against 10.07 s, 2.7 % fewer Newton iterations
+     - locked run fit_15_hi95, tt
+   * - reltol 2e-3 in the locked runs
+     - 9.99 s against 10.07 s
+     - locked run fit_15_hi95, tt
+   * - Device bypass (option bypass=1)
+     - 9.71 s against 10.07 s, and the supply current moves by 0.7 %
+     - locked run fit_15_hi95, tt
+
+Two more levers would cut the plain decks and the model bench, and both
+are left to the design. The injection buffer's 21 tail devices written
+as one instance in its schematic would speed every deck, but it would
+change the draws of the matching bench's 20 mismatch samples. The model's
+phase law, fitted to six points a code at ss_hot, moves its code-8 edges
+by over 0.1 % when two of its six points move by 0.012 rad, so no fitting run
+can be shortened or dropped until the fit is better conditioned.
+
+10.5 Projected CI time
+----------------------
+
+The projection takes each bench's share of CI before the cut, from the
+wall time of its ngspice runs in the last CI run (about 110
+CPU-minutes, as in section 9) times 0.78 for CPU under full load, and
+cuts it by the share that the levers took at tt. The tuning bench read
+the same figures in 39.6 s against 42.8 s, and the stress review the
+same stress_v and junction_v in 50.4 s against 57.6 s (tuning at tt and
+stress at ff_cold, commits 64f6d7a and 7e4006b, the stress runs beside
+other simulations).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Share before (CPU-min)
+     - Cut at tt
+     - Projected saving (CPU-min)
+   * - channels and handover
+     - 32.0
+     - 20.0 %, then 9.2 % and 2.8 %
+     - 9.4
+   * - model
+     - 45.2
+     - 13.6 %
+     - 6.1
+   * - outbuf
+     - 4.4
+     - 27 %
+     - 1.2
+   * - tuning, and its planted fault at five corners
+     - 8.1
+     - 7.3 %
+     - 0.6
+   * - stress review
+     - 3.2
+     - 12 %
+     - 0.4
+   * - Total
+     -
+     -
+     - 17.7
+
+CI should fall from about 110 to about 92 CPU-minutes, about 20
+CPU-minutes short of the 72 that the quadrature variant needs. What is
+left is mostly the model bench's fitting runs, which wait on a better
+conditioned fit (section 10.4), the four 150 ns free-running runs of the
+channels bench (100,092 of its 204,675 steps at tt), which wait on the
+inner rails' redesign, and the sweep that the tuning, channels and model
+benches each run at every corner.
