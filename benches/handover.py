@@ -7,7 +7,7 @@ TARGET = 192
 T_HAND = 20e-9
 HAND_STOP = T_HAND + 45e-9
 STATE_CODES = (0, 15)
-STATE_STOP = 150e-9
+STATE_STOP = 80e-9
 WINDOW = 10e-9
 
 
@@ -53,7 +53,9 @@ def free_running(corner, code, state):
     Both states start alike from the kick and run equally long, so the
     slow settling that they share (the bank's switch nodes follow the inner
     rail through their res_high_po dividers, near 60 ns at bit 3) falls
-    out of their difference. The locked state's bias is div_en low and
+    out of their difference. The rail selector holds the same rails in
+    both states, so 80 ns gives the difference of 150 ns within 0.002
+    points at tt. The locked state's bias is div_en low and
     inj_en high with no VCO signal. The bias is common to both runs, so
     they take the locked runs' 6 ps step.
     """

@@ -989,3 +989,42 @@ conditioned fit (section 10.4), the four 150 ns free-running runs of the
 channels bench (100,092 of its 204,675 steps at tt), which wait on the
 inner rails' redesign, and the sweep that the tuning, channels and model
 benches each run at every corner.
+
+10.6 Shorter state runs with the latched rails
+----------------------------------------------
+
+The rail selector (spice/maid_railsel.spice) keeps the inner rails in one
+state from the start of calibration through lock, so the calibration
+state and the locked state's bias no longer differ by the rails' 60 to
+80 mV, and their free-running runs need not wait for the bank's switch
+nodes to settle to two different rails. The four state runs were cut from
+150 to 80 ns (handover, tt, 2026-12-24, schematic blocks and extracted
+core, commit d39f5af with the handover bench as it stood before the
+merge into the channels bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 150 ns
+     - 80 ns
+   * - Free-running, calibration state, code 0 (GHz)
+     - 2.6593
+     - 2.6593
+   * - Free-running, locked state's bias, code 15 (GHz)
+     - 2.1191
+     - 2.1190
+   * - cal_state_shift (%)
+     - 0.01472
+     - 0.01286
+   * - Largest drift between the two last windows (ppm)
+     - 12.5
+     - 41.3
+   * - handover_lock
+     - 0.0054307
+     - 0.0054307
+
+The frequencies move by at most 0.005 % and the shift by 0.002 points,
+against its limit of 0.05 %. The state runs were 100,092 of the channels
+bench's 204,675 steps at tt, so the cut takes out about 47,000 steps a
+corner.
