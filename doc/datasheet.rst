@@ -31,7 +31,7 @@ The blocks and their signals are shown below.
                                              | tp/tn (AC-coupled)
                                              v
                                        maid_outbuf --> out (CMOS, f/2)
-                                       (inner rails vdd_l, vss_l) <-- maid_supmon <-- vbn, div_en
+                                       (inner rails vdd_l, vss_l) <-- maid_railsel <-- en, div_en, inj_en
                                              | clk
                                              v
                         div_en --> maid_tspc16 --> div16 --> maid_cal (RTL) <-- ref_clk, target[7:0], start, en
@@ -45,12 +45,20 @@ that their own current holds 60 to 80 mV inside the supply, so that no
 device sees more than 1.98 V at the top of the supply range, where every
 rail-to-rail edge overshoots its rail. The divider, the injection
 buffer's enable gates, the bank's divider feeds and maid_ctlbuf, which
-buffers the core's enable and code lines, share them. A supply monitor,
-maid_supmon, shorts the rails to the supply below a knee of 1.58 V at tt
-(1.74 to 1.88 V at the slow corners, 1.33 to 1.44 V at the fast ones;
-make knee, schematic) and while div_en is high, so that the output stage
-keeps its margin at 1.62 V and the divider always counts with the whole
-supply.
+buffers the core's enable and code lines, share them. A rail selector,
+maid_railsel, shorts the rails to the supply below a threshold and
+engages them above it. The threshold is a bandgap sum of a substrate PNP
+pair scaled by resistor ratios, so it follows neither the process nor the
+resistor corner: it rises through 1.754 to 1.782 V and falls through 1.739
+to 1.768 V over the sign-off corners and crossings, with 15 mV of
+hysteresis and 6.5 to 8.3 mV one sigma of mismatch (make threshold and
+30 mismatch samples at tt and at the two extreme crossings, schematic,
+commit bc872e8). The
+decision is latched while the IP is idle (en low, or div_en and inj_en
+both low) and held from the start of calibration to the next idle state,
+so the rails never change while the divider counts or the output is
+locked. At 1.98 V they are engaged in every state, and at 1.62 V shorted,
+where the output stage and the divider need the whole supply.
 
 2. Pins
 =======

@@ -18,7 +18,7 @@ tail device, so the voltage and current injections add.
                                           | tp/tn (AC-coupled)
                                           v
                                     maid_outbuf --> out (CMOS, f/2)
-                                    (inner rails vdd_l, vss_l) <-- maid_supmon <-- vbn, div_en
+                                    (inner rails vdd_l, vss_l) <-- maid_railsel <-- en, div_en, inj_en
                                           | clk
                                           v
                      div_en --> maid_tspc16 --> div16 --> maid_cal (RTL) <-- ref_clk, target[7:0], start, en
