@@ -260,3 +260,38 @@ far-detuned runs on engaged rails at ss_cold, was not run there. At
 50 mV, less than its mismatch (DR-21), which was not run. The injection
 buffer misses the architecture's drive budgets at the hot crossing, as
 at the other hot crossings (signoff/pending).
+
+5. Rail selector
+================
+
+The supply monitor was replaced by the rail selector (maid_railsel),
+whose shortest bench finds its rising and falling thresholds at DC. It was
+run at the five sign-off corners and at every crossing above (make
+threshold, 2026-12-24, schematic, commit bc872e8), and with 30 mismatch
+samples at tt and at the two crossings that hold the lowest and the
+highest thresholds (same commit). The table below gives the thresholds in
+volts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rising
+     - Falling
+   * - tt
+     - 1.7675
+     - 1.7521
+   * - lowest, ff_high_passives_hot (and _high_supply)
+     - 1.7544
+     - 1.7395
+   * - highest, ss_low_passives_hot
+     - 1.7824
+     - 1.7683
+
+Over mismatch one sigma is 6.5 mV at tt and 8.2 mV at both hot crossings,
+so the falling threshold's lowest mean less three sigma is about 1.715 V
+and the rising threshold's highest mean plus three sigma about 1.807 V,
+both inside 1.70 to 1.90 V. Every crossing at 1.62 V therefore runs on
+shorted rails and every one at 1.98 V on engaged rails, in the
+calibration state and locked alike; ss_low_passives_cold_low_supply no
+longer runs on engaged rails at 1.62 V.
