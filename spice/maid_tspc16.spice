@@ -24,15 +24,25 @@ XPg2  clock_gated  div_en       vdd         vdd  sky130_fd_pr__pfet_01v8 w=3    
 * ----------------------------------------------------------------------------
 * Stage 1, clocked at the input rate
 * ----------------------------------------------------------------------------
+* In each output stack the clocked device sits next to vss, so its gate's
+* edges couple into the stack's middle node z instead of into q. With the
+* clocked device next to q, the divider counting at code 0 on the inner
+* rails at ff_cold pushed q1 0.2 V past vdd_l and put 2.02 V across XM32.
+* Every a and y node carries 2 fF of gate, because the edges pulled them
+* as far as 0.25 V below vss_l, and every x node 2 fF, because charge was
+* pumped 0.2 V above vdd_l there.
 XM11  x1           q1           vdd         vdd  sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ charges a1 within half a 3 GHz cycle
 XM12  a1           clock_gated  x1          vdd  sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ as XM11
+XKx1  vdd          x1           vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.5  ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 fF on x1, limits the charge pumped above vdd
 XM13  a1           q1           vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ single device, half the series pair
+XKa1  vss          a1           vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5  ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 fF on a1, holds it near vss when q1 falls
 XM14  b1           clock_gated  vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.8  l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ precharges b1 within the low phase
 XM15  b1           a1           y1          vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ discharges b1 within the high phase
 XM16  y1           clock_gated  vss         vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ as XM15
+XKy1  vss          y1           vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5  ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 fF on y1, holds it near vss when the clock falls
 XM17  q1           b1           vdd         vdd  sky130_fd_pr__pfet_01v8 w=1.2  l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ drives stage 2's four clock gates
-XM18  q1           clock_gated  z1          vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ stacked pull-down, as XM17
-XM19  z1           b1           vss         vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ as XM18
+XM18  z1           clock_gated  vss         vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ clocked device next to vss, clock edges kept off q
+XM19  q1           b1           z1          vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ as XM18
 XM1p  b1           park         vss         vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ park pull-down, minimum to load b least
 XP1p  x1           div_en       vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ parks x1 at vdd, minimum to load x least
 
@@ -41,13 +51,16 @@ XP1p  x1           div_en       vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 
 * ----------------------------------------------------------------------------
 XM21  x2           q2           vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.8  l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ half rate, smaller than stage 1
 XM22  a2           q1           x2          vdd  sky130_fd_pr__pfet_01v8 w=0.8  l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ as XM21
+XKx2  vdd          x2           vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.5  ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 fF on x2, limits the charge pumped above vdd
 XM23  a2           q2           vss         vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width
+XKa2  vss          a2           vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5  ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 fF on a2, holds it near vss when q2 falls
 XM24  b2           q1           vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ precharge at half rate
 XM25  b2           a2           y2          vss  sky130_fd_pr__nfet_01v8 w=0.8  l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ stacked evaluate at half rate
 XM26  y2           q1           vss         vss  sky130_fd_pr__nfet_01v8 w=0.8  l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ as XM25
+XKy2  vss          y2           vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5  ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 fF on y2, holds it near vss when the clock falls
 XM27  q2           b2           vdd         vdd  sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ drives stage 3's four clock gates
-XM28  q2           q1           z2          vss  sky130_fd_pr__nfet_01v8 w=0.8  l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ stacked pull-down, as XM27
-XM29  z2           b2           vss         vss  sky130_fd_pr__nfet_01v8 w=0.8  l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ as XM28
+XM28  z2           q1           vss         vss  sky130_fd_pr__nfet_01v8 w=0.8  l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ clocked device next to vss, clock edges kept off q
+XM29  q2           b2           z2          vss  sky130_fd_pr__nfet_01v8 w=0.8  l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ as XM28
 XM2p  b2           park         vss         vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ park pull-down, minimum to load b least
 XP2p  x2           div_en       vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ parks x2 at vdd, minimum to load x least
 
@@ -56,13 +69,16 @@ XP2p  x2           div_en       vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 
 * ----------------------------------------------------------------------------
 XM31  x3           q3           vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ quarter rate
 XM32  a3           q2           x3          vdd  sky130_fd_pr__pfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as XM31
+XKx3  vdd          x3           vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.5  ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 fF on x3, limits the charge pumped above vdd
 XM33  a3           q3           vss         vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width
+XKa3  vss          a3           vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5  ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 fF on a3, holds it near vss when q3 falls
 XM34  b3           q2           vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width
 XM35  b3           a3           y3          vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ stacked evaluate at quarter rate
 XM36  y3           q2           vss         vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as XM35
+XKy3  vss          y3           vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5  ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 fF on y3, holds it near vss when the clock falls
 XM37  q3           b3           vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.8  l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ drives stage 4's four clock gates
-XM38  q3           q2           z3          vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ stacked pull-down, as XM37
-XM39  z3           b3           vss         vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as XM38
+XM38  z3           q2           vss         vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ clocked device next to vss, clock edges kept off q
+XM39  q3           b3           z3          vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as XM38
 XM3p  b3           park         vss         vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ park pull-down, minimum to load b least
 XP3p  x3           div_en       vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ parks x3 at vdd, minimum to load x least
 
@@ -71,13 +87,16 @@ XP3p  x3           div_en       vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 
 * ----------------------------------------------------------------------------
 XM41  x4           q4           vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ eighth rate, as stage 3
 XM42  a4           q3           x4          vdd  sky130_fd_pr__pfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as XM41
+XKx4  vdd          x4           vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.5  ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 fF on x4, limits the charge pumped above vdd
 XM43  a4           q4           vss         vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width
+XKa4  vss          a4           vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5  ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 fF on a4, holds it near vss when q4 falls
 XM44  b4           q3           vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width
 XM45  b4           a4           y4          vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ stacked evaluate, as stage 3
 XM46  y4           q3           vss         vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as XM45
+XKy4  vss          y4           vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5  ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 fF on y4, holds it near vss when the clock falls
 XM47  q4           b4           vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.8  l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ drives the output inverter
-XM48  q4           q3           z4          vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ stacked pull-down, as XM47
-XM49  z4           b4           vss         vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as XM48
+XM48  z4           q3           vss         vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ clocked device next to vss, clock edges kept off q
+XM49  q4           b4           z4          vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as XM48
 XM4p  b4           park         vss         vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ park pull-down, minimum to load b least
 XP4p  x4           div_en       vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ parks x4 at vdd, minimum to load x least
 
