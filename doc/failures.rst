@@ -662,3 +662,21 @@ cuts failed in five ways.
   the next, so the downward sweep reported the rising threshold again. The
   bench now holds byp_n in each state with a source and sweeps once for
   each.
+
+3.18 Divider stress while counting on engaged rails
+---------------------------------------------------
+
+With the rail selector the inner rails stay engaged while the divider
+counts at 1.98 V. With the signed-off divider the clock edges then coupled
+into its dynamic nodes: with each output stack's clocked nfet next to q,
+q1 overshot vdd_l by 0.2 V, the a and y nodes were pulled up to 0.25 V
+below vss_l, and charge pumped the x nodes 0.2 V above vdd_l, which put
+2.023 V across XM32 at ff_cold and 1.994 V at ff_hot (stress_cal,
+schematic, 2026-12-24, with the rails engaged while counting). Each
+output stack's clocked device now sits next to vss, and every a, x and y
+node carries 2 fF of MOS gate. The counting divider then peaks at 1.947 V
+at ff_cold, and its highest clock at 1.62 V and ss_cold falls from 4.3 to
+3.5 GHz (the divider alone behind an inverter of the clock branch's size,
+scratch deck, not committed), 35 % above code 0's 2.59 GHz. Start-up at
+ss_cold and ss_hot, and duty, power and lock at tt, moved by little
+(startup and channels, same date, commit b2861ed).
