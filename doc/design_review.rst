@@ -347,19 +347,24 @@ given below. Figures name their runs; CI means the clean-clone run of
        hysteresis (1.74 V at ss_cold, 1.88 V at ss_hot), so supply ripple
        near the knee switches the rails by 60 to 80 mV.
      - high
-     - Not fixed. Rails engaged in every state were built and lost the
-       model bench's far-detuned runs at ss_cold (doc/failures.rst 3.15).
-       The latched comparator that the plan allows in their place needs a
-       reference that does not follow the resistor corner.
-     - signoff/pending (rails_engaged_every_state).
+     - The monitor is replaced by the rail selector (maid_railsel), a
+       comparator on a bandgap sum of a substrate PNP pair with 15 mV of
+       hysteresis, latched while the IP is idle and held through
+       calibration and lock (doc/failures.rst 3.17). Rails engaged in every
+       state were tried first and lost the model bench's far-detuned runs
+       at ss_cold (doc/failures.rst 3.15).
+     - rails_held (ripple across both thresholds while inj_en is high),
+       railsel_rise, railsel_fall and their mismatch rows in
+       signoff/maid.toml (CI).
    * - DR-21
      - The knee reaches 1.93 V with fast devices, high passives and
        125 C, so near 1.98 V a part whose knee lies above its supply keeps
        its rails shorted.
      - high
-     - The stress review now runs at the four fast 1.98 V combinations.
-       At the nominal knee every one is met; the knee's mismatch is not
-       run.
+     - The stress review runs at the four fast 1.98 V combinations. The
+       selector's rising threshold stays below 1.81 V three sigma about
+       the mean at every corner and crossing (doc/crossings.rst section 5),
+       so the rails are engaged at 1.98 V.
      - terminal_stress in signoff/maid_stress.toml (CI).
    * - DR-22
      - Engaged rails at 1.62 V with slow devices and low passives were
@@ -367,7 +372,9 @@ given below. Figures name their runs; CI means the clean-clone run of
      - medium
      - The crossing ss_low_passives_cold_low_supply is added to make
        crossings; its start-up, lock range and block benches are recorded
-       in doc/crossings.rst.
+       in doc/crossings.rst. The selector's falling threshold stays above
+       1.71 V three sigma about the mean, so the rails are shorted at
+       1.62 V at every slow corner and crossing.
      - make crossings.
    * - DR-23
      - Calibration counts a tank whose bank bias differs from the locking
@@ -383,12 +390,11 @@ given below. Figures name their runs; CI means the clean-clone run of
      - Rails set by div_en trade a stopped divider at ss_cold for more
        than 1.98 V during every calibration.
      - high
-     - Not fixed, since the monitor still shorts the rails while div_en is
-       high. The calibration state is now judged (2.20 to 2.23 V on the
-       divider, CI). With rails engaged the divider met it after its
-       clocked pull-downs moved next to vss (doc/failures.rst 3.15).
-     - terminal_stress_cal in signoff/maid_stress.toml, in
-       signoff/pending.
+     - The rails no longer follow div_en. At 1.98 V they stay engaged
+       while the divider counts, and the divider's clocked devices moved
+       next to vss with 2 fF on its inner nodes, so it peaks at 1.947 V
+       there (doc/failures.rst 3.18).
+     - terminal_stress_cal in signoff/maid_stress.toml (CI).
    * - DR-25
      - The coupled pair's tuning range fails at ss_hot if its sequence
        lies below resonance.
