@@ -1028,3 +1028,41 @@ The frequencies move by at most 0.005 % and the shift by 0.002 points,
 against its limit of 0.05 %. The state runs were 100,092 of the channels
 bench's 204,675 steps at tt, so the cut takes out about 47,000 steps a
 corner.
+
+11. CI after the fourth cut and the rail selector
+=================================================
+
+CI was run on a clean clone on this machine, with nothing else running, at
+commit 99bf979 (2026-12-24), which holds the levers of section 10, the
+80 ns state runs, the rail selector with its seven new rows (thresholds at
+five corners and over 30 mismatch samples, and the ripple bench) and the
+divider's twelve added capacitors. The table below sets it beside the run
+before the third cut.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Commit
+     - Wall time (s)
+     - CPU time (CPU-minutes)
+   * - Before the third cut
+     - 2360e21
+     - 1,075
+     - 112.6
+   * - After the third cut
+     - d4ee41a
+     - 1,027
+     - 108.4
+   * - After the fourth cut
+     - 99bf979
+     - 1,008
+     - 106.7
+
+CI is 5.9 CPU-minutes below the run before the third cut, not the 40 that
+were set for the quadrature variant. The projection of section 10.5
+(about 92 CPU-minutes) was not reached: the levers were measured at tt on
+a quieter netlist, and the new rows, the rail selector's 24 PNP units and
+the divider's added devices cost part of what they saved. At 106.7
+CPU-minutes the 60 that the variant is expected to need still fit the
+budget of 180, but not with the margin that was asked.
