@@ -155,7 +155,7 @@ The table below gives every row with its worst figure over the corners,
 from the three sign-off runs that CI made at commit d4ee41a on 2026-12-24
 (signoff 1.6c). Transistor rows simulate the drawn core's extraction
 (maid_core, merged fingers) with the injection buffer, output stage,
-divider, control-line buffers and supply monitor on their schematics; the
+divider, control-line buffers and rail selector on their schematics; the
 terminal stress rows run on the schematic throughout, at the four fast
 1.98 V corners. Calibration rows run the RTL on the model with each
 corner's free-running table from the extracted core's sweep. Stretch rows
@@ -326,8 +326,9 @@ steps moves the frequency most where the tank capacitance is least.
 Locked, the worst terminal difference, 1.98 V, is on the gates of the
 core's two always-on enable replicas, tied to vdd; every other device
 stays at or below 1.972 V (output stage). With the divider counting at
-code 0 the supply monitor shorts the inner rails and the divider reaches
-2.20 to 2.23 V, which stands open (section 8). The worst junction reverse
+code 0 on engaged rails the worst device is again the replica at 1.98 V,
+and the divider reaches at most 1.947 V (stress_cal, CI at commit 99bf979,
+schematic). The worst junction reverse
 bias is 2.328 V, on the tank nodes, against the breakdown parameter bvs of
 11.7 V in the kit's nfet_01v8 model card (same runs).
 
@@ -730,14 +731,7 @@ two stretch rows are missed: the largest step between adjacent codes is
 2.62 % at ss_hot against 1.5 %, and lock 5 % either side of code 8 fails
 at tt (index 28.96), CI run at commit d4ee41a.
 
-One row of the project's own is missed. With the divider counting at
-code 0 and injection off, the supply monitor shorts the inner rails, so
-the divider runs on the whole supply and reaches 2.20 to 2.23 V at the
-four fast 1.98 V corners (terminal_stress_cal, same run). The rails
-engaged in every state met that row and lost the model bench's
-far-detuned runs at ss_cold, in three attempts (doc/failures.rst, 3.15).
-The supply monitor therefore stays, with its knee inside the operating
-range, until a latched comparator with hysteresis and a reference that
-does not follow the resistor corner replaces it. Both stand in
-signoff/pending. The kit states no maximum junction voltage for its 1.8 V
+Every row of the project's own is met (CI at commit 99bf979), the
+calibration-state stress among them since the rail selector replaced the
+supply monitor. The kit states no maximum junction voltage for its 1.8 V
 devices.

@@ -34,7 +34,7 @@ CI made on 2026-12-24 at commit d4ee41a (signoff 1.6c):
 for the terminal stress at the four fast 1.98 V corners. The last column
 says where each figure comes from. Transistor rows simulate the drawn
 core's extraction with the injection buffer, output stage, divider,
-control-line buffers and supply monitor on their schematics; signoff
+control-line buffers and rail selector on their schematics; signoff
 labels such a run "on the schematic" because those blocks have no layout.
 The stress rows run on the schematic throughout, because they name every
 device and inner net. The calibration rows run the RTL on the model with
@@ -71,19 +71,17 @@ rows marked stretch gate nothing.
 | Free-running frequency in the calibration state against the locked state's bias, codes 0 and 15 (transistors) | at most 0.05 | 0.024829 | % | tt | met | extracted core |
 | At code 8, locked 2.5% either side of the centre input frequency, drawn core extracted | at most 1 | 0.084641 |  | ss_hot | met | extracted core |
 | Worst gate-source, gate-drain or drain-source voltage of any MOS, locked at 4.8 GHz (transistors, schematic) | at most 1.98 | 1.98 | V | ff_cold | met | schematic (whole circuit) |
-| Worst gate-source, gate-drain or drain-source voltage of any MOS, divider counting at code 0, injection off (transistors, schematic) | at most 1.98 | 2.2306 | V | ff_high_passives_cold | missed on the schematic | schematic (whole circuit) |
+| Worst gate-source, gate-drain or drain-source voltage of any MOS, divider counting at code 0, injection off (transistors, schematic) | at most 1.98 | 1.98 | V | ff_cold (core's enable replica; divider 1.947 V) | met on the schematic | schematic (whole circuit), CI at commit 99bf979 |
 
-Every binding row of the specification is met at the five corners. One
-row of the project's own is missed and stands in `signoff/pending`: with
-the divider counting, the supply monitor shorts the inner rails, and the
-divider reaches 2.23 V at the fast corners. Keeping the rails engaged in
-every state met that row but lost the model bench's far-detuned runs at
-ss_cold, so the monitor stays until a latched comparator with a reference
-that does not follow the resistor corner replaces it (doc/failures.rst,
-3.15). Locked, no MOS sees more than 1.98 V: the worst, 1.98 V, is on the
-gates of the core's two always-on enable replicas, tied to vdd, and every
-other device stays at or below 1.972 V. doc/datasheet.rst gives the
-electrical characteristics, the curves and the records behind them.
+Every binding row of the specification is met at the five corners, and
+every row of the project's own, the calibration-state stress among them
+(CI at commit 99bf979: 1.98 V, the core's enable replica, with the
+counting divider at most 1.947 V at ff_cold). A rail selector
+(maid_railsel) latches the inner rails' state while the IP is idle, from
+a comparator whose thresholds lie at 1.745 to 1.776 V over the corners
+(same run), so the rails stay engaged at 1.98 V and shorted at 1.62 V in
+every state (doc/failures.rst, 3.17 and 3.18). Rows above that name
+commit d4ee41a were not rerun at 99bf979 except where said.
 
 The drawn core measures 126,009 um2 and passes DRC in KLayout and Magic
 and LVS against `spice/maid_core.spice` (same run). The plot below was
@@ -100,8 +98,8 @@ cut for power, and the datasheet holds the rest.
 
 ![Locked at 4.8 GHz](doc/locked_4g8.png)
 
-CI took 1,027 s of wall time and 108.4 CPU-minutes on 8 cores in its run
-of 2026-12-24 at commit d4ee41a, against 1,075 s and 112.6 CPU-minutes
+CI took 1,008 s of wall time and 106.7 CPU-minutes on 8 cores in its run
+of 2026-12-24 at commit 99bf979, against 1,075 s and 112.6 CPU-minutes
 at commit 2360e21 on the same machine, as printed by `.ci/run`.
 doc/ci_time.rst gives the cost of each bench and the levers that brought
 it there.
@@ -139,7 +137,7 @@ lock-range benches of `make crossings` run on the drawn core's extraction.
 |---|---|
 | `make crossings` | each block's shortest bench at the five crossings of the specified ranges (doc/crossings.rst) |
 | `make loopgain` | loop gain of the core at code 15 at every corner and crossing |
-| `make knee` | the supply at which the supply monitor engages the inner rails, at every corner and crossing |
+| `make threshold` | the rail selector's rising and falling thresholds, at every corner and crossing |
 | `make dr1 CORNER=ss_cold` | lock edges at code 8 with each injection removed (doc/records) |
 | `make layout-plot` | `doc/maid_core_layout.png` from the built GDS |
 
