@@ -43,7 +43,10 @@ Iprobe tp    tn  dc 0 ac 1
 .control
 set num_threads=1
 
-* Pair transconductance at the balanced operating point
+* Pair transconductance at the balanced operating point. The probe names
+* the schematic's pair device, so the deck runs only from
+* benches/blocks/blocks_schematic.toml, which gives maid_core no layout; an
+* extracted core is flat and renumbered and has no such device.
 op
 let itail_ma = -1e3*i(vct)
 echo "tail_ma = $&itail_ma"
