@@ -61,10 +61,11 @@ def merged_netlist(netlist, folder):
 
     The schematic blocks repeat devices rather than multiply them, so that
     each copy draws its own mismatch (the injection buffer's 21 tail
-    devices, the four fingers of each side of the inv_4 load). No corner
-    run draws mismatch, and one instance with M and the kit's mult set to
-    the count gives the same currents, charges and scaled mismatch at
-    fewer device evaluations.
+    devices, the four fingers of each side of the inv_4 load). The command
+    benches run no mismatch samples, and one instance with M and the kit's
+    mult set to the count gave the same waveforms within 0.16 uV in a
+    locked run at tt (doc/ci_time.rst section 10.2) at fewer device
+    evaluations.
     """
     text, _, _ = merge_fingers.merge(pathlib.Path(netlist).read_text(), keep_multiplied=True)
     path = pathlib.Path(folder) / "cells_merged.spice"

@@ -59,7 +59,7 @@ XQ2x  vss    vss    e2     sky130_fd_pr__pnp_05v5_W0p68L0p68                    
 * one sigma of threshold at tt with the units' mismatch. Standard-threshold
 * devices match better than low-threshold ones, and the pair still leaves
 * its tail 0.20 V at ss_cold, where Veb is 0.9 V, and 0.11 V at 125 C.
-XRbi  vdd    nb     vss    sky130_fd_pr__res_high_po w=0.35 l=162                                                                   $ 150 kohm, about 8 uA
+XRbi  vdd    nb     vss    sky130_fd_pr__res_high_po w=0.35 l=162                                                                   $ 150 kohm, about 6 uA at tt
 XMb   nb     nb     vss    vss sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58                           $ long, so the mirror holds at low headroom
 XMt   tail   nb     vss    vss sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58                           $ as XMb
 XM1   o1     n2     tail   vss sky130_fd_pr__nfet_01v8 w=40   l=10   ad=11.6  as=11.6  pd=80.6  ps=80.6                           $ matched pair
@@ -84,7 +84,7 @@ XA1p  up     en_i   vdd_l  vdd_l sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 
 XA2p  up     div_en ap     vdd_l sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42                          $ as XA1n
 XA3p  ap     inj_en vdd_l  vdd_l sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42                          $ as XA1n
 XRu   up     idle   vss    sky130_fd_pr__res_high_po w=0.35 l=216                                                                   $ 200 kohm, 8 ns with XCi
-XCi   vss    idle   vss    vss sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58                           $ 40 fF of gate
+XCi   vss    idle   vss    vss sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58                           $ about 35 fF of gate
 XIhn  hold   idle   vss_l  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42                           $ minimum, static
 XIhp  hold   idle   vdd_l  vdd_l sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26                          $ twice the n width
 XIsn  sample hold   vss_l  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42                           $ as XIhn
