@@ -21,14 +21,6 @@
 .subckt maid_bank tp tn b0 b1 b2 b3 vdd vdd_l vss
 
 * ----------------------------------------------------------------------------
-* Fixed tank capacitance
-* ----------------------------------------------------------------------------
-* Split in two with opposite plates, so the bottom plate's capacitance to
-* the substrate loads tp and tn alike.
-XCfixp tp   tn   sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8  $ half of the fixed capacitance, code 0 near 2.67 GHz on the extracted core
-XCfixn tn   tp   sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8  $ matches XCfixp
-
-* ----------------------------------------------------------------------------
 * Bit 0, weight 1
 * ----------------------------------------------------------------------------
 XC0p   tp   a0   sky130_fd_pr__cap_mim_m3_1 w=9.62 l=9.62  $ 1 x LSB step at tt

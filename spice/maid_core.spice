@@ -11,4 +11,9 @@
 .subckt maid_core tp tn vinj iinj iref vbn en b0 b1 b2 b3 vdd vdd_l vss
 xlc    tp tn vinj iinj iref vbn en vdd vss  maid_lc
 xbank  tp tn b0 b1 b2 b3 vdd vdd_l vss      maid_bank
+
+* Fixed tank capacitance, split in two with opposite plates so that the
+* bottom plate's capacitance to the substrate loads tp and tn alike
+XCfixp tp   tn   sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8  $ half of the fixed capacitance, code 0 near 2.67 GHz on the extracted core
+XCfixn tn   tp   sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8  $ matches XCfixp
 .ends maid_core
