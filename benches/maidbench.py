@@ -83,15 +83,18 @@ def core_netlist(corner):
 # Decks
 # ----------------------------------------------------------------------------
 
-def deck(corner, title, params, control, extra="", static_code=True):
+TOPS = {"maid": "harness.spice", "maid_quad": "harness_quad.spice"}
+
+
+def deck(corner, title, params, control, extra="", static_code=True, top="maid", klu=True):
     """Whole-circuit deck: harness, parameters and a control block."""
     lines = [
         title,
         f".include {corner.header}",
         f".include {corner.merged}",
         f".include {ROOT / 'spice' / 'maid_coil.spice'}",
-        f".include {ROOT / 'spice' / 'maid.spice'}",
-        f".include {ROOT / 'benches' / 'common' / 'harness.spice'}",
+        f".include {ROOT / 'spice' / (top + '.spice')}",
+        f".include {ROOT / 'benches' / 'common' / TOPS[top]}",
     ]
     if static_code:
         lines.append(f".include {ROOT / 'benches' / 'common' / 'code_static.spice'}")
@@ -99,7 +102,10 @@ def deck(corner, title, params, control, extra="", static_code=True):
 
     # KLU factors the whole circuit in less time than ngspice's default
     # Sparse solver. It breaks .noise, which no deck built here runs.
-    lines += [extra, ".control", "set num_threads=1", "option klu", control.strip(), "quit", ".endc", ".end", ""]
+    # A control block that runs .noise first passes klu=False and sets KLU
+    # itself after it.
+    lines += [extra, ".control", "set num_threads=1"] + (["option klu"] if klu else [])
+    lines += [control.strip(), "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -195,7 +201,7 @@ def code_lines(vdd):
     return "\n".join(lines)
 
 
-def sweep(corner, tag="sweep"):
+def sweep(corner, tag="sweep", top="maid"):
     """Free-running frequency of all 16 codes in one run.
 
     The oscillator starts from a current kick at code 0 and runs there for
@@ -205,15 +211,17 @@ def sweep(corner, tag="sweep"):
     """
     # 6 ps moves the 16 frequencies by at most 0.03 % against 5 ps.
     stop = code_end(15)
+    tp, tn = ("tp", "tn") if top == "maid" else ("tp_i", "tn_i")
     control = f"""
-save tp tn
+save {tp} {tn}
 tran 2p {stop:.4e} 0 {LOCK_MAX_STEP}
-wrdata sweep.txt v(tp)-v(tn)
+wrdata sweep.txt v({tp})-v({tn})
 """
-    params = {"inj_on": 0, "div_on": 1, "t_en": "0.1n", "fin": 4.8e9, "noise_from": 1, "kick": "100u"}
+    params = {"inj_on": 0, "div_on": 1, "t_en": "0.1n", "fin": 4.8e9}
+    params.update({"noise_from": 1, "kick": "100u"} if top == "maid" else {"kick_i": "100u", "t_kick_i": "0.1n"})
     folder, _ = run(corner.folder, tag,
-                    deck(corner, "maid free-running sweep", params, control,
-                         extra=code_lines(corner.vdd), static_code=False))
+                    deck(corner, f"{top} free-running sweep", params, control,
+                         extra=code_lines(corner.vdd), static_code=False, top=top))
     time, (value,) = read_columns(folder / "sweep.txt")
     table = []
     for code in range(16):

@@ -24,6 +24,16 @@ STOP = 70e-9
 MEASURE_FROM = 45e-9
 
 
+def settled_edge(edges, f_free):
+    """First div16 edge from which every half-period is eight tank periods."""
+    half = 8 / f_free
+    good = np.abs(np.diff(edges) - half) < 0.1 * half
+    for index in range(len(good)):
+        if good[index:].all():
+            return edges[index]
+    return None
+
+
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ""))
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
@@ -58,13 +68,7 @@ def main():
     if edges.size < 4:
         print("startup: div16 never toggled after the enable", file=sys.stderr)
         return 2
-    half = 8 / f_free
-    good = np.abs(np.diff(edges) - half) < 0.1 * half
-    started = None
-    for index in range(len(good)):
-        if good[index:].all():
-            started = edges[index]
-            break
+    started = settled_edge(edges, f_free)
     if started is None:
         print("startup: div16 never settled to sixteen tank periods", file=sys.stderr)
         return 2
