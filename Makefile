@@ -135,8 +135,9 @@ plots:
 # -----------------------------------------------------------------------------
 # Layout
 # -----------------------------------------------------------------------------
-# The drawn core: layout/maid_core.py draws build/layout/maid_core.gds with the
-# kit's device cells (layout/devices.tcl in Magic), sizes from spice/.
+# The drawn cores: layout/maid_core.py draws build/layout/maid_core.gds and,
+# given the cell's name, build/layout/maid_qcore.gds with the kit's device
+# cells (layout/devices.tcl in Magic), sizes from spice/.
 
 CORE      := signoff/maid_core.toml
 # The stress review names every device and inner net, so its configuration
@@ -144,14 +145,19 @@ CORE      := signoff/maid_core.toml
 STRESS    := signoff/maid_stress.toml
 KLAYOUTPY ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-layout:
-	$(KLAYOUTPY) layout/maid_core.py
+DRAWN     := maid_core maid_qcore
 
-# Magic's extraction, fingers merged, for the rows of both configurations
+layout:
+	$(KLAYOUTPY) layout/maid_core.py maid_core
+	$(KLAYOUTPY) layout/maid_core.py maid_qcore
+
+# Magic's extraction, fingers merged, for the rows of the configurations
 core: layout
-	$(SIGNOFF) extract layout/extract.toml maid_core
+	$(SIGNOFF) extract layout/extract.toml $(DRAWN)
 	mkdir -p build/pex
-	$(PYTHON) layout/merge_fingers.py build/extracted/maid_core.spice build/pex/maid_core.spice
+	for cell in $(DRAWN); do \
+	    $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/pex/$$cell.spice || exit 1; \
+	done
 
 # startup through signoff/maid.toml, which runs on build/pex (make core), and
 # the core's own lock range
@@ -160,7 +166,8 @@ pex: core
 	$(SIGNOFF) sim $(CORE) lockrange
 
 layout-plot: layout
-	$(KLAYOUTPY) layout/plot.py
+	$(KLAYOUTPY) layout/plot.py maid_core
+	$(KLAYOUTPY) layout/plot.py maid_qcore
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

@@ -1,10 +1,13 @@
 # =============================================================================
-# maid_core.py  drawn core of maid: LC core and tuning bank as one cell
+# maid_core.py  drawn cores of maid, plain and quadrature
 # =============================================================================
-"""Writes build/layout/maid_core.gds.
+"""Writes build/layout/CELL.gds for CELL maid_core (the default) or maid_qcore.
 
 Every device's size, its finger count (nf) included, comes from
-spice/maid_lc.spice and spice/maid_bank.spice.
+spice/maid_lc.spice, spice/maid_bank.spice and the cell's own devices in
+spice/CELL.spice. maid_qcore is maid_core's floorplan with three more rows
+under the pair (coupling pair, its gate resistors and tail) and the
+reference copy beside the other bias devices.
 The kit's own device procedures in Magic (layout/devices.tcl) draw each
 distinct device once into build/layout/; this script reads them as subcells
 and only places, mirrors, wires and labels them.
@@ -19,11 +22,12 @@ control nets. A net that falls from one row and rises from the next shares
 one track between them. A net on tracks at more than one height has a met2
 spine just outside the rows that it passes. The tank nets run on wide met5
 and met4 from the coil pins to the pair; the pair's common source runs on
-met4 on the axis to the tail. The script prints the trunk's resistance and
-the pair's gate resistance from its own geometry and the kit's sheet
-resistances.
+met4 on the axis to the tail. In maid_qcore the coupling inputs cp and cn
+leave their tracks on met4 to met5 pins on the cell's sides. The script
+prints the trunk's resistance and the pair's gate resistance from its own
+geometry and the kit's sheet resistances.
 
-Run with $PYTHON_EXE layout/maid_core.py (or klayout -zz -r layout/maid_core.py).
+Run with $PYTHON_EXE layout/maid_core.py [maid_qcore].
 """
 
 import math
@@ -44,8 +48,17 @@ PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 # -----------------------------------------------------------------------------
 
 
+def ports(path, name):
+    """Ports of subcircuit name in path."""
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    sys.exit(f"no subcircuit {name} in {path}")
+
+
 def parse(path):
-    """Devices of the first subcircuit in path: name -> (model, nets, params)."""
+    """Kit devices of the first subcircuit in path: name -> (model, nets, params)."""
     devices, inside = {}, False
     lines = []
     for raw in path.read_text().splitlines():
@@ -67,13 +80,16 @@ def parse(path):
             continue
         params = {k.lower(): float(v) for k, v in (w.split("=") for w in words if "=" in w)}
         plain = [w for w in words[1:] if "=" not in w]
-        devices[words[0]] = (plain[-1], plain[:-1], params)
+        if plain[-1].startswith("sky130_fd_pr__"):
+            devices[words[0]] = (plain[-1], plain[:-1], params)
     return devices
 
 
 LC = parse(ROOT / "spice" / "maid_lc.spice")
 BANK = parse(ROOT / "spice" / "maid_bank.spice")
-DEV = {**LC, **BANK}
+CELL = sys.argv[1] if len(sys.argv) > 1 else "maid_core"
+OWN = parse(ROOT / "spice" / f"{CELL}.spice")
+DEV = {**LC, **BANK, **OWN}
 
 # -----------------------------------------------------------------------------
 # Layers and rules
@@ -88,7 +104,7 @@ PIN = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16), "
 
 layout = db.Layout()
 layout.dbu = 0.001
-TOP = layout.create_cell("maid_core")
+TOP = layout.create_cell(CELL)
 LI = {name: layout.layer(*ld) for name, ld in {**L}.items()}
 
 
@@ -204,7 +220,7 @@ def draw_devices():
                           str(ROOT / "layout" / "devices.tcl")], env=env, capture_output=True, text=True, cwd=OUT)
     for name in SPECS:
         if not (OUT / f"{name}.gds").is_file():
-            sys.exit(f"maid_core: Magic drew no {name}\n{run.stdout[-2000:]}\n{run.stderr[-2000:]}")
+            sys.exit(f"{CELL}: Magic drew no {name}\n{run.stdout[-2000:]}\n{run.stderr[-2000:]}")
 
 
 CELLS = {}
@@ -660,7 +676,7 @@ def check_stubs(rows):
             if a[4] != b[4] and b[2] < a[3] + 0.15 and a[2] < b[3] + 0.15:
                 if abs(a[5] - b[5]) == 1:
                     return max(a[5], b[5])
-                sys.exit(f"maid_core: stubs of {a[4]} and {b[4]} meet near x {a[0]:.2f}, y {a[2]:.2f}..{a[3]:.2f}")
+                sys.exit(f"{CELL}: stubs of {a[4]} and {b[4]} meet near x {a[0]:.2f}, y {a[2]:.2f}..{a[3]:.2f}")
     return None
 
 
@@ -747,23 +763,15 @@ def plan():
     rows.append(Row("enable", [mos_of(["XMenr"]), mos_of(["XMen"]), mos_of(["XMeni"])], ring="p", gap=2.0))
     # the tail's injection capacitor and gate resistor under the tail: tg and iinj stay short
     rows.append(Row("injcaps", [cap_of("XCtg", bot_up=True), res_of(["XRtg"])], gap=3.0))
-    rows.append(Row("bias", [mos_of(["XMref"]), mos_of(["XMcopy"]), mos_of(["XMnb"]), mos_of(["XMni"]),
-                             mos_of(["XMsink"]), mos_of(["XMrep"])], ring="p", gap=2.0))
-    # PMOS mirror: one row of fingers in one n-well, drains interleaved
-    model, nets, p = DEV["XMpd"]
-    n, w, l = fingers("XMpd")
-    names = ["XMpd", "XMpm", "XMpi"]
-    drains = [DEV[k][1][0] for k in names]
-    if n % 4 == 0:
-        unit = [drains[0], drains[1], drains[2], drains[2], drains[1], drains[0]]
-        pattern = unit * (n // 4)
-    else:
-        pattern = sum(([d] * ((n + 1) // 2) for d in drains), [])
-    nf = 2 * len(pattern)
-    strips = []
-    for k in range(nf + 1):
-        strips.append("vdd" if k % 2 == 0 else pattern[k // 2])
-    rows.append(Row("pmos", [mos(names, nf, model, w, l, None, DEV["XMpd"][1][1], "vdd", strip_nets=strips)], ring="n"))
+    bias = [mos_of(["XMref"]), mos_of(["XMcopy"]), mos_of(["XMnb"]), mos_of(["XMni"]), mos_of(["XMsink"]),
+            mos_of(["XMrep"])]
+    mirrors = [pmos_mirror(["XMpd", "XMpm", "XMpi"])]
+    if "XMro" in DEV:
+        # the reference copy: rp falls from the bias row to the channel that the PMOS row's rp rises to
+        bias.insert(2, mos_of(["XMro"], flip=True))
+        mirrors.append(pmos_mirror(["XMrd", "XMrm"]))
+    rows.append(Row("bias", bias, ring="p", gap=2.0))
+    rows.append(Row("pmos", mirrors, ring="n"))
     rows.append(Row("bankp", [mos_of([f"XM{i}p"]) for i in range(4)], gap=2.5, ring="n"))
     rs = similar(r"XRs\d+")
     rows.append(Row("res1", [res_of(rs, dummies=1)] + [res_of([k]) for k in
@@ -772,14 +780,55 @@ def plan():
     rows.append(Row("res2", [res_of([f"XR{i}{s}"]) for i in range(4) for s in ("da", "ua")]
                     + [res_of([f"XR{i}{s}"]) for i in reversed(range(4)) for s in ("uc", "dc")], gap=1.2))
     rows.append(Row("mim", [cap_of(k) for k in ("XCvbn", "XCnb", "XCni", "XCvms", "XCvmb")], gap=2.0))
+    if "XMcp" in DEV:
+        rows += coupling_rows()
+
     # below the tail: its resistors, then the bank's dividers (short switch-node spines), then the bias
-    order = ["caps", "switch", "pair1", "pair2", "tail", "injcaps", "enable", "res1", "res2", "bankp",
-             "bias", "pmos", "mim"]
+    order = ["caps", "switch", "pair1", "pair2", "couple", "cgate", "tail", "injcaps", "enable", "res1", "res2",
+             "bankp", "bias", "pmos", "mim"]
     named = {r.name: r for r in rows}
-    return [named[k] for k in order]
+    return [named[k] for k in order if k in named]
 
 
-RF = {"tp", "tn", "cs", "md", "ms", "a0", "a1", "a2", "a3", "c0", "c1", "c2", "c3"}
+def pmos_mirror(names):
+    """PMOS mirror devices with one gate as one group of fingers in an n-well row, drains interleaved."""
+    model, nets, p = DEV[names[0]]
+    n, w, l = fingers(names[0])
+    drains = [DEV[k][1][0] for k in names]
+    if n % 4 == 0:
+        pattern = (drains + drains[::-1]) * (n // 4)
+    else:
+        pattern = sum(([d] * ((n + 1) // 2) for d in drains), [])
+    nf = 2 * len(pattern)
+    strips = []
+    for k in range(nf + 1):
+        strips.append("vdd" if k % 2 == 0 else pattern[k // 2])
+    return mos(names, nf, model, w, l, None, nets[1], "vdd", strip_nets=strips)
+
+
+def coupling_rows():
+    """Coupling pair under the cross-coupled pair, then its gate resistors, tail and enable."""
+    model, nets, p = DEV["XMcp"]
+    n, w, l = fingers("XMcp")
+
+    def grp(name, k):
+        m, nn, _ = DEV[name]
+        return mos([name], k, m, w, l, nn[0], nn[1], nn[2], gate_down=True)
+
+    def dm():
+        return mos([], 1, model, w, l, "vss", "vss", "vss", dummy=True)
+    # ABBA in one row: the drains rise to the tank channels shared with pair2's gates, and gp, gn and qs fall
+    # to the channels that the row below rises to
+    h = n // 2
+    couple = Row("couple", [dm(), grp("XMcp", h), grp("XMcn", n), grp("XMcp", n - h), dm()], ring="p", gap=0.5)
+    # Gate resistors at the ends (cp left, cn right), the tail, its enable and qb's filter between them. The row
+    # sits 2 um right of the axis, so that the met4 of cs passes in the gap before XCqb's top plate.
+    cgate = Row("cgate", [res_of(["XRgp"]), res_of(["XRqb"]), mos_of(["XMqt"]), mos_of(["XMqe"], flip=True),
+                          cap_of("XCqb"), res_of(["XRgn"])], ring="p", gap=2.0, x_center=2.0)
+    return [couple, cgate]
+
+
+RF = {"tp", "tn", "cs", "md", "ms", "a0", "a1", "a2", "a3", "c0", "c1", "c2", "c3", "cp", "cn", "qs"}
 
 
 def track_layer(net):
@@ -811,9 +860,11 @@ def trunk_width(g, budget=0.045):
     return width
 
 
-PORTS = ["tp", "tn", "vinj", "iinj", "iref", "vbn", "en", "b0", "b1", "b2", "b3", "vdd", "vdd_l", "vss"]
+PORTS = ports(ROOT / "spice" / f"{CELL}.spice", CELL)
 LEFT = {"vss", "iref", "vbn", "b0", "b1", "b2", "b3", "h0", "h1", "h2", "h3", "md", "mg", "vmb", "nb", "ni",
-        "pg", "ts", "a0", "a1", "a2", "a3"}
+        "pg", "ts", "a0", "a1", "a2", "a3", "irefo"}
+SPINED = {"vdd", "irefo"}        # on a spine even with a single track, so the pin reaches the cell's edge
+EDGE = {"cp": -1, "cn": 1}      # coupling inputs: met5 pins on the cell's sides, level with their track
 TRUNK_W = 24.0
 
 
@@ -838,7 +889,9 @@ def build():
     # tank trunk geometry: beside the switches and the pair, wide enough for its resistance budget
     xin = max(max(abs(r.x0), abs(r.x1)) for r in sw + pair) + 3.0
     tank_y = [r.tracks[(k, d)] for r in pair for (k, d) in r.tracks if k in ("tp", "tn")]
-    low = min(tank_y) - 1.0
+    # the trunks also reach the coupling pair's drains under the pair
+    low = min(tank_y + [r.tracks[(k, d)] for r in rows if r.name == "couple"
+                        for (k, d) in r.tracks if k in ("tp", "tn")]) - 1.0
     xpin = caps.x0
     geo = {"band": 9.0, "pin_w": -2.6 - xpin, "m5_only": caps.top - (caps.bottom - 0.3),
            "to_pair": (caps.bottom - 0.3) - max(tank_y), "span": max(tank_y) - min(tank_y)}
@@ -865,7 +918,8 @@ def build():
     for r in rows:
         for (net, upw), ty in r.tracks.items():
             heights.setdefault(net, set()).add(round(ty, 3))
-    wanted = [n for n in ranges if n not in ("tp", "tn", "cs") and (len(heights[n]) > 1 or n == "vdd")]
+    wanted = [n for n in ranges if n not in ("tp", "tn", "cs") and n not in EDGE
+              and (len(heights[n]) > 1 or n in SPINED)]
     for net in sorted(wanted, key=lambda n: ranges[n][0] - ranges[n][1]):
         y0, y1 = ranges[net]
         if net in PORTS:
@@ -883,6 +937,7 @@ def build():
     reach = {}
     landings = {}
     labelled = set()
+    edges = {}
     # a track shared by two rows spans the terminals of both
     span = {}
     for r in rows:
@@ -906,12 +961,20 @@ def build():
                 lo, hi = min(lo, trunk[net][0] + 0.5), max(hi, trunk[net][1] - 0.5)
                 tx = trunk[net]
                 via("via3", tx[0] + 0.5, ty - 0.1, tx[1] - 0.5, ty + 0.1)
+            elif net in EDGE:
+                # room beyond the stubs for the vias up to the pin's met4
+                if EDGE[net] < 0:
+                    lo -= 2.0
+                    edges[net] = (lo, ty)
+                else:
+                    hi += 2.0
+                    edges[net] = (hi, ty)
             elif net == "cs":
                 lo, hi = min(lo, -0.5), max(hi, 0.5)
                 reach.setdefault("cs", []).append(ty)
                 via("via3", -0.4, ty - 0.1, 0.4, ty + 0.1)
             box(tl, lo - 0.25, ty - TRACK_W / 2, hi + 0.25, ty + TRACK_W / 2)
-            if net in PORTS and net not in spines and net not in trunk and net not in labelled:
+            if net in PORTS and net not in spines and net not in trunk and net not in EDGE and net not in labelled:
                 label(tl, net, lo, ty)        # a port with a single track is labelled on it
                 labelled.add(net)
             for t in r.terms:
@@ -944,6 +1007,10 @@ def build():
     # cs on the axis, met4
     ys = reach.pop("cs")
     box("met4", -0.6, min(ys) - 0.3, 0.6, max(ys) + 0.3)
+    for r in rows[1:]:
+        for it in r.items:
+            if it.kind == "cap" and it.x0 < 1.0 and it.x1 > -1.0 and it.bottom < max(ys) and it.top > min(ys):
+                sys.exit(f"{CELL}: the met4 of cs on the axis crosses {it.names[0]}'s top plate in row {r.name}")
     # tank: met5 plates over the capacitors, trunk on met5 and met4 down to the pair
     ctop = caps.top
     tanks = [it for it in caps.items if it.kind == "cap" and it.tank]
@@ -1010,6 +1077,15 @@ def build():
         box("met2", x - 0.2, y0 - 0.3, x + 0.2, y1 + 0.3)
         if net in PORTS:
             label("met2", net, x, y0)
+    # coupling inputs: met4 from the track's end to a met5 pin level with the outermost spine
+    outer = max([abs(x) + 0.2 for x in spines.values()] + [max(abs(r.x0), abs(r.x1)) for r in rows])
+    for net, (xt, ty) in edges.items():
+        side = EDGE[net]
+        via("via3", xt - 0.5, ty - 0.1, xt + 0.5, ty + 0.1)
+        box("met4", side * outer, ty - 0.6, xt - side * 0.6, ty + 0.6)
+        px = side * (outer - 1.5)
+        via("via4", px - 1.2, ty - 1.2, px + 1.2, ty + 1.2)
+        label("met5", net, px, ty)
     geo["width"] = width
     return rows, trunk, low, extent, ctop, caps, geo
 
@@ -1053,7 +1129,7 @@ def report(g):
 def main():
     rows, trunk, low, extent, ctop, caps, geo = build()
     box_all = TOP.dbbox()
-    out = OUT / "maid_core.gds"
+    out = OUT / f"{CELL}.gds"
     layout.write(str(out))
     print(f"wrote {out.relative_to(ROOT)}: {box_all.width():.1f} x {box_all.height():.1f} um, "
           f"{box_all.width() * box_all.height():.0f} um2")

@@ -1,9 +1,9 @@
 # =============================================================================
-# plot.py  picture of the drawn core, from the built GDS
+# plot.py  picture of a drawn core, from the built GDS
 # =============================================================================
-"""Draws doc/maid_core_layout.png from build/layout/maid_core.gds with KLayout's
-own layout view (run with $PYTHON_EXE layout/plot.py). The PNG is generated:
-edit layout/maid_core.py, not the picture."""
+"""Draws doc/CELL_layout.png from build/layout/CELL.gds with KLayout's own
+layout view (run with $PYTHON_EXE layout/plot.py [CELL], CELL maid_core by
+default). The PNG is generated: edit layout/maid_core.py, not the picture."""
 
 import pathlib
 import sys
@@ -11,8 +11,9 @@ import sys
 import klayout.lay as lay
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-GDS = ROOT / "build" / "layout" / "maid_core.gds"
-PNG = ROOT / "doc" / "maid_core_layout.png"
+CELL = sys.argv[1] if len(sys.argv) > 1 else "maid_core"
+GDS = ROOT / "build" / "layout" / f"{CELL}.gds"
+PNG = ROOT / "doc" / f"{CELL}_layout.png"
 
 # layer, colour: wells and diffusion faint, metals stronger as they rise
 LAYERS = [((64, 20), 0xccccff), ((65, 20), 0x66cc66), ((65, 44), 0x99aa55), ((66, 20), 0xdd3333),
