@@ -6,7 +6,7 @@ CONFIG  := signoff/maid.toml
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: typ corners startup lockrange lockrange-rows calsweep mismatch model-check tuning model outbuf stress crossings loopgain dr1 rtl flow plots test check clean layout core pex layout-plot threshold
+.PHONY: typ corners startup lockrange lockrange-rows calsweep mismatch quadmismatch model-check tuning model outbuf stress crossings loopgain dr1 rtl flow plots test check clean layout core pex layout-plot threshold
 
 # -----------------------------------------------------------------------------
 # Transistor runs
@@ -104,6 +104,17 @@ mismatch: core
 	    > $(RECORDS)/mismatch/run.log 2>&1 || true
 	$(PYTHON) benches/mismatch.py $(RECORDS)/mismatch/run/spec/matching doc/records/mismatch_code8.txt $(MISMATCH_SAMPLES)
 
+# Quadrature phase and lock index over 50 fixed-seed mismatch samples at tt,
+# code 8, as the mismatch record above
+QUAD_SAMPLES := 50
+
+quadmismatch: core
+	rm -rf $(RECORDS)/quadmismatch && mkdir -p $(RECORDS)/quadmismatch
+	git describe --always --dirty > $(RECORDS)/quadmismatch/commit
+	$(SIGNOFF) sim $(QUAD) quad_matching --corner tt --samples $(QUAD_SAMPLES) -j 4 --out $(RECORDS)/quadmismatch/run \
+	    > $(RECORDS)/quadmismatch/run.log 2>&1 || true
+	$(PYTHON) benches/mismatch.py $(RECORDS)/quadmismatch/run/spec/quad_matching doc/records/quad_mismatch_code8.txt $(QUAD_SAMPLES) phase
+
 # The model against the transistors at code 8, at one corner (tt unless
 # CORNER is given): the model bench and the edge bench side by side.
 CHECK_CORNER = $(if $(filter command line environment,$(origin CORNER)),$(CORNER),tt)
@@ -140,6 +151,8 @@ plots:
 # cells (layout/devices.tcl in Magic), sizes from spice/.
 
 CORE      := signoff/maid_core.toml
+QCORE     := signoff/maid_qcore.toml
+QUAD      := signoff/maid_quad.toml
 # The stress review names every device and inner net, so its configuration
 # gives maid_core no layout and runs on the schematic.
 STRESS    := signoff/maid_stress.toml
@@ -181,6 +194,8 @@ check: test core
 	$(SIGNOFF) run $(CORE) || status=1; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	$(SIGNOFF) run $(STRESS) || status=1; \
+	$(SIGNOFF) run $(QCORE) || status=1; \
+	$(SIGNOFF) run $(QUAD) || status=1; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status
 

@@ -20,8 +20,8 @@ LOCKED = (
     (200, 3, 180),
     (192, 4, 270),
 )
-T_INJ = 10e-9
-LOCK_STOP = 60e-9
+T_INJ = 25e-9
+LOCK_STOP = 135e-9
 
 # Start-up and the wrong start at both ends of the bank
 END_CODES = (0, 15)
