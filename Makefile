@@ -6,7 +6,7 @@ CONFIG  := signoff/maid.toml
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: typ corners startup lockrange lockrange-rows calsweep mismatch quadmismatch model-check tuning model outbuf stress crossings loopgain dr1 rtl flow plots test check clean layout core pex layout-plot threshold
+.PHONY: typ corners startup lockrange lockrange-rows calsweep mismatch quadmismatch quadplots model-check tuning model outbuf stress crossings loopgain dr1 rtl flow plots test check clean layout core pex layout-plot threshold
 
 # -----------------------------------------------------------------------------
 # Transistor runs
@@ -142,6 +142,9 @@ flow:
 
 plots:
 	$(PYTHON) doc/plots.py build/signoff/maid
+
+quadplots:
+	$(PYTHON) doc/plots.py quad build/signoff/maid_quad
 
 # -----------------------------------------------------------------------------
 # Layout

@@ -723,7 +723,138 @@ was drawn by layout/plot.py from the built GDS.
 
 .. image:: maid_core_layout.png
 
-8. Rows not met
+8. Quadrature variant
+=====================
+
+maid_quad returns two half-rate clocks 90 degrees apart for a radio whose
+mixers need I and Q. It holds two quadrature cores, maid_qcore, each with
+its own coil, injection buffer and output stage, one set of control-line
+buffers that drives both banks with one code, the rail selector, and one
+divide-by-16 on core I. The calibration logic and the model are maid's,
+calibrating on the coupled pair's own free-running table. Core Q's
+injection buffer takes inp and inn swapped, so its injection at 2f is 180
+degrees from core I's and it locks 90 degrees from core I at f, with the
+drive of maid's single core.
+
+Injection leaves the sign of the 90 degrees free, so each tank also carries
+a coupling pair driven by the other core's tank, core I's in phase and core
+Q's in anti-phase. Of the two sequences that solve the coupled equations,
+the one with out_q lagging lies above the tank's resonance and the other
+below it. Each coupling gate is fed through 600 ohm, which lags the
+coupling by 72 degrees small-signal, and a lagging coupling supplies energy
+to the upper sequence and takes it from the lower one, so the upper
+sequence starts and a wrong start turns round. The coupling pair has a tail
+of its own, 1.0 mA against the core's 3.0 mA (m = 0.33). maid_qcore carries
+its own fixed capacitors, trimmed from 11.8 to 10.6 um a side for the
+coupling's load. Core I's quadrature core returns a copy of its 100 uA
+reference for core Q, so the variant takes one iref.
+
+The variant's pins are maid's (section 2) except for the outputs below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Pin
+     - Direction
+     - Description
+   * - out_i, out_q
+     - out
+     - half-rate clocks in quadrature, out_q lagging out_i by 90 degrees,
+       each driving a sky130_fd_sc_hd__inv_4 and 10 fF
+
+The figures below come from signoff/maid_quad.toml at its three corners
+(tt, ss_hot and ff_cold) on the drawn quadrature cores' extraction, with
+the other blocks on their schematics (quad bench and matching deck, runs
+at commit 4b72a20, 2026-12-24). Each locked run starts free-running from
+noise of its own seed, and injection starts at 25 ns at an input phase of
+its own (0, 90, 180 and 270 degrees at 2f), at the code that calibration
+picks for 4.6, 4.8 and 5.0 GHz, with a second run at 4.8 GHz. The wrong
+start kicks both tanks into the lower sequence with injection off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+   * - Both outputs locked after calibration, lock index
+     - at most 1
+     - 0.0171
+     - ss_hot
+   * - Phase of out_q against out_i, locked runs (degrees)
+     - -92 to -88
+     - -88.46
+     - ss_hot, 4.8 GHz, seed 2
+   * - Phase over five mismatch samples, code 8 (degrees)
+     - -93 to -87
+     - -92.42
+     - tt, sample 3
+   * - Time from a wrong start to the right sequence (ns)
+     - at most 80
+     - 20
+     - tt, code 15
+   * - Duty cycle of both outputs (%)
+     - 45 to 55
+     - 50.93
+     - ff_cold
+   * - Start-up, injection off, codes 0 and 15 (ns)
+     - at most 50
+     - 16.6
+     - ss_hot, code 15
+   * - Coupled pair at code 0 (GHz)
+     - at least 2.5
+     - 2.5774
+     - ss_hot
+   * - Coupled pair at code 15 (GHz)
+     - at most 2.3
+     - 2.2490
+     - ff_cold
+   * - Calibration error, every target (model, coupled table) (%)
+     - at most 1.5
+     - 1.2186
+     - tt
+   * - Supply power at tt, locked at 4.8 GHz (mW)
+     - at most 27
+     - 26.21
+     - tt
+
+The phase settles slowly after an injection that starts at a poor input
+phase. The runs whose injection came at 90 and 270 degrees read -88.46
+and -91.31 degrees at ss_hot 110 ns after injection, while those at 0 and
+180 degrees read within 0.13 degree of -90 (same runs, doc/failures.rst
+3.20).
+
+The curves below show the two outputs locked at 4.8 GHz at tt, and the
+phase over 50 fixed-seed mismatch samples at tt and code 8 (make
+quadmismatch, commit 4b72a20, doc/records/quad_mismatch_code8.txt). Over
+those samples the phase has a mean of -89.82 degrees and a sigma of 2.06
+degrees, and 8 of the 50 lie outside 3 degrees of -90 (from -94.05 to
+-84.54 degrees), so the five samples of the row meet it with little
+margin. The spread comes from the two output stages rather than the
+tanks: in the two farthest samples the tanks stand at -90.34 and -89.68
+degrees (the same samples rerun with the tanks saved), so a smaller phase
+spread needs an output stage with better-matched input devices than
+maid's.
+
+.. image:: quad_outputs.png
+
+.. image:: quad_mismatch.png
+
+maid_qcore is drawn by layout/maid_core.py beside maid_core, with the
+coupling pair in one row of interleaved fingers with dummies under the
+cross-coupled pair, and its gate resistors, tail and enable in the row
+below. It measures 140,104 um2 and passes DRC in KLayout and Magic, LVS
+against spice/maid_qcore.spice and extraction (signoff/maid_qcore.toml,
+commit 4b72a20). Its own row, qcore_sequence, starts the two drawn cores in
+the wrong sequence at code 8 and reads the tanks' phase after 60 ns, and
+its planted fault, couplings of one sign, is caught there.
+
+.. image:: maid_qcore_layout.png
+
+9. Rows not met
 ===============
 
 Every binding row of the specification is met at the five corners. The

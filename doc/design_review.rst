@@ -399,20 +399,32 @@ given below. Figures name their runs; CI means the clean-clone run of
      - The coupled pair's tuning range fails at ss_hot if its sequence
        lies below resonance.
      - high
-     - Belongs to the quadrature variant, which is not built.
-     - Not covered yet.
+     - The quadrature core maid_qcore is a drawn cell of its own with its
+       fixed capacitors trimmed from 11.8 to 10.6 um a side. The coupling
+       lags by 72 degrees small-signal through 600 ohm in each gate, so the
+       sequence above resonance is the one that starts.
+     - quad_tune_top and quad_tune_bottom in signoff/maid_quad.toml (CI).
    * - DR-26
      - A wrong quadrature sequence would pass unseen.
      - high
-     - Belongs to the quadrature variant, which is not built.
-     - Not covered yet.
+     - Both cores kicked into the lower sequence with injection off turn
+       to the upper one at codes 0 and 15. The locked runs each start from
+       noise of their own seed with injection at their own input phase,
+       after the sequence has formed.
+     - quad_wrong_start and quad_phase in signoff/maid_quad.toml and
+       qcore_sequence in signoff/maid_qcore.toml, whose planted fault
+       (couplings of one sign) it catches (CI).
    * - DR-27
      - Quadrature power over its first budget.
      - medium
-     - Belongs to the quadrature variant, which is not built.
-     - Not covered yet.
+     - Budget 27 mW at tt. The coupling pair has a tail of its own at
+       1.0 mA, because the core's tail has no loop gain to spare at code 15
+       and ss_hot.
+     - quad_power in signoff/maid_quad.toml (CI).
    * - DR-28
      - The quadrature rows break CI's budget.
      - high
-     - CI time was cut first (doc/ci_time.rst, sections 8 and 9).
-     - .ci/run's printed CPU and wall time.
+     - Three corners, five mismatch samples in CI and the 50-sample
+       record as a make target (make quadmismatch). CI was cut first
+       (doc/ci_time.rst, sections 8 to 11), by less than was planned.
+     - .ci/run's printed CPU and wall time (doc/ci_time.rst, section 12).

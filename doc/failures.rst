@@ -680,3 +680,38 @@ at ff_cold, and its highest clock at 1.62 V and ss_cold falls from 4.3 to
 scratch deck, not committed), 35 % above code 0's 2.59 GHz. Start-up at
 ss_cold and ss_hot, and duty, power and lock at tt, moved by little
 (startup and channels, same date, commit b2861ed).
+
+3.19 Quadrature core held in the wrong sequence
+-----------------------------------------------
+
+The first quadrature core coupled each tank to the other core's tank
+through a bare pair, whose drain current lags its gate by only 8 degrees
+small-signal at 2.5 GHz (tt). Started in the lower sequence by two kicks a
+quarter period apart, with injection off, the cores stayed there for 30 ns
+with up to 250 ohm in series with each coupling gate, and with no resistor
+a single kick into one tank started the lower sequence at 2.45 GHz against
+2.56 GHz for the upper one (code 8, tt, schematic, scratch decks, not
+committed). The lag has to outweigh what the pair's own capacitances lead
+by, so each coupling gate is now fed through 600 ohm of res_high_po, which
+lags the coupling by 72 degrees small-signal. At 400 ohm and above the
+wrong start turned within 25 ns at tt (code 8) and within 18 ns at ss_hot
+and ff_cold (codes 0 and 15), on the schematic.
+
+3.20 Quadrature phase after injection during start-up
+-----------------------------------------------------
+
+The first locked runs of the quadrature bench enabled injection at 10 ns,
+before the cores at ss_hot had finished starting from noise (the
+divide-by-16 settles at 8.6 to 15 ns there). With the input phases of the
+second and fourth runs, the two tanks' amplitudes were left 9 % apart and
+the phase of out_q against out_i was -86.4 and -93.4 degrees after 110 ns,
+outside the 2 degrees of the phase row, while the runs whose injection came
+at phases 0 and 180 read within 0.1 degree (quad bench, ss_hot, extracted
+quadrature core at m = 0.27, 2026-12-24, commit 9d4df9f with the runs
+lengthened to 110 ns in the working tree). The phase
+returned towards -90 degrees with a time constant near 100 ns. Injection now
+starts at 25 ns, after the sequence has formed, and the coupling current
+rose from 0.8 to 1.0 mA (m = 0.33), because on the schematic at ff_cold a
+larger m left less of the error after 60 ns (4.0, 3.4 and 2.9 degrees at
+m = 0.15, 0.27 and 0.35). The worst run then reads -88.46 degrees at
+ss_hot after 135 ns (quad bench, commit 4b72a20, extracted core).

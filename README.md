@@ -111,7 +111,7 @@ The everyday commands are given below.
 | Command | What it runs |
 |---|---|
 | `make typ` | the channels bench at the typical corner: sweep, calibration by the RTL on the model, whole-circuit locked runs at 4.6, 4.8 and 5.0 GHz, the handover from calibration to lock and the tank in both states |
-| `make check` | the lock measurement's tests, the drawn core (`make core`), then `signoff run` on `signoff/maid_core.toml`, `signoff/maid.toml` and `signoff/maid_stress.toml`, then the pending list |
+| `make check` | the measurements' tests, the drawn cores (`make core`), then `signoff run` on `signoff/maid_core.toml`, `signoff/maid.toml`, `signoff/maid_stress.toml`, `signoff/maid_qcore.toml` and `signoff/maid_quad.toml`, then the pending list |
 | `make stress` | `signoff run signoff/maid_stress.toml`: worst terminal difference of every MOS, locked at 4.8 GHz and with the divider counting at code 0, at the four fast 1.98 V corners, on the schematic, with its planted fault |
 | `make layout` | `layout/maid_core.py` draws `build/layout/maid_core.gds` and `build/layout/maid_qcore.gds` from the sizes in `spice/` |
 | `make core` | the layouts, their extraction by Magic and the merged netlists `build/pex/maid_core.spice` and `build/pex/maid_qcore.spice` |
@@ -127,6 +127,7 @@ for CI. Each writes a small table into doc/records that names its run.
 | `make calsweep` | the model's calibration of every target from 184 to 200 at every corner, with its code, error and time |
 | `make model-check` | the model's lock edges at code 8 against the transistors' edges found by bisection, at tt or `CORNER=X` |
 | `make mismatch` | duty cycle and lock index of the whole circuit locked at code 8 over 200 fixed-seed mismatch samples at tt |
+| `make quadmismatch` | phase of out_q against out_i and lock index of the quadrature variant locked at code 8 over 50 fixed-seed mismatch samples at tt |
 | `make lockrange-rows` | the fixed deck behind the lock_range row (2.5 % either side of code 8) |
 
 The runs below are made outside CI. Benches that probe devices by name run
@@ -140,6 +141,7 @@ lock-range benches of `make crossings` run on the drawn core's extraction.
 | `make threshold` | the rail selector's rising and falling thresholds, at every corner and crossing |
 | `make dr1 CORNER=ss_cold` | lock edges at code 8 with each injection removed (doc/records) |
 | `make layout-plot` | `doc/maid_core_layout.png` and `doc/maid_qcore_layout.png` from the built GDS |
+| `make quadplots` | the quadrature variant's curves from `build/signoff/maid_quad` and its mismatch record |
 
 ## 4. Tools
 
@@ -156,14 +158,15 @@ on the pending list, `signoff/pending`, which CI prints.
 
 | Path | Content |
 |---|---|
-| spice/ | one hand-written subcircuit a block, the coil model and the top level `maid.spice` |
+| spice/ | one hand-written subcircuit a block, the coil model and the top levels `maid.spice` and `maid_quad.spice` |
 | rtl/maid_cal.sv | calibration logic |
 | model/maid_model.sv | timed real-number model of the tank, its lock and the divide-by-16, for Icarus |
 | tb/ | logic testbenches |
 | benches/ | ngspice decks and command benches named as in the limits file, with block benches in benches/blocks |
 | maid/lock.py | lock index and duty cycle from an output waveform |
+| maid/quadrature.py | phase of out_q against out_i from the two output waveforms |
 | maid/phase_law.py, maid/model_edges.py | phase law of the locked tank and its fit, and the model's lock edges found in Icarus |
-| layout/ | layout script of maid_core, the Magic device cells it uses, the extraction setting and the finger merge |
-| signoff/ | sign-off configurations of the whole IP, the drawn core and the terminal stress review, the locked limits and the pending list |
+| layout/ | layout script of maid_core and maid_qcore, the Magic device cells it uses, the extraction setting and the finger merge |
+| signoff/ | sign-off configurations of the whole IP, the drawn core, the terminal stress review, the quadrature variant and its drawn core, the locked limits and the pending list |
 | benches/blocks/ | block benches and their two configurations (on the drawn core's extraction, and on the schematic for benches that probe inside the blocks) at the sign-off corners and the crossings |
 | doc/ | datasheet, design review table, design failure notes, CI time, crossings and records |
