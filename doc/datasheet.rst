@@ -152,7 +152,7 @@ devices, 1.98 V, -40 and 125 C, low passives).
 --------------------
 
 The table below gives every row with its worst figure over the corners,
-from the three sign-off runs that CI made at commit d4ee41a on 2026-12-24
+from the sign-off runs that CI made at commit 5ee2ead on 2026-12-24
 (signoff 1.6c). Transistor rows simulate the drawn core's extraction
 (maid_core, merged fingers) with the injection buffer, output stage,
 divider, control-line buffers and rail selector on their schematics; the
@@ -172,32 +172,32 @@ gate nothing.
      - From
    * - Whole circuit divides by two, locked at 4.8 GHz after calibration (transistors)
      - at most 1
-     - 0.0087898
+     - 0.012241
      - tt
      - extracted core
    * - Locked at 4.6, 4.8 and 5.0 GHz and 0.5% either side, 300 mV peak differential, after calibration (transistors)
      - at most 1
-     - 0.047302
+     - 0.090686
      - ss_hot
      - extracted core
    * - Output duty cycle, locked at 4.8 GHz (transistors) (%)
      - at least 45, at most 55
-     - 47.89
+     - 47.883
      - ss_cold
      - extracted core
    * - Supply power, locked at 4.8 GHz with the counter parked (transistors) (mW)
      - at most 12
-     - 11.315
+     - 11.181
      - tt
      - extracted core
    * - Output duty cycle, locked at code 8, over mismatch samples (transistors) (%)
      - at least 45, at most 55
-     - 48.921
-     - tt sample 7
+     - 48.626
+     - tt sample 15
      - extracted core
    * - Oscillation starts and the divide-by-16 toggles, injection off, codes 0 and 15 (transistors) (ns)
      - at most 50
-     - 12.14
+     - 11.58
      - ss_hot code=15
      - extracted core
    * - Free-running output at code 0 (transistors) (GHz)
@@ -207,22 +207,22 @@ gate nothing.
      - extracted core
    * - Free-running output at code 15 (transistors) (GHz)
      - at most 2.3
-     - 2.2297
+     - 2.2298
      - ff_cold code=15
      - extracted core
    * - Largest frequency step between adjacent codes (transistor sweep) (%)
      - at most 1.5
-     - 2.6202, missed
+     - 2.6203, missed
      - ss_hot
      - extracted core
    * - At code 8, locked 2.5% either side of the centre input frequency (extracted core)
      - at most 1
-     - 0.084059
+     - 0.084042
      - ss_hot
      - extracted core
    * - At code 8, locked 5% either side of the centre input frequency (extracted core)
      - at most 1
-     - 28.96, missed
+     - 28.961, missed
      - tt
      - extracted core
    * - Free-running output after calibration against its target, every target of the band (model) (%)
@@ -237,12 +237,12 @@ gate nothing.
      - model, on the extracted core's sweep
    * - At code 8, transistors lock at the model's edges moved 1% inward
      - at most 1
-     - 0.026088
+     - 0.070313
      - ss_hot
      - extracted core, against the model
    * - At code 8, transistors fail to lock at the model's edges moved 1% outward
      - at least 1
-     - 11.642
+     - 14.289
      - ss_hot
      - extracted core, against the model
    * - Output stage self-bias within 2% of its final value after a 1 us supply ramp (transistors) (ns)
@@ -287,7 +287,7 @@ gate nothing.
      - logic flow
    * - Locked after div_en falls and inj_en rises at the calibrated code, last 50 periods (transistors)
      - at most 1
-     - 0.012598
+     - 0.012617
      - ss_hot
      - extracted core
    * - From inj_en rising to the first window of 50 locked periods (transistors) (ns)
@@ -297,8 +297,8 @@ gate nothing.
      - extracted core
    * - Free-running frequency in the calibration state against the locked state's bias, codes 0 and 15 (transistors) (%)
      - at most 0.05
-     - 0.024829
-     - tt
+     - 0.015201
+     - ff_cold
      - extracted core
    * - At code 8, locked 2.5% either side of the centre input frequency, drawn core extracted
      - at most 1
@@ -312,14 +312,15 @@ gate nothing.
      - schematic (whole circuit)
    * - Worst gate-source, gate-drain or drain-source voltage of any MOS, divider counting at code 0, injection off (transistors, schematic) (V)
      - at most 1.98
-     - 2.2306, missed
-     - ff_high_passives_cold
+     - 1.98
+     - ff_cold (core's enable replica)
      - schematic (whole circuit)
 
 The mean locked tail current, read through the coil's centre-tap lead, is
-2.97 to 3.48 mA at 4.8 GHz (lowest at ss_hot, highest at ff_cold, 3.22 mA
-at tt), and the whole circuit draws 9.29 to 13.55 mW there (the power row
-holds at the typical corner only, as specified). The steps near the top
+2.96 to 3.48 mA at 4.8 GHz (lowest at ss_hot, highest at ff_cold, 3.21 mA
+at tt), and the whole circuit draws 9.16 to 13.41 mW there (the power row
+holds at the typical corner only, as specified; channels bench, CI run at
+commit 5ee2ead). The steps near the top
 of the band are the largest, because a binary bank of equal capacitance
 steps moves the frequency most where the tank capacitance is least.
 
@@ -765,8 +766,9 @@ The variant's pins are maid's (section 2) except for the outputs below.
 
 The figures below come from signoff/maid_quad.toml at its three corners
 (tt, ss_hot and ff_cold) on the drawn quadrature cores' extraction, with
-the other blocks on their schematics (quad bench and matching deck, runs
-at commit 4b72a20, 2026-12-24). Each locked run starts free-running from
+the other blocks on their schematics (quad bench and matching deck, CI
+run at commit 5ee2ead, 2026-12-24, whose circuits and benches are those of
+commit 4b72a20). Each locked run starts free-running from
 noise of its own seed, and injection starts at 25 ns at an input phase of
 its own (0, 90, 180 and 270 degrees at 2f), at the code that calibration
 picks for 4.6, 4.8 and 5.0 GHz, with a second run at 4.8 GHz. The wrong
@@ -798,8 +800,8 @@ start kicks both tanks into the lower sequence with injection off.
      - tt, code 15
    * - Duty cycle of both outputs (%)
      - 45 to 55
-     - 50.93
-     - ff_cold
+     - 48.81
+     - ss_hot
    * - Start-up, injection off, codes 0 and 15 (ns)
      - at most 50
      - 16.6
@@ -848,9 +850,10 @@ coupling pair in one row of interleaved fingers with dummies under the
 cross-coupled pair, and its gate resistors, tail and enable in the row
 below. It measures 140,104 um2 and passes DRC in KLayout and Magic, LVS
 against spice/maid_qcore.spice and extraction (signoff/maid_qcore.toml,
-commit 4b72a20). Its own row, qcore_sequence, starts the two drawn cores in
-the wrong sequence at code 8 and reads the tanks' phase after 60 ns, and
-its planted fault, couplings of one sign, is caught there.
+CI run at commit 5ee2ead). Its own row, qcore_sequence, starts the two
+drawn cores in the wrong sequence at code 8 and reads the tanks' phase
+after 60 ns: -89.89, -90.12 and -90.11 degrees at tt, ss_hot and ff_cold
+(same run). Its planted fault, couplings of one sign, is caught there.
 
 .. image:: maid_qcore_layout.png
 

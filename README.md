@@ -27,8 +27,8 @@ tail device, so the voltage and current injections add.
 
 ## 2. Results
 
-The table below comes from spec/table.md of the three sign-off runs that
-CI made on 2026-12-24 at commit d4ee41a (signoff 1.6c):
+The table below comes from spec/table.md of the sign-off runs that CI
+made on 2026-12-24 at commit 5ee2ead (signoff 1.6c):
 `signoff/maid.toml` for the whole IP at five corners,
 `signoff/maid_core.toml` for the drawn core and `signoff/maid_stress.toml`
 for the terminal stress at the four fast 1.98 V corners. The last column
@@ -43,21 +43,21 @@ rows marked stretch gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Status | From |
 |---|---|---|---|---|---|---|
-| Whole circuit divides by two, locked at 4.8 GHz after calibration (transistors) | at most 1 | 0.0087898 |  | tt | met | extracted core |
-| Locked at 4.6, 4.8 and 5.0 GHz and 0.5% either side, 300 mV peak differential, after calibration (transistors) | at most 1 | 0.047302 |  | ss_hot | met | extracted core |
-| Output duty cycle, locked at 4.8 GHz (transistors) | at least 45, at most 55 | 47.89 | % | ss_cold | met | extracted core |
-| Supply power, locked at 4.8 GHz with the counter parked (transistors) | at most 12 | 11.315 | mW | tt | met | extracted core |
-| Output duty cycle, locked at code 8, over mismatch samples (transistors) | at least 45, at most 55 | 48.921 | % | tt sample 7 | met | extracted core |
-| Oscillation starts and the divide-by-16 toggles, injection off, codes 0 and 15 (transistors) | at most 50 | 12.14 | ns | ss_hot code=15 | met | extracted core |
+| Whole circuit divides by two, locked at 4.8 GHz after calibration (transistors) | at most 1 | 0.012241 |  | tt | met | extracted core |
+| Locked at 4.6, 4.8 and 5.0 GHz and 0.5% either side, 300 mV peak differential, after calibration (transistors) | at most 1 | 0.090686 |  | ss_hot | met | extracted core |
+| Output duty cycle, locked at 4.8 GHz (transistors) | at least 45, at most 55 | 47.883 | % | ss_cold | met | extracted core |
+| Supply power, locked at 4.8 GHz with the counter parked (transistors) | at most 12 | 11.181 | mW | tt | met | extracted core |
+| Output duty cycle, locked at code 8, over mismatch samples (transistors) | at least 45, at most 55 | 48.626 | % | tt sample 15 | met | extracted core |
+| Oscillation starts and the divide-by-16 toggles, injection off, codes 0 and 15 (transistors) | at most 50 | 11.58 | ns | ss_hot code=15 | met | extracted core |
 | Free-running output at code 0 (transistors) | at least 2.5 | 2.5573 | GHz | ss_hot code=0 | met | extracted core |
-| Free-running output at code 15 (transistors) | at most 2.3 | 2.2297 | GHz | ff_cold code=15 | met | extracted core |
-| Largest frequency step between adjacent codes (transistor sweep) | at most 1.5 | 2.6202 | % | ss_hot | missed (stretch) | extracted core |
-| At code 8, locked 2.5% either side of the centre input frequency (extracted core) | at most 1 | 0.084059 |  | ss_hot | met | extracted core |
-| At code 8, locked 5% either side of the centre input frequency (extracted core) | at most 1 | 28.96 |  | tt | missed (stretch) | extracted core |
+| Free-running output at code 15 (transistors) | at most 2.3 | 2.2298 | GHz | ff_cold code=15 | met | extracted core |
+| Largest frequency step between adjacent codes (transistor sweep) | at most 1.5 | 2.6203 | % | ss_hot | missed (stretch) | extracted core |
+| At code 8, locked 2.5% either side of the centre input frequency (extracted core) | at most 1 | 0.084042 |  | ss_hot | met | extracted core |
+| At code 8, locked 5% either side of the centre input frequency (extracted core) | at most 1 | 28.961 |  | tt | missed (stretch) | extracted core |
 | Free-running output after calibration against its target, every target of the band (model) | at most 1.5 | 1.2428 | % | ss_hot | met | model, on the extracted core's sweep |
 | Calibration time, every target of the band (model) | at most 20 | 7.09 | us | tt | met | model, on the extracted core's sweep |
-| At code 8, transistors lock at the model's edges moved 1% inward | at most 1 | 0.026088 |  | ss_hot | met | extracted core, against the model |
-| At code 8, transistors fail to lock at the model's edges moved 1% outward | at least 1 | 11.642 |  | ss_hot | met | extracted core, against the model |
+| At code 8, transistors lock at the model's edges moved 1% inward | at most 1 | 0.070313 |  | ss_hot | met | extracted core, against the model |
+| At code 8, transistors fail to lock at the model's edges moved 1% outward | at least 1 | 14.289 |  | ss_hot | met | extracted core, against the model |
 | Output stage self-bias within 2% of its final value after a 1 us supply ramp (transistors) | at most 50 | 0 | ns | tt | met | schematic (output stage) |
 | Phase margin of the output stage's self-bias loop (transistors) | at least 60 | 86.253 | deg | ss_cold | met | schematic (output stage) |
 | Self-checking calibration bench around the model, failed checks | at most 0 | 0 |  | tt | met | logic on the model |
@@ -66,41 +66,63 @@ rows marked stretch gate nothing.
 | Worst setup slack of the routed logic, slow and fast corners | at least 0 | 0.5093 | ns | tt | met | logic flow |
 | Worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.1383 | ns | tt | met | logic flow |
 | Routing violations of the logic | at most 0 | 0 |  | tt | met | logic flow |
-| Locked after div_en falls and inj_en rises at the calibrated code, last 50 periods (transistors) | at most 1 | 0.012598 |  | ss_hot | met | extracted core |
+| Locked after div_en falls and inj_en rises at the calibrated code, last 50 periods (transistors) | at most 1 | 0.012617 |  | ss_hot | met | extracted core |
 | From inj_en rising to the first window of 50 locked periods (transistors) | at most 100 | 1.6841 | ns | ss_hot | met | extracted core |
-| Free-running frequency in the calibration state against the locked state's bias, codes 0 and 15 (transistors) | at most 0.05 | 0.024829 | % | tt | met | extracted core |
+| Free-running frequency in the calibration state against the locked state's bias, codes 0 and 15 (transistors) | at most 0.05 | 0.015201 | % | ff_cold | met | extracted core |
 | At code 8, locked 2.5% either side of the centre input frequency, drawn core extracted | at most 1 | 0.084641 |  | ss_hot | met | extracted core |
 | Worst gate-source, gate-drain or drain-source voltage of any MOS, locked at 4.8 GHz (transistors, schematic) | at most 1.98 | 1.98 | V | ff_cold | met | schematic (whole circuit) |
-| Worst gate-source, gate-drain or drain-source voltage of any MOS, divider counting at code 0, injection off (transistors, schematic) | at most 1.98 | 1.98 | V | ff_cold (core's enable replica; divider 1.947 V) | met on the schematic | schematic (whole circuit), CI at commit 99bf979 |
+| Worst gate-source, gate-drain or drain-source voltage of any MOS, divider counting at code 0, injection off (transistors, schematic) | at most 1.98 | 1.98 | V | ff_cold (core's enable replica) | met on the schematic | schematic (whole circuit) |
 
 Every binding row of the specification is met at the five corners, and
 every row of the project's own, the calibration-state stress among them
-(CI at commit 99bf979: 1.98 V, the core's enable replica, with the
-counting divider at most 1.947 V at ff_cold). A rail selector
+(1.98 V at ff_cold, the core's enable replica, same run). A rail selector
 (maid_railsel) latches the inner rails' state while the IP is idle, from
 a comparator whose thresholds lie at 1.745 to 1.776 V over the corners
 (same run), so the rails stay engaged at 1.98 V and shorted at 1.62 V in
-every state (doc/failures.rst, 3.17 and 3.18). Rows above that name
-commit d4ee41a were not rerun at 99bf979 except where said.
+every state (doc/failures.rst, 3.17 and 3.18).
 
-The drawn core measures 126,009 um2 and passes DRC in KLayout and Magic
-and LVS against `spice/maid_core.spice` (same run). The plot below was
-drawn by `layout/plot.py` from the built GDS at commit 917451b, whose core
-differs from today's by two tail units.
+The quadrature variant, maid_quad, has rows of the project's own in
+`signoff/maid_quad.toml` at tt, ss_hot and ff_cold, on the drawn
+quadrature cores' extraction with the other blocks on their schematics,
+and its drawn core has `signoff/maid_qcore.toml`. The table below comes
+from the same CI run.
+
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| Both outputs locked after calibration at 4.6, 4.8 and 5.0 GHz | at most 1 | 0.01714 |  | ss_hot | met |
+| Phase of out_q against out_i, locked runs from noise of their own seeds, injection at their own input phases | -92 to -88 | -88.464 | deg | ss_hot | met |
+| Phase over five mismatch samples, code 8 | -93 to -87 | -92.419 | deg | tt sample 3 | met |
+| Wrong start, injection off, codes 0 and 15: time to the right sequence | at most 80 | 20 | ns | tt | met |
+| Duty cycle of both outputs | 45 to 55 | 48.805 | % | ss_hot | met |
+| Start-up, injection off, codes 0 and 15 | at most 50 | 16.613 | ns | ss_hot | met |
+| Coupled pair at code 0 | at least 2.5 | 2.5774 | GHz | ss_hot | met |
+| Coupled pair at code 15 | at most 2.3 | 2.249 | GHz | ff_cold | met |
+| Calibration error, every target (model, coupled table) | at most 1.5 | 1.2186 | % | tt | met |
+| Supply power, locked at 4.8 GHz | at most 27 | 26.212 | mW | tt | met |
+| Drawn quadrature cores started in the wrong sequence, tank phase after 60 ns (maid_qcore.toml) | -92 to -88 | -90.124 | deg | ss_hot | met |
+
+Over 50 fixed-seed mismatch samples the phase spreads with a sigma of
+2.06 degrees, set by the two output stages rather than the tanks (make
+quadmismatch, commit 4b72a20, datasheet section 8).
+
+The drawn core measures 126,009 um2 and the drawn quadrature core
+140,104 um2, and both pass DRC in KLayout and Magic and LVS against
+`spice/maid_core.spice` and `spice/maid_qcore.spice` (same run). The plot
+below was drawn by `layout/plot.py` from the GDS built at commit 5ee2ead.
 
 ![Drawn core](doc/maid_core_layout.png)
 
-The curves below were drawn by `doc/plots.py` from the run of
-`signoff/maid.toml` at commit 917451b, before the tail and the buffer were
-cut for power, and the datasheet holds the rest.
+The curves below were drawn by `doc/plots.py` from the CI run of
+`signoff/maid.toml` at commit 5ee2ead, and the datasheet holds the rest.
 
 ![Tuning curve](doc/tuning.png)
 
 ![Locked at 4.8 GHz](doc/locked_4g8.png)
 
-CI took 1,008 s of wall time and 106.7 CPU-minutes on 8 cores in its run
-of 2026-12-24 at commit 99bf979, against 1,075 s and 112.6 CPU-minutes
-at commit 2360e21 on the same machine, as printed by `.ci/run`.
+CI took 1,311 s of wall time and 130.4 CPU-minutes on 8 cores in its run
+of 2026-12-24 at commit 5ee2ead with the quadrature variant, against
+1,008 s and 106.7 CPU-minutes at commit 99bf979 before it on the same
+machine, as printed by `.ci/run`.
 doc/ci_time.rst gives the cost of each bench and the levers that brought
 it there.
 
