@@ -1066,3 +1066,43 @@ a quieter netlist, and the new rows, the rail selector's 24 PNP units and
 the divider's added devices cost part of what they saved. At 106.7
 CPU-minutes the 60 that the variant is expected to need still fit the
 budget of 180, but not with the margin that was asked.
+
+12. CI with the quadrature variant
+==================================
+
+Before the quadrature benches were planned, one locked run of each top
+level was timed at tt on the extracted cores (40 ns, injection at 2 ns,
+6 ps maximum step, no noise, scratch decks from the benches' own deck
+writer at commit 4b72a20, 2026-12-24): the single circuit took 9.9
+CPU-seconds and the quadrature circuit 16.6, 1.68 times as much.
+
+The variant adds two configurations. signoff/maid_quad.toml runs the quad
+bench at tt, ss_hot and ff_cold (a 16-code sweep of the coupled pair,
+calibration by the RTL on the model, four locked runs of 135 ns, two
+start-ups and two wrong starts of 60 ns) and the matching deck over five
+mismatch samples at tt. signoff/maid_qcore.toml runs the drawn checks of
+the quadrature core, its one deck at three corners and its planted fault.
+
+The table below gives the clean-clone CI runs on this machine before and
+after the variant.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Commit
+     - Wall time (s)
+     - CPU time (CPU-minutes)
+   * - Before the variant
+     - 99bf979
+     - 1,008
+     - 106.7
+   * - With the variant
+     - 5ee2ead
+     - 1,311
+     - 130.4
+
+The variant costs about 24 CPU-minutes and 300 s of wall time, less than
+the 60 CPU-minutes that were planned for it, because its benches run at
+three corners and each locked run holds both cores in one deck. CI stays
+within its budget of 30 minutes and 180 CPU-minutes on 8 cores.
