@@ -1070,11 +1070,13 @@ budget of 180, but not with the margin that was asked.
 12. CI with the quadrature variant
 ==================================
 
-Before the quadrature benches were planned, one locked run of each top
-level was timed at tt on the extracted cores (40 ns, injection at 2 ns,
+One locked run of each top level was timed at tt on the extracted cores (40 ns, injection at 2 ns,
 6 ps maximum step, no noise, scratch decks from the benches' own deck
 writer at commit 4b72a20, 2026-12-24): the single circuit took 9.9
-CPU-seconds and the quadrature circuit 16.6, 1.68 times as much.
+CPU-seconds and the quadrature circuit 16.6, 1.68 times as much. The
+benches were planned before this, from a free-running run of the
+quadrature circuit on the schematic cores at tt (15 CPU-seconds for 30 ns),
+and the timing was made once the drawn quadrature core existed.
 
 The variant adds two configurations. signoff/maid_quad.toml runs the quad
 bench at tt, ss_hot and ff_cold (a 16-code sweep of the coupled pair,

@@ -39,51 +39,10 @@ import sys
 
 import klayout.db as db
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-OUT = ROOT / "build" / "layout"
-PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-# -----------------------------------------------------------------------------
-# Netlists
-# -----------------------------------------------------------------------------
-
-
-def ports(path, name):
-    """Ports of subcircuit name in path."""
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
-            return words[2:]
-    sys.exit(f"no subcircuit {name} in {path}")
-
-
-def parse(path):
-    """Kit devices of the first subcircuit in path: name -> (model, nets, params)."""
-    devices, inside = {}, False
-    lines = []
-    for raw in path.read_text().splitlines():
-        line = raw.split("$")[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    for line in lines:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            inside = True
-            continue
-        if words[0].lower() == ".ends":
-            break
-        if not inside or not words[0][0] in "xX":
-            continue
-        params = {k.lower(): float(v) for k, v in (w.split("=") for w in words if "=" in w)}
-        plain = [w for w in words[1:] if "=" not in w]
-        if plain[-1].startswith("sky130_fd_pr__"):
-            devices[words[0]] = (plain[-1], plain[:-1], params)
-    return devices
-
+from primitives import (OUT, PDK, PIN, ROOT, STACK, Canvas, parse, ports, seg,  # noqa: E402
+                        snap, u)
 
 LC = parse(ROOT / "spice" / "maid_lc.spice")
 BANK = parse(ROOT / "spice" / "maid_bank.spice")
@@ -92,158 +51,31 @@ OWN = parse(ROOT / "spice" / f"{CELL}.spice")
 DEV = {**LC, **BANK, **OWN}
 
 # -----------------------------------------------------------------------------
-# Layers and rules
+# Canvas and device cells
 # -----------------------------------------------------------------------------
 
-L = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
-     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
-     "met5": (72, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "capm": (89, 44)}
-LABEL = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
-PIN = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16), "met5": (72, 16)}
-
-layout = db.Layout()
-layout.dbu = 0.001
-TOP = layout.create_cell(CELL)
-LI = {name: layout.layer(*ld) for name, ld in {**L}.items()}
-
-
-def snap(x):
-    """Onto the 5 nm grid."""
-    return round(x * 200) / 200
-
-
-def u(x):
-    return int(round(snap(x) * 1000))
-
-
-def box(layer, x0, y0, x1, y1, cell=None):
-    x0, x1 = sorted((x0, x1))
-    y0, y1 = sorted((y0, y1))
-    (cell or TOP).shapes(LI[layer]).insert(db.Box(u(x0), u(y0), u(x1), u(y1)))
-
-
-def label(layer, text, x, y):
-    for table in (LABEL, PIN):
-        li = layout.layer(*table[layer])
-        TOP.shapes(li).insert(db.Text(text, db.Trans(u(x), u(y))))
-
-
-# via: size, pitch, enclosure below (x, y), enclosure above (x, y)
-VIA = {"via1": (0.15, 0.32, "met1", "met2", (0.055, 0.085), (0.055, 0.085)),
-       "via2": (0.20, 0.40, "met2", "met3", (0.05, 0.09), (0.07, 0.07)),
-       "via3": (0.20, 0.40, "met3", "met4", (0.09, 0.09), (0.1, 0.1)),
-       "via4": (0.80, 1.60, "met4", "met5", (0.2, 0.2), (0.32, 0.32))}
-STACK = ["met1", "via1", "met2", "via2", "met3", "via3", "met4", "via4", "met5"]
-
-
-def via(name, x0, y0, x1, y1):
-    """An array of vias filling the box, with the metal pads around it."""
-    size, pitch, below, above, eb, ea = VIA[name]
-    nx = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
-    ny = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
-    cx, cy = (x0 + x1) / 2, (y0 + y1) / 2
-    wx, wy = size + (nx - 1) * pitch, size + (ny - 1) * pitch
-    for i in range(nx):
-        for j in range(ny):
-            vx = snap(cx - wx / 2 + i * pitch)
-            vy = snap(cy - wy / 2 + j * pitch)
-            box(name, vx, vy, vx + size, vy + size)
-    box(below, cx - wx / 2 - eb[0], cy - wy / 2 - eb[1], cx + wx / 2 + eb[0], cy + wy / 2 + eb[1])
-    box(above, cx - wx / 2 - ea[0], cy - wy / 2 - ea[1], cx + wx / 2 + ea[0], cy + wy / 2 + ea[1])
-
-
-def stack(lo, hi, x0, y0, x1, y1):
-    """Vias from metal lo up to metal hi over the box."""
-    a, b = STACK.index(lo), STACK.index(hi)
-    for k in range(a + 1, b, 2):
-        via(STACK[k], x0, y0, x1, y1)
-
-
-# -----------------------------------------------------------------------------
-# Devices: one cell for each distinct device, drawn by the kit in Magic
-# -----------------------------------------------------------------------------
-
-RSEG = 25.0   # longest resistor segment; longer resistors are drawn as segments in series
-RES_SUFFIX = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
-
-
-def fmt(x):
-    return ("%.3f" % x).rstrip("0").rstrip(".").replace(".", "p")
-
-
-SPECS = {}
-
-
-def mos_cell(model, w, l):
-    name = f"{model.split('__')[1]}_w{fmt(w)}_l{fmt(l)}"
-    guard = 0
-    SPECS[name] = (model.split("sky130_fd_pr__")[1] if False else model.replace("sky130_fd_pr__", "sky130_fd_pr__"),
-                   f"w {w:.3f} l {l:.3f} nf 1 m 1 guard {guard} topc 1 botc 1")
-    return name
-
-
-def res_cell(w, l, nx):
-    suffix = RES_SUFFIX[round(w, 2)]
-    name = f"res_{suffix}_l{fmt(l)}_x{nx}"
-    SPECS[name] = (f"sky130_fd_pr__res_high_po_{suffix}", f"l {l:.3f} nx {nx} guard 0")
-    return name
-
-
-def mim_cell(w, l):
-    name = f"mim_w{fmt(w)}_l{fmt(l)}"
-    SPECS[name] = ("sky130_fd_pr__cap_mim_m3_1", f"w {w:.3f} l {l:.3f}")
-    return name
+CANVAS = Canvas(CELL)
+layout = CANVAS.layout
+TOP = CANVAS.top
+LI = CANVAS.layers
+SPECS = CANVAS.specs
+CELLS = CANVAS.cells
+box = CANVAS.box
+label = CANVAS.label
+via = CANVAS.via
+stack = CANVAS.stack
+mos_cell = CANVAS.mos_cell
+res_cell = CANVAS.res_cell
+mim_cell = CANVAS.mim_cell
+draw_devices = CANVAS.draw_devices
+cell = CANVAS.cell
+shapes_um = CANVAS.shapes_um
 
 
 def fingers(name):
     model, nets, p = DEV[name]
     n = int(p.get("nf", 1))
     return n, p["w"] / n, p["l"]
-
-
-def seg(l):
-    n = max(1, math.ceil(l / RSEG - 1e-9))
-    return n, l / n
-
-
-# cells needed (filled while rows are planned below); drawn afterwards
-def draw_devices():
-    if all((OUT / f"{name}.gds").is_file() and name in CELLS for name in SPECS):
-        return
-    OUT.mkdir(parents=True, exist_ok=True)
-    listing = OUT / "devices.txt"
-    listing.write_text("".join(f"{name} {proc.replace('sky130_fd_pr__', 'sky130_fd_pr__')} {args}\n"
-                               for name, (proc, args) in sorted(SPECS.items())))
-    env = dict(os.environ, MAID_DEVICES=str(listing), MAID_OUT=str(OUT))
-    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(PDK / "libs.tech/magic/sky130A.magicrc"),
-                          str(ROOT / "layout" / "devices.tcl")], env=env, capture_output=True, text=True, cwd=OUT)
-    for name in SPECS:
-        if not (OUT / f"{name}.gds").is_file():
-            sys.exit(f"{CELL}: Magic drew no {name}\n{run.stdout[-2000:]}\n{run.stderr[-2000:]}")
-
-
-CELLS = {}
-
-
-def cell(name):
-    if name not in CELLS:
-        before = {c.cell_index() for c in layout.each_cell()}
-        opts = db.LoadLayoutOptions()
-        opts.cell_conflict_resolution = db.LoadLayoutOptions.CellConflictResolution.RenameCell
-        layout.read(str(OUT / f"{name}.gds"), opts)
-        CELLS[name] = layout.cell(name)
-    return CELLS[name]
-
-
-def shapes_um(c, layer):
-    out = []
-    it = c.begin_shapes_rec(LI[layer])
-    while not it.at_end():
-        b = it.shape().bbox().transformed(it.trans())
-        out.append((b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000))
-        it.next()
-    return out
 
 
 def analyse_mos(name):
