@@ -6,7 +6,7 @@ CONFIG  := signoff/maid.toml
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: typ corners startup lockrange lockrange-rows calsweep mismatch quadmismatch quadplots model-check tuning model outbuf stress crossings loopgain dr1 rtl flow plots test check clean layout core pex layout-plot threshold
+.PHONY: typ corners startup lockrange lockrange-rows calsweep mismatch quadmismatch quadplots model-check tuning model outbuf stress crossings loopgain dr1 rtl flow plots test check clean layout core lef pex layout-plot threshold
 
 # -----------------------------------------------------------------------------
 # Transistor runs
@@ -159,6 +159,7 @@ QUAD      := signoff/maid_quad.toml
 # The stress review names every device and inner net, so its configuration
 # gives maid_core no layout and runs on the schematic.
 STRESS    := signoff/maid_stress.toml
+PDK_ROOT  ?= /opt/pdk
 KLAYOUTPY ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
 DRAWN     := maid_core maid_qcore
@@ -181,6 +182,18 @@ pex: core
 	$(SIGNOFF) sim $(CONFIG) startup
 	$(SIGNOFF) sim $(CORE) lockrange
 
+# LEF abstracts of the drawn cells, written by Magic from their GDS
+DRAWN := maid_core maid_qcore
+
+lef: layout
+	mkdir -p build/lef
+	for cell in $(DRAWN); do \
+	    MAID_GDS=build/layout/$$cell.gds MAID_CELL=$$cell MAID_LEF=build/lef/$$cell.lef \
+	    magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lef.tcl \
+	        > build/lef/$$cell.log 2>&1 || exit 1; \
+	    test -s build/lef/$$cell.lef || { echo "lef: no abstract of $$cell"; exit 1; }; \
+	done
+
 layout-plot: layout
 	$(KLAYOUTPY) layout/plot.py maid_core
 	$(KLAYOUTPY) layout/plot.py maid_qcore
@@ -192,7 +205,7 @@ layout-plot: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test core
+check: test core lef
 	status=0; \
 	$(SIGNOFF) run $(CORE) || status=1; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
