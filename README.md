@@ -137,6 +137,7 @@ The everyday commands are given below.
 | `make stress` | `signoff run signoff/maid_stress.toml`: worst terminal difference of every MOS, locked at 4.8 GHz and with the divider counting at code 0, at the four fast 1.98 V corners, on the schematic, with its planted fault |
 | `make layout` | `layout/maid_core.py` draws `build/layout/maid_core.gds` and `build/layout/maid_qcore.gds` from the sizes in `spice/` |
 | `make core` | the layouts, their extraction by Magic and the merged netlists `build/pex/maid_core.spice` and `build/pex/maid_qcore.spice` |
+| `make lef` | LEF abstracts of the drawn cells in `build/lef`, written by Magic from their GDS |
 | `make pex` | `make core`, then the start-up and lock-range benches on the extracted core |
 
 `make corners` runs the channels bench at all five corners, and `make rtl`
@@ -188,7 +189,7 @@ on the pending list, `signoff/pending`, which CI prints.
 | maid/lock.py | lock index and duty cycle from an output waveform |
 | maid/quadrature.py | phase of out_q against out_i from the two output waveforms |
 | maid/phase_law.py, maid/model_edges.py | phase law of the locked tank and its fit, and the model's lock edges found in Icarus |
-| layout/ | layout script of maid_core and maid_qcore, the Magic device cells it uses, the extraction setting and the finger merge |
+| layout/ | layout script of maid_core and maid_qcore, the primitives that layout scripts share, the Magic scripts for device cells and LEF abstracts, the extraction setting and the finger merge |
 | signoff/ | sign-off configurations of the whole IP, the drawn core, the terminal stress review, the quadrature variant and its drawn core, the locked limits and the pending list |
 | benches/blocks/ | block benches and their two configurations (on the drawn core's extraction, and on the schematic for benches that probe inside the blocks) at the sign-off corners and the crossings |
 | doc/ | datasheet, design review table, design failure notes, CI time, crossings and records |
