@@ -133,7 +133,7 @@ The everyday commands are given below.
 | Command | What it runs |
 |---|---|
 | `make typ` | the channels bench at the typical corner: sweep, calibration by the RTL on the model, whole-circuit locked runs at 4.6, 4.8 and 5.0 GHz, the handover from calibration to lock and the tank in both states |
-| `make check` | the measurements' tests, the drawn cores (`make core`), then `signoff run` on `signoff/maid_core.toml`, `signoff/maid.toml`, `signoff/maid_stress.toml`, `signoff/maid_qcore.toml` and `signoff/maid_quad.toml`, then the pending list |
+| `make check` | the measurements' tests, the drawn cores (`make core`) and their LEF abstracts (`make lef`), then `signoff run` on `signoff/maid_core.toml`, `signoff/maid.toml`, `signoff/maid_stress.toml`, `signoff/maid_qcore.toml` and `signoff/maid_quad.toml`, then the pending list |
 | `make stress` | `signoff run signoff/maid_stress.toml`: worst terminal difference of every MOS, locked at 4.8 GHz and with the divider counting at code 0, at the four fast 1.98 V corners, on the schematic, with its planted fault |
 | `make layout` | `layout/maid_core.py` draws `build/layout/maid_core.gds` and `build/layout/maid_qcore.gds` from the sizes in `spice/` |
 | `make core` | the layouts, their extraction by Magic and the merged netlists `build/pex/maid_core.spice` and `build/pex/maid_qcore.spice` |
