@@ -20,6 +20,9 @@ LOCKED = (
     (200, 3, 180),
     (192, 4, 270),
 )
+# Injection waits until the sequence has formed, because at ss_hot the
+# cores take up to 17 ns to start from noise. After an injection at a poor
+# input phase the phase settles over about 100 ns (doc/failures.rst 3.20).
 T_INJ = 25e-9
 LOCK_STOP = 135e-9
 
