@@ -4,13 +4,15 @@
 """Writes build/layout/maid_outbuf.gds. Every size comes from
 spice/maid_outbuf.spice.
 
-Devices stand in rows. A row's terminals rise or fall on met2 stubs to met1
-tracks of its own above and below it, and a net on more than one track has
-a met2 spine beside the rows. The complementary pair and its tails are
-drawn as equal units in one row a type, tail, a, b, tail, tail, b, a, tail,
-so the two halves and the tail share one centroid. The input coupling
-capacitors are mirror images about the axis, with tp and tn labelled on
-their top plates' met4.
+Devices stand in four rows: the input capacitors and resistors, the
+complementary pair, the inverters, and the decoupling with the inner-rail
+resistors. A row's terminals rise or fall on met2 stubs to met1 tracks above
+and below it. A net that falls from one row and rises from the next has one
+track between them, and a net on more than one track has a met2 spine beside
+the rows. Each half of the pair is drawn with its tail as equal units in the
+order tail, a, b, tail, tail, b, a, tail, so the two sides and the tail share
+one centroid. The input capacitors are mirror images about the axis, with tp
+and tn labelled on their top plates' met4.
 
 Run with $PYTHON_EXE layout/maid_outbuf.py.
 """
@@ -22,8 +24,7 @@ import klayout.db as db
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from primitives import (LABEL, OUT, ROOT, RES_SUFFIX, Canvas, fmt, parse, ports,  # noqa: E402
-                        snap, u)
+from primitives import LABEL, RES_SUFFIX, ROOT, Canvas, fmt, parse, ports, snap, u  # noqa: E402
 
 CELL = "maid_outbuf"
 DEV = parse(ROOT / "spice" / f"{CELL}.spice")
@@ -45,6 +46,14 @@ RAIL_W  = 0.8
 SPACE   = 0.4     # between tracks, and between spines
 RAILS   = {"vdd", "vss", "vdd_l", "vss_l"}
 PROBED  = ("bias", "tail_bias")
+
+# Tracks nearest their row first. tail_bias lies between the two gates, so that they see it alike. The
+# pair's drain node bias swings with the carrier and closes the bias loop, so its track keeps 1.6 um from
+# its neighbours: beside a gate at the usual space it moved the loop's phase margin at tt 4 to 9 degrees
+# from the schematic's, and with this room it stays within 1 degree. amp_out lies next to the shared band,
+# so that the two drains' stubs run beside the gates' stubs for a like length.
+ORDER = ["common_p", "common_n", "vss", "vdd", "amp_out", "bias", "gate_p", "tail_bias", "gate_n"]
+QUIET = {"bias"}
 
 # -----------------------------------------------------------------------------
 # Device cells
@@ -124,9 +133,12 @@ def dummy(name, width, net):
     return mos([], 1, model, width, p["l"], net, net, net)
 
 
-def res_of(name):
+def res_of(name, low=False):
+    """A resistor in segments of at most SEG; low: an even count, so that both heads are at the bottom."""
     model, nets, p = DEV[name]
     nseg = max(1, int(-(-p["l"] // SEG)))
+    if low and nseg % 2:
+        nseg += 1
     return Item("res", cell=res_cell(p["w"], p["l"] / nseg, nseg), names=[name], nseg=nseg, a=nets[0], b=nets[1],
                 wide=p["w"] > 2)
 
@@ -316,85 +328,112 @@ def ring(bx, kind):
 
 
 class Row:
-    def __init__(self, name, items, gap=1.5, ring=None, axis=None):
-        """ring: ("p" or "n", net). axis: index of the first item right of the axis (x = 0); by default the
-        row is centred."""
-        self.name, self.items, self.gap, self.ring, self.axis = name, items, gap, ring, axis
+    def __init__(self, name, items, gap=1.5, rings=(), centre=None):
+        """rings: (first, last, "p" or "n", net), a tap ring round items first to last. centre: index of the
+        item centred on the axis (x = 0); by default the row is centred."""
+        self.name, self.items, self.gap, self.rings, self.centre = name, items, gap, rings, centre
 
 
 def track_width(net):
     return RAIL_W if net in RAILS else TRACK_W
 
 
-def place_row(row, ytop):
+def keep_out(net):
+    """Room on either side of a track beyond the usual space."""
+    return 1.2 if net in QUIET else 0.0
+
+
+def row_nets(row):
     up, down = set(), set()
     for it in row.items:
         a, b = nets_of(it)
         up |= a
         down |= b
-    if row.ring:
-        up.add(row.ring[1])
-        down.add(row.ring[1])
-    up, down = sorted(up), sorted(down)
+    for first, last, kind, net in row.rings:
+        up.add(net)
+        down.add(net)
+    return up, down
+
+
+def order(net):
+    return (ORDER.index(net) if net in ORDER else len(ORDER), net)
+
+
+def place_row(row, ytop, prev=None, next_up=frozenset()):
+    """A net that falls from the row above and rises from this one has one track between them, farthest from
+    the row above."""
+    up, down = row_nets(row)
+    shared = {n: prev.tracks[(n, False)] for n in up if prev is not None and n in prev.share_down}
+    row.share_down = down & set(next_up)
+    up = sorted(up - set(shared), key=order)
+    down = sorted(down - row.share_down, key=order) + sorted(row.share_down, key=order)
     above = max(extent(it)[1] for it in row.items)
     below = max(extent(it)[2] for it in row.items)
-    margin = 1.6 if row.ring else 0.0
-    height_up = sum(track_width(n) + SPACE for n in up)
+    margin = 1.6 if row.rings else 0.0
+    height_up = sum(track_width(n) + SPACE + 2 * keep_out(n) for n in up)
     yc = snap(ytop - SPACE - height_up - margin - above)
 
+    # items keep 3 um from another group's tap ring
     widths = [extent(it)[0] for it in row.items]
-    if row.axis is None:
-        x = -(sum(widths) + row.gap * (len(widths) - 1)) / 2
+    group = [next((k for k, r in enumerate(row.rings) if r[0] <= i <= r[1]), None) for i in range(len(widths))]
+    starts = [0.0]
+    for i in range(len(widths) - 1):
+        starts.append(starts[-1] + widths[i] + row.gap + (3.0 if group[i] != group[i + 1] else 0.0))
+    if row.centre is None:
+        shift = -(starts[-1] + widths[-1]) / 2
     else:
-        x = -(sum(widths[:row.axis]) + row.gap * (row.axis - 0.5))
-    x = snap(x)
-    for it, w in zip(row.items, widths):
-        {"mos": place_mos, "res": place_res, "cap": place_cap}[it.kind](it, x, yc)
-        x = snap(x + w + row.gap)
+        shift = -(starts[row.centre] + widths[row.centre] / 2)
+    for it, x in zip(row.items, starts):
+        {"mos": place_mos, "res": place_res, "cap": place_cap}[it.kind](it, snap(x + shift), yc)
     row.x0 = min(it.x0 for it in row.items)
     row.x1 = max(it.x1 for it in row.items)
     row.top, row.bottom = yc + above, yc - below
     row.terms = [t for it in row.items for t in it.terms]
-    if row.ring:
-        kind, net = row.ring
-        bx = (row.x0 - 1.2, row.bottom - 0.4, row.x1 + 1.2, row.top + 0.4)
+    for first, last, kind, net in row.rings:
+        ringed = row.items[first:last + 1]
+        bx = (min(it.x0 for it in ringed) - 1.2, yc - below - 0.4, max(it.x1 for it in ringed) + 1.2,
+              yc + above + 0.4)
         ring(bx, kind)
         for rx in (bx[0] + 0.8, bx[2] - 0.8):
             for ry, rising in ((bx[3], True), (bx[1], False)):
                 pad(rx, ry)
                 row.terms.append((net, rx, ry, rising, SP))
-        row.x0, row.x1 = bx[0] - 0.5, bx[2] + 0.5
+        row.x0, row.x1 = min(row.x0, bx[0] - 0.5), max(row.x1, bx[2] + 0.5)
         row.top, row.bottom = bx[3] + 0.4, bx[1] - 0.4
 
-    row.tracks = {}
+    row.tracks = dict(((n, True), t) for n, t in shared.items())
     y = row.top + SPACE
     for net in up:
-        w = track_width(net)
-        row.tracks[(net, True)] = (y + w / 2, w)
-        y += w + SPACE
+        w, keep = track_width(net), keep_out(net)
+        row.tracks[(net, True)] = (y + keep + w / 2, w)
+        y += w + SPACE + 2 * keep
     row.ytop = y
     y = row.bottom - SPACE
     for net in down:
-        w = track_width(net)
-        row.tracks[(net, False)] = (y - w / 2, w)
-        y -= w + SPACE
+        w, keep = track_width(net), keep_out(net)
+        row.tracks[(net, False)] = (y - keep - w / 2, w)
+        y -= w + SPACE + 2 * keep
     row.ybot = y
 
 
 def check_stubs(rows):
-    """Stops where two nets' stubs would touch."""
+    """The first row whose stubs would touch another net's stubs from the row above through a shared track
+    (that row then gets tracks of its own). Stops on any other touch."""
     stubs = []
-    for r in rows:
+    for k, r in enumerate(rows):
         for net, x, y, up, w in r.terms:
             ty = r.tracks[(net, up)][0]
-            stubs.append((x - w / 2, x + w / 2, min(y, ty), max(y, ty), net))
+            stubs.append((x - w / 2, x + w / 2, min(y, ty), max(y, ty), net, k))
     stubs.sort()
     for i, a in enumerate(stubs):
         for b in stubs[i + 1:]:
             if b[0] > a[1] + 0.14:
                 break
             if a[4] != b[4] and b[2] < a[3] + 0.14 and a[2] < b[3] + 0.14:
+                if abs(a[5] - b[5]) == 1:
+                    return max(a[5], b[5])
                 sys.exit(f"{CELL}: stubs of {a[4]} and {b[4]} meet near x {a[0]:.2f}, y {a[2]:.2f}..{a[3]:.2f}")
+    return None
 
 
 # -----------------------------------------------------------------------------
@@ -402,32 +441,37 @@ def check_stubs(rows):
 # -----------------------------------------------------------------------------
 
 
-def pair_row(kind, pair, tail, well):
+def pair_units(pair, tail, well):
     """Units of half the pair's width: tail, a, b, tail, tail, b, a, tail, with a dummy at each end."""
     unit = DEV[pair[0]][2]["w"] / 2
     tails = DEV[tail][2]["w"] / unit
     if abs(tails - round(tails)) > 1e-6 or round(tails) % 4:
         sys.exit(f"{CELL}: {tail} is not a multiple of four units of {unit:g} um")
-    quarter = [unit_of(tail, unit) for _ in range(round(tails) // 4)]
-    half = quarter + [unit_of(pair[0], unit), unit_of(pair[1], unit)] + [unit_of(tail, unit) for _ in quarter]
-    other = [unit_of(tail, unit) for _ in quarter] + [unit_of(pair[1], unit), unit_of(pair[0], unit)] \
-        + [unit_of(tail, unit) for _ in quarter]
-    items = [dummy(tail, unit, well)] + half + other + [dummy(tail, unit, well)]
-    return Row(kind, items, gap=0.5, ring=("n" if well != "vss" else "p", well))
+    quarter = round(tails) // 4
+
+    def tails_of():
+        return [unit_of(tail, unit) for _ in range(quarter)]
+    units = tails_of() + [unit_of(pair[0], unit), unit_of(pair[1], unit)] + tails_of() \
+        + tails_of() + [unit_of(pair[1], unit), unit_of(pair[0], unit)] + tails_of()
+    return [dummy(tail, unit, well)] + units + [dummy(tail, unit, well)]
 
 
 def plan():
-    caps = Row("caps", [cap_of("XCa"), cap_of("XCp", pin=True, mirror=True), cap_of("XCn", pin=True),
-                        cap_of("XCb")], gap=2.0, axis=2)
-    resistors = Row("res", [res_of(k) for k in ("XRa", "XRp", "XRt", "XRn", "XRb")], gap=1.5)
-    ppair = pair_row("ppair", ("XMpa", "XMpb"), "XMpt", "vdd")
-    npair = pair_row("npair", ("XMna", "XMnb"), "XMnt", "vss")
-    ninv = Row("ninv", [mos_of(k) for k in ("XMn1", "XMn2", "XMn3", "XMno", "XMnc", "XMbn", "XCrp")],
-               gap=1.5, ring=("p", "vss"))
-    pinv = Row("pinv", [mos_of(k) for k in ("XMp2", "XMp3", "XMpo", "XMpc")], gap=1.5, ring=("n", "vdd_l"))
-    pvdd = Row("pvdd", [mos_of(k) for k in ("XMp1", "XMbp", "XCrn")], gap=1.5, ring=("n", "vdd"))
-    rails = Row("rails", [res_of("XRrp"), res_of("XRrn")], gap=3.0)
-    return [caps, resistors, ppair, npair, ninv, pinv, pvdd, rails]
+    # the input capacitors mirrored about XRt, with their bias resistors between them
+    inputs = Row("inputs", [cap_of("XCa"), res_of("XRa"), cap_of("XCp", pin=True, mirror=True), res_of("XRp"),
+                            res_of("XRt", low=True), res_of("XRn"), cap_of("XCn", pin=True), res_of("XRb"), cap_of("XCb")],
+                 centre=4)
+    # the two halves of the complementary pair side by side, each a common centroid with its tail
+    p = pair_units(("XMpa", "XMpb"), "XMpt", "vdd")
+    n = pair_units(("XMna", "XMnb"), "XMnt", "vss")
+    pair = Row("pair", p + n, gap=0.5, rings=((0, len(p) - 1, "n", "vdd"), (len(p), len(p) + len(n) - 1, "p", "vss")))
+    ninv = [mos_of(k) for k in ("XMn1", "XMn2", "XMn3", "XMno", "XMnc", "XMbn", "XCrp")]
+    pinv = [mos_of(k) for k in ("XMp2", "XMp3", "XMpo", "XMpc")]
+    inverters = Row("inverters", ninv + pinv, rings=((0, len(ninv) - 1, "p", "vss"),
+                                                     (len(ninv), len(ninv) + len(pinv) - 1, "n", "vdd_l")))
+    pvdd = [mos_of(k) for k in ("XMp1", "XMbp", "XCrn")]
+    rails = Row("rails", [res_of("XRrp")] + pvdd + [res_of("XRrn")], rings=((1, len(pvdd), "n", "vdd"),))
+    return [inputs, pair, inverters, rails]
 
 
 # Spines beside the rows: the input half's nets on the left, the inverters' on the right
@@ -435,20 +479,27 @@ LEFT = ["vdd", "gate_p", "gate_n", "tail_bias", "bias", "common_p", "common_n", 
 
 
 def build():
-    rows = plan()
-    CANVAS.draw_devices()
-    y = 0.0
-    for r in rows:
-        place_row(r, y)
-        y = r.ybot - 1.0
-    check_stubs(rows)
+    alone = set()      # rows that share no track with the row above
+    while True:
+        TOP.clear()
+        rows = plan()
+        CANVAS.draw_devices()
+        y = 0.0
+        for k, r in enumerate(rows):
+            below = row_nets(rows[k + 1])[0] if k + 1 < len(rows) and k + 1 not in alone else set()
+            place_row(r, y, rows[k - 1] if k else None, below)
+            y = r.ybot - 1.0
+        clash = check_stubs(rows)
+        if clash is None:
+            break
+        alone.add(clash)
 
     # tracks and stubs
     heights = {}
     for r in rows:
         for (net, up), (ty, w) in r.tracks.items():
             if any(t[0] == net and t[3] == up for t in r.terms):
-                heights.setdefault(net, []).append((ty, w))
+                heights.setdefault(net, set()).add((round(ty, 3), w))
     spined = sorted(n for n, hs in heights.items() if len(hs) > 1 or n in RAILS)
     edge = max(max(abs(r.x0), abs(r.x1)) for r in rows) + 1.0
     spines, reach = {}, {-1: edge, 1: edge}
@@ -458,6 +509,7 @@ def build():
         spines[net] = (side * (reach[side] + w / 2), w)
         reach[side] += w + SPACE
     labelled = set()
+    landings = {}
     for r in rows:
         for (net, up), (ty, w) in r.tracks.items():
             xs = [t for t in r.terms if t[0] == net and t[3] == up]
@@ -471,9 +523,8 @@ def build():
                 via("via1", sx - sw / 2 + 0.06, ty - w / 2 + 0.09, sx + sw / 2 - 0.06, ty + w / 2 - 0.09)
             box("met1", lo - 0.1, ty - w / 2, hi + 0.1, ty + w / 2)
             for net_, x, yy, up_, tw in xs:
-                box("met2", x - tw / 2, min(yy, ty) - 0.16, x + tw / 2, max(yy, ty) + 0.16)
-                via("via1", x - tw / 2 + 0.055, ty - min(w / 2, 0.16) + 0.01, x + tw / 2 - 0.055,
-                    ty + min(w / 2, 0.16) - 0.01)
+                box("met2", x - tw / 2, min(yy, ty), x + tw / 2, max(yy, ty))
+                landings.setdefault((round(ty, 3), min(w / 2, 0.16)), []).append((x - tw / 2, x + tw / 2))
             if net in PORTS and net not in spines and net not in labelled:
                 label("met1", net, (lo + hi) / 2, ty)
                 labelled.add(net)
@@ -481,6 +532,19 @@ def build():
                 # a plain label, no pin, so that the extraction keeps the name that the bench probes
                 TOP.shapes(layout.layer(*LABEL["met1"])).insert(db.Text(net, db.Trans(u((lo + hi) / 2), u(ty))))
                 labelled.add(net)
+    # Stubs that land near each other on one track, from the rows on both sides of a shared track, land
+    # together on one strip of met2, so that no narrow notch is left between them.
+    for (ty, half), spans in landings.items():
+        spans.sort()
+        merged = [list(spans[0])]
+        for x0, x1 in spans[1:]:
+            if x0 < merged[-1][1] + 0.4:
+                merged[-1][1] = max(merged[-1][1], x1)
+            else:
+                merged.append([x0, x1])
+        for x0, x1 in merged:
+            box("met2", x0, ty - 0.16, x1, ty + 0.16)
+            via("via1", x0 + 0.055, ty - half + 0.01, x1 - 0.055, ty + half - 0.01)
     for net, (sx, sw) in spines.items():
         ys = [ty for ty, w in heights[net]]
         ws = max(w for ty, w in heights[net])
