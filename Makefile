@@ -162,11 +162,15 @@ STRESS    := signoff/maid_stress.toml
 PDK_ROOT  ?= /opt/pdk
 KLAYOUTPY ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
+# The two cores are drawn by one script; every other drawn block has its
+# own script, layout/BLOCK.py, and configuration, signoff/BLOCK.toml.
 DRAWN     := maid_core maid_qcore
+BLOCKS    := maid_outbuf
 
 layout:
 	$(KLAYOUTPY) layout/maid_core.py maid_core
 	$(KLAYOUTPY) layout/maid_core.py maid_qcore
+	for block in $(BLOCKS); do $(KLAYOUTPY) layout/$$block.py || exit 1; done
 
 # Magic's extraction, fingers merged, for the rows of the configurations
 core: layout
@@ -183,11 +187,9 @@ pex: core
 	$(SIGNOFF) sim $(CORE) lockrange
 
 # LEF abstracts of the drawn cells, written by Magic from their GDS
-DRAWN := maid_core maid_qcore
-
 lef: layout
 	mkdir -p build/lef
-	for cell in $(DRAWN); do \
+	for cell in $(DRAWN) $(BLOCKS); do \
 	    MAID_GDS=build/layout/$$cell.gds MAID_CELL=$$cell MAID_LEF=build/lef/$$cell.lef \
 	    magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lef.tcl \
 	        > build/lef/$$cell.log 2>&1 || exit 1; \
@@ -195,8 +197,7 @@ lef: layout
 	done
 
 layout-plot: layout
-	$(KLAYOUTPY) layout/plot.py maid_core
-	$(KLAYOUTPY) layout/plot.py maid_qcore
+	for cell in $(DRAWN) $(BLOCKS); do $(KLAYOUTPY) layout/plot.py $$cell || exit 1; done
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off
@@ -212,6 +213,7 @@ check: test core lef
 	$(SIGNOFF) run $(STRESS) || status=1; \
 	$(SIGNOFF) run $(QCORE) || status=1; \
 	$(SIGNOFF) run $(QUAD) || status=1; \
+	for block in $(BLOCKS); do $(SIGNOFF) run signoff/$$block.toml || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status
 
