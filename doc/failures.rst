@@ -715,3 +715,32 @@ rose from 0.8 to 1.0 mA (m = 0.33), because on the schematic at ff_cold a
 larger m left less of the error after 60 ns (4.0, 3.4 and 2.9 degrees at
 m = 0.15, 0.27 and 0.35). The worst run then reads -88.46 degrees at
 ss_hot after 135 ns (quad bench, commit 4b72a20, extracted core).
+
+3.21 Output stage drawn with one gate beside the bias track
+-----------------------------------------------------------
+
+In the first floorplan of the drawn output stage the pair's drain node
+bias had a track right beside one input gate at the minimum spacing. It
+coupled 7 to 10 fF into that gate alone, and the phase margin of the
+self-bias loop at tt moved from the schematic's 91.7 degrees to 82.6 or
+95.5, depending on which gate lay beside it (outbuf_loop on the
+extraction, 2026-12-24). The tracks are now ordered with tail_bias
+between the two gates, bias kept 1.6 um clear on each side, and amp_out's
+track beside the shared band. The extracted margin is then 85.5 to 100.7
+degrees over the five corners, within 2 degrees of the schematic
+(signoff/maid_outbuf.toml).
+
+3.22 Drawn divide-by-16 loses counts at 3 GHz
+---------------------------------------------
+
+The first floorplan of the drawn divider joined every net's tracks on met2
+spines beside the rows, which put 21 to 32 fF of wiring on the first two
+stages' nodes (q1 28 fF). q1 then reached only 1.48 V and the divider lost
+counts with a 3 GHz clock. Nets now join across a row in the gap between
+two cells, each stage has a column of its own, and gate connectors run
+along their stubs, which halved the load (7.7 to 9.3 fF). It is still too
+much: on the extraction the ratio row fails at four corners with a 3 GHz
+clock (signoff/maid_tspc16.toml, 2026-12-24), and the schematic with 8 fF
+added on each first-stage node fails as well. The row stands in
+signoff/pending, and the divider needs devices that share diffusion or
+larger first stages.
