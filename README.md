@@ -133,9 +133,9 @@ The everyday commands are given below.
 | Command | What it runs |
 |---|---|
 | `make typ` | the channels bench at the typical corner: sweep, calibration by the RTL on the model, whole-circuit locked runs at 4.6, 4.8 and 5.0 GHz, the handover from calibration to lock and the tank in both states |
-| `make check` | the measurements' tests, the drawn cores (`make core`) and their LEF abstracts (`make lef`), then `signoff run` on `signoff/maid_core.toml`, `signoff/maid.toml`, `signoff/maid_stress.toml`, `signoff/maid_qcore.toml` and `signoff/maid_quad.toml`, then the pending list |
+| `make check` | the measurements' tests, the drawn cores (`make core`) and their LEF abstracts (`make lef`), then `signoff run` on `signoff/maid_core.toml`, `signoff/maid.toml`, `signoff/maid_stress.toml`, `signoff/maid_qcore.toml`, `signoff/maid_quad.toml` and the configuration of each drawn block, then the pending list |
 | `make stress` | `signoff run signoff/maid_stress.toml`: worst terminal difference of every MOS, locked at 4.8 GHz and with the divider counting at code 0, at the four fast 1.98 V corners, on the schematic, with its planted fault |
-| `make layout` | `layout/maid_core.py` draws `build/layout/maid_core.gds` and `build/layout/maid_qcore.gds` from the sizes in `spice/` |
+| `make layout` | `layout/maid_core.py` draws `build/layout/maid_core.gds` and `build/layout/maid_qcore.gds`, and each drawn block's own script `layout/BLOCK.py` its GDS, from the sizes in `spice/` |
 | `make core` | the layouts, their extraction by Magic and the merged netlists `build/pex/maid_core.spice` and `build/pex/maid_qcore.spice` |
 | `make lef` | LEF abstracts of the drawn cells in `build/lef`, written by Magic from their GDS |
 | `make pex` | `make core`, then the start-up and lock-range benches on the extracted core |
@@ -163,7 +163,7 @@ lock-range benches of `make crossings` run on the drawn core's extraction.
 | `make loopgain` | loop gain of the core at code 15 at every corner and crossing |
 | `make threshold` | the rail selector's rising and falling thresholds, at every corner and crossing |
 | `make dr1 CORNER=ss_cold` | lock edges at code 8 with each injection removed (doc/records) |
-| `make layout-plot` | `doc/maid_core_layout.png` and `doc/maid_qcore_layout.png` from the built GDS |
+| `make layout-plot` | `doc/CELL_layout.png` of every drawn cell from the built GDS |
 | `make quadplots` | the quadrature variant's curves from `build/signoff/maid_quad` and its mismatch record |
 
 ## 4. Tools
