@@ -165,7 +165,7 @@ KLAYOUTPY ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 # The two cores are drawn by one script; every other drawn block has its
 # own script, layout/BLOCK.py, and configuration, signoff/BLOCK.toml.
 DRAWN     := maid_core maid_qcore
-BLOCKS    := maid_outbuf maid_ctlbuf maid_tspc16
+BLOCKS    := maid_injbuf maid_outbuf maid_ctlbuf maid_tspc16
 
 layout:
 	$(KLAYOUTPY) layout/maid_core.py maid_core

@@ -724,6 +724,40 @@ was drawn by layout/plot.py from the built GDS.
 
 .. image:: maid_core_layout.png
 
+The other analog blocks are drawn too, each by a script of its own in
+layout/ from the sizes in spice/, with the primitives that the layout
+scripts share in layout/primitives.py. Each has a configuration of its own
+that holds one row on its extraction at the five corners, DRC in KLayout
+and Magic, LVS and its LEF abstract (make lef), as the table below gives
+(signoff run of each configuration, 2026-12-24). The rows of the whole
+circuit still simulate these blocks from their schematics, and the rail
+selector is not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 40 24
+
+   * - Block
+     - Area (um2)
+     - Row on the extraction
+     - Result
+   * - maid_injbuf
+     - 12,092
+     - feedthrough with injection off, at most -30 dB
+     - -32.07 dB worst (ss_hot), met
+   * - maid_outbuf
+     - 8,617
+     - phase margin of the self-bias loop, at least 60 degrees
+     - 85.5 degrees worst (ss_cold), met
+   * - maid_ctlbuf
+     - 429
+     - bit 3's line settled into one bank's switches, at most 5 ns
+     - 2.098 ns worst (ss_cold), met
+   * - maid_tspc16
+     - 896
+     - ratio with a 3 GHz clock, 15.99 to 16.01
+     - missed at tt, ss_cold, ss_hot and ff_cold (signoff/pending)
+
 8. Quadrature variant
 =====================
 

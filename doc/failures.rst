@@ -744,3 +744,21 @@ clock (signoff/maid_tspc16.toml, 2026-12-24), and the schematic with 8 fF
 added on each first-stage node fails as well. The row stands in
 signoff/pending, and the divider needs devices that share diffusion or
 larger first stages.
+
+3.23 Injection buffer drawn: load width and drive
+-------------------------------------------------
+
+The first LVS of the drawn injection buffer refused its loads, because the
+layout primitives knew only the kit's five res_high_po widths and drew the
+1.5 um loads at 1.41 um. Each load is now drawn at its netlist width with
+the next narrower width's procedure, which Magic extracts as the plain
+res_high_po with the schematic's w and l. On the extraction the buffer's
+drive at 5 GHz falls by about a fifth against the schematic (mixer gate
+0.256 V against 0.324 V and tail gate 0.233 V against 0.292 V at tt,
+injbuf bench, 2026-12-24). About 20 fF of wiring sits on each of vinj and
+iinj, and Magic's extraction gives the two nodes twice the schematic's
+junction area, because it puts a whole node's diffusion on the source of
+the source-drain-shorted neutralising devices. The drive budgets were
+already missed on the schematic and are stretch rows (signoff/pending,
+crossings_injbuf_drive); the lock range with the drawn buffer is not run
+yet, because the whole circuit's rows still use the schematic buffer.
