@@ -1103,8 +1103,14 @@ after the variant.
      - 5ee2ead
      - 1,311
      - 130.4
+   * - With the drawn blocks' configurations
+     - e31018b
+     - 1,387
+     - 135.3
 
 The variant costs about 24 CPU-minutes and 300 s of wall time, less than
 the 60 CPU-minutes that were planned for it, because its benches run at
 three corners and each locked run holds both cores in one deck. CI stays
-within its budget of 30 minutes and 180 CPU-minutes on 8 cores.
+within its budget of 30 minutes and 180 CPU-minutes on 8 cores. The four
+drawn blocks' own configurations (drawn checks, LEF and one row each at
+five corners) added about 5 CPU-minutes and 76 s.

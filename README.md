@@ -122,7 +122,10 @@ The curves below were drawn by `doc/plots.py` from the CI run of
 CI took 1,311 s of wall time and 130.4 CPU-minutes on 8 cores in its run
 of 2026-12-24 at commit 5ee2ead with the quadrature variant, against
 1,008 s and 106.7 CPU-minutes at commit 99bf979 before it on the same
-machine, as printed by `.ci/run`.
+machine, and 1,387 s and 135.3 CPU-minutes at commit e31018b with the
+drawn blocks' configurations, as printed by `.ci/run`. In that run every
+configuration signs off except the drawn divide-by-16, whose ratio row
+stands in `signoff/pending` (SIGNOFF OPEN).
 doc/ci_time.rst gives the cost of each bench and the levers that brought
 it there.
 
