@@ -729,7 +729,8 @@ layout/ from the sizes in spice/, with the primitives that the layout
 scripts share in layout/primitives.py. Each has a configuration of its own
 that holds one row on its extraction at the five corners, DRC in KLayout
 and Magic, LVS and its LEF abstract (make lef), as the table below gives
-(signoff run of each configuration, 2026-12-24). The rows of the whole
+(each configuration's signoff run in the clean-clone CI run at commit
+e31018b, 2026-12-24). The rows of the whole
 circuit still simulate these blocks from their schematics, and the rail
 selector is not drawn yet.
 
