@@ -3,8 +3,12 @@ maid_tspc16_tb: division ratio at 3 GHz, parked current and terminal stress
 * ============================================================================
 * maid_tspc16_tb.sp  divide-by-16 ratio, parked current and stress
 * ============================================================================
+* f_code0 and f_code15 are the tank's free-running frequencies at codes 0
+* and 15 at the corner, given by the configuration's corners.
 
 .param fclk  = 3g
+.csparam f_code0  = {f_code0}
+.csparam f_code15 = {f_code15}
 .param tpark = {120/fclk + 5n}
 .param edge  = 30p
 
@@ -43,16 +47,18 @@ Xend   ensrc 0 0 vdrv vdrv div_en  sky130_fd_sc_hd__buf_2
 * ----------------------------------------------------------------------------
 * Device under test and the counter flop it clocks
 * ----------------------------------------------------------------------------
+Cwclk  clk    0  5f
 Xdut   clk div_en div16 vdiv vsd  maid_tspc16
+Cwdiv  div16  0  5f
 Xflop  div16 qb vdrv 0 0 vdrv vdrv q  sky130_fd_sc_hd__dfrtp_1
 Xfinv  q 0 0 vdrv vdrv qb  sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
 
-* Cases: clock frequency, suffix (MHz)
-set freqs = ( 3e9   1e9   )
-set tags  = ( f3000 f1000 )
+* Cases: clock frequency, suffix
+set freqs = ( 3e9   1e9   "$&f_code0" "$&f_code15" )
+set tags  = ( f3000 f1000 code0       code15       )
 
 * Every MOS of the block: name, polarity (n 1, p -1), drain, gate, source,
 * body
@@ -64,7 +70,7 @@ set sn   = ( vsd vdiv xdut.gate_stack vsd vdiv vdiv vdiv xdut.x1 vsd vdiv xdut.y
 set bn   = ( vsd vdiv vsd vsd vdiv vdiv vdiv vdiv vsd vdiv vsd vsd vdiv vsd vsd vsd vdiv vdiv vdiv vsd vdiv vsd vsd vdiv vsd vsd vsd vdiv vdiv vdiv vsd vdiv vsd vsd vdiv vsd vsd vsd vdiv vdiv vdiv vsd vdiv vsd vsd vdiv vsd vsd vsd vdiv vsd vdiv )
 
 let k = 1
-while k le 2
+while k le $#freqs
   set f   = $freqs[$&k]
   set tag = $tags[$&k]
   alterparam fclk = $f
@@ -78,9 +84,14 @@ while k le 2
   let tclk   = 1/$f
   let tquiet = tpark + 5n
   let tstop  = tquiet + floor(30n/tclk)*tclk
+  * A divider that stops or slips gives fewer than six rising edges, and
+  * its ratio is printed as 0 rather than from a stale measure.
+  let tfirst = -1
+  let tlast  = -1
   meas tran tfirst when v(div16)=0.9 rise=2
   meas tran tlast  when v(div16)=0.9 rise=6
-  let ratio = (tlast - tfirst)/(4*16*tclk)*16
+  let found = (tfirst gt 0)*(tlast gt 0)
+  let ratio = found*abs(tlast - tfirst)/(4*16*tclk)*16
   meas tran vhigh max v(div16) from=$&tquiet to=$&tstop
   meas tran vlow  min v(div16) from=$&tquiet to=$&tstop
   let swing_parked = vhigh - vlow
