@@ -57,8 +57,13 @@ commit bc872e8). The
 decision is latched while the IP is idle (en low, or div_en and inj_en
 both low) and held from the start of calibration to the next idle state,
 so the rails never change while the divider counts or the output is
-locked. At 1.98 V they are engaged in every state, and at 1.62 V shorted,
-where the output stage and the divider need the whole supply.
+locked. Once the selector has settled while the IP is idle after
+power-up, the rails are engaged at 1.98 V and shorted at 1.62 V, where
+the output stage and the divider need the whole supply. The selector's
+decision takes time to settle after a supply ramp, and a calibration that
+starts before it has settled latches the unsettled decision, so a
+calibration that starts soon after a fast supply ramp can latch the
+shorted rails at 1.98 V, where they stay until the IP is next idle.
 
 2. Pins
 =======
@@ -470,6 +475,10 @@ capacitors (doc/failures.rst, 3.9).
 
 5. Calibration
 ==============
+
+The first calibration after power-up must wait, with the IP idle, until
+the rail selector has settled (section 1). The settling time after a
+supply ramp has not been measured, so no figure for the wait is given.
 
 The calibration runs on ref_clk. After start (or the release of reset
 with en high) it gates the injection off, enables the divide-by-16 and

@@ -78,8 +78,12 @@ every row of the project's own, the calibration-state stress among them
 (1.98 V at ff_cold, the core's enable replica, same run). A rail selector
 (maid_railsel) latches the inner rails' state while the IP is idle, from
 a comparator whose thresholds lie at 1.745 to 1.776 V over the corners
-(same run), so the rails stay engaged at 1.98 V and shorted at 1.62 V in
-every state (doc/failures.rst, 3.17 and 3.18).
+(same run). Once the selector has settled while the IP is idle after
+power-up, the rails are engaged at 1.98 V and shorted at 1.62 V in every
+state (doc/failures.rst, 3.17 and 3.18). A calibration that starts soon
+after a fast supply ramp can latch the shorted rails at 1.98 V, where they
+stay until the IP is next idle, so the first calibration waits with the IP
+idle until the selector has settled (datasheet, section 5).
 
 The quadrature variant, maid_quad, has rows of the project's own in
 `signoff/maid_quad.toml` at tt, ss_hot and ff_cold, on the drawn
