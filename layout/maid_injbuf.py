@@ -30,6 +30,10 @@ PORTS = ports(ROOT / "spice" / f"{CELL}.spice", CELL)
 # 35 fF of gate, a pole near 9 GHz, so wider devices are split.
 FINGER_MAX = 10.0
 
+# The neutralising devices are split finer: every strip is the output's, and fine fingers leave the
+# fewest end strips on it.
+SHORTED_MAX = 3.0
+
 # -----------------------------------------------------------------------------
 # Canvas and device cells
 # -----------------------------------------------------------------------------
@@ -47,10 +51,11 @@ cell = CANVAS.cell
 shapes_um = CANVAS.shapes_um
 
 
-def fingers(name):
+def fingers(name, even=False, longest=FINGER_MAX):
     model, nets, p = DEV[name]
     n = int(p.get("nf", 1))
-    n *= max(1, math.ceil(p["w"] / n / FINGER_MAX - 1e-9))
+    n *= max(1, math.ceil(p["w"] / n / longest - 1e-9))
+    n += n % 2 if even else 0
     return n, p["w"] / n, p["l"]
 
 
@@ -108,12 +113,13 @@ class Item:
         self.width = 0.0
 
 
-def mos(names, count, model, w, l, d, g, s, dummy=False, pair=False, strip_nets=None, all_up=False):
-    """count fingers of one device (or of identical devices in parallel). all_up: every strip rises,
-    and the gate leaves from the top bus's left end."""
+def mos(names, count, model, w, l, d, g, s, dummy=False, pair=False, strip_nets=None, tied=False):
+    """count fingers of one device (or of identical devices in parallel). pair: the gate falls from both
+    buses. tied: source and drain are one net, whose strips join on a met2 strap and rise on one stub,
+    and the gate falls from the bottom bus."""
     c = mos_cell(model, w, l)
     return Item("mos", cell=c, n=count, d=d, g=g, s=s, w=w, l=l, model=model, names=names, dummy=dummy,
-                pair=pair, strip_nets=strip_nets, all_up=all_up)
+                pair=pair, strip_nets=strip_nets, tied=tied)
 
 
 def mos_of(names):
@@ -190,33 +196,45 @@ def place_mos(it, x0, yc):
     # Straps: where every drain is one net and every source another, a met2 strap joins the drains over the
     # upper half of the fingers and one the sources over the lower half, and only every fourth strip rises or
     # falls to a track. Fewer stubs side by side keep the coupling between drain, gate and source low.
-    strap = it.n >= 2 and it.w >= 1.5 and len(set(nets[1::2])) == 1 and len(set(nets[0::2])) == 1 and not it.all_up
-    if it.all_up:
+    strap = it.n >= 2 and it.w >= 1.5 and len(set(nets[1::2])) == 1 and len(set(nets[0::2])) == 1 and not it.tied
+    if it.pair:
+        # the top gate bus falls beside the fingers to the gate's track below the row
         y0 = top_y[0]
         gx = strips[0] - 0.9
         box("met1", gx - 0.13, top_y[0], strips[0], top_y[1])
         box("met1", gx - 0.13, y0, gx + 0.13, y0 + 0.32)
         box("via1", gx - 0.075, y0 + 0.085, gx + 0.075, y0 + 0.235)
         box("met2", gx - 0.13, y0, gx + 0.13, y0 + 0.32)
-        it.terms.append((it.g, gx, y0 + 0.16, True))
+        it.terms.append((it.g, gx, y0 + 0.16, False))
+    if it.tied:
+        y1 = bot_y[1]
+        sx = strips[len(strips) // 2]
+        box("met1", sx - 0.13, y1 - 0.32, sx + 0.13, y1)
+        box("via1", sx - 0.075, y1 - 0.235, sx + 0.075, y1 - 0.085)
+        box("met2", sx - 0.13, y1 - 0.32, sx + 0.13, y1)
+        it.terms.append((it.g, sx, y1 - 0.16, False))
     step = 4
     seen = {True: 0, False: 0}
     count = {True: len(strips[1::2]), False: len(strips[0::2])}
     for k, sx in enumerate(strips):
         net = nets[k]
-        up = k % 2 == 1 or it.all_up
-        vy = yc + (it.w / 4 if up else -it.w / 4) if strap else yc
+        up = k % 2 == 1 or it.tied
+        vy = snap(yc + (it.w / 4 if up else -it.w / 4)) if strap else yc
         box("met1", sx - 0.13, vy - 0.16, sx + 0.13, vy + 0.16)
         box("via1", sx - 0.075, vy - 0.075, sx + 0.075, vy + 0.075)
         box("met2", sx - 0.13, vy - 0.16, sx + 0.13, vy + 0.16)
         index = seen[up]
         seen[up] += 1
-        if not strap or index % step == 0 or index == count[up] - 1:
+        if it.tied:
+            if k == len(strips) // 2:
+                it.terms.append((net, sx, vy, up))
+        elif not strap or index % step == 0 or index == count[up] - 1:
             it.terms.append((net, sx, vy, up))
-        # gate bus vias: on the top bus over falling strips; the pair's bottom buses too, under rising strips,
-        # so that each of its fingers is contacted at both ends (the others' bottom buses join through the poly)
+        # gate bus vias: the others' on the top bus over the first strip (their bottom buses join through the
+        # poly); the pair's on the bottom bus under rising strips, with its top bus joined beside the fingers,
+        # so that each of its fingers is contacted at both ends
         pick = index % step == 0 or index == count[up] - 1
-        if (not up) and ((it.pair and pick) or k == 0) and not it.all_up:
+        if (not up) and k == 0 and not it.pair and not it.tied:
             y0 = top_y[0]
             box("met1", sx - 0.13, y0, sx + 0.13, y0 + 0.32)
             box("via1", sx - 0.075, y0 + 0.085, sx + 0.075, y0 + 0.235)
@@ -228,9 +246,11 @@ def place_mos(it, x0, yc):
             box("via1", sx - 0.075, y1 - 0.235, sx + 0.075, y1 - 0.085)
             box("met2", sx - 0.13, y1 - 0.32, sx + 0.13, y1)
             it.terms.append((it.g, sx, y1 - 0.16, False))
+    if it.tied:
+        box("met2", strips[0] - 0.13, yc - 0.16, strips[-1] + 0.13, yc + 0.16)
     if strap:
         for first, sign in ((1, 1), (0, -1)):
-            vy = yc + sign * it.w / 4
+            vy = snap(yc + sign * it.w / 4)
             box("met2", strips[first] - 0.13, vy - 0.16, strips[-1 - ((len(strips) - 1 - first) % 2)] + 0.13, vy + 0.16)
     it.top = max(top_y[1], yc + a["bbox"][3]) + 0.4
     it.bottom = min(bot_y[0], yc + a["bbox"][1]) - 0.4
@@ -331,8 +351,9 @@ ROWS = []
 
 
 class Row:
-    def __init__(self, name, items, gap=1.5, ring=None, x_center=0.0, ring_net=None):
+    def __init__(self, name, items, gap=1.5, ring=None, x_center=0.0, ring_net=None, ring_up=True):
         self.name, self.items, self.gap, self.ring = name, items, gap, ring
+        self.ring_up = ring_up
         self.ring_net = ring_net or ("vss" if ring == "p" else "vdd_l")
         self.share_down = set()
         self.x_center = x_center
@@ -352,11 +373,13 @@ def offsets(it):
 def nets_of(it):
     """(rising nets, falling nets) of an item."""
     if it.kind == "mos":
-        if it.all_up:
-            return {it.d, it.s, it.g}, set()
+        if it.tied:
+            return {it.d, it.s}, {it.g}
         if it.strip_nets:
             return set(it.strip_nets[1::2]) | {it.g}, set(it.strip_nets[0::2])
-        return {it.d, it.g}, {it.s} | ({it.g} if it.pair else set())
+        if it.pair:
+            return {it.d}, {it.s, it.g}
+        return {it.d, it.g}, {it.s}
     if it.kind == "res":
         up, down = {it.b} if it.nseg % 2 == 1 else set(), {it.a} | (set() if it.nseg % 2 == 1 else {it.b})
         if it.dummies:
@@ -375,7 +398,8 @@ def row_nets(row):
         down |= b
     if row.ring:
         net = row.ring_net
-        up.add(net)
+        if row.ring_up:
+            up.add(net)
         down.add(net)
     return up, down
 
@@ -407,7 +431,7 @@ def place_row(row, ytop, prev=None, next_up=frozenset()):
         ring(row.ringbox, row.ring)
         net = row.ring_net
         for rx in (row.ringbox[0] + 0.8, row.ringbox[2] - 0.8):
-            for yy, rising in ((row.ringbox[3], True), (row.ringbox[1], False)):
+            for yy, rising in ((row.ringbox[3], True), (row.ringbox[1], False))[0 if row.ring_up else 1:]:
                 box("met1", rx - 0.13, yy - 0.16, rx + 0.13, yy + 0.16)
                 box("via1", rx - 0.075, yy - 0.075, rx + 0.075, yy + 0.075)
                 box("met2", rx - 0.13, yy - 0.16, rx + 0.13, yy + 0.16)
@@ -502,16 +526,16 @@ def track_layer(net):
 def group(name, count, pair=False):
     """count of the fingers of name, at the finger width of the whole device."""
     model, nets, p = DEV[name]
-    n, w, l = fingers(name)
+    n, w, l = fingers(name, pair)
     assert count <= n, name
     return mos([name], count, model, w, l, nets[0], nets[1], nets[2], pair=pair)
 
 
 def shorted(name):
-    """A source-drain-shorted device: every strip and the gate rise."""
+    """A source-drain-shorted device."""
     model, nets, p = DEV[name]
-    n, w, l = fingers(name)
-    return mos([name], n, model, w, l, nets[0], nets[1], nets[2], strip_nets=[nets[0]] * (n + 1), all_up=True)
+    n, w, l = fingers(name, longest=SHORTED_MAX)
+    return mos([name], n, model, w, l, nets[0], nets[1], nets[2], strip_nets=[nets[0]] * (n + 1), tied=True)
 
 
 def plan():
@@ -521,20 +545,21 @@ def plan():
     rows.append(Row("loads", [res_of(["XRLI"], swap=True), res_of(["XRLV"], swap=True)], gap=3.0))
 
     # Pair and dummy pair interdigitated on each output's drain (pair half, dummy, pair half), each output's
-    # neutralising device on its outer side and a dummy at each row end
-    half = fingers("XM1")[0] // 2
-    left = [shorted("XMN1"), group("XM1", half, True), group("XM3", fingers("XM3")[0]),
-            group("XM1", half, True)]
-    right = [group("XM2", half, True), group("XM4", fingers("XM4")[0]),
-             group("XM2", half, True), shorted("XMN2")]
-    rows.append(Row("pair", [dummy_of(["XM1"])] + left + right + [dummy_of(["XM2"])], ring="p", gap=1.5))
+    # neutralising device on its inner side and a dummy at each row end. Every gate falls to a track below,
+    # and the ring joins vss below only, so that the outputs' tracks sit right above the row.
+    half = fingers("XM1", True)[0] // 2
+    dummy = fingers("XM3", True)[0]
+    left = [group("XM1", half, True), group("XM3", dummy, True), group("XM1", half, True), shorted("XMN1")]
+    right = [shorted("XMN2"), group("XM2", half, True), group("XM4", dummy, True), group("XM2", half, True)]
+    rows.append(Row("pair", [dummy_of(["XM1"])] + left + right + [dummy_of(["XM2"])], ring="p", gap=1.5,
+                    ring_up=False))
 
     # Tail steering, with the input coupling and bias of each gate on its own side: gp and gn rise from
     # here to the tracks that the pair's lower gate buses fall to, so they need no spine
     cin_p, cin_n = cap_of("XCINP", bot_up=True), cap_of("XCINN", bot_up=True)
     cin_n.mirror = True
     rows.append(Row("steer", [res_of(["XRGP"]), cin_p, dummy_of(["XMSON"]), mos_of(["XMSON"]), mos_of(["XMSOFF"]),
-                              dummy_of(["XMSOFF"]), cin_n, res_of(["XRGN"])], ring="p", gap=1.5))
+                              dummy_of(["XMSOFF"]), cin_n, res_of(["XRGN"])], ring="p", gap=1.5, ring_up=False))
 
     # tail mirror, one array with a dummy at each end
     tail = sorted((k for k in DEV if k.startswith("XMT")), key=lambda k: int(k[3:]))
@@ -545,7 +570,7 @@ def plan():
     rows.append(Row("gates_p", [mos_of(["XMGOP"]), mos_of(["XMENP"]), mos_of(["XMGNP"])], ring="n", gap=2.0))
 
     # gate bias chain and its capacitors
-    rows.append(Row("bias", [res_of(["XRBT"]), res_of(["XRBM"]), cap_of("XCBD"), cap_of("XCBIAS"), res_of(["XRBB"])],
+    rows.append(Row("bias", [res_of(["XRBT"]), cap_of("XCBIAS"), res_of(["XRBB"])],
                     gap=2.0))
     return rows
 

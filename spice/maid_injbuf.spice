@@ -7,22 +7,22 @@
 * ----------------------------------------------------------------------------
 * Gate bias
 * ----------------------------------------------------------------------------
-* 16 uA chain, vbias near 0.78 vdd and vbiasd 0.08 vdd above it. vbias is
-* set high because the tail mirror loses current below 0.5 V at ss_hot.
-XRBT   vdd    vbiasd vss sky130_fd_pr__res_high_po w=0.35 l=16
-XRBM   vbiasd vbias  vss sky130_fd_pr__res_high_po w=0.35 l=8
+* 16 uA chain, vbias near 0.79 vdd. vbias is set high because the tail
+* mirror loses current below 0.5 V at ss_hot.
+XRBT   vdd    vbias  vss sky130_fd_pr__res_high_po w=0.35 l=24
 XRBB   vbias  vss    vss sky130_fd_pr__res_high_po w=0.35 l=90
 
-* 0.8 pF and 0.2 pF hold the taps against kickback from the pair sources
+* 0.8 pF holds the tap against kickback from the pair sources
 XCBIAS vbias  vss    sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XCBD   vbiasd vss    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * ----------------------------------------------------------------------------
 * Input coupling
 * ----------------------------------------------------------------------------
-* 1 pF against about 50 fF of gate keeps 95% of the swing
-XCINP  inp    gp     sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCINN  inn    gn     sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* 1 pF against about 50 fF of gate keeps 95% of the swing. The bottom plate
+* sits on the input, whose 50 ohm source drives its substrate capacitance,
+* so that only the top plate loads the gate.
+XCINP  gp     inp    sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCINN  gn     inn    sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * 20 kohm with 1 pF puts the high-pass corner near 8 MHz
 XRGP   vbias  gp     vss sky130_fd_pr__res_high_po w=0.35 l=20
@@ -32,42 +32,53 @@ XRGN   vbias  gn     vss sky130_fd_pr__res_high_po w=0.35 l=20
 * Loads
 * ----------------------------------------------------------------------------
 * The swing at 5 GHz is set by node capacitance, so a larger resistor buys
-* little and costs headroom at 1.62 V. Both outputs get about 600 ohm,
-* because the injection tail gate loads iinj about as lightly as the mixer
-* gate loads vinj, and equal poles keep the two phases 180 degrees apart.
-XRLV   vdd    vinj   vss sky130_fd_pr__res_high_po w=1.5 l=1.7
-XRLI   vdd    iinj   vss sky130_fd_pr__res_high_po w=1.5 l=1.7
+* little and costs headroom at 1.62 V. About 540 ohm keeps the pair out of
+* triode at the trough of its swing with slow devices at 125 C, where 630
+* ohm lost 2% of the drive. Both outputs get the same load, because the
+* injection tail gate loads iinj about as lightly as the mixer gate loads
+* vinj, and equal poles keep the two phases 180 degrees apart.
+XRLV   vdd    vinj   vss sky130_fd_pr__res_high_po w=1.5 l=1.3
+XRLI   vdd    iinj   vss sky130_fd_pr__res_high_po w=1.5 l=1.3
 
 * ----------------------------------------------------------------------------
 * Injection pair
 * ----------------------------------------------------------------------------
 * lvt at minimum length switches most of the tail from 300 mV differential
-* with the least capacitance. Two 19 um fingers on a shared drain.
-XM1    iinj   gp     sm   vss sky130_fd_pr__nfet_01v8_lvt w=38 l=0.15 ad=5.51 as=11.02 pd=38.58 ps=77.16
-XM2    vinj   gn     sm   vss sky130_fd_pr__nfet_01v8_lvt w=38 l=0.15 ad=5.51 as=11.02 pd=38.58 ps=77.16
+* with the least capacitance. Four 8 um fingers, two drains shared. The
+* drive peaks near 32 um with slow devices at 125 C: a wider pair loads
+* the outputs more, a narrower one loses transconductance and tail headroom.
+XM1    iinj   gp     sm   vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=4.64 as=9.28 pd=33.16 ps=66.32
+XM2    vinj   gn     sm   vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=4.64 as=9.28 pd=33.16 ps=66.32
 
 * Each output carries a source-drain-shorted device on the opposite gate.
 * At 0.35 of the pair's width its overlaps cancel most of the pair's
 * gate-drain coupling, which otherwise sets the gated-off feedthrough near
 * -25 dB. A full-width device cancels more but costs 10% of the swing.
-XMN1   iinj   gn     iinj vss sky130_fd_pr__nfet_01v8_lvt w=13.3 l=0.15 ad=1.929 as=1.929 pd=14.3 ps=14.3
-XMN2   vinj   gp     vinj vss sky130_fd_pr__nfet_01v8_lvt w=13.3 l=0.15 ad=1.929 as=1.929 pd=14.3 ps=14.3
+* Four 2.8 um fingers: every strip is the output's, so fine fingers leave
+* the fewest end strips on it.
+XMN1   iinj   gn     iinj vss sky130_fd_pr__nfet_01v8_lvt w=11.2 l=0.15 ad=2.03 as=2.03 pd=15.45 ps=15.45
+XMN2   vinj   gp     vinj vss sky130_fd_pr__nfet_01v8_lvt w=11.2 l=0.15 ad=2.03 as=2.03 pd=15.45 ps=15.45
 
 * ----------------------------------------------------------------------------
 * Dummy pair
 * ----------------------------------------------------------------------------
-* Narrower than the pair to spare output capacitance. vbiasd lifts its
-* gates so that sd sits near where sm does under signal, which keeps the
-* tail current, and with it the output DC level, the same in both states.
-XM3    iinj   vbiasd sd   vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 ad=2.175 as=4.35 pd=15.58 ps=30.58
-XM4    vinj   vbiasd sd   vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 ad=2.175 as=4.35 pd=15.58 ps=30.58
+* The gates follow goff. Gated off, they sit at the rail and the pair
+* carries the tail. Injecting, they sit at ground: a dummy held at a bias
+* sat in triode with its source floating at the outputs, and loaded them by
+* about 13 fF each with slow devices at 125 C. At a quarter of the pair's
+* width its source sits where sm does under signal, which keeps the tail
+* current, and with it the output DC level, the same in both states. Two
+* fingers on a shared drain.
+XM3    iinj   goff   sd   vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 ad=1.0875 as=2.175 pd=8.08 ps=16.16
+XM4    vinj   goff   sd   vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 ad=1.0875 as=2.175 pd=8.08 ps=16.16
 
 * ----------------------------------------------------------------------------
 * Tail steering
 * ----------------------------------------------------------------------------
-* wide, because the tail mirror has no headroom to spare (about 50 mV drop)
-XMSON  sm     gon    tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=5.8 as=11.6 pd=41 ps=80.58
-XMSOFF sd     goff   tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=5.8 as=11.6 pd=41 ps=80.58
+* wide, because the tail mirror is in triode with slow devices at 125 C
+* and every millivolt of drop costs tail current
+XMSON  sm     gon    tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XMSOFF sd     goff   tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * Each switch gate rises fast through a 4 um pfet and falls slowly through
 * a minimum nfet, so both switches overlap at either edge. A gap with both
