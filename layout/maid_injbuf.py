@@ -130,10 +130,13 @@ def mos_of(names):
     return mos(names, n * len(names), model, w, l, d, nets[1], s)
 
 
-def dummy_of(names):
+def dummy_of(names, below=False):
+    """An end dummy; below: every terminal falls."""
     model, nets, p = DEV[names[0]]
     n, w, l = fingers(names[0])
-    return mos([], 1, model, w, l, "vss", "vss", "vss", dummy=True)
+    it = mos([], 1, model, w, l, "vss", "vss", "vss", dummy=True)
+    it.below = below
+    return it
 
 
 def res_of(names, dummies=0, swap=False):
@@ -218,7 +221,7 @@ def place_mos(it, x0, yc):
     count = {True: len(strips[1::2]), False: len(strips[0::2])}
     for k, sx in enumerate(strips):
         net = nets[k]
-        up = k % 2 == 1 or it.tied
+        up = (k % 2 == 1 or it.tied) and not getattr(it, "below", False)
         vy = snap(yc + (it.w / 4 if up else -it.w / 4)) if strap else yc
         box("met1", sx - 0.13, vy - 0.16, sx + 0.13, vy + 0.16)
         box("via1", sx - 0.075, vy - 0.075, sx + 0.075, vy + 0.075)
@@ -234,7 +237,13 @@ def place_mos(it, x0, yc):
         # poly); the pair's on the bottom bus under rising strips, with its top bus joined beside the fingers,
         # so that each of its fingers is contacted at both ends
         pick = index % step == 0 or index == count[up] - 1
-        if (not up) and k == 0 and not it.pair and not it.tied:
+        if getattr(it, "below", False) and k == 0:
+            y1 = bot_y[1]
+            box("met1", sx - 0.13, y1 - 0.32, sx + 0.13, y1)
+            box("via1", sx - 0.075, y1 - 0.235, sx + 0.075, y1 - 0.085)
+            box("met2", sx - 0.13, y1 - 0.32, sx + 0.13, y1)
+            it.terms.append((it.g, sx, y1 - 0.16, False))
+        elif (not up) and k == 0 and not it.pair and not it.tied:
             y0 = top_y[0]
             box("met1", sx - 0.13, y0, sx + 0.13, y0 + 0.32)
             box("via1", sx - 0.075, y0 + 0.085, sx + 0.075, y0 + 0.235)
@@ -373,6 +382,8 @@ def offsets(it):
 def nets_of(it):
     """(rising nets, falling nets) of an item."""
     if it.kind == "mos":
+        if getattr(it, "below", False):
+            return set(), {it.d, it.s, it.g}
         if it.tied:
             return {it.d, it.s}, {it.g}
         if it.strip_nets:
@@ -551,8 +562,8 @@ def plan():
     dummy = fingers("XM3", True)[0]
     left = [group("XM1", half, True), group("XM3", dummy, True), group("XM1", half, True), shorted("XMN1")]
     right = [shorted("XMN2"), group("XM2", half, True), group("XM4", dummy, True), group("XM2", half, True)]
-    rows.append(Row("pair", [dummy_of(["XM1"])] + left + right + [dummy_of(["XM2"])], ring="p", gap=1.5,
-                    ring_up=False))
+    rows.append(Row("pair", [dummy_of(["XM1"], True)] + left + right + [dummy_of(["XM2"], True)], ring="p",
+                    gap=1.5, ring_up=False))
 
     # Tail steering, with the input coupling and bias of each gate on its own side: gp and gn rise from
     # here to the tracks that the pair's lower gate buses fall to, so they need no spine
