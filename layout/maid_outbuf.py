@@ -2,19 +2,16 @@
 # maid_outbuf.py  drawn output stage of maid
 # =============================================================================
 """Writes build/layout/maid_outbuf.gds. Every size comes from
-spice/maid_outbuf.spice.
+spice/maid_outbuf.spice. Run with $PYTHON_EXE layout/maid_outbuf.py.
 
-Devices stand in four rows: the input capacitors and resistors, the
-complementary pair, the inverters, and the decoupling with the inner-rail
-resistors. A row's terminals rise or fall on met2 stubs to met1 tracks above
-and below it. A net that falls from one row and rises from the next has one
-track between them, and a net on more than one track has a met2 spine beside
-the rows. Each half of the pair is drawn with its tail as equal units in the
-order tail, a, b, tail, tail, b, a, tail, so the two sides and the tail share
-one centroid. The input capacitors are mirror images about the axis, with tp
-and tn labelled on their top plates' met4.
-
-Run with $PYTHON_EXE layout/maid_outbuf.py.
+The signal chain stands in one band, in signal order: input capacitors, bias
+resistors, complementary pair, XCa, inv1, inv2, XCb, inv3 and the two
+branches. Each column of the band has its n device below and its p device
+above, gates facing a gap between them. A gate is one strip of li across the
+gap, a drain one strip of met2, and a net passes from one column to the next
+on a short met1 line in the gap. The decoupling devices, the inner-rail
+resistors and bypass devices sit above and below the band and meet the
+signal nets nowhere.
 """
 
 import pathlib
@@ -24,7 +21,7 @@ import klayout.db as db
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from primitives import LABEL, RES_SUFFIX, ROOT, Canvas, fmt, parse, ports, snap, u  # noqa: E402
+from primitives import LABEL, ROOT, Canvas, fmt, parse, ports, snap, u  # noqa: E402
 
 CELL = "maid_outbuf"
 DEV = parse(ROOT / "spice" / f"{CELL}.spice")
@@ -39,401 +36,304 @@ via = CANVAS.via
 cell = CANVAS.cell
 shapes_um = CANVAS.shapes_um
 
-SP      = 0.26    # stub width (met2)
-SEG     = 12.5    # longest resistor segment here, so the resistor row stays low
-TRACK_W = 0.4
-RAIL_W  = 0.8
-SPACE   = 0.4     # between tracks, and between spines
-RAILS   = {"vdd", "vss", "vdd_l", "vss_l"}
-PROBED  = ("bias", "tail_bias")
+# -----------------------------------------------------------------------------
+# Floorplan constants
+# -----------------------------------------------------------------------------
 
-# Tracks nearest their row first. tail_bias lies between the two gates, so that they see it alike. The
-# pair's drain node bias swings with the carrier and closes the bias loop, so its track keeps 1.6 um from
-# its neighbours: beside a gate at the usual space it moved the loop's phase margin at tt 4 to 9 degrees
-# from the schematic's, and with this room it stays within 1 degree. amp_out lies next to the shared band,
-# so that the two drains' stubs run beside the gates' stubs for a like length.
-ORDER = ["common_p", "common_n", "vss", "vdd", "amp_out", "bias", "gate_p", "tail_bias", "gate_n"]
-QUIET = {"bias"}
+LINE_W   = 0.3     # met1 lines in the gaps
+RAIL_W   = 0.5
+STRAP_W  = 1.0     # supply straps at the right edge
+PAIR_PITCH = 1.8   # column pitch of the pair's units
+PAIR_GAP = 4.15    # n diffusion top to p diffusion bottom, pair
+INV_GAP  = 2.1     # the same, inverters
+SEG47    = 12.5    # segment of the 47 kohm resistors
+
+# Lines in the pair's gap, bottom to top. Each drain's line lies beside the gate's line that moves in phase with
+# it, so that their coupling is no Miller load, and tail_bias lies between the two gates.
+PAIR_LINES = {"bias": 0.70, "gate_n": 1.30, "tail_bias": 1.90, "gate_p": 2.50, "amp_out": 3.40}
+# Lines in the inverters' gap
+LO, HI = 0.70, 1.35
 
 # -----------------------------------------------------------------------------
 # Device cells
 # -----------------------------------------------------------------------------
 
 
+def mos_cell(model, w, l, top, bot):
+    name = f"{model.split('__')[1]}_w{fmt(w)}_l{fmt(l)}_{'t' if top else ''}{'b' if bot else ''}"
+    CANVAS.specs[name] = (model, f"w {w:.3f} l {l:.3f} nf 1 m 1 guard 0 topc {int(top)} botc {int(bot)}")
+    return name
+
+
 def res_cell(w, l, nx):
-    """A res_high_po cell. A width with no cell of its own is drawn by the 5.73 um procedure, which takes any
-    width and extracts as the generic res_high_po."""
-    suffix = RES_SUFFIX.get(round(w, 2))
-    if suffix:
+    if abs(w - 0.35) < 1e-6:
         return CANVAS.res_cell(w, l, nx)
     name = f"res_w{fmt(w)}_l{fmt(l)}_x{nx}"
     CANVAS.specs[name] = ("sky130_fd_pr__res_high_po_5p73", f"w {w:.3f} l {l:.3f} nx {nx} guard 0")
     return name
 
 
-def analyse_mos(name):
-    """Strips of met1 over diffusion, top and bottom gate pads, pitch and boxes of an nf=1 cell."""
-    c = cell(name)
-    diff = shapes_um(c, "diff")
-    dx0, dx1 = min(s[0] for s in diff), max(s[2] for s in diff)
-    dy0, dy1 = min(s[1] for s in diff), max(s[3] for s in diff)
-    strips, top, bot = [], {}, {}
-    for s in shapes_um(c, "met1"):
-        cx, cy = (s[0] + s[2]) / 2, (s[1] + s[3]) / 2
-        if s[1] < 0 < s[3] and dx0 <= cx <= dx1:
-            strips.append(s)
-        elif cy > 0:
-            top["met1"] = s
-        else:
-            bot["met1"] = s
-    for layer in ("poly", "li", "npc"):
-        for s in shapes_um(c, layer):
-            if s[1] > dy1:
-                top[layer] = s
-            elif s[3] < dy0:
-                bot[layer] = s
-    strips.sort()
-    bb = c.dbbox()
-    pitch = (strips[1][0] + strips[1][2] - strips[0][0] - strips[0][2]) / 2
-    return {"strips": strips, "top": top, "bot": bot, "pitch": pitch,
-            "bbox": (bb.left, bb.bottom, bb.right, bb.top), "diff": (dx0, dy0, dx1, dy1)}
+class Mos:
+    """nf equal fingers of one kit device, tiled at their strip pitch. top/bot: which gate pads exist."""
+
+    def __init__(self, name, top, bot, fingers=None, width=None, nets=None):
+        model, n, p = DEV[name]
+        self.name, self.model = name, model
+        self.d, self.g, self.s, self.b = (nets or n)[:4]
+        self.nf = fingers or int(p.get("nf", 1))
+        self.w = width or p["w"] / self.nf
+        self.l = p["l"]
+        self.top, self.bot = top, bot
+        self.cell = mos_cell(model, self.w, self.l, top, bot)
+
+    def analyse(self):
+        c = cell(self.cell)
+        diff = shapes_um(c, "diff")[0]
+        strips, pads = [], {}
+        for s in shapes_um(c, "met1"):
+            if s[1] >= diff[1] - 1e-6 and s[3] <= diff[3] + 1e-6:
+                strips.append(s)
+            else:
+                pads.setdefault("top" if s[1] > diff[3] else "bot", {})["met1"] = s
+        for layer in ("poly", "li", "npc"):
+            for s in shapes_um(c, layer):
+                if s[1] >= diff[3] - 1e-6:
+                    pads.setdefault("top", {})[layer] = s
+                elif s[3] <= diff[1] + 1e-6:
+                    pads.setdefault("bot", {})[layer] = s
+        strips.sort()
+        self.pitch = (strips[1][0] + strips[1][2] - strips[0][0] - strips[0][2]) / 2
+        self.diff = diff
+        self.strip0 = strips[0]
+        self.pads = pads
+        bb = c.dbbox()
+        self.bbox = (bb.left, bb.bottom, bb.right, bb.top)
+
+    def place(self, xc, y, anchor):
+        """xc: centre of the first finger's gate. anchor: 'top' puts the diffusion's top at y, 'bot' its bottom."""
+        self.analyse()
+        dy = y - (self.diff[3] if anchor == "top" else self.diff[1])
+        gx = (self.diff[0] + self.diff[2]) / 2
+        self.xs = [xc - gx + k * self.pitch for k in range(self.nf)]
+        for x in self.xs:
+            TOP.insert(db.CellInstArray(cell(self.cell).cell_index(), db.Trans(u(x), u(dy))))
+        s0 = (self.strip0[0] + self.strip0[2]) / 2
+        self.strips = [self.xs[0] + s0 + k * self.pitch for k in range(self.nf + 1)]
+        self.y0, self.y1 = self.diff[1] + dy, self.diff[3] + dy
+        self.gates = [x + gx for x in self.xs]
+        self.pad = {}
+        for side in ("top", "bot"):
+            if side not in self.pads:
+                continue
+            q = self.pads[side]
+            for layer in ("poly", "npc", "li"):
+                if layer in q and self.nf > 1:
+                    box(layer, self.xs[0] + q[layer][0], dy + q[layer][1], self.xs[-1] + q[layer][2], dy + q[layer][3])
+            m = q["met1"]
+            if self.nf > 1:
+                box("met1", self.xs[0] + m[0], dy + m[1], self.xs[-1] + m[2], dy + m[3])
+            self.pad[side] = {k: (v[0] + self.xs[0], v[1] + dy, v[2] + self.xs[-1], v[3] + dy) for k, v in q.items()}
+        bb = self.bbox
+        self.x0, self.x1 = self.xs[0] + bb[0], self.xs[-1] + bb[2]
+        return self
+
+    def strip_nets(self):
+        """Sources on the even strips, drains on the odd ones."""
+        return [self.s if k % 2 == 0 else self.d for k in range(self.nf + 1)]
 
 
 # -----------------------------------------------------------------------------
-# Items
+# Wiring
 # -----------------------------------------------------------------------------
 
 
-class Item:
-    def __init__(self, kind, **kw):
-        self.kind = kind
-        self.mirror = False
-        self.__dict__.update(kw)
-        self.terms = []      # (net, x, y, up, width)
+def v1(x, y, w=0.26, h=0.32):
+    """via1 with its met1 and met2 pads"""
+    box("met1", x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+    box("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    box("met2", x - w / 2, y - h / 2, x + w / 2, y + h / 2)
 
 
-def mos(names, count, model, w, l, d, g, s):
-    return Item("mos", cell=CANVAS.mos_cell(model, w, l), n=count, d=d, g=g, s=s, w=w, names=names)
+def mc(x, y):
+    """mcon from li to met1"""
+    box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    box("met1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
 
 
-def mos_of(name):
-    model, nets, p = DEV[name]
-    n = int(p.get("nf", 1))
-    return mos([name], n, model, p["w"] / n, p["l"], nets[0], nets[1], nets[2])
+def v2(x, y):
+    box("met2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    box("met3", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
 
 
-def unit_of(name, width):
-    """One finger of width from a device that is drawn as several equal units in parallel."""
-    model, nets, p = DEV[name]
-    return mos([name], 1, model, width, p["l"], nets[0], nets[1], nets[2])
+def v3(x, y):
+    box("met3", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+    box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    box("met4", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
 
 
-def dummy(name, width, net):
-    model, nets, p = DEV[name]
-    return mos([], 1, model, width, p["l"], net, net, net)
+def hline(layer, x0, x1, y, w=LINE_W):
+    box(layer, min(x0, x1), y - w / 2, max(x0, x1), y + w / 2)
 
 
-def res_of(name, low=False):
-    """A resistor in segments of at most SEG; low: an even count, so that both heads are at the bottom."""
-    model, nets, p = DEV[name]
-    nseg = max(1, int(-(-p["l"] // SEG)))
-    if low and nseg % 2:
-        nseg += 1
-    return Item("res", cell=res_cell(p["w"], p["l"] / nseg, nseg), names=[name], nseg=nseg, a=nets[0], b=nets[1],
-                wide=p["w"] > 2)
+def vline(layer, x, y0, y1, w=0.26):
+    box(layer, x - w / 2, min(y0, y1), x + w / 2, max(y0, y1))
 
 
-def cap_of(name, pin=False, mirror=False):
-    model, nets, p = DEV[name]
-    return Item("cap", cell=CANVAS.mim_cell(p["w"], p["l"]), names=[name], tnet=nets[0], bnet=nets[1], pin=pin,
-                mirror=mirror)
+def plain_label(net, x, y, layer="met1"):
+    """A label with no pin, so that the extraction keeps the name that a bench probes"""
+    TOP.shapes(layout.layer(*LABEL[layer])).insert(db.Text(net, db.Trans(u(x), u(y))))
+
+
+def tap_bar(x0, x1, y, kind):
+    """A tap strip of 0.41 um under a met1 rail centred on y"""
+    implant = "psdm" if kind == "p" else "nsdm"
+    box("tap", x0, y - 0.205, x1, y + 0.205)
+    box(implant, x0 - 0.125, y - 0.33, x1 + 0.125, y + 0.33)
+    box("li", x0 + 0.04, y - 0.165, x1 - 0.04, y + 0.165)
+    for step, layer in ((0.34, "licon"), (0.36, "mcon")):
+        n = int((x1 - x0 - 0.6) / step)
+        start = (x0 + x1) / 2 - (n - 1) * step / 2
+        for i in range(n):
+            c = snap(start + i * step)
+            box(layer, c - 0.085, y - 0.085, c + 0.085, y + 0.085)
+
+
+def rail(x0, x1, y, w=RAIL_W):
+    hline("met1", x0, x1, y, w)
 
 
 # -----------------------------------------------------------------------------
-# Drawing items
+# Columns: an n device below the gap and a p device above it
 # -----------------------------------------------------------------------------
 
 
-def inst(name, x, y, mirror=False):
-    t = db.Trans(db.Trans.M90 if mirror else db.Trans.R0, u(x), u(y))
-    TOP.insert(db.CellInstArray(cell(name).cell_index(), t))
+def link_gates(n, p):
+    """li from the n device's top pad to the p device's bottom pad; the pads' met1 widened to the minimum area"""
+    ln, lp = n.pad["top"]["li"], p.pad["bot"]["li"]
+    box("li", min(ln[0], lp[0]), ln[1], max(ln[2], lp[2]), lp[3])
+    for dev, side in ((n, "top"), (p, "bot")):
+        m = dev.pad[side]["met1"]
+        box("met1", m[0] - 0.04, m[1], m[2] + 0.04, m[3])
 
 
-def pad(x, y, w=SP):
-    box("met1", x - w / 2, y - 0.16, x + w / 2, y + 0.16)
-    via("via1", x - w / 2 + 0.055, y - 0.075, x + w / 2 - 0.055, y + 0.075)
-    box("met2", x - w / 2, y - 0.16, x + w / 2, y + 0.16)
+def column(n, p, xc, gap, vss_y, vdd_y):
+    """Places n (diffusion top at 0) and p (diffusion bottom at gap) about gate centre xc, joins their gates with
+    li and their drains with met2, and runs their sources to the rails at vss_y and vdd_y. Returns the drain's
+    x and the li gate's x."""
+    n.place(xc, 0.0, "top")
+    p.place(xc, gap, "bot")
+    link_gates(n, p)
+    for dev, rail_y in ((n, vss_y), (p, vdd_y)):
+        for x, net in zip(dev.strips, dev.strip_nets()):
+            if net == dev.s:
+                y = dev.y0 if rail_y < dev.y0 else dev.y1
+                box("met1", x - 0.115, min(y, rail_y), x + 0.115, max(y, rail_y))
+    drains = []
+    for dev, y in ((n, n.y1 - 0.25), (p, p.y0 + 0.25)):
+        for x, net in zip(dev.strips, dev.strip_nets()):
+            if net == dev.d:
+                v1(x, y)
+                drains.append((x, y))
+    xs = [d[0] for d in drains]
+    box("met2", min(xs) - 0.13, drains[0][1] - 0.16, max(xs) + 0.13, drains[-1][1] + 0.16)
+    return (min(xs) + max(xs)) / 2, xc
 
 
-def place_mos(it, x0, yc):
-    """Tiles nf=1 cells at their strip pitch from x0, joins the gate pads and strips."""
-    a = analyse_mos(it.cell)
-    p = a["pitch"]
-    s0 = (a["strips"][0][0] + a["strips"][0][2]) / 2
-    xs = [x0 - a["bbox"][0] + k * p for k in range(it.n)]
-    for x in xs:
-        inst(it.cell, x, yc)
-    strips = [xs[0] + s0 + k * p for k in range(it.n + 1)]
-
-    # gate pads joined along the row, with a met1 bus over them
-    for side in ("top", "bot"):
-        pads = a[side]
-        for layer in ("poly", "npc", "li"):
-            if layer in pads and it.n > 1:
-                q = pads[layer]
-                box(layer, xs[0] + q[0], yc + q[1], xs[-1] + q[2], yc + q[3])
-        m = pads["met1"]
-        box("met1", strips[0] - 0.13, yc + m[1], strips[-1] + 0.13, yc + m[3])
-    top_y = yc + a["top"]["met1"][1]
-
-    # Wide devices get a met2 strap over the drains' half and one over the sources' half, and only every fourth
-    # strip reaches a track.
-    strap = it.n >= 2 and it.w >= 1.5
-    count = {True: len(strips[1::2]), False: len(strips[0::2])}
-    seen = {True: 0, False: 0}
-    for k, sx in enumerate(strips):
-        up = k % 2 == 1
-        net = it.d if up else it.s
-        vy = yc + (it.w / 4 if up else -it.w / 4) if strap else yc
-        pad(sx, vy)
-        index = seen[up]
-        seen[up] += 1
-        if not strap or index % 4 == 0 or index == count[up] - 1:
-            it.terms.append((net, sx, vy, up, SP))
-        if k == 0:
-            box("met1", sx - 0.13, top_y, sx + 0.13, top_y + 0.32)
-            box("via1", sx - 0.075, top_y + 0.085, sx + 0.075, top_y + 0.235)
-            box("met2", sx - 0.13, top_y, sx + 0.13, top_y + 0.32)
-            it.terms.append((it.g, sx, top_y + 0.16, True, SP))
-    if strap:
-        for first, sign in ((1, 1), (0, -1)):
-            vy = yc + sign * it.w / 4
-            last = strips[-1 - ((len(strips) - 1 - first) % 2)]
-            box("met2", strips[first] - 0.13, vy - 0.16, last + 0.13, vy + 0.16)
-    it.x0 = x0
-    it.x1 = xs[-1] + a["bbox"][2]
+# -----------------------------------------------------------------------------
+# Capacitors and resistors
+# -----------------------------------------------------------------------------
 
 
-def place_res(it, x0, yc):
-    c = cell(it.cell)
-    bb = c.dbbox()
-    cx = x0 - bb.left
-    inst(it.cell, cx, yc)
-    heads = {}
-    for s in shapes_um(c, "met1"):
-        heads.setdefault(round((s[0] + s[2]) / 2 + cx, 3), []).append((s[0] + cx, s[1] + yc, s[2] + cx, s[3] + yc))
-    bars = [sorted(heads[x], key=lambda s: s[1]) for x in sorted(heads)]   # bottom head, top head
-
-    def term(bar, top, net):
-        h = bars[bar][1 if top else 0]
-        hx = (h[0] + h[2]) / 2
-        hy = h[3] - 0.3 if top else h[1] + 0.3
-        width = min(h[2] - h[0] - 0.2, 3.0) if it.wide else SP
-        pad(hx, hy, width)
-        it.terms.append((net, hx, hy, top, width))
-
-    # series segments joined head to head, alternately at the top and the bottom
-    for j in range(it.nseg - 1):
-        top = j % 2 == 0
-        h1, h2 = bars[j][1 if top else 0], bars[j + 1][1 if top else 0]
-        yy = (h1[3] - 0.35, h1[3]) if top else (h1[1], h1[1] + 0.35)
-        box("met1", h1[0], yy[0], h2[2], yy[1])
-    term(0, False, it.a)
-    term(it.nseg - 1, it.nseg % 2 == 1, it.b)
-    it.x0, it.x1 = x0, cx + bb.right
-
-
-def place_cap(it, x0, yc):
-    c = cell(it.cell)
-    bb = c.dbbox()
-    cx = x0 + bb.right if it.mirror else x0 - bb.left
-    inst(it.cell, cx, yc, it.mirror)
+def mim(name, xc, yc, tongue, y_tongue, y_bottom=None, pin=False):
+    """A MIM centred on (xc, yc) with its top plate's tongue to the 'left' or 'right' at y_tongue, brought down to
+    met1. The bottom plate comes down to met1 at y_bottom on the other side, or carries the pin. Returns the
+    met1 points of the top and bottom plates."""
+    model, nets, p = DEV[name]
+    c = cell(CANVAS.mim_cell(p["w"], p["l"]))
+    mirror = tongue == "right"
+    TOP.insert(db.CellInstArray(c.cell_index(), db.Trans(db.Trans.M90 if mirror else db.Trans.R0, u(xc), u(yc))))
 
     def flip(s):
-        return (-s[2], s[1], -s[0], s[3]) if it.mirror else s
-
-    def move(s):
-        return (s[0] + cx, s[1] + yc, s[2] + cx, s[3] + yc)
-    m3 = move(max(map(flip, shapes_um(c, "met3")), key=lambda s: (s[2] - s[0]) * (s[3] - s[1])))
-    plate = move(max(map(flip, shapes_um(c, "met4")), key=lambda s: (s[2] - s[0]) * (s[3] - s[1])))
-
-    # bottom plate: met3 tongue below, via2 to a falling stub
-    bx = (m3[0] + m3[2]) / 2
-    box("met3", bx - 1.0, m3[1] - 1.2, bx + 1.0, m3[1] + 0.1)
-    via("via2", bx - 0.6, m3[1] - 1.1, bx + 0.6, m3[1] - 0.5)
-    it.terms.append((it.bnet, bx, m3[1] - 0.8, False, 1.2))
-
-    # top plate: met4 tongue above the bottom plate, to a rising stub or a pin label
-    tx = (plate[0] + plate[2]) / 2
-    box("met4", tx - 1.0, plate[3] - 1.0, tx + 1.0, m3[3] + 2.5)
-    if it.pin:
-        label("met4", it.tnet, tx, m3[3] + 1.95)
-    else:
-        via("via3", tx - 0.6, m3[3] + 1.6, tx + 0.6, m3[3] + 2.3)
-        via("via2", tx - 0.6, m3[3] + 1.6, tx + 0.6, m3[3] + 2.3)
-        it.terms.append((it.tnet, tx, m3[3] + 1.95, True, 1.2))
-    it.x0, it.x1 = x0, x0 + bb.right - bb.left
-
-
-def extent(it):
-    """Width, and height above and below the centre line."""
-    if it.kind == "mos":
-        a = analyse_mos(it.cell)
-        b = a["bbox"]
-        return b[2] - b[0] + (it.n - 1) * a["pitch"], b[3] + 0.8, -b[1] + 0.8
-    bb = cell(it.cell).dbbox()
-    if it.kind == "cap":
-        return bb.width(), bb.top + 3.0, -bb.bottom + 2.2   # unrelated met3 keeps 1.2 um from a bottom plate
-    return bb.width(), bb.top + 0.4, -bb.bottom + 0.4
+        s = (-s[2], s[1], -s[0], s[3]) if mirror else s
+        return (s[0] + xc, s[1] + yc, s[2] + xc, s[3] + yc)
+    m3 = flip(shapes_um(c, "met3")[0])
+    capm = flip(shapes_um(c, "capm")[0])
+    plate = flip(max(shapes_um(c, "met4"), key=lambda s: (s[2] - s[0]) * (s[3] - s[1])))
+    sign = 1 if mirror else -1
+    edge = capm[2] if mirror else capm[0]
+    xi = edge + sign * 1.6            # met3 island 1.34 um clear of capm
+    inner = plate[2] if mirror else plate[0]
+    box("met4", min(inner - sign * 0.5, xi + sign * 0.3), y_tongue - 0.3, max(inner - sign * 0.5, xi + sign * 0.3),
+        y_tongue + 0.3)
+    v3(xi, y_tongue)
+    box("met3", xi - 0.25, y_tongue - 0.25, xi + 0.25, y_tongue + 0.25)
+    v2(xi, y_tongue)
+    v1(xi, y_tongue)
+    top_pt = (xi, y_tongue)
+    bottom_pt = None
+    if pin:
+        label("met3", nets[1], (m3[0] + m3[2]) / 2 - sign * 1.5, yc)
+    elif y_bottom is not None:
+        # via2 under the bottom plate, outside capm by more than 0.1 um
+        bx = (m3[0] + capm[0]) / 2 if mirror else (m3[2] + capm[2]) / 2
+        v2(bx, y_bottom)
+        v1(bx, y_bottom)
+        bottom_pt = (bx, y_bottom)
+    return top_pt, bottom_pt, m3
 
 
-def nets_of(it):
-    """Rising and falling nets of an item."""
-    if it.kind == "mos":
-        return {it.d, it.g}, {it.s}
-    if it.kind == "res":
-        return ({it.b} if it.nseg % 2 else set()), {it.a} | (set() if it.nseg % 2 else {it.b})
-    return (set() if it.pin else {it.tnet}), {it.bnet}
+def resistor(name, xc, y_heads, up=True, seg=None):
+    """A res_high_po in an even number of series segments with both heads at one end; up: heads on top at
+    y_heads (their far end), else at the bottom. Returns the heads' (x, y) for via1, first terminal first."""
+    model, nets, p = DEV[name]
+    seg = seg or p["l"]
+    nseg = max(1, round(p["l"] / seg))
+    if nseg % 2:
+        nseg += 1
+    c = cell(res_cell(p["w"], p["l"] / nseg, nseg))
+    heads = {}
+    for s in shapes_um(c, "met1"):
+        heads.setdefault(round((s[0] + s[2]) / 2, 3), []).append(s)
+    bars = [sorted(heads[x], key=lambda s: s[1]) for x in sorted(heads)]
+    top_y = bars[0][1][3]
+    # R180 turns the heads up
+    yc = y_heads - top_y if up else y_heads + top_y
+    rot = db.Trans.R180 if up else db.Trans.R0
+    TOP.insert(db.CellInstArray(c.cell_index(), db.Trans(rot, u(xc), u(yc))))
+
+    def at(s):
+        if up:
+            s = (-s[2], -s[3], -s[0], -s[1])
+        return (s[0] + xc, s[1] + yc, s[2] + xc, s[3] + yc)
+    bars = [[at(s) for s in b] for b in bars]
+    if up:
+        bars = [sorted(b, key=lambda s: s[1]) for b in bars[::-1]]
+    # Far end: the terminals' end. Joins alternate between the near and the far end.
+    far = 1 if up else 0
+    near = 1 - far
+    for j in range(nseg - 1):
+        end = far if j % 2 == 1 else near
+        h1, h2 = bars[j][end], bars[j + 1][end]
+        yy = (h1[3] - 0.35, h1[3]) if end == 1 else (h1[1], h1[1] + 0.35)
+        box("met1", h1[0], yy[0], h2[2], yy[1])
+    pts = []
+    for b in (bars[0], bars[-1]):
+        h = b[far]
+        x = (h[0] + h[2]) / 2
+        y = h[3] - 0.3 if up else h[1] + 0.3
+        v1(x, y)
+        pts.append((x, y))
+    return pts
 
 
-def ring(bx, kind):
-    """A substrate (p) or n-well (n) tap ring of 0.41 um tap on the box's edge."""
-    x0, y0, x1, y1 = bx
-    implant = "psdm" if kind == "p" else "nsdm"
-    h = 0.205
-    for a0, b0, a1, b1, horizontal in ((x0, y0, x1, y0, True), (x0, y1, x1, y1, True),
-                                       (x0, y0, x0, y1, False), (x1, y0, x1, y1, False)):
-        tb = (a0 - h, b0 - h, a1 + h, b0 + h) if horizontal else (a0 - h, b0 - h, a0 + h, b1 + h)
-        box("tap", *tb)
-        box(implant, tb[0] - 0.125, tb[1] - 0.125, tb[2] + 0.125, tb[3] + 0.125)
-        box("li", tb[0] + 0.04, tb[1] + 0.04, tb[2] - 0.04, tb[3] - 0.04)
-        box("met1", tb[0] + 0.06, tb[1] + 0.06, tb[2] - 0.06, tb[3] - 0.06)
-        length = (a1 - a0) if horizontal else (b1 - b0)
-        for step, size, layer in ((0.34, 0.17, "licon"), (0.36, 0.17, "mcon")):
-            n = int((length - 1.2) / step)
-            start = (a0 if horizontal else b0) + (length - (n - 1) * step) / 2
-            for i in range(n):
-                c = start + i * step
-                if horizontal:
-                    box(layer, c - size / 2, b0 - size / 2, c + size / 2, b0 + size / 2)
-                else:
-                    box(layer, a0 - size / 2, c - size / 2, a0 + size / 2, c + size / 2)
-    if kind == "n":
-        box("nwell", x0 - h - 0.3, y0 - h - 0.3, x1 + h + 0.3, y1 + h + 0.3)
-
-
-# -----------------------------------------------------------------------------
-# Rows and tracks
-# -----------------------------------------------------------------------------
-
-
-class Row:
-    def __init__(self, name, items, gap=1.5, rings=(), centre=None):
-        """rings: (first, last, "p" or "n", net), a tap ring round items first to last. centre: index of the
-        item centred on the axis (x = 0); by default the row is centred."""
-        self.name, self.items, self.gap, self.rings, self.centre = name, items, gap, rings, centre
-
-
-def track_width(net):
-    return RAIL_W if net in RAILS else TRACK_W
-
-
-def keep_out(net):
-    """Room on either side of a track beyond the usual space."""
-    return 1.2 if net in QUIET else 0.0
-
-
-def row_nets(row):
-    up, down = set(), set()
-    for it in row.items:
-        a, b = nets_of(it)
-        up |= a
-        down |= b
-    for first, last, kind, net in row.rings:
-        up.add(net)
-        down.add(net)
-    return up, down
-
-
-def order(net):
-    return (ORDER.index(net) if net in ORDER else len(ORDER), net)
-
-
-def place_row(row, ytop, prev=None, next_up=frozenset()):
-    """A net that falls from the row above and rises from this one has one track between them, farthest from
-    the row above."""
-    up, down = row_nets(row)
-    shared = {n: prev.tracks[(n, False)] for n in up if prev is not None and n in prev.share_down}
-    row.share_down = down & set(next_up)
-    up = sorted(up - set(shared), key=order)
-    down = sorted(down - row.share_down, key=order) + sorted(row.share_down, key=order)
-    above = max(extent(it)[1] for it in row.items)
-    below = max(extent(it)[2] for it in row.items)
-    margin = 1.6 if row.rings else 0.0
-    height_up = sum(track_width(n) + SPACE + 2 * keep_out(n) for n in up)
-    yc = snap(ytop - SPACE - height_up - margin - above)
-
-    # items keep 3 um from another group's tap ring
-    widths = [extent(it)[0] for it in row.items]
-    group = [next((k for k, r in enumerate(row.rings) if r[0] <= i <= r[1]), None) for i in range(len(widths))]
-    starts = [0.0]
-    for i in range(len(widths) - 1):
-        starts.append(starts[-1] + widths[i] + row.gap + (3.0 if group[i] != group[i + 1] else 0.0))
-    if row.centre is None:
-        shift = -(starts[-1] + widths[-1]) / 2
-    else:
-        shift = -(starts[row.centre] + widths[row.centre] / 2)
-    for it, x in zip(row.items, starts):
-        {"mos": place_mos, "res": place_res, "cap": place_cap}[it.kind](it, snap(x + shift), yc)
-    row.x0 = min(it.x0 for it in row.items)
-    row.x1 = max(it.x1 for it in row.items)
-    row.top, row.bottom = yc + above, yc - below
-    row.terms = [t for it in row.items for t in it.terms]
-    for first, last, kind, net in row.rings:
-        ringed = row.items[first:last + 1]
-        bx = (min(it.x0 for it in ringed) - 1.2, yc - below - 0.4, max(it.x1 for it in ringed) + 1.2,
-              yc + above + 0.4)
-        ring(bx, kind)
-        for rx in (bx[0] + 0.8, bx[2] - 0.8):
-            for ry, rising in ((bx[3], True), (bx[1], False)):
-                pad(rx, ry)
-                row.terms.append((net, rx, ry, rising, SP))
-        row.x0, row.x1 = min(row.x0, bx[0] - 0.5), max(row.x1, bx[2] + 0.5)
-        row.top, row.bottom = bx[3] + 0.4, bx[1] - 0.4
-
-    row.tracks = dict(((n, True), t) for n, t in shared.items())
-    y = row.top + SPACE
-    for net in up:
-        w, keep = track_width(net), keep_out(net)
-        row.tracks[(net, True)] = (y + keep + w / 2, w)
-        y += w + SPACE + 2 * keep
-    row.ytop = y
-    y = row.bottom - SPACE
-    for net in down:
-        w, keep = track_width(net), keep_out(net)
-        row.tracks[(net, False)] = (y - keep - w / 2, w)
-        y -= w + SPACE + 2 * keep
-    row.ybot = y
-
-
-def check_stubs(rows):
-    """The first row whose stubs would touch another net's stubs from the row above through a shared track
-    (that row then gets tracks of its own). Stops on any other touch."""
-    stubs = []
-    for k, r in enumerate(rows):
-        for net, x, y, up, w in r.terms:
-            ty = r.tracks[(net, up)][0]
-            stubs.append((x - w / 2, x + w / 2, min(y, ty), max(y, ty), net, k))
-    stubs.sort()
-    for i, a in enumerate(stubs):
-        for b in stubs[i + 1:]:
-            if b[0] > a[1] + 0.14:
-                break
-            if a[4] != b[4] and b[2] < a[3] + 0.14 and a[2] < b[3] + 0.14:
-                if abs(a[5] - b[5]) == 1:
-                    return max(a[5], b[5])
-                sys.exit(f"{CELL}: stubs of {a[4]} and {b[4]} meet near x {a[0]:.2f}, y {a[2]:.2f}..{a[3]:.2f}")
-    return None
+def wide_resistor(name, xc, yc):
+    """The inner rails' resistors: one wide segment, heads at the bottom and the top. Returns the met1 heads."""
+    model, nets, p = DEV[name]
+    c = cell(res_cell(p["w"], p["l"], 1))
+    TOP.insert(db.CellInstArray(c.cell_index(), db.Trans(u(xc), u(yc))))
+    hs = sorted(shapes_um(c, "met1"), key=lambda s: s[1])
+    return [(s[0] + xc, s[1] + yc, s[2] + xc, s[3] + yc) for s in hs]
 
 
 # -----------------------------------------------------------------------------
@@ -441,118 +341,305 @@ def check_stubs(rows):
 # -----------------------------------------------------------------------------
 
 
-def pair_units(pair, tail, well):
-    """Units of half the pair's width: tail, a, b, tail, tail, b, a, tail, with a dummy at each end."""
-    unit = DEV[pair[0]][2]["w"] / 2
-    tails = DEV[tail][2]["w"] / unit
-    if abs(tails - round(tails)) > 1e-6 or round(tails) % 4:
-        sys.exit(f"{CELL}: {tail} is not a multiple of four units of {unit:g} um")
-    quarter = round(tails) // 4
-
-    def tails_of():
-        return [unit_of(tail, unit) for _ in range(quarter)]
-    units = tails_of() + [unit_of(pair[0], unit), unit_of(pair[1], unit)] + tails_of() \
-        + tails_of() + [unit_of(pair[1], unit), unit_of(pair[0], unit)] + tails_of()
-    return [dummy(tail, unit, well)] + units + [dummy(tail, unit, well)]
-
-
-def plan():
-    # the input capacitors mirrored about XRt, with their bias resistors between them
-    inputs = Row("inputs", [cap_of("XCa"), res_of("XRa"), cap_of("XCp", pin=True, mirror=True), res_of("XRp"),
-                            res_of("XRt", low=True), res_of("XRn"), cap_of("XCn", pin=True), res_of("XRb"), cap_of("XCb")],
-                 centre=4)
-    # the two halves of the complementary pair side by side, each a common centroid with its tail
-    p = pair_units(("XMpa", "XMpb"), "XMpt", "vdd")
-    n = pair_units(("XMna", "XMnb"), "XMnt", "vss")
-    pair = Row("pair", p + n, gap=0.5, rings=((0, len(p) - 1, "n", "vdd"), (len(p), len(p) + len(n) - 1, "p", "vss")))
-    ninv = [mos_of(k) for k in ("XMn1", "XMn2", "XMn3", "XMno", "XMnc", "XMbn", "XCrp")]
-    pinv = [mos_of(k) for k in ("XMp2", "XMp3", "XMpo", "XMpc")]
-    inverters = Row("inverters", ninv + pinv, rings=((0, len(ninv) - 1, "p", "vss"),
-                                                     (len(ninv), len(ninv) + len(pinv) - 1, "n", "vdd_l")))
-    pvdd = [mos_of(k) for k in ("XMp1", "XMbp", "XCrn")]
-    rails = Row("rails", [res_of("XRrp")] + pvdd + [res_of("XRrn")], rings=((1, len(pvdd), "n", "vdd"),))
-    return [inputs, pair, inverters, rails]
-
-
-# Spines beside the rows: the input half's nets on the left, the inverters' on the right
-LEFT = ["vdd", "gate_p", "gate_n", "tail_bias", "bias", "common_p", "common_n", "amp_out", "inv1_in"]
-
-
 def build():
-    alone = set()      # rows that share no track with the row above
-    while True:
-        TOP.clear()
-        rows = plan()
-        CANVAS.draw_devices()
-        y = 0.0
-        for k, r in enumerate(rows):
-            below = row_nets(rows[k + 1])[0] if k + 1 < len(rows) and k + 1 not in alone else set()
-            place_row(r, y, rows[k - 1] if k else None, below)
-            y = r.ybot - 1.0
-        clash = check_stubs(rows)
-        if clash is None:
-            break
-        alone.add(clash)
+    # device cells first, so that Magic draws them in one run
+    def unit(name, top, bot, width, nets=None):
+        return Mos(name, top, bot, 1, width, nets)
+    nu = DEV["XMna"][2]["w"] / 2
+    pu = DEV["XMpa"][2]["w"] / 2
+    order = ["XMnt", "XMnt", "XMna", "XMnb", "XMnb", "XMna", "XMnt", "XMnt"]
+    porder = ["XMpt", "XMpt", "XMpa", "XMpb", "XMpb", "XMpa", "XMpt", "XMpt"]
+    for k in ("XMnt", "XMpt"):
+        tails = DEV[k][2]["w"] / (nu if k == "XMnt" else pu)
+        if abs(tails - 4) > 1e-6:
+            sys.exit(f"{CELL}: {k} is not four units of the pair's half width")
+    pair_n = [unit(k, True, False, nu) for k in order]
+    pair_p = [unit(k, False, True, pu) for k in porder]
+    dummy_n = [unit("XMnt", False, True, nu, ("vss", "vss", "vss", "vss")) for _ in range(2)]
+    dummy_p = [unit("XMpt", True, False, pu, ("vdd", "vdd", "vdd", "vdd")) for _ in range(2)]
+    inv = {k: Mos(k, True, False) for k in ("XMn1", "XMn2", "XMn3", "XMnc")}
+    inv.update({k: Mos(k, False, True) for k in ("XMp1", "XMp2", "XMp3", "XMpc")})
+    inv["XMno"] = Mos("XMno", True, False, 2)
+    inv["XMpo"] = Mos("XMpo", False, True, 2)
+    xcrn = Mos("XCrn", True, False)
+    xcrp = Mos("XCrp", False, True)
+    xmbn = Mos("XMbn", False, True)
+    xmbp = Mos("XMbp", True, False)
+    for name in ("XCp", "XCn", "XCa", "XCb"):
+        p = DEV[name][2]
+        CANVAS.mim_cell(p["w"], p["l"])
+    for name in ("XRp", "XRn", "XRa", "XRb"):
+        p = DEV[name][2]
+        res_cell(p["w"], p["l"] / round(p["l"] / SEG47), round(p["l"] / SEG47))
+    res_cell(DEV["XRt"][2]["w"], DEV["XRt"][2]["l"] / 2, 2)
+    for name in ("XRrp", "XRrn"):
+        res_cell(DEV[name][2]["w"], DEV[name][2]["l"], 1)
+    CANVAS.draw_devices()
 
-    # tracks and stubs
-    heights = {}
-    for r in rows:
-        for (net, up), (ty, w) in r.tracks.items():
-            if any(t[0] == net and t[3] == up for t in r.terms):
-                heights.setdefault(net, set()).add((round(ty, 3), w))
-    spined = sorted(n for n, hs in heights.items() if len(hs) > 1 or n in RAILS)
-    edge = max(max(abs(r.x0), abs(r.x1)) for r in rows) + 1.0
-    spines, reach = {}, {-1: edge, 1: edge}
-    for net in sorted(spined, key=lambda n: (n not in RAILS, n)):
-        side = -1 if net in LEFT else 1
-        w = 1.2 if net in RAILS else TRACK_W
-        spines[net] = (side * (reach[side] + w / 2), w)
-        reach[side] += w + SPACE
-    labelled = set()
-    landings = {}
-    for r in rows:
-        for (net, up), (ty, w) in r.tracks.items():
-            xs = [t for t in r.terms if t[0] == net and t[3] == up]
-            if not xs:
-                continue
-            lo = min(t[1] - t[4] / 2 for t in xs)
-            hi = max(t[1] + t[4] / 2 for t in xs)
-            if net in spines:
-                sx, sw = spines[net]
-                lo, hi = min(lo, sx - sw / 2), max(hi, sx + sw / 2)
-                via("via1", sx - sw / 2 + 0.06, ty - w / 2 + 0.09, sx + sw / 2 - 0.06, ty + w / 2 - 0.09)
-            box("met1", lo - 0.1, ty - w / 2, hi + 0.1, ty + w / 2)
-            for net_, x, yy, up_, tw in xs:
-                box("met2", x - tw / 2, min(yy, ty), x + tw / 2, max(yy, ty))
-                landings.setdefault((round(ty, 3), min(w / 2, 0.16)), []).append((x - tw / 2, x + tw / 2))
-            if net in PORTS and net not in spines and net not in labelled:
-                label("met1", net, (lo + hi) / 2, ty)
-                labelled.add(net)
-            if net in PROBED and net not in labelled:
-                # a plain label, no pin, so that the extraction keeps the name that the bench probes
-                TOP.shapes(layout.layer(*LABEL["met1"])).insert(db.Text(net, db.Trans(u((lo + hi) / 2), u(ty))))
-                labelled.add(net)
-    # Stubs that land near each other on one track, from the rows on both sides of a shared track, land
-    # together on one strip of met2, so that no narrow notch is left between them.
-    for (ty, half), spans in landings.items():
-        spans.sort()
-        merged = [list(spans[0])]
-        for x0, x1 in spans[1:]:
-            if x0 < merged[-1][1] + 0.4:
-                merged[-1][1] = max(merged[-1][1], x1)
-            else:
-                merged.append([x0, x1])
-        for x0, x1 in merged:
-            box("met2", x0, ty - 0.16, x1, ty + 0.16)
-            via("via1", x0 + 0.055, ty - half + 0.01, x1 - 0.055, ty + half - 0.01)
-    for net, (sx, sw) in spines.items():
-        ys = [ty for ty, w in heights[net]]
-        ws = max(w for ty, w in heights[net])
-        y0, y1 = min(ys) - ws / 2, max(ys) + ws / 2
-        box("met2", sx - sw / 2, y0, sx + sw / 2, y1)
-        if net in PORTS:
-            label("met2", net, sx, (y0 + y1) / 2)
-    return rows
+    # -------------------------------------------------------------------------
+    # Pair
+    # -------------------------------------------------------------------------
+    vss_y = -nu - 1.0                  # band's substrate rail
+    vssl_y = -2.15                     # vss_l rail under the inverters
+    x_pair = 0.0
+    cols = [x_pair + k * PAIR_PITCH for k in range(10)]
+    pvdd_y = PAIR_GAP + pu + 1.15      # pair's vdd rail, clear of the dummies' gate pads
+    lines = PAIR_LINES
+    taps = {}
+    for k, x in enumerate(cols):
+        if k in (0, 9):
+            dn, dp = dummy_n[k // 9], dummy_p[k // 9]
+            dn.place(x, 0.0, "top")
+            dp.place(x, PAIR_GAP, "bot")
+            # every terminal of a dummy on its rail
+            qn = dn.pad["bot"]["met1"]
+            box("met1", dn.strips[0] - 0.115, vss_y, dn.strips[-1] + 0.115, dn.y0)
+            box("met1", dn.strips[0] - 0.115, vss_y, dn.strips[-1] + 0.115, qn[3])
+            for sx in dn.strips:
+                box("met1", sx - 0.115, qn[1], sx + 0.115, dn.y1)
+            qp = dp.pad["top"]["met1"]
+            box("met1", dp.strips[0] - 0.115, dp.y1, dp.strips[-1] + 0.115, pvdd_y)
+            for sx in dp.strips:
+                box("met1", sx - 0.115, dp.y0, sx + 0.115, qp[3])
+            continue
+        n, p = pair_n[k - 1], pair_p[k - 1]
+        n.place(x, 0.0, "top")
+        p.place(x, PAIR_GAP, "bot")
+        link_gates(n, p)
+        gate = DEV[n.name][1][1]
+        mc(x, lines[gate])
+        taps.setdefault(gate, []).append(x)
+        if n.name == "XMnt":
+            # tail: source on the rail, drain on the common strap
+            box("met1", n.strips[0] - 0.115, vss_y, n.strips[0] + 0.115, n.y0)
+            box("met1", p.strips[0] - 0.115, p.y1, p.strips[0] + 0.115, pvdd_y)
+            v1(n.strips[1], n.y0 + 0.3)
+            v1(p.strips[1], p.y1 - 0.3)
+        else:
+            drain = DEV[n.name][1][0]
+            v1(n.strips[0], n.y0 + 0.3)
+            v1(p.strips[0], p.y1 - 0.3)
+            yn, yp = n.y1 - 0.25, p.y0 + 0.25
+            v1(n.strips[1], yn)
+            v1(p.strips[1], yp)
+            box("met2", n.strips[1] - 0.13, yn - 0.16, p.strips[1] + 0.13, yp + 0.16)
+            v1(n.strips[1] + 0.05, lines[drain])
+            taps.setdefault(drain, []).append(n.strips[1] + 0.05)
+    first, last = pair_n[0], pair_n[-1]
+    hline("met2", first.strips[1] - 0.13, last.strips[1] + 0.13, first.y0 + 0.3, 0.32)
+    hline("met2", pair_p[0].strips[1] - 0.13, pair_p[-1].strips[1] + 0.13, pair_p[0].y1 - 0.3, 0.32)
+    pair_x0 = dummy_p[0].x0
+    pair_x1 = dummy_p[1].x1
+
+    # -------------------------------------------------------------------------
+    # Bias resistors and input capacitors, left of the pair
+    # -------------------------------------------------------------------------
+    head_y = 0.35
+    x = pair_x0 - 1.6
+    rt = resistor("XRt", x, head_y)
+    x -= 1.05 + 1.3 + 1.88
+    rp = resistor("XRp", x, head_y, seg=SEG47)
+    x -= 1.88 * 2 + 1.3
+    rn = resistor("XRn", x, head_y, seg=SEG47)
+    res_x0 = x - 1.88
+    ends = {}
+    for (a, b), name in ((rt, "XRt"), (rp, "XRp"), (rn, "XRn")):
+        for pt, net in zip((a, b), DEV[name][1][:2]):
+            vline("met2", pt[0], pt[1], lines[net])
+            v1(pt[0], lines[net])
+            taps.setdefault(net, []).append(pt[0])
+
+    cx = res_x0 - 1.5 - 5.2
+    tp_pt, _, m3p = mim("XCp", cx, 6.3, "right", 4.1, pin=True)
+    tn_pt, _, m3n = mim("XCn", cx, -2.2, "right", 0.1, pin=True)
+    for pt, net in ((tp_pt, "gate_p"), (tn_pt, "gate_n")):
+        vline("met2", pt[0], pt[1], lines[net])
+        v1(pt[0], lines[net])
+        taps[net].append(pt[0])
+
+    # -------------------------------------------------------------------------
+    # XCa, inv1, inv2, XCb, inv3 and the branches
+    # -------------------------------------------------------------------------
+    xa = pair_x1 + 0.8 + 3.43
+    ya = 1.3
+    a_top, a_bot, _ = mim("XCa", xa, ya, "right", LO, lines["amp_out"])
+    amp_pts = taps.pop("amp_out") + [a_bot[0]]
+    c1 = a_top[0] + 2.2
+    ivdd_y = INV_GAP + 3.0 + 0.65
+    d1, g1 = column(inv["XMn1"], inv["XMp1"], c1, INV_GAP, vss_y, ivdd_y)
+    # inv1's well is on the supply, inv2's on vdd_l: 1.27 um apart
+    inv["XMp2"].analyse()
+    c2 = inv["XMp1"].x1 + 0.05 + 1.3 + 0.05 - inv["XMp2"].bbox[0]
+    d2, g2 = column(inv["XMn2"], inv["XMp2"], c2, INV_GAP, vssl_y, ivdd_y)
+    xb = max(inv["XMn2"].x1, inv["XMp2"].x1) + 0.6 + 3.43
+    b_top, b_bot, _ = mim("XCb", xb, ya, "right", LO, LO)
+    c3 = b_top[0] + 2.2
+    d3, g3 = column(inv["XMn3"], inv["XMp3"], c3, INV_GAP, vssl_y, ivdd_y)
+    co = max(inv["XMn3"].x1, inv["XMp3"].x1) + 0.3 + 0.55
+    do, go = column(inv["XMno"], inv["XMpo"], co, INV_GAP, vssl_y, ivdd_y)
+    cc = inv["XMpo"].x1 + 0.9
+    dc, gc = column(inv["XMnc"], inv["XMpc"], cc, INV_GAP, vssl_y, ivdd_y)
+
+    # lines
+    mc(g1, LO)
+    hline("met1", a_top[0], g1 + 0.145, LO)                       # inv1_in
+    mc(g2, HI)
+    v1(d1, HI)
+    hline("met1", d1 - 0.13, g2 + 0.145, HI)                      # inv1_out
+    v1(d2, LO)
+    hline("met1", d2 - 0.13, b_bot[0], LO)                        # inv2_out
+    mc(g3, LO)
+    hline("met1", b_top[0], g3 + 0.145, LO)                       # inv3_in
+    v1(d3, HI)
+    mc(go, HI)
+    mc(gc, HI)
+    hline("met1", d3 - 0.13, gc + 0.145, HI)                      # inv3_out
+
+    # pair's lines
+    for net, y in lines.items():
+        xs = amp_pts if net == "amp_out" else taps[net]
+        hline("met1", min(xs) - 0.145, max(xs) + 0.145, y)
+    plain_label("bias", taps["bias"][0], lines["bias"])
+    plain_label("tail_bias", taps["tail_bias"][0], lines["tail_bias"])
+
+    # -------------------------------------------------------------------------
+    # XRa and XRb above their inverters
+    # -------------------------------------------------------------------------
+    ra_y = ivdd_y + RAIL_W / 2 + 0.6
+    # each resistor's output head stands straight above its inverter's drain
+    for name, d, pdev, tongue in (("XRa", d1, inv["XMp1"], a_top[0]), ("XRb", d3, inv["XMp3"], b_top[0])):
+        xin = d - 3 * 0.83
+        hin, hout = resistor(name, xin + 1.5 * 0.83, ra_y, up=False, seg=SEG47)
+        if abs(xin - tongue) < 0.6:
+            hline("met2", xin, tongue, LO, 0.32)       # beside the capacitor's via, on its met2
+        else:
+            v1(xin, LO)
+        vline("met2", xin, LO, hin[1])
+        vline("met2", d, pdev.y0 + 0.25, hout[1])
+
+    # -------------------------------------------------------------------------
+    # Band rails, taps and wells
+    # -------------------------------------------------------------------------
+    right = inv["XMpc"].x1
+    xmbp.analyse()
+    xmbp_x = c3 + 3.0
+    xrrp = xmbp_x + (xmbp.nf - 1) * xmbp.pitch + xmbp.bbox[2] + 0.5 + 4.2
+    xs_l = xrrp + 4.2 + 1.0 + STRAP_W / 2       # vdd_l strap, right of XRrp
+    xs_s = xs_l + STRAP_W + 0.6                 # vss_l strap
+    band_x0 = pair_x0 - 0.2
+    tap_bar(band_x0 + 0.2, right, vss_y, "p")
+    rail(band_x0, right + 0.5, vss_y)
+    rail(inv["XMn2"].x0 - 0.1, xs_s, vssl_y)
+    tap_bar(pair_x0 + 0.2, pair_x1 - 0.2, pvdd_y, "n")
+    rail(pair_x0 - 6.5, c1 - 2.15, pvdd_y)
+    box("nwell", pair_x0, PAIR_GAP - 0.5, pair_x1, pvdd_y + 0.6)
+    # inv1 on the supply, the rest on vdd_l
+    p1, p2 = inv["XMp1"], inv["XMp2"]
+    tap_bar(p1.x0 + 0.15, p1.x1 - 0.15, ivdd_y, "n")
+    box("nwell", p1.x0 - 0.05, INV_GAP - 0.5, p1.x1 + 0.05, ivdd_y + 0.6)
+    box("met1", c1 - 2.45, ivdd_y - RAIL_W / 2, c1 - 2.15, pvdd_y + RAIL_W / 2)
+    rail(c1 - 2.45, p1.x1, ivdd_y)
+    tap_bar(p2.x0 + 0.25, right - 0.25, ivdd_y, "n")
+    box("nwell", p2.x0 - 0.05, INV_GAP - 0.5, right, ivdd_y + 0.6)
+    rail(p2.x0, xs_l, ivdd_y)
+
+    # -------------------------------------------------------------------------
+    # Top strip: XCrn over the pair, XMbp and XRrp at the right
+    # -------------------------------------------------------------------------
+    top_f = 25.6                                # vdd
+    top_g = 26.6                                # vss_l
+    xcrn.place(pair_x0 - 5.4 + 1.47, pvdd_y + RAIL_W / 2 + 0.5, "bot")
+    for sx in xcrn.strips:
+        box("met1", sx - 0.115, pvdd_y, sx + 0.115, xcrn.y0)
+    box("nwell", xcrn.x0 - 0.2, pvdd_y - 0.6, xcrn.x1 + 0.2, xcrn.y1 + 0.8)
+    gbus = xcrn.pad["top"]["met1"]
+    gx = xcrn.x0 + 0.6
+    box("met1", xcrn.x0 + 0.3, gbus[1], gbus[2], gbus[3])
+    v1(gx, (gbus[1] + gbus[3]) / 2)
+    vline("met2", gx, (gbus[1] + gbus[3]) / 2, top_g)
+    v1(gx, top_g)
+    box("met1", xcrn.x0 - 1.0, pvdd_y - RAIL_W / 2, xcrn.x0 - 0.5, top_f)
+    # XMbp just above vdd_l's rail, in a well of its own 1.27 um from the inverters' well
+    xmbp.place(xmbp_x, ivdd_y + 2.6, "bot")
+    for sx, net in zip(xmbp.strips, xmbp.strip_nets()):
+        if net == "vdd_l":
+            box("met1", sx - 0.115, ivdd_y, sx + 0.115, xmbp.y0)
+        else:
+            v1(sx, xmbp.y1 - 0.3)
+            vline("met2", sx, xmbp.y1 - 0.3, top_f)
+            v1(sx, top_f)
+    qb = xmbp.pad["top"]["met1"]
+    label("met1", "byp_p", (qb[0] + qb[2]) / 2, (qb[1] + qb[3]) / 2)
+    ntap_y = qb[3] + 0.8
+    tap_bar(xmbp.x0, xmbp.x1, ntap_y, "n")
+    rail(xmbp.strips[0] - 0.2, xmbp.strips[-1] + 0.2, ntap_y)
+    for sx, net in zip(xmbp.strips, xmbp.strip_nets()):
+        if net == "vdd":
+            v1(sx, ntap_y)
+    box("nwell", xmbp.x0 - 0.4, xmbp.y0 - 0.6, xmbp.x1 + 0.4, ntap_y + 0.6)
+    # XRrp above it, its heads on vdd and, beside XMbp, vdd_l
+    c = cell(res_cell(DEV["XRrp"][2]["w"], DEV["XRrp"][2]["l"], 1))
+    hs = sorted(shapes_um(c, "met1"), key=lambda s: s[1])
+    xr = xrrp
+    yr = top_f - RAIL_W / 2 - 0.2 - hs[1][3]
+    heads = wide_resistor("XRrp", xr, yr)
+    box("met1", heads[1][0], heads[1][1], heads[1][2], top_f)
+    for hx in (xmbp.x1 + 0.8, heads[0][2] - 0.5):
+        v1(hx, heads[0][1] + 0.3)
+        vline("met2", hx, heads[0][1] + 0.3, ivdd_y)
+        v1(hx, ivdd_y)
+    rail_f_end = heads[1][2]
+    rail(pair_x0 - 6.5, rail_f_end, top_f)
+    rail(gx - 0.5, xs_s, top_g)
+    label("met1", "vdd", xcrn.x1, top_f)
+
+    # -------------------------------------------------------------------------
+    # Bottom strip: XCrp under the pair, XMbn and XRrn under the inverters
+    # -------------------------------------------------------------------------
+    diff_top = vss_y - 0.85
+    xcrp.place(-0.4 + 1.47, diff_top, "top")
+    for sx in xcrp.strips:
+        box("met1", sx - 0.115, xcrp.y1, sx + 0.115, vss_y)
+    rail_h = xcrp.pad["bot"]["met1"][1] - 0.5
+    rail_j = rail_h - 1.0
+    box("met1", xcrp.x0 + 0.3, rail_h, xcrp.x1 - 0.3, xcrp.pad["bot"]["met1"][3])
+    xmbn.place(xcrp.x1 + 1.0 + 0.49, diff_top, "top")
+    for sx, net in zip(xmbn.strips, xmbn.strip_nets()):
+        if net == "vss":
+            box("met1", sx - 0.115, xmbn.y1, sx + 0.115, vss_y)
+        else:
+            v1(sx, xmbn.y1 - 0.3)
+            v1(sx, xmbn.y0 + 0.3)
+            vline("met2", sx, xmbn.y1 - 0.3, rail_j)
+            v1(sx, rail_j)
+    qn = xmbn.pad["bot"]["met1"]
+    label("met1", "byp_n", (qn[0] + qn[2]) / 2, (qn[1] + qn[3]) / 2)
+    c = cell(res_cell(DEV["XRrn"][2]["w"], DEV["XRrn"][2]["l"], 1))
+    hr = sorted(shapes_um(c, "met1"), key=lambda s: s[1])
+    xr = xmbn.x1 + 1.0 + 4.2
+    yr = diff_top - 0.5 - hr[1][3]
+    heads = wide_resistor("XRrn", xr, yr)
+    box("met1", heads[1][0], heads[1][1], heads[1][2], vss_y)
+    for hx in (heads[0][0] + 0.5, (heads[0][0] + heads[0][2]) / 2, heads[0][2] - 0.5):
+        v1(hx, heads[0][1] + 0.3)
+        vline("met2", hx, heads[0][1] + 0.3, rail_j)
+        v1(hx, rail_j)
+    rail(xcrp.x0, xs_l, rail_h)
+    rail(xmbn.x0 - 0.3, xs_s, rail_j)
+    rail(band_x0, heads[1][2], vss_y)
+    label("met1", "vss", band_x0 + 1.0, vss_y)
+
+    # supply straps
+    for x, y0, y1, net in ((xs_l, rail_h, ivdd_y, "vdd_l"), (xs_s, rail_j, top_g, "vss_l")):
+        vline("met2", x, y0 - RAIL_W / 2, y1 + RAIL_W / 2, STRAP_W)
+        for y in {"vdd_l": (rail_h, ivdd_y), "vss_l": (rail_j, vssl_y, top_g)}[net]:
+            via("via1", x - STRAP_W / 2 + 0.06, y - RAIL_W / 2 + 0.06, x + STRAP_W / 2 - 0.06, y + RAIL_W / 2 - 0.06)
+        label("met2", net, x, (y0 + y1) / 2)
+
+    # outputs
+    label("met2", "out", do, 0.9 * INV_GAP)
+    label("met2", "clk", dc, 0.9 * INV_GAP)
+    return locals()
 
 
 def main():
