@@ -40,7 +40,7 @@ shapes_um = CANVAS.shapes_um
 # Floorplan constants
 # -----------------------------------------------------------------------------
 
-LINE_W   = 0.3     # met1 lines in the gaps
+LINE_W   = 0.2     # met1 lines in the gaps
 RAIL_W   = 0.5
 STRAP_W  = 1.0     # supply straps at the right edge
 PAIR_PITCH = 1.8   # column pitch of the pair's units
@@ -209,9 +209,11 @@ def rail(x0, x1, y, w=RAIL_W):
 
 
 def link_gates(n, p):
-    """li from the n device's top pad to the p device's bottom pad; the pads' met1 widened to the minimum area"""
+    """li from the n device's top pad to the p device's bottom pad at the first gate; the pads' met1 widened to the
+    minimum area"""
     ln, lp = n.pad["top"]["li"], p.pad["bot"]["li"]
-    box("li", min(ln[0], lp[0]), ln[1], max(ln[2], lp[2]), lp[3])
+    x = n.gates[0]
+    box("li", x - 0.165, ln[1], x + 0.165, lp[3])
     for dev, side in ((n, "top"), (p, "bot")):
         m = dev.pad[side]["met1"]
         box("met1", m[0] - 0.04, m[1], m[2] + 0.04, m[3])
@@ -229,15 +231,17 @@ def column(n, p, xc, gap, vss_y, vdd_y):
             if net == dev.s:
                 y = dev.y0 if rail_y < dev.y0 else dev.y1
                 box("met1", x - 0.115, min(y, rail_y), x + 0.115, max(y, rail_y))
-    drains = []
-    for dev, y in ((n, n.y1 - 0.25), (p, p.y0 + 0.25)):
-        for x, net in zip(dev.strips, dev.strip_nets()):
-            if net == dev.d:
-                v1(x, y)
-                drains.append((x, y))
-    xs = [d[0] for d in drains]
-    box("met2", min(xs) - 0.13, drains[0][1] - 0.16, max(xs) + 0.13, drains[-1][1] + 0.16)
-    return (min(xs) + max(xs)) / 2, xc
+    # drains: a met2 strap along each device's strips, one thin met2 across the gap at the n device's last drain
+    yn, yp = n.y1 - 0.25, p.y0 + 0.25
+    xn = [x for x, net in zip(n.strips, n.strip_nets()) if net == n.d]
+    xp = [x for x, net in zip(p.strips, p.strip_nets()) if net == p.d]
+    xd = xn[-1]
+    for xs, y in ((xn, yn), (xp, yp)):
+        for x in xs:
+            v1(x, y)
+        hline("met2", min(xs + [xd]) - 0.13, max(xs + [xd]) + 0.13, y, 0.32)
+    vline("met2", xd, yn, yp, 0.2)
+    return xd, xc
 
 
 # -----------------------------------------------------------------------------
@@ -514,8 +518,8 @@ def build():
             hline("met2", xin, tongue, LO, 0.32)       # beside the capacitor's via, on its met2
         else:
             v1(xin, LO)
-        vline("met2", xin, LO, hin[1])
-        vline("met2", d, pdev.y0 + 0.25, hout[1])
+        vline("met2", xin, LO, hin[1], 0.2)
+        vline("met2", d, pdev.y0 + 0.25, hout[1], 0.2)
 
     # -------------------------------------------------------------------------
     # Band rails, taps and wells
