@@ -347,18 +347,18 @@ def wide_resistor(name, xc, yc):
 
 def build():
     # device cells first, so that Magic draws them in one run
-    def unit(name, top, bot, width, nets=None):
-        return Mos(name, top, bot, 1, width, nets)
+    def unit(name, top, bot, width, nets=None, fingers=1):
+        return Mos(name, top, bot, fingers, width, nets)
     nu = DEV["XMna"][2]["w"] / 2
     pu = DEV["XMpa"][2]["w"] / 2
-    order = ["XMnt", "XMnt", "XMna", "XMnb", "XMnb", "XMna", "XMnt", "XMnt"]
-    porder = ["XMpt", "XMpt", "XMpa", "XMpb", "XMpb", "XMpa", "XMpt", "XMpt"]
     for k in ("XMnt", "XMpt"):
         tails = DEV[k][2]["w"] / (nu if k == "XMnt" else pu)
         if abs(tails - 4) > 1e-6:
             sys.exit(f"{CELL}: {k} is not four units of the pair's half width")
-    pair_n = [unit(k, True, False, nu) for k in order]
-    pair_p = [unit(k, False, True, pu) for k in porder]
+    # Groups of units, tails outermost: T T A B B A T T. Adjacent units of one device share a diffusion, so the
+    # two b units have one drain strip between them.
+    groups = [("XMnt", "XMpt", 2), ("XMna", "XMpa", 1), ("XMnb", "XMpb", 2), ("XMna", "XMpa", 1), ("XMnt", "XMpt", 2)]
+    pair = [(unit(kn, True, False, nu, fingers=f), unit(kp, False, True, pu, fingers=f)) for kn, kp, f in groups]
     dummy_n = [unit("XMnt", False, True, nu, ("vss", "vss", "vss", "vss")) for _ in range(2)]
     dummy_p = [unit("XMpt", True, False, pu, ("vdd", "vdd", "vdd", "vdd")) for _ in range(2)]
     inv = {k: Mos(k, True, False) for k in ("XMn1", "XMn2", "XMn3", "XMnc")}
@@ -385,53 +385,52 @@ def build():
     # -------------------------------------------------------------------------
     vss_y = -nu - 1.0                  # band's substrate rail
     vssl_y = -2.15                     # vss_l rail under the inverters
-    x_pair = 0.0
-    cols = [x_pair + k * PAIR_PITCH for k in range(10)]
     pvdd_y = PAIR_GAP + pu + 1.15      # pair's vdd rail, clear of the dummies' gate pads
     lines = PAIR_LINES
     taps = {}
-    for k, x in enumerate(cols):
-        if k in (0, 9):
-            dn, dp = dummy_n[k // 9], dummy_p[k // 9]
-            dn.place(x, 0.0, "top")
-            dp.place(x, PAIR_GAP, "bot")
-            # every terminal of a dummy on its rail
-            qn = dn.pad["bot"]["met1"]
-            box("met1", dn.strips[0] - 0.115, vss_y, dn.strips[-1] + 0.115, dn.y0)
-            box("met1", dn.strips[0] - 0.115, vss_y, dn.strips[-1] + 0.115, qn[3])
-            for sx in dn.strips:
-                box("met1", sx - 0.115, qn[1], sx + 0.115, dn.y1)
-            qp = dp.pad["top"]["met1"]
-            box("met1", dp.strips[0] - 0.115, dp.y1, dp.strips[-1] + 0.115, pvdd_y)
-            for sx in dp.strips:
-                box("met1", sx - 0.115, dp.y0, sx + 0.115, qp[3])
-            continue
-        n, p = pair_n[k - 1], pair_p[k - 1]
+    common = {"n": [], "p": []}
+    x = 0.0
+    for k, (n, p) in enumerate([(dummy_n[0], dummy_p[0])] + pair + [(dummy_n[1], dummy_p[1])]):
         n.place(x, 0.0, "top")
         p.place(x, PAIR_GAP, "bot")
+        x = p.x1 + 0.5 - p.bbox[0]
+        if n.d == "vss":
+            # every terminal of a dummy on its rail
+            qn = n.pad["bot"]["met1"]
+            box("met1", n.strips[0] - 0.115, vss_y, n.strips[-1] + 0.115, n.y0)
+            box("met1", n.strips[0] - 0.115, vss_y, n.strips[-1] + 0.115, qn[3])
+            for sx in n.strips:
+                box("met1", sx - 0.115, qn[1], sx + 0.115, n.y1)
+            qp = p.pad["top"]["met1"]
+            box("met1", p.strips[0] - 0.115, p.y1, p.strips[-1] + 0.115, pvdd_y)
+            for sx in p.strips:
+                box("met1", sx - 0.115, p.y0, sx + 0.115, qp[3])
+            continue
         link_gates(n, p)
-        gate = DEV[n.name][1][1]
-        mc(x, lines[gate])
-        taps.setdefault(gate, []).append(x)
-        if n.name == "XMnt":
-            # tail: source on the rail, drain on the common strap
-            box("met1", n.strips[0] - 0.115, vss_y, n.strips[0] + 0.115, n.y0)
-            box("met1", p.strips[0] - 0.115, p.y1, p.strips[0] + 0.115, pvdd_y)
-            v1(n.strips[1], n.y0 + 0.3)
-            v1(p.strips[1], p.y1 - 0.3)
-        else:
-            drain = DEV[n.name][1][0]
-            v1(n.strips[0], n.y0 + 0.3)
-            v1(p.strips[0], p.y1 - 0.3)
+        gx = n.gates[0]
+        mc(gx, lines[n.g])
+        taps.setdefault(n.g, []).append(gx)
+        for dev, side, rail_y, y_common, y_drain in ((n, "n", vss_y, n.y0 + 0.3, n.y1 - 0.25),
+                                                     (p, "p", pvdd_y, p.y1 - 0.3, p.y0 + 0.25)):
+            for sx, net in zip(dev.strips, dev.strip_nets()):
+                if net in ("vss", "vdd"):
+                    y = dev.y0 if side == "n" else dev.y1
+                    box("met1", sx - 0.115, min(y, rail_y), sx + 0.115, max(y, rail_y))
+                elif net.startswith("common"):
+                    v1(sx, y_common)
+                    common[side].append(sx)
+                else:
+                    v1(sx, y_drain)
+        if n.d in lines:
+            # the drain across the gap, from the n drain strip to the p one
+            xn = [sx for sx, net in zip(n.strips, n.strip_nets()) if net == n.d]
+            xp = [sx for sx, net in zip(p.strips, p.strip_nets()) if net == p.d]
             yn, yp = n.y1 - 0.25, p.y0 + 0.25
-            v1(n.strips[1], yn)
-            v1(p.strips[1], yp)
-            box("met2", n.strips[1] - 0.13, yn - 0.16, p.strips[1] + 0.13, yp + 0.16)
-            v1(n.strips[1] + 0.05, lines[drain])
-            taps.setdefault(drain, []).append(n.strips[1] + 0.05)
-    first, last = pair_n[0], pair_n[-1]
-    hline("met2", first.strips[1] - 0.13, last.strips[1] + 0.13, first.y0 + 0.3, 0.32)
-    hline("met2", pair_p[0].strips[1] - 0.13, pair_p[-1].strips[1] + 0.13, pair_p[0].y1 - 0.3, 0.32)
+            box("met2", min(xn + xp) - 0.13, yn - 0.16, max(xn + xp) + 0.13, yp + 0.16)
+            v1(xn[0] + 0.05, lines[n.d])
+            taps.setdefault(n.d, []).append(xn[0] + 0.05)
+    hline("met2", min(common["n"]) - 0.13, max(common["n"]) + 0.13, pair[0][0].y0 + 0.3, 0.32)
+    hline("met2", min(common["p"]) - 0.13, max(common["p"]) + 0.13, pair[0][1].y1 - 0.3, 0.32)
     pair_x0 = dummy_p[0].x0
     pair_x1 = dummy_p[1].x1
 
