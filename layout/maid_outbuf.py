@@ -21,11 +21,10 @@ import klayout.db as db
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from primitives import LABEL, ROOT, Canvas, fmt, parse, ports, snap, u  # noqa: E402
+from primitives import LABEL, ROOT, Canvas, fmt, parse, snap, u  # noqa: E402
 
 CELL = "maid_outbuf"
 DEV = parse(ROOT / "spice" / f"{CELL}.spice")
-PORTS = ports(ROOT / "spice" / f"{CELL}.spice", CELL)
 
 CANVAS = Canvas(CELL)
 layout = CANVAS.layout
@@ -43,7 +42,6 @@ shapes_um = CANVAS.shapes_um
 LINE_W   = 0.2     # met1 lines in the gaps
 RAIL_W   = 0.5
 STRAP_W  = 1.0     # supply straps at the right edge
-PAIR_PITCH = 1.8   # column pitch of the pair's units
 PAIR_GAP = 4.15    # n diffusion top to p diffusion bottom, pair
 INV_GAP  = 2.1     # the same, inverters
 SEG47    = 12.5    # segment of the 47 kohm resistors
@@ -390,7 +388,7 @@ def build():
     taps = {}
     common = {"n": [], "p": []}
     x = 0.0
-    for k, (n, p) in enumerate([(dummy_n[0], dummy_p[0])] + pair + [(dummy_n[1], dummy_p[1])]):
+    for n, p in [(dummy_n[0], dummy_p[0])] + pair + [(dummy_n[1], dummy_p[1])]:
         n.place(x, 0.0, "top")
         p.place(x, PAIR_GAP, "bot")
         x = p.x1 + 0.5 - p.bbox[0]
@@ -445,7 +443,6 @@ def build():
     x -= 1.88 * 2 + 1.3
     rn = resistor("XRn", x, head_y, seg=SEG47)
     res_x0 = x - 1.88
-    ends = {}
     for (a, b), name in ((rt, "XRt"), (rp, "XRp"), (rn, "XRn")):
         for pt, net in zip((a, b), DEV[name][1][:2]):
             vline("met2", pt[0], pt[1], lines[net])
@@ -453,8 +450,8 @@ def build():
             taps.setdefault(net, []).append(pt[0])
 
     cx = res_x0 - 1.5 - 5.2
-    tp_pt, _, m3p = mim("XCp", cx, 6.3, "right", 4.1, pin=True)
-    tn_pt, _, m3n = mim("XCn", cx, -2.2, "right", 0.1, pin=True)
+    tp_pt, _, _ = mim("XCp", cx, 6.3, "right", 4.1, pin=True)
+    tn_pt, _, _ = mim("XCn", cx, -2.2, "right", 0.1, pin=True)
     for pt, net in ((tp_pt, "gate_p"), (tn_pt, "gate_n")):
         vline("met2", pt[0], pt[1], lines[net])
         v1(pt[0], lines[net])

@@ -19,14 +19,14 @@ XRn   gate_n    tail_bias vss       sky130_fd_pr__res_high_po   w=0.35 l=50     
 * ----------------------------------------------------------------------------
 * Low-threshold devices, because standard n and p devices stacked on their
 * tails need more than the 1.62 V supply at ss_cold.
-XMna  bias      gate_p    common_n vss sky130_fd_pr__nfet_01v8_lvt w=6.6  l=0.15 ad=1.91  as=1.91  pd=13.78 ps=13.78 $ sets the gain at 2.6 GHz, ss_cold, over the drawn wiring
-XMnb  amp_out   gate_n    common_n vss sky130_fd_pr__nfet_01v8_lvt w=6.6  l=0.15 ad=1.91  as=1.91  pd=13.78 ps=13.78 $ as XMna
-XMpa  bias      gate_p    common_p vdd sky130_fd_pr__pfet_01v8_lvt w=13.2 l=0.35 ad=3.83  as=3.83  pd=26.98 ps=26.98 $ balances XMna near mid-supply, minimum length
-XMpb  amp_out   gate_n    common_p vdd sky130_fd_pr__pfet_01v8_lvt w=13.2 l=0.35 ad=3.83  as=3.83  pd=26.98 ps=26.98 $ as XMpa
+XMna  bias      gate_p    common_n vss sky130_fd_pr__nfet_01v8_lvt w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ sets the gain at 2.6 GHz, ss_cold, over the drawn wiring
+XMnb  amp_out   gate_n    common_n vss sky130_fd_pr__nfet_01v8_lvt w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ as XMna
+XMpa  bias      gate_p    common_p vdd sky130_fd_pr__pfet_01v8_lvt w=12   l=0.35 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ balances XMna near mid-supply, minimum length
+XMpb  amp_out   gate_n    common_p vdd sky130_fd_pr__pfet_01v8_lvt w=12   l=0.35 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ as XMpa
 
 * Tails
-XMnt  common_n  tail_bias vss      vss sky130_fd_pr__nfet_01v8_lvt w=13.2 l=0.15 ad=3.83  as=3.83  pd=26.98 ps=26.98 $ twice the pair, so little headroom is lost
-XMpt  common_p  tail_bias vdd      vdd sky130_fd_pr__pfet_01v8_lvt w=26.4 l=0.35 ad=7.66  as=7.66  pd=53.38 ps=53.38 $ twice the pair, as XMnt
+XMnt  common_n  tail_bias vss      vss sky130_fd_pr__nfet_01v8_lvt w=12   l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ twice the pair, so little headroom is lost
+XMpt  common_p  tail_bias vdd      vdd sky130_fd_pr__pfet_01v8_lvt w=24   l=0.35 ad=6.96  as=6.96  pd=48.58 ps=48.58 $ twice the pair, as XMnt
 XRt   bias      tail_bias vss          sky130_fd_pr__res_high_po   w=0.35 l=10                                             $ 10 kohm, keeps the carrier off the tails
 
 * ----------------------------------------------------------------------------
@@ -68,7 +68,7 @@ XMp2  inv2_out  inv1_out  vdd_l      vdd_l sky130_fd_pr__pfet_01v8_lvt w=5.04 l=
 
 XCb   inv3_in   inv2_out            sky130_fd_pr__cap_mim_m3_1  w=4    l=4                                              $ 32 fF, keeps inv3_in inside its rails while its bias settles (1.99 V across XMp3 at 50 fF, ff_cold)
 XRb   inv3_in   inv3_out  vss       sky130_fd_pr__res_high_po   w=0.35 l=50                                             $ as XRa
-XMn3  inv3_out  inv3_in   vss_l      vss sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 nf=2 ad=0.435 as=0.87  pd=3.58  ps=7.16  $ low threshold for gain at ss_cold, fan-out near 1.5
+XMn3  inv3_out  inv3_in   vss_l      vss sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 nf=2 ad=0.435 as=0.87  pd=3.58  ps=7.16  $ low threshold for gain at ss_cold, fan-out near 1.3
 XMp3  inv3_out  inv3_in   vdd_l      vdd_l sky130_fd_pr__pfet_01v8_lvt w=6    l=0.35 nf=2 ad=0.87  as=1.74  pd=6.58  ps=13.16 $ threshold near mid-supply, as XMp1
 
 * Output branch
