@@ -191,9 +191,9 @@ def tap_bar(x0, x1, y, kind):
     box("li", x0 + 0.04, y - 0.165, x1 - 0.04, y + 0.165)
     for step, layer in ((0.34, "licon"), (0.36, "mcon")):
         n = int((x1 - x0 - 0.6) / step)
-        start = (x0 + x1) / 2 - (n - 1) * step / 2
+        start = snap((x0 + x1) / 2 - (n - 1) * step / 2)
         for i in range(n):
-            c = snap(start + i * step)
+            c = start + i * step
             box(layer, c - 0.085, y - 0.085, c + 0.085, y + 0.085)
 
 
@@ -466,10 +466,9 @@ def build():
     amp_pts = taps.pop("amp_out") + [a_bot[0]]
     c1 = a_top[0] + 2.2
     ivdd_y = INV_GAP + 3.0 + 0.65
-    d1, g1 = column(inv["XMn1"], inv["XMp1"], c1, INV_GAP, vss_y, ivdd_y)
-    # inv1's well is on the supply, inv2's on vdd_l: 1.27 um apart
+    d1, g1 = column(inv["XMn1"], inv["XMp1"], c1, INV_GAP, vssl_y, ivdd_y)
     inv["XMp2"].analyse()
-    c2 = inv["XMp1"].x1 + 0.05 + 1.3 + 0.05 - inv["XMp2"].bbox[0]
+    c2 = inv["XMp1"].x1 + 0.5 - inv["XMp2"].bbox[0]
     d2, g2 = column(inv["XMn2"], inv["XMp2"], c2, INV_GAP, vssl_y, ivdd_y)
     xb = max(inv["XMn2"].x1, inv["XMp2"].x1) + 0.6 + 3.43
     b_top, b_bot, _ = mim("XCb", xb, ya, "right", LO, LO)
@@ -523,25 +522,20 @@ def build():
     right = inv["XMpc"].x1
     xmbp.analyse()
     xmbp_x = c3 + 3.0
-    xrrp = xmbp_x + (xmbp.nf - 1) * xmbp.pitch + xmbp.bbox[2] + 0.5 + 4.2
-    xs_l = xrrp + 4.2 + 1.0 + STRAP_W / 2       # vdd_l strap, right of XRrp
+    half = DEV["XRrp"][2]["w"] / 2 + 0.2        # the inner rails' resistors, half width
+    xrrp = xmbp_x + (xmbp.nf - 1) * xmbp.pitch + xmbp.bbox[2] + 0.5 + half
+    xs_l = xrrp + half + 1.0 + STRAP_W / 2      # vdd_l strap, right of XRrp
     xs_s = xs_l + STRAP_W + 0.6                 # vss_l strap
     band_x0 = pair_x0 - 0.2
     tap_bar(band_x0 + 0.2, right, vss_y, "p")
     rail(band_x0, right + 0.5, vss_y)
-    rail(inv["XMn2"].x0 - 0.1, xs_s, vssl_y)
+    rail(inv["XMn1"].x0 - 0.1, xs_s, vssl_y)
     tap_bar(pair_x0 + 0.2, pair_x1 - 0.2, pvdd_y, "n")
-    rail(pair_x0 - 6.5, c1 - 2.15, pvdd_y)
     box("nwell", pair_x0, PAIR_GAP - 0.5, pair_x1, pvdd_y + 0.6)
-    # inv1 on the supply, the rest on vdd_l
-    p1, p2 = inv["XMp1"], inv["XMp2"]
-    tap_bar(p1.x0 + 0.15, p1.x1 - 0.15, ivdd_y, "n")
-    box("nwell", p1.x0 - 0.05, INV_GAP - 0.5, p1.x1 + 0.05, ivdd_y + 0.6)
-    box("met1", c1 - 2.45, ivdd_y - RAIL_W / 2, c1 - 2.15, pvdd_y + RAIL_W / 2)
-    rail(c1 - 2.45, p1.x1, ivdd_y)
-    tap_bar(p2.x0 + 0.25, right - 0.25, ivdd_y, "n")
-    box("nwell", p2.x0 - 0.05, INV_GAP - 0.5, right, ivdd_y + 0.6)
-    rail(p2.x0, xs_l, ivdd_y)
+    p1 = inv["XMp1"]
+    tap_bar(p1.x0 + 0.25, right - 0.25, ivdd_y, "n")
+    box("nwell", p1.x0 - 0.05, INV_GAP - 0.5, right, ivdd_y + 0.6)
+    rail(p1.x0, xs_l, ivdd_y)
 
     # -------------------------------------------------------------------------
     # Top strip: XCrn over the pair, XMbp and XRrp at the right
@@ -551,6 +545,7 @@ def build():
     xcrn.place(pair_x0 - 5.4 + 1.47, pvdd_y + RAIL_W / 2 + 0.5, "bot")
     for sx in xcrn.strips:
         box("met1", sx - 0.115, pvdd_y, sx + 0.115, xcrn.y0)
+    rail(pair_x0 - 6.5, max(pair_x1, xcrn.x1), pvdd_y)
     box("nwell", xcrn.x0 - 0.2, pvdd_y - 0.6, xcrn.x1 + 0.2, xcrn.y1 + 0.8)
     gbus = xcrn.pad["top"]["met1"]
     gx = xcrn.x0 + 0.6
@@ -616,7 +611,7 @@ def build():
     label("met1", "byp_n", (qn[0] + qn[2]) / 2, (qn[1] + qn[3]) / 2)
     c = cell(res_cell(DEV["XRrn"][2]["w"], DEV["XRrn"][2]["l"], 1))
     hr = sorted(shapes_um(c, "met1"), key=lambda s: s[1])
-    xr = xmbn.x1 + 1.0 + 4.2
+    xr = xmbn.x1 + 1.0 + half
     yr = diff_top - 0.5 - hr[1][3]
     heads = wide_resistor("XRrn", xr, yr)
     box("met1", heads[1][0], heads[1][1], heads[1][2], vss_y)

@@ -44,25 +44,27 @@ XRt   bias      tail_bias vss          sky130_fd_pr__res_high_po   w=0.35 l=10  
 * cost the output stage and the divider their margin at 1.62 V, so there
 * the rail selector (spice/maid_railsel.spice) turns XMbp and XMbn on and
 * shorts the resistors.
-XRrp  vdd       vdd_l     vss       sky130_fd_pr__res_high_po   w=8    l=5                                              $ about 210 ohm at ff_cold
-XRrn  vss_l     vss       vss       sky130_fd_pr__res_high_po   w=8    l=5                                              $ as XRrp
+XRrp  vdd       vdd_l     vss       sky130_fd_pr__res_high_po   w=12   l=5                                              $ about 140 ohm at ff_cold
+XRrn  vss_l     vss       vss       sky130_fd_pr__res_high_po   w=12   l=5                                              $ as XRrp
 XCrp  vss       vdd_l     vss  vss  sky130_fd_pr__nfet_01v8     w=120  l=2    nf=12 ad=17.4 as=17.4 pd=144 ps=144       $ 2 pF of gate, keeps the edges' ripple near 20 mV
 XCrn  vdd       vss_l     vdd  vdd  sky130_fd_pr__pfet_01v8     w=120  l=2    nf=12 ad=17.4 as=17.4 pd=144 ps=144       $ as XCrp
-XMbn  vss_l     byp_n     vss  vss  sky130_fd_pr__nfet_01v8     w=20   l=0.15 nf=4  ad=3    as=3    pd=20   ps=20         $ a tenth of XRrn at ss_cold
-XMbp  vdd_l     byp_p     vdd  vdd  sky130_fd_pr__pfet_01v8     w=40   l=0.15 nf=8  ad=6    as=6    pd=40   ps=40         $ as XMbn
+XMbn  vss_l     byp_n     vss  vss  sky130_fd_pr__nfet_01v8     w=30   l=0.15 nf=6  ad=4.5  as=4.5  pd=30   ps=30         $ a tenth of XRrn at ss_cold
+XMbp  vdd_l     byp_p     vdd  vdd  sky130_fd_pr__pfet_01v8     w=60   l=0.15 nf=12 ad=9    as=9    pd=60   ps=60         $ as XMbn
 
 * ----------------------------------------------------------------------------
 * Inverters
 * ----------------------------------------------------------------------------
-* Each change of device type is AC-coupled into an inverter held at its own
-* threshold, because the amplifier's balance point and the thresholds of
-* low and standard threshold inverters drift apart across corners and would
-* skew the duty cycle. inv1 stays on the supply, because its output stops
-* short of the rails; the inverters after it run on the inner rails.
-XCa   inv1_in   amp_out             sky130_fd_pr__cap_mim_m3_1  w=5    l=5                                              $ 50 fF, several times the inverter's gate
+* The amplifier's output is AC-coupled into inverters held at their own
+* threshold, because its balance point and the inverters' thresholds drift
+* apart across corners and would skew the duty cycle. The three inverters
+* have low thresholds, for their gain at ss_cold over the drawn wiring, and
+* inv3 swings the standard threshold branches over most of the rails. Every
+* inverter runs on the inner rails: inv1 on the supply overshot vdd and put
+* 1.994 V across XMn1 (ff, high passives, -40 C).
+XCa   inv1_in   amp_out             sky130_fd_pr__cap_mim_m3_1  w=5    l=5                                              $ 50 fF, over twice the inverter's gate
 XRa   inv1_in   inv1_out  vss       sky130_fd_pr__res_high_po   w=0.35 l=50                                             $ 47 kohm, far above the coupling reactance
-XMn1  inv1_out  inv1_in   vss      vss sky130_fd_pr__nfet_01v8_lvt w=2.52 l=0.15 nf=3 ad=0.487 as=0.487 pd=4.52  ps=4.52  $ low threshold for gain at ss_cold
-XMp1  inv1_out  inv1_in   vdd      vdd sky130_fd_pr__pfet_01v8_lvt w=5.04 l=0.35 nf=3 ad=0.974 as=0.974 pd=7.88  ps=7.88  $ threshold near mid-supply
+XMn1  inv1_out  inv1_in   vss_l    vss sky130_fd_pr__nfet_01v8_lvt w=2.52 l=0.15 nf=3 ad=0.487 as=0.487 pd=4.52  ps=4.52  $ low threshold for gain at ss_cold
+XMp1  inv1_out  inv1_in   vdd_l    vdd_l sky130_fd_pr__pfet_01v8_lvt w=5.04 l=0.35 nf=3 ad=0.974 as=0.974 pd=7.88  ps=7.88  $ threshold near mid-supply
 XMn2  inv2_out  inv1_out  vss_l      vss sky130_fd_pr__nfet_01v8_lvt w=2.52 l=0.15 nf=3 ad=0.487 as=0.487 pd=4.52  ps=4.52  $ same as XMn1, so the thresholds match
 XMp2  inv2_out  inv1_out  vdd_l      vdd_l sky130_fd_pr__pfet_01v8_lvt w=5.04 l=0.35 nf=3 ad=0.974 as=0.974 pd=7.88  ps=7.88  $ same as XMp1
 
