@@ -44,8 +44,8 @@ XRt   bias      tail_bias vss          sky130_fd_pr__res_high_po   w=0.35 l=10  
 * cost the output stage and the divider their margin at 1.62 V, so there
 * the rail selector (spice/maid_railsel.spice) turns XMbp and XMbn on and
 * shorts the resistors.
-XRrp  vdd       vdd_l     vss       sky130_fd_pr__res_high_po   w=12   l=5                                              $ about 140 ohm at ff_cold
-XRrn  vss_l     vss       vss       sky130_fd_pr__res_high_po   w=12   l=5                                              $ as XRrp
+XRrp  vdd       vdd_l     vss       sky130_fd_pr__res_high_po   w=11   l=5                                              $ about 150 ohm at ff_cold
+XRrn  vss_l     vss       vss       sky130_fd_pr__res_high_po   w=11   l=5                                              $ as XRrp
 XCrp  vss       vdd_l     vss  vss  sky130_fd_pr__nfet_01v8     w=120  l=2    nf=12 ad=17.4 as=17.4 pd=144 ps=144       $ 2 pF of gate, keeps the edges' ripple near 20 mV
 XCrn  vdd       vss_l     vdd  vdd  sky130_fd_pr__pfet_01v8     w=120  l=2    nf=12 ad=17.4 as=17.4 pd=144 ps=144       $ as XCrp
 XMbn  vss_l     byp_n     vss  vss  sky130_fd_pr__nfet_01v8     w=30   l=0.15 nf=6  ad=4.5  as=4.5  pd=30   ps=30         $ a tenth of XRrn at ss_cold
