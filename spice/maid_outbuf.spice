@@ -9,8 +9,8 @@
 * ----------------------------------------------------------------------------
 * The gates take their DC level from the tail bias, so both halves sit at the
 * amplifier's own balance point.
-XCp   tp        gate_p              sky130_fd_pr__cap_mim_m3_1  w=5    l=5                                              $ 50 fF, passes 0.7 of the swing, tank sees 15 fF
-XCn   tn        gate_n              sky130_fd_pr__cap_mim_m3_1  w=5    l=5                                              $ as XCp
+XCp   gate_p    tp                  sky130_fd_pr__cap_mim_m3_1  w=5    l=5                                              $ 50 fF, passes 0.7 of the swing, tank sees 15 fF
+XCn   gate_n    tn                  sky130_fd_pr__cap_mim_m3_1  w=5    l=5                                              $ as XCp
 XRp   gate_p    tail_bias vss       sky130_fd_pr__res_high_po   w=0.35 l=50                                             $ 47 kohm, far above the 1.3 kohm of XCp at 2.4 GHz
 XRn   gate_n    tail_bias vss       sky130_fd_pr__res_high_po   w=0.35 l=50                                             $ as XRp
 
@@ -19,14 +19,14 @@ XRn   gate_n    tail_bias vss       sky130_fd_pr__res_high_po   w=0.35 l=50     
 * ----------------------------------------------------------------------------
 * Low-threshold devices, because standard n and p devices stacked on their
 * tails need more than the 1.62 V supply at ss_cold.
-XMna  bias      gate_p    common_n vss sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ sets the gain at 2.7 GHz, ss_cold
-XMnb  amp_out   gate_n    common_n vss sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ as XMna
-XMpa  bias      gate_p    common_p vdd sky130_fd_pr__pfet_01v8_lvt w=6    l=0.35 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ balances XMna near mid-supply, minimum length
-XMpb  amp_out   gate_n    common_p vdd sky130_fd_pr__pfet_01v8_lvt w=6    l=0.35 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ as XMpa
+XMna  bias      gate_p    common_n vss sky130_fd_pr__nfet_01v8_lvt w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ sets the gain at 2.6 GHz, ss_cold, over the drawn wiring
+XMnb  amp_out   gate_n    common_n vss sky130_fd_pr__nfet_01v8_lvt w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ as XMna
+XMpa  bias      gate_p    common_p vdd sky130_fd_pr__pfet_01v8_lvt w=12   l=0.35 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ balances XMna near mid-supply, minimum length
+XMpb  amp_out   gate_n    common_p vdd sky130_fd_pr__pfet_01v8_lvt w=12   l=0.35 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ as XMpa
 
 * Tails
-XMnt  common_n  tail_bias vss      vss sky130_fd_pr__nfet_01v8_lvt w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ twice the pair, so little headroom is lost
-XMpt  common_p  tail_bias vdd      vdd sky130_fd_pr__pfet_01v8_lvt w=12   l=0.35 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ twice the pair, as XMnt
+XMnt  common_n  tail_bias vss      vss sky130_fd_pr__nfet_01v8_lvt w=12   l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ twice the pair, so little headroom is lost
+XMpt  common_p  tail_bias vdd      vdd sky130_fd_pr__pfet_01v8_lvt w=24   l=0.35 ad=6.96  as=6.96  pd=48.58 ps=48.58 $ twice the pair, as XMnt
 XRt   bias      tail_bias vss          sky130_fd_pr__res_high_po   w=0.35 l=10                                             $ 10 kohm, keeps the carrier off the tails
 
 * ----------------------------------------------------------------------------
@@ -44,32 +44,34 @@ XRt   bias      tail_bias vss          sky130_fd_pr__res_high_po   w=0.35 l=10  
 * cost the output stage and the divider their margin at 1.62 V, so there
 * the rail selector (spice/maid_railsel.spice) turns XMbp and XMbn on and
 * shorts the resistors.
-XRrp  vdd       vdd_l     vss       sky130_fd_pr__res_high_po   w=8    l=5                                              $ about 210 ohm at ff_cold
-XRrn  vss_l     vss       vss       sky130_fd_pr__res_high_po   w=8    l=5                                              $ as XRrp
+XRrp  vdd       vdd_l     vss       sky130_fd_pr__res_high_po   w=11   l=5                                              $ about 150 ohm at ff_cold
+XRrn  vss_l     vss       vss       sky130_fd_pr__res_high_po   w=11   l=5                                              $ as XRrp
 XCrp  vss       vdd_l     vss  vss  sky130_fd_pr__nfet_01v8     w=120  l=2    nf=12 ad=17.4 as=17.4 pd=144 ps=144       $ 2 pF of gate, keeps the edges' ripple near 20 mV
 XCrn  vdd       vss_l     vdd  vdd  sky130_fd_pr__pfet_01v8     w=120  l=2    nf=12 ad=17.4 as=17.4 pd=144 ps=144       $ as XCrp
-XMbn  vss_l     byp_n     vss  vss  sky130_fd_pr__nfet_01v8     w=20   l=0.15 nf=4  ad=3    as=3    pd=20   ps=20         $ a tenth of XRrn at ss_cold
-XMbp  vdd_l     byp_p     vdd  vdd  sky130_fd_pr__pfet_01v8     w=40   l=0.15 nf=8  ad=6    as=6    pd=40   ps=40         $ as XMbn
+XMbn  vss_l     byp_n     vss  vss  sky130_fd_pr__nfet_01v8     w=30   l=0.15 nf=6  ad=4.5  as=4.5  pd=30   ps=30         $ a tenth of XRrn at ss_cold
+XMbp  vdd_l     byp_p     vdd  vdd  sky130_fd_pr__pfet_01v8     w=60   l=0.15 nf=12 ad=9    as=9    pd=60   ps=60         $ as XMbn
 
 * ----------------------------------------------------------------------------
 * Inverters
 * ----------------------------------------------------------------------------
-* Each change of device type is AC-coupled into an inverter held at its own
-* threshold, because the amplifier's balance point and the thresholds of
-* low and standard threshold inverters drift apart across corners and would
-* skew the duty cycle. inv1 stays on the supply, because its output stops
-* short of the rails; the inverters after it run on the inner rails.
-XCa   amp_out   inv1_in             sky130_fd_pr__cap_mim_m3_1  w=5    l=5                                              $ 50 fF, several times the inverter's gate
+* The amplifier's output is AC-coupled into inverters held at their own
+* threshold, because its balance point and the inverters' thresholds drift
+* apart across corners and would skew the duty cycle. The three inverters
+* have low thresholds, for their gain at ss_cold over the drawn wiring, and
+* inv3 swings the standard threshold branches over most of the rails. Every
+* inverter runs on the inner rails: inv1 on the supply overshot vdd and put
+* 1.994 V across XMn1 (ff, high passives, -40 C).
+XCa   inv1_in   amp_out             sky130_fd_pr__cap_mim_m3_1  w=5    l=5                                              $ 50 fF, over twice the inverter's gate
 XRa   inv1_in   inv1_out  vss       sky130_fd_pr__res_high_po   w=0.35 l=50                                             $ 47 kohm, far above the coupling reactance
-XMn1  inv1_out  inv1_in   vss      vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ low threshold for gain at ss_cold
-XMp1  inv1_out  inv1_in   vdd      vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94  ps=3.94  $ threshold near mid-supply
-XMn2  inv2_out  inv1_out  vss_l      vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ same as XMn1, so the thresholds match
-XMp2  inv2_out  inv1_out  vdd_l      vdd_l sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94  ps=3.94  $ same as XMp1
+XMn1  inv1_out  inv1_in   vss_l    vss sky130_fd_pr__nfet_01v8_lvt w=2.52 l=0.15 nf=3 ad=0.487 as=0.487 pd=4.52  ps=4.52  $ low threshold for gain at ss_cold
+XMp1  inv1_out  inv1_in   vdd_l    vdd_l sky130_fd_pr__pfet_01v8_lvt w=5.04 l=0.35 nf=3 ad=0.974 as=0.974 pd=7.88  ps=7.88  $ threshold near mid-supply
+XMn2  inv2_out  inv1_out  vss_l      vss sky130_fd_pr__nfet_01v8_lvt w=2.52 l=0.15 nf=3 ad=0.487 as=0.487 pd=4.52  ps=4.52  $ same as XMn1, so the thresholds match
+XMp2  inv2_out  inv1_out  vdd_l      vdd_l sky130_fd_pr__pfet_01v8_lvt w=5.04 l=0.35 nf=3 ad=0.974 as=0.974 pd=7.88  ps=7.88  $ same as XMp1
 
-XCb   inv2_out  inv3_in             sky130_fd_pr__cap_mim_m3_1  w=4    l=4                                              $ 32 fF, keeps inv3_in inside its rails while its bias settles (1.99 V across XMp3 at 50 fF, ff_cold)
+XCb   inv3_in   inv2_out            sky130_fd_pr__cap_mim_m3_1  w=4    l=4                                              $ 32 fF, keeps inv3_in inside its rails while its bias settles (1.99 V across XMp3 at 50 fF, ff_cold)
 XRb   inv3_in   inv3_out  vss       sky130_fd_pr__res_high_po   w=0.35 l=50                                             $ as XRa
-XMn3  inv3_out  inv3_in   vss_l      vss sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58  $ drives both branches at fan-out near three
-XMp3  inv3_out  inv3_in   vdd_l      vdd_l sky130_fd_pr__pfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ twice the n width for equal edges
+XMn3  inv3_out  inv3_in   vss_l      vss sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 nf=2 ad=0.435 as=0.87  pd=3.58  ps=7.16  $ low threshold for gain at ss_cold, fan-out near 1.3
+XMp3  inv3_out  inv3_in   vdd_l      vdd_l sky130_fd_pr__pfet_01v8_lvt w=6    l=0.35 nf=2 ad=0.87  as=1.74  pd=6.58  ps=13.16 $ threshold near mid-supply, as XMp1
 
 * Output branch
 XMno  out       inv3_out  vss_l      vss sky130_fd_pr__nfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ inv_4 and 10 fF at 2.7 GHz
