@@ -285,9 +285,10 @@ def mim(name, xc, yc, tongue, y_tongue, y_bottom=None, pin=False):
     return top_pt, bottom_pt, m3
 
 
-def resistor(name, xc, y_heads, up=True, seg=None):
+def resistor(name, xc, y_heads, up=True, seg=None, first=False):
     """A res_high_po in an even number of series segments with both heads at one end; up: heads on top at
-    y_heads (their far end), else at the bottom. Returns the heads' (x, y) for via1, first terminal first."""
+    y_heads (their far end), else at the bottom; first: xc is the first head's x, not the centre. Returns the
+    heads' (x, y) for via1, first terminal first."""
     model, nets, p = DEV[name]
     seg = seg or p["l"]
     nseg = max(1, round(p["l"] / seg))
@@ -299,6 +300,9 @@ def resistor(name, xc, y_heads, up=True, seg=None):
         heads.setdefault(round((s[0] + s[2]) / 2, 3), []).append(s)
     bars = [sorted(heads[x], key=lambda s: s[1]) for x in sorted(heads)]
     top_y = bars[0][1][3]
+    if first:
+        head = bars[-1] if up else bars[0]
+        xc -= -sum(head[0][0::2]) / 2 if up else sum(head[0][0::2]) / 2
     # R180 turns the heads up
     yc = y_heads - top_y if up else y_heads + top_y
     rot = db.Trans.R180 if up else db.Trans.R0
@@ -349,14 +353,19 @@ def build():
         return Mos(name, top, bot, fingers, width, nets)
     nu = DEV["XMna"][2]["w"] / 2
     pu = DEV["XMpa"][2]["w"] / 2
+    half = {}
     for k in ("XMnt", "XMpt"):
-        tails = DEV[k][2]["w"] / (nu if k == "XMnt" else pu)
-        if abs(tails - 4) > 1e-6:
-            sys.exit(f"{CELL}: {k} is not four units of the pair's half width")
-    # Groups of units, tails outermost: T T A B B A T T. Adjacent units of one device share a diffusion, so the
-    # two b units have one drain strip between them.
-    groups = [("XMnt", "XMpt", 2), ("XMna", "XMpa", 1), ("XMnb", "XMpb", 2), ("XMna", "XMpa", 1), ("XMnt", "XMpt", 2)]
-    pair = [(unit(kn, True, False, nu, fingers=f), unit(kp, False, True, pu, fingers=f)) for kn, kp, f in groups]
+        tails = DEV[k][2]["w"] / (nu if k == "XMnt" else pu) / 2
+        if abs(tails - round(tails)) > 1e-6 or round(tails) < 1:
+            sys.exit(f"{CELL}: {k} is not an even number of units of the pair's half width")
+        half[k] = round(tails)
+    # Groups of units, tails outermost: T T A B B A T T for the n devices, and as many p tail units either
+    # side as XMpt holds. Adjacent units of one device share a diffusion, so the two b units have one drain
+    # strip between them.
+    groups = [(half["XMnt"], half["XMpt"]), (1, 1), (2, 2), (1, 1), (half["XMnt"], half["XMpt"])]
+    names = [("XMnt", "XMpt"), ("XMna", "XMpa"), ("XMnb", "XMpb"), ("XMna", "XMpa"), ("XMnt", "XMpt")]
+    pair = [(unit(kn, True, False, nu, fingers=fn), unit(kp, False, True, pu, fingers=fp))
+            for (kn, kp), (fn, fp) in zip(names, groups)]
     dummy_n = [unit("XMnt", False, True, nu, ("vss", "vss", "vss", "vss")) for _ in range(2)]
     dummy_p = [unit("XMpt", True, False, pu, ("vdd", "vdd", "vdd", "vdd")) for _ in range(2)]
     inv = {k: Mos(k, True, False) for k in ("XMn1", "XMn2", "XMn3", "XMnc")}
@@ -372,7 +381,8 @@ def build():
         CANVAS.mim_cell(p["w"], p["l"])
     for name in ("XRp", "XRn", "XRa", "XRb"):
         p = DEV[name][2]
-        res_cell(p["w"], p["l"] / round(p["l"] / SEG47), round(p["l"] / SEG47))
+        nseg = max(2, 2 * round(p["l"] / SEG47 / 2))
+        res_cell(p["w"], p["l"] / nseg, nseg)
     res_cell(DEV["XRt"][2]["w"], DEV["XRt"][2]["l"] / 2, 2)
     for name in ("XRrp", "XRrn"):
         res_cell(DEV[name][2]["w"], DEV[name][2]["l"], 1)
@@ -508,13 +518,15 @@ def build():
     # each resistor's output head stands straight above its inverter's drain
     for name, d, pdev, tongue in (("XRa", d1, inv["XMp1"], a_top[0]), ("XRb", d3, inv["XMp3"], b_top[0])):
         xin = d - 3 * 0.83
-        hin, hout = resistor(name, xin + 1.5 * 0.83, ra_y, up=False, seg=SEG47)
+        hin, hout = resistor(name, xin, ra_y, up=False, seg=SEG47, first=True)
         if abs(xin - tongue) < 0.6:
             hline("met2", xin, tongue, LO, 0.32)       # beside the capacitor's via, on its met2
         else:
             v1(xin, LO)
         vline("met2", xin, LO, hin[1], 0.2)
         vline("met2", d, pdev.y0 + 0.25, hout[1], 0.2)
+        if abs(hout[0] - d) > 1e-3:
+            hline("met2", hout[0], d, hout[1], 0.26)
 
     # -------------------------------------------------------------------------
     # Band rails, taps and wells

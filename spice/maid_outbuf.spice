@@ -26,7 +26,7 @@ XMpb  amp_out   gate_n    common_p vdd sky130_fd_pr__pfet_01v8_lvt w=12   l=0.35
 
 * Tails
 XMnt  common_n  tail_bias vss      vss sky130_fd_pr__nfet_01v8_lvt w=12   l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ twice the pair, so little headroom is lost
-XMpt  common_p  tail_bias vdd      vdd sky130_fd_pr__pfet_01v8_lvt w=24   l=0.35 ad=6.96  as=6.96  pd=48.58 ps=48.58 $ twice the pair, as XMnt
+XMpt  common_p  tail_bias vdd      vdd sky130_fd_pr__pfet_01v8_lvt w=36   l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ three times the pair: the p tail sets the current at ss_cold
 XRt   bias      tail_bias vss          sky130_fd_pr__res_high_po   w=0.35 l=10                                             $ 10 kohm, keeps the carrier off the tails
 
 * ----------------------------------------------------------------------------
@@ -62,14 +62,14 @@ XMbp  vdd_l     byp_p     vdd  vdd  sky130_fd_pr__pfet_01v8     w=60   l=0.15 nf
 * inverter runs on the inner rails: inv1 on the supply overshot vdd and put
 * 1.994 V across XMn1 (ff, high passives, -40 C).
 XCa   inv1_in   amp_out             sky130_fd_pr__cap_mim_m3_1  w=5    l=5                                              $ 50 fF, over twice the inverter's gate
-XRa   inv1_in   inv1_out  vss       sky130_fd_pr__res_high_po   w=0.35 l=50                                             $ 47 kohm, far above the coupling reactance
+XRa   inv1_in   inv1_out  vss       sky130_fd_pr__res_high_po   w=0.35 l=9                                              $ 8.5 kohm, so the bias cannot follow a pulled tank's beat (47 kohm lost edges at ss_cold)
 XMn1  inv1_out  inv1_in   vss_l    vss sky130_fd_pr__nfet_01v8_lvt w=2.52 l=0.15 nf=3 ad=0.487 as=0.487 pd=4.52  ps=4.52  $ low threshold for gain at ss_cold
 XMp1  inv1_out  inv1_in   vdd_l    vdd_l sky130_fd_pr__pfet_01v8_lvt w=5.04 l=0.35 nf=3 ad=0.974 as=0.974 pd=7.88  ps=7.88  $ threshold near mid-supply
 XMn2  inv2_out  inv1_out  vss_l      vss sky130_fd_pr__nfet_01v8_lvt w=2.52 l=0.15 nf=3 ad=0.487 as=0.487 pd=4.52  ps=4.52  $ same as XMn1, so the thresholds match
 XMp2  inv2_out  inv1_out  vdd_l      vdd_l sky130_fd_pr__pfet_01v8_lvt w=5.04 l=0.35 nf=3 ad=0.974 as=0.974 pd=7.88  ps=7.88  $ same as XMp1
 
 XCb   inv3_in   inv2_out            sky130_fd_pr__cap_mim_m3_1  w=4    l=4                                              $ 32 fF, keeps inv3_in inside its rails while its bias settles (1.99 V across XMp3 at 50 fF, ff_cold)
-XRb   inv3_in   inv3_out  vss       sky130_fd_pr__res_high_po   w=0.35 l=50                                             $ as XRa
+XRb   inv3_in   inv3_out  vss       sky130_fd_pr__res_high_po   w=0.35 l=9                                              $ as XRa
 XMn3  inv3_out  inv3_in   vss_l      vss sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 nf=2 ad=0.435 as=0.87  pd=3.58  ps=7.16  $ low threshold for gain at ss_cold, fan-out near 1.3
 XMp3  inv3_out  inv3_in   vdd_l      vdd_l sky130_fd_pr__pfet_01v8_lvt w=6    l=0.35 nf=2 ad=0.87  as=1.74  pd=6.58  ps=13.16 $ threshold near mid-supply, as XMp1
 
