@@ -2,13 +2,12 @@
 # maid_tspc16.py  drawn gated TSPC divide-by-16
 # =============================================================================
 """Writes build/layout/maid_tspc16.gds, with every size from
-spice/maid_tspc16.spice. The nfets stand in one row and the pfets in one row
-above it, one column for each stage, so that a stage's nets stay short.
-Sources and drains fall (nfets) or rise (pfets) on met2 stubs to met1 tracks
-in a channel of their own, and the gates of both rows meet tracks in the
-channel between the rows, the nfets' tracks below the pfets'. A net found in
-more than one channel joins its tracks on met2 connectors, which cross a row
-in a gap between two cells.
+spice/maid_tspc16.spice. The devices are drawn as diffusion chains, nfets in
+a row below and pfets in a row above, on one grid of columns that alternate
+between gates and source-drain regions, so that a stack's middle node is a
+bare strip of diffusion. Gates and source-drain contacts meet met1 tracks in
+the channel between the rows: gates through their own poly, sources and
+drains through li stubs.
 
 Run with $PYTHON_EXE layout/maid_tspc16.py.
 """
@@ -18,193 +17,342 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from cellrows import HALF, PITCH, Row, pack, tap, via1  # noqa: E402
+from cellrows import tap  # noqa: E402
 from primitives import ROOT, Canvas, parse, ports  # noqa: E402
 
 CELL = "maid_tspc16"
 DEV = parse(ROOT / "spice" / f"{CELL}.spice")
 PORTS = ports(ROOT / "spice" / f"{CELL}.spice", CELL)
-# Each stage takes its clock at its left end and gives q at its right end, next to the clock devices of
-# the stage after it.
-EDGES = [["XMen", "XMg2", "XMg1", "XPen", "XPg2", "XPg1"], ["XMo", "XPo"]]
-STAGES = [[f"XM{k}8", f"XM{k}6", f"XKy{k}", f"XM{k}5", f"XM{k}p", f"XKa{k}", f"XM{k}3", f"XM{k}9",
-           f"XM{k}2", f"XM{k}4", f"XP{k}p", f"XKx{k}", f"XM{k}1", f"XM{k}7"] for k in range(1, 5)]
-GROUPS = EDGES[:1] + STAGES + EDGES[1:]
-if sorted(sum(GROUPS, [])) != sorted(DEV):
-    raise SystemExit(f"{CELL}: the floorplan does not hold exactly the devices of the netlist")
-NFETS = [k for group in GROUPS for k in group if "nfet" in DEV[k][0]]
-PFETS = [k for group in GROUPS for k in group if "pfet" in DEV[k][0]]
+RAILS = ("vss", "vdd")
+
+# -----------------------------------------------------------------------------
+# Rules and pitches
+# -----------------------------------------------------------------------------
+
+CUT = 0.17        # licon and mcon
+CONTACT = 0.55    # source-drain region between two gates, li at 0.35 um from a gate's centre
+END = 0.145       # diffusion beyond a contact's centre at a chain's end
+BREAK = 0.60      # between the contact centres of two chains
+JOG = 0.08        # a wider source-drain region keeps this far from the narrower gate
+ENDCAP = 0.13     # poly beyond diffusion
+LEVEL = 0.46      # track pitch in the channel
+EDGE = 0.45       # from a row's diffusion edge to the nearest track
+HALF = 0.115      # half height of a met1 track
+
+# -----------------------------------------------------------------------------
+# Floorplan
+# -----------------------------------------------------------------------------
+# Each group is a chain of columns, node and gate in turn, for the nfet row and
+# the pfet row. A node names its net, a gate its device; None leaves the row
+# empty there. Gates of one net in both rows share a poly line.
+
+
+def stage(k, clock):
+    """Stage k with a, b, q at the columns that keep the channel's tracks in a short order."""
+    nets = {"a": f"a{k}", "b": f"b{k}", "q": f"q{k}", "x": f"x{k}", "y": f"y{k}", "z": f"z{k}"}
+    n = [None, None, "a", "3", "vss", "Ka", "vss", "Ky", "vss", "6", "y", "5", "b", "p", "vss", "8", "z", "9", "q"]
+    p = ["a", "2", "x", "1", "vdd", "Kx", "vdd", "Pp", "x", None, None, None, None, None, "b", "4", "vdd", "7", "q"]
+
+    def name(token, index, nfet):
+        if token is None:
+            return None
+        if index % 2 == 0:
+            return nets.get(token, token)
+        if token.startswith("K"):
+            return f"XK{token[1]}{k}"
+        if token == "Pp":
+            return f"XP{k}p"
+        return f"XM{k}{token}"
+    return ([name(t, i, True) for i, t in enumerate(n)], [name(t, i, False) for i, t in enumerate(p)])
+
+
+GROUPS = [
+    (["park", "XMen", "vss"], ["park", "XPen", "vdd"]),
+    (["clock_nor", "XMg1", "vss", "XMg2", "clock_nor"], ["clock_nor", "XPg1", "gate_stack", "XPg2", "vdd"]),
+    (["clock_1", "XMb1", "vss", "XMb2", "clock_2"], ["clock_1", "XPb1", "vdd", "XPb2", "clock_2"]),
+    (["vss", "XMb3", "clock_gated"], ["vdd", "XPb3", "clock_gated"]),
+    stage(1, "clock_gated"), stage(2, "q1"), stage(3, "q2"), stage(4, "q3"),
+    (["div16", "XMo", "vss"], ["div16", "XPo", "vdd"]),
+]
+
+
+def check():
+    """Every device once, each between the nets of its netlist line."""
+    placed = []
+    for nrow, prow in GROUPS:
+        for row, model in ((nrow, "nfet"), (prow, "pfet")):
+            for i in range(1, len(row), 2):
+                if row[i] is None:
+                    continue
+                name = row[i]
+                kind, nets, _ = DEV[name]
+                if model not in kind:
+                    raise SystemExit(f"{CELL}: {name} drawn in the {model} row")
+                sides = {row[i - 1], row[i + 1]}
+                if sides != {nets[0], nets[2]} or None in sides:
+                    raise SystemExit(f"{CELL}: {name} drawn between {sorted(map(str, sides))}, netlist {nets[0]} {nets[2]}")
+                placed.append(name)
+    if sorted(placed) != sorted(DEV):
+        missing = sorted(set(DEV) - set(placed))
+        raise SystemExit(f"{CELL}: the floorplan does not hold exactly the devices of the netlist ({missing})")
+
+
+def bare():
+    """Nets that only join two source-drain terminals: drawn as shared diffusion with no contact."""
+    count = {}
+    for kind, nets, _ in DEV.values():
+        for role, net in zip("dgs", nets[:3]):
+            count.setdefault(net, []).append(role)
+    return {net for net, roles in count.items() if len(roles) == 2 and "g" not in roles} - set(PORTS)
+
+
+# -----------------------------------------------------------------------------
+# Columns
+# -----------------------------------------------------------------------------
+
+
+def columns():
+    """x of every column of every group: (group, index) -> (left, right, centre)."""
+    place, x = {}, 0.0
+    for g, (nrow, prow) in enumerate(GROUPS):
+        count = len(nrow)
+        for i in range(count):
+            if i % 2:
+                length = max(DEV[d][2]["l"] for d in (nrow[i], prow[i]) if d)
+                place[(g, i)] = (x, x + length, x + length / 2)
+                x += length
+            elif i == 0:
+                place[(g, i)] = (x - 0.275, x, x - 0.275)
+            elif i == count - 1:
+                place[(g, i)] = (x, x + 0.275, x + 0.275)
+                x += 0.275 + BREAK + 0.275
+            else:
+                place[(g, i)] = (x, x + CONTACT, x + CONTACT / 2)
+                x += CONTACT
+    shift = 0.275
+    return {k: (a + shift, b + shift, c + shift) for k, (a, b, c) in place.items()}
+
+
+def width(name):
+    return DEV[name][2]["w"]
+
+
+def length(name):
+    return DEV[name][2]["l"]
+
+
+# -----------------------------------------------------------------------------
+# Channel: what lands on which track
+# -----------------------------------------------------------------------------
+
+
+def landings(place, skip):
+    """Per net, the x of every stub and gate contact, and the order its tracks must keep
+    (net below net, in levels)."""
+    land, below = {}, []
+    for g, (nrow, prow) in enumerate(GROUPS):
+        for i in range(len(nrow)):
+            xc = place[(g, i)][2]
+            if i % 2:
+                nets = [DEV[d][1][1] if d else None for d in (nrow[i], prow[i])]
+            else:
+                nets = [nrow[i], prow[i]]
+            nets = [None if (n in RAILS or n in skip) else n for n in nets]
+            for net in nets:
+                if net:
+                    land.setdefault(net, set()).add(round(xc, 3))
+            if nets[0] and nets[1] and nets[0] != nets[1]:
+                below.append((nets[0], nets[1], 2 if i % 2 else 1))
+    return land, below
+
+
+def levels(land, below):
+    """Lowest level for each net in topological order of the constraints, sharing a level with
+    nets whose spans keep clear."""
+    preds = {net: [] for net in land}
+    for lo, hi, gap in below:
+        preds[hi].append((lo, gap))
+    order, seen = [], set()
+
+    def visit(net, stack=()):
+        if net in seen:
+            return
+        if net in stack:
+            raise SystemExit(f"{CELL}: the channel's track order has a cycle through {net}")
+        for lo, _ in preds[net]:
+            visit(lo, stack + (net,))
+        seen.add(net)
+        order.append(net)
+    for net in sorted(land, key=lambda n: min(land[n])):
+        visit(net)
+    level, spans = {}, {}
+    for net in order:
+        lo_x, hi_x = min(land[net]) - 0.3, max(land[net]) + 0.3
+        k = max([level[p] + gap for p, gap in preds[net]] + [0])
+        while any(not (hi_x + 0.2 < a or b + 0.2 < lo_x) for a, b in spans.get(k, [])):
+            k += 1
+        level[net] = k
+        spans.setdefault(k, []).append((lo_x, hi_x))
+    return level
+
+
+# -----------------------------------------------------------------------------
+# Drawing
+# -----------------------------------------------------------------------------
 
 CANVAS = Canvas(CELL)
 box = CANVAS.box
-CLEAR = 0.45      # least distance between the centres of two met2 verticals of different nets
 
 
-def rows(n_edge, p_edge, starts=None):
-    nrow = Row(CANVAS, DEV, NFETS, True, 0.0, n_edge, starts)
-    prow = Row(CANVAS, DEV, PFETS, False, 0.0, p_edge, starts)
-    return nrow, prow
+def cut(layer, x, y):
+    box(layer, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
 
 
-def group_starts():
-    """Each stage's nfets and pfets start at one x, so a stage's nets stay within its own columns."""
-    nrow, prow = rows(0.0, 0.0)
-    CANVAS.top.clear()
-    starts, x = {}, 0.0
-    for group in GROUPS:
-        width = {True: 0.0, False: 0.0}
-        for name in group:
-            xl, xr = (nrow if "nfet" in DEV[name][0] else prow).extent[name]
-            width["nfet" in DEV[name][0]] += xr - xl + 0.3
-        first = [next(k for k in group if ("nfet" in DEV[k][0]) == n) for n in (True, False)]
-        for name in first:
-            starts[name] = x
-        x += max(width.values())
-    return starts, nrow.top, -prow.bottom
+def mcon(x, y):
+    cut("mcon", x, y)
+    box("met1", x - 0.145, y - HALF, x + 0.145, y + HALF)
 
 
-ZONES = ["a", "bn", "bp", "c"]
+def poly_contact(x, y, gate_length):
+    half = max(gate_length / 2, 0.135)
+    box("poly", x - half, y - 0.165, x + half, y + 0.165)
+    cut("licon", x, y)
+    box("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    box("li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+    mcon(x, y)
 
 
-def connector(near, candidates, avoid, taken, low, high):
-    """The candidate x nearest near that keeps clear of the stubs in avoid and of the connectors taken
-    that share a channel with this one."""
-    span = (ZONES.index(low), ZONES.index(high))
-    for x in sorted(candidates, key=lambda c: abs(c - near)):
-        if all(abs(x - a) >= CLEAR for a in avoid) and \
-                all(abs(x - t) >= CLEAR for t, z0, z1 in taken if z0 <= span[1] and span[0] <= z1):
-            taken.append((x, *span))
-            return x
-    return None
-
-
-LANDED = {}
-
-
-def land(x, y):
-    """A via1 onto a track; one that would crowd a via already there on the same track joins it on met2
-    instead."""
-    near = [v for v in LANDED.setdefault(round(y, 3), []) if abs(v - x) < 0.5]
-    if not near:
-        LANDED[round(y, 3)].append(x)
-        via1(CANVAS, x, y, False)
-    elif abs(near[0] - x) > 1e-6:
-        box("met2", min(x, near[0]) - HALF, y - 0.16, max(x, near[0]) + HALF, y + 0.16)
+def licons(x, y0, y1):
+    """A column of contacts on diffusion from y0 to y1; returns the lowest and highest cut centres."""
+    span = y1 - y0 - 0.12 - CUT
+    count = int(span / 0.34 + 1e-6) + 1
+    pitch = span / (count - 1) if count > 1 else 0
+    first = y0 + 0.06 + CUT / 2 + (0 if count > 1 else span / 2)
+    ys = [first + k * pitch for k in range(count)]
+    for y in ys:
+        cut("licon", x, y)
+    return ys[0], ys[-1]
 
 
 def main():
-    starts, n_rise, p_fall = group_starts()
-    nrow, prow = rows(0.0, 100.0, starts)
-    tap_x = -0.55
-    terms = {"a": nrow.strips + [("vss", tap_x, None)], "bn": nrow.gates, "bp": prow.gates,
-             "c": prow.strips + [("vdd", tap_x, None)]}
-    CANVAS.top.clear()
+    check()
+    skip = bare()
+    place = columns()
+    land, below = landings(place, skip)
+    level = levels(land, below)
+    top_level = max(level.values())
+    track = {net: EDGE + k * LEVEL for net, k in level.items()}
+    y_p = EDGE + top_level * LEVEL + EDGE
+    wide_n = max(width(d) for nrow, _ in GROUPS for d in nrow[1::2] if d)
+    wide_p = max(width(d) for _, prow in GROUPS for d in prow[1::2] if d)
+    y_vss = -wide_n - ENDCAP - 0.2 - 0.205
+    y_vdd = y_p + wide_p + ENDCAP + 0.2 + 0.205
 
-    # connectors between channels: through a gap of the row that they cross, or between the gate channels
-    xs = {}
-    for name, group in terms.items():
-        for net, x, y in group:
-            xs.setdefault(net, {}).setdefault(name, []).append(x)
-    n_gates = [x for net, x, y in nrow.gates]
-    p_gates = [x for net, x, y in prow.gates]
-    fine = [k * 0.05 for k in range(int(max(nrow.x1, prow.x1) / 0.05) + 1)]
-    links, taken = {}, []
-    for net in sorted(xs, key=lambda n: -sum(len(v) for v in xs[n].values())):
-        chans = set(xs[net])
-        if len(chans) == 1:
-            continue
-        every = [x for v in xs[net].values() for x in v]
-        near = sum(every) / len(every)
-        hub = "bn" if "bn" in chans or "bp" not in chans else "bp"
-        xs[net].setdefault(hub, [])
-        plan = []
-        if "bn" in chans and "bp" in chans:
-            # on one of its own gate stubs where it can, else anywhere clear of other nets' gates
-            own = xs[net]["bn"] + xs[net]["bp"]
-            others = [x for n, x, y in nrow.gates + prow.gates if n != net]
-            plan.append(("bn", "bp", own, others))
-        if "a" in chans:
-            plan.append(("a", hub, nrow.gaps, p_gates if hub == "bp" else []))
-        if "c" in chans:
-            top = "bp" if "bp" in chans else hub
-            plan.append((top, "c", prow.gaps, n_gates if top == "bn" else []))
-        for low, high, candidates, avoid in plan:
-            x = connector(near, candidates, avoid, taken, low, high)
-            if x is None and (low, high) == ("bn", "bp") and candidates is not fine:
-                plan.append(("bn", "bp", fine, n_gates + p_gates))
-                continue
-            if x is None and (low, high) == ("bn", "c"):
-                # through the pfet gate channel instead, on a track of its own there
-                xs[net].setdefault("bp", [])
-                plan += [("bp", "c", prow.gaps, []), ("bn", "bp", fine, n_gates + p_gates)]
-                continue
-            if x is None:
-                raise SystemExit(f"{CELL}: no room for {net}'s connector from {low} to {high} near x {near:.2f}")
-            links.setdefault(net, []).append((low, high, x))
-            xs[net][low].append(x)
-            xs[net][high].append(x)
+    def span(nfet, w):
+        return (-w, 0.0) if nfet else (y_p, y_p + w)
 
-    # track lanes of each channel
-    lanes = {}
-    for name in terms:
-        nets = sorted(n for n in xs if xs[n].get(name))
-        lane_of, count = pack([(min(xs[n][name]), max(xs[n][name])) for n in nets])
-        lanes[name] = ({n: k for n, k in zip(nets, lane_of)}, count)
+    # diffusion, gates and contacts, row by row
+    x_lo, x_hi = 1e9, -1e9
+    for g, (nrow, prow) in enumerate(GROUPS):
+        for nfet, row in ((True, nrow), (False, prow)):
+            for i in range(0, len(row), 2):
+                net = row[i]
+                if net is None:
+                    continue
+                left = row[i - 1] if i > 0 else None
+                right = row[i + 1] if i + 1 < len(row) else None
+                xc = place[(g, i)][2]
+                xl = place[(g, i - 1)][2] + length(left) / 2 if left else xc - END
+                xr = place[(g, i + 1)][2] - length(right) / 2 if right else xc + END
+                wl, wr = (width(left) if left else 0), (width(right) if right else 0)
+                narrow, wide = min(w for w in (wl, wr) if w), max(wl, wr)
+                box("diff", xl, *span(nfet, narrow)[:1], xr, span(nfet, narrow)[1])
+                if wide > narrow:
+                    a, b = (xl, xr - JOG) if wl > wr else (xl + JOG, xr)
+                    if not left or not right:
+                        a, b = xl, xr
+                    box("diff", a, span(nfet, wide)[0], b, span(nfet, wide)[1])
+                x_lo, x_hi = min(x_lo, xl), max(x_hi, xr)
+                if net in skip:
+                    continue
+                y0, y1 = span(nfet, wide)
+                low, high = licons(xc, y0, y1)
+                if net in RAILS:
+                    if nfet:
+                        box("li", xc - 0.085, y_vss, xc + 0.085, high + 0.165)
+                    else:
+                        box("li", xc - 0.085, low - 0.165, xc + 0.085, y_vdd)
+                    continue
+                other = (prow if nfet else nrow)[i]
+                if nfet and other == net:
+                    continue    # drawn from the pfet side
+                ty = track[net]
+                if other == net:
+                    n_low = licons_at(place, g, i, nrow, True, span)
+                    box("li", xc - 0.085, n_low - 0.165, xc + 0.085, high + 0.165)
+                elif nfet:
+                    box("li", xc - 0.085, low - 0.165, xc + 0.085, ty + 0.085)
+                else:
+                    box("li", xc - 0.085, ty - 0.085, xc + 0.085, high + 0.165)
+                mcon(xc, ty)
+            for i in range(1, len(row), 2):
+                name = row[i]
+                if name is None:
+                    continue
+                gate = DEV[name][1][1]
+                xg, half = place[(g, i)][2], length(name) / 2
+                other = (prow if nfet else nrow)[i]
+                shared = other is not None and DEV[other][1][1] == gate
+                y0, y1 = span(nfet, width(name))
+                box("diff", xg - half, y0, xg + half, y1)
+                if nfet and shared:
+                    y_top = y_p + width(other) + ENDCAP
+                    box("poly", xg - half, y0 - ENDCAP, xg + half, y_top)
+                    poly_contact(xg, track[gate], length(name))
+                elif nfet:
+                    box("poly", xg - half, y0 - ENDCAP, xg + half, track[gate])
+                    poly_contact(xg, track[gate], length(name))
+                elif not shared:
+                    box("poly", xg - half, track[gate], xg + half, y1 + ENDCAP)
+                    poly_contact(xg, track[gate], length(name))
 
-    # heights, bottom up
-    ptap_y = -0.55
-    a_top = ptap_y - 0.7
-    bn_base = n_rise + 0.45
-    bp_base = bn_base + lanes["bn"][1] * PITCH
-    p_edge = bp_base + (lanes["bp"][1] - 1) * PITCH + 0.45 + p_fall
-    ntap_y = p_edge + 0.55
-    base = {"a": (a_top, -1), "bn": (bn_base, 1), "bp": (bp_base, 1), "c": (ntap_y + 0.7, 1)}
+    # tracks
+    for net, xs in land.items():
+        a, b = min(xs) - 0.145, max(xs) + 0.145
+        if b - a < 0.6:
+            a, b = (a + b) / 2 - 0.3, (a + b) / 2 + 0.3
+        box("met1", a, track[net] - HALF, b, track[net] + HALF)
 
-    def track(name, net):
-        y0, sign = base[name]
-        return y0 + sign * lanes[name][0][net] * PITCH
-
-    nrow, prow = rows(0.0, p_edge, starts)
-    terms = {"a": nrow.strips + [("vss", tap_x, ptap_y)], "bn": nrow.gates, "bp": prow.gates,
-             "c": prow.strips + [("vdd", tap_x, ntap_y)]}
-    down = {"a": True, "bn": False, "bp": True, "c": False}
-
-    # taps and well
-    left = tap_x - 0.4
-    tap(CANVAS, "p", left, nrow.x1 + 0.2, ptap_y)
-    tap(CANVAS, "n", left, prow.x1 + 0.2, ntap_y)
-    for x, y in ((tap_x, ptap_y), (tap_x, ntap_y)):
-        via1(CANVAS, x, y, False)
-    box("nwell", left - 0.4, prow.bottom, prow.x1 + 0.6, ntap_y + 0.4)
-
-    # stubs, tracks and connectors
-    for name, group in terms.items():
-        for net, x, y in group:
-            ty = track(name, net)
-            if down[name]:
-                box("met2", x - HALF, ty - 0.16, x + HALF, y + 0.16)
-            else:
-                box("met2", x - HALF, y - 0.16, x + HALF, ty + 0.16)
-            land(x, ty)
-    for name in terms:
-        for net in lanes[name][0]:
-            ty = track(name, net)
-            box("met1", min(xs[net][name]) - 0.16, ty - HALF, max(xs[net][name]) + 0.16, ty + HALF)
-    for net, joins in links.items():
-        for low, high, x in joins:
-            y0, y1 = sorted((track(low, net), track(high, net)))
-            box("met2", x - HALF, y0 - 0.16, x + HALF, y1 + 0.16)
-            land(x, y0)
-            land(x, y1)
+    # implants, well and taps
+    box("nsdm", x_lo - 0.125, -wide_n - 0.125, x_hi + 0.125, 0.125)
+    box("psdm", x_lo - 0.125, y_p - 0.125, x_hi + 0.125, y_p + wide_p + 0.125)
+    tap(CANVAS, "p", x_lo - 0.3, x_hi + 0.3, y_vss)
+    tap(CANVAS, "n", x_lo - 0.3, x_hi + 0.3, y_vdd)
+    box("nwell", x_lo - 0.6, y_p - 0.35, x_hi + 0.6, y_vdd + 0.5)
 
     # pins
     for net in PORTS:
-        name = min(xs[net], key=lambda n: "bn a c bp".split().index(n))
-        CANVAS.label("met1", net, min(xs[net][name]), track(name, net))
+        if net == "vss":
+            CANVAS.label("met1", net, x_lo, y_vss)
+        elif net == "vdd":
+            CANVAS.label("met1", net, x_lo, y_vdd)
+        else:
+            CANVAS.label("met1", net, min(land[net]), track[net])
 
     out = CANVAS.write()
     bb = CANVAS.top.dbbox()
-    print(f"wrote {out.relative_to(ROOT)}: {bb.width():.2f} x {bb.height():.2f} um, {bb.width() * bb.height():.0f} um2")
+    print(f"wrote {out.relative_to(ROOT)}: {bb.width():.2f} x {bb.height():.2f} um, {bb.width() * bb.height():.0f} um2, "
+          f"{top_level + 1} track levels")
+
+
+def licons_at(place, g, i, nrow, nfet, span):
+    """Lowest contact centre of the nfet row's node at column i, whose contacts were already drawn."""
+    left, right = nrow[i - 1] if i > 0 else None, nrow[i + 1] if i + 1 < len(nrow) else None
+    wide = max(width(d) for d in (left, right) if d)
+    y0, y1 = span(True, wide)
+    span_y = y1 - y0 - 0.12 - CUT
+    count = int(span_y / 0.34 + 1e-6) + 1
+    return y0 + 0.06 + CUT / 2 + (0 if count > 1 else span_y / 2)
 
 
 if __name__ == "__main__":

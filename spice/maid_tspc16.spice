@@ -9,18 +9,31 @@
 * ----------------------------------------------------------------------------
 * Parking holds clock_gated high and pulls every stage's precharge node
 * low, so each q sits high and each a low, and no gate is left on a
-* floating node. clk keeps toggling while parked, so the clk device of the
-* pull-down stack is placed at the top: the stack's middle node then rests
-* near vdd less a threshold instead of being kicked below ground, which
-* put 2.21 V across the enable device. Each pfet stack's middle node x is
-* tied to vdd while parked, because charge pumped above vdd while running
-* would otherwise stay there.
-XMen  park         div_en       vss         vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ four small gates, no speed need
-XPen  park         div_en       vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XMen
-XMg1  clock_gated  clk          gate_stack  vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ stacked pull-down, 3 GHz at ss_hot, clk on top
-XMg2  gate_stack   div_en       vss         vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XMg1
-XPg1  clock_gated  clk          vdd         vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ rise matched to the stacked fall
-XPg2  clock_gated  div_en       vdd         vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58 $ twice XPg1, so clk couples little into the parked clock_gated
+* floating node. Each pfet stack's middle node x is tied to vdd while
+* parked, because charge pumped above vdd while running would otherwise
+* stay there.
+*
+* The counter branch gives clk slow edges and, at ss_cold, a peak well
+* short of vdd, so clk meets a NOR of clk and park, whose single clk nfet
+* switches at a low threshold and loads clk with 2.0 um of gate, and three
+* inverters restore the edges for stage 1. Parked, XMg2 holds clock_nor at
+* vss while clk keeps toggling, so the clk nfet switches with no voltage
+* across it. The park pfet of the NOR's pull-up stack sits next to vdd: the
+* stack's middle node can then only be discharged through the clk pfet,
+* never pumped above vdd.
+XMen  park         div_en       vss         vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ six gates, no speed need
+XPen  park         div_en       vdd         vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ as XMen
+XMg1  clock_nor    clk          vss         vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ single clk nfet, low threshold against the pfet stack
+XMg2  clock_nor    park         vss         vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ holds clock_nor at vss while parked only
+XPg1  clock_nor    clk          gate_stack  vdd   sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ clk pfet next to the output, with XMg1 1.0 um of clk load each
+XPg2  gate_stack   park         vdd         vdd   sky130_fd_pr__pfet_01v8 w=2.65 l=0.15 ad=0.7685 as=0.7685 pd=5.88  ps=5.88  $ off clk, wide so the stack pulls up nearly as XPg1 alone
+XMb1  clock_1      clock_nor    vss         vss   sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  $ inverter sizes balance clock_gated's duty at ss_cold and ss_hot
+XPb1  clock_1      clock_nor    vdd         vdd   sky130_fd_pr__pfet_01v8 w=1.2  l=0.15 ad=0.348  as=0.348  pd=2.98  ps=2.98  $ as XMb1
+XMb2  clock_2      clock_1      vss         vss   sky130_fd_pr__nfet_01v8 w=0.9  l=0.15 ad=0.261  as=0.261  pd=2.38  ps=2.38  $ as XMb1
+XPb2  clock_2      clock_1      vdd         vdd   sky130_fd_pr__pfet_01v8 w=1.9  l=0.15 ad=0.551  as=0.551  pd=4.38  ps=4.38  $ as XMb1
+XMb3  clock_gated  clock_2      vss         vss   sky130_fd_pr__nfet_01v8 w=1.8  l=0.15 ad=0.522  as=0.522  pd=4.18  ps=4.18  $ drives stage 1's four clock gates
+XPb3  clock_gated  clock_2      vdd         vdd   sky130_fd_pr__pfet_01v8 w=2.55 l=0.15 ad=0.7395 as=0.7395 pd=5.68  ps=5.68  $ as XMb3
+
 * ----------------------------------------------------------------------------
 * Stage 1, clocked at the input rate
 * ----------------------------------------------------------------------------
@@ -31,79 +44,79 @@ XPg2  clock_gated  div_en       vdd         vdd  sky130_fd_pr__pfet_01v8 w=3    
 * Every a and y node carries 2 fF of gate, because the edges pulled them
 * as far as 0.25 V below vss_l, and every x node 2 fF, because charge was
 * pumped 0.2 V above vdd_l there.
-XM11  x1           q1           vdd         vdd  sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ charges a1 within half a 3 GHz cycle
-XM12  a1           clock_gated  x1          vdd  sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ as XM11
-XKx1  vdd          x1           vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.5  ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 fF on x1, limits the charge pumped above vdd
-XM13  a1           q1           vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ single device, half the series pair
-XKa1  vss          a1           vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5  ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 fF on a1, holds it near vss when q1 falls
-XM14  b1           clock_gated  vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.8  l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ precharges b1 within the low phase
-XM15  b1           a1           y1          vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ discharges b1 within the high phase
-XM16  y1           clock_gated  vss         vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ as XM15
-XKy1  vss          y1           vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5  ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 fF on y1, holds it near vss when the clock falls
-XM17  q1           b1           vdd         vdd  sky130_fd_pr__pfet_01v8 w=1.2  l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ drives stage 2's four clock gates
-XM18  z1           clock_gated  vss         vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ clocked device next to vss, clock edges kept off q
-XM19  q1           b1           z1          vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ as XM18
-XM1p  b1           park         vss         vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ park pull-down, minimum to load b least
-XP1p  x1           div_en       vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ parks x1 at vdd, minimum to load x least
+XM11  x1           q1           vdd         vdd   sky130_fd_pr__pfet_01v8 w=1.6  l=0.15 ad=0.464  as=0.464  pd=3.78  ps=3.78  $ charges a1 within the low phase at ss_cold
+XM12  a1           clock_gated  x1          vdd   sky130_fd_pr__pfet_01v8 w=1.6  l=0.15 ad=0.464  as=0.464  pd=3.78  ps=3.78  $ as XM11
+XKx1  vdd          x1           vdd         vdd   sky130_fd_pr__pfet_01v8 w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58  $ 2 fF on x1, limits the charge pumped above vdd
+XM13  a1           q1           vss         vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ single device, half the series pair
+XKa1  vss          a1           vss         vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58  $ 2 fF on a1, holds it near vss when q1 falls
+XM14  b1           clock_gated  vdd         vdd   sky130_fd_pr__pfet_01v8 w=1.2  l=0.15 ad=0.348  as=0.348  pd=2.98  ps=2.98  $ precharges b1 within the low phase at ss_cold
+XM15  b1           a1           y1          vss   sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 ad=0.348  as=0.348  pd=2.98  ps=2.98  $ discharges b1 within the high phase
+XM16  y1           clock_gated  vss         vss   sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 ad=0.348  as=0.348  pd=2.98  ps=2.98  $ as XM15
+XKy1  vss          y1           vss         vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58  $ 2 fF on y1, holds it near vss when the clock falls
+XM17  q1           b1           vdd         vdd   sky130_fd_pr__pfet_01v8 w=2.4  l=0.15 ad=0.696  as=0.696  pd=5.38  ps=5.38  $ drives stage 2's four clock gates
+XM18  z1           clock_gated  vss         vss   sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 ad=0.348  as=0.348  pd=2.98  ps=2.98  $ clocked device next to vss, clock edges kept off q
+XM19  q1           b1           z1          vss   sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 ad=0.348  as=0.348  pd=2.98  ps=2.98  $ as XM18
+XM1p  b1           park         vss         vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ park pull-down, minimum to load b least
+XP1p  x1           div_en       vdd         vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ parks x1 at vdd, minimum to load x least
 
 * ----------------------------------------------------------------------------
 * Stage 2
 * ----------------------------------------------------------------------------
-XM21  x2           q2           vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.8  l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ half rate, smaller than stage 1
-XM22  a2           q1           x2          vdd  sky130_fd_pr__pfet_01v8 w=0.8  l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ as XM21
-XKx2  vdd          x2           vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.5  ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 fF on x2, limits the charge pumped above vdd
-XM23  a2           q2           vss         vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width
-XKa2  vss          a2           vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5  ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 fF on a2, holds it near vss when q2 falls
-XM24  b2           q1           vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ precharge at half rate
-XM25  b2           a2           y2          vss  sky130_fd_pr__nfet_01v8 w=0.8  l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ stacked evaluate at half rate
-XM26  y2           q1           vss         vss  sky130_fd_pr__nfet_01v8 w=0.8  l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ as XM25
-XKy2  vss          y2           vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5  ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 fF on y2, holds it near vss when the clock falls
-XM27  q2           b2           vdd         vdd  sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ drives stage 3's four clock gates
-XM28  z2           q1           vss         vss  sky130_fd_pr__nfet_01v8 w=0.8  l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ clocked device next to vss, clock edges kept off q
-XM29  q2           b2           z2          vss  sky130_fd_pr__nfet_01v8 w=0.8  l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ as XM28
-XM2p  b2           park         vss         vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ park pull-down, minimum to load b least
-XP2p  x2           div_en       vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ parks x2 at vdd, minimum to load x least
+XM21  x2           q2           vdd         vdd   sky130_fd_pr__pfet_01v8 w=0.9  l=0.15 ad=0.261  as=0.261  pd=2.38  ps=2.38  $ half rate, smaller than stage 1
+XM22  a2           q1           x2          vdd   sky130_fd_pr__pfet_01v8 w=0.9  l=0.15 ad=0.261  as=0.261  pd=2.38  ps=2.38  $ as XM21
+XKx2  vdd          x2           vdd         vdd   sky130_fd_pr__pfet_01v8 w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58  $ 2 fF on x2, limits the charge pumped above vdd
+XM23  a2           q2           vss         vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum width
+XKa2  vss          a2           vss         vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58  $ 2 fF on a2, holds it near vss when q2 falls
+XM24  b2           q1           vdd         vdd   sky130_fd_pr__pfet_01v8 w=0.7  l=0.15 ad=0.203  as=0.203  pd=1.98  ps=1.98  $ precharge at half rate
+XM25  b2           a2           y2          vss   sky130_fd_pr__nfet_01v8 w=0.8  l=0.15 ad=0.232  as=0.232  pd=2.18  ps=2.18  $ stacked evaluate at half rate
+XM26  y2           q1           vss         vss   sky130_fd_pr__nfet_01v8 w=0.8  l=0.15 ad=0.232  as=0.232  pd=2.18  ps=2.18  $ as XM25
+XKy2  vss          y2           vss         vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58  $ 2 fF on y2, holds it near vss when the clock falls
+XM27  q2           b2           vdd         vdd   sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  $ drives stage 3's four clock gates
+XM28  z2           q1           vss         vss   sky130_fd_pr__nfet_01v8 w=0.8  l=0.15 ad=0.232  as=0.232  pd=2.18  ps=2.18  $ clocked device next to vss, clock edges kept off q
+XM29  q2           b2           z2          vss   sky130_fd_pr__nfet_01v8 w=0.8  l=0.15 ad=0.232  as=0.232  pd=2.18  ps=2.18  $ as XM28
+XM2p  b2           park         vss         vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ park pull-down, minimum to load b least
+XP2p  x2           div_en       vdd         vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ parks x2 at vdd, minimum to load x least
 
 * ----------------------------------------------------------------------------
 * Stage 3
 * ----------------------------------------------------------------------------
-XM31  x3           q3           vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ quarter rate
-XM32  a3           q2           x3          vdd  sky130_fd_pr__pfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as XM31
-XKx3  vdd          x3           vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.5  ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 fF on x3, limits the charge pumped above vdd
-XM33  a3           q3           vss         vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width
-XKa3  vss          a3           vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5  ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 fF on a3, holds it near vss when q3 falls
-XM34  b3           q2           vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width
-XM35  b3           a3           y3          vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ stacked evaluate at quarter rate
-XM36  y3           q2           vss         vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as XM35
-XKy3  vss          y3           vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5  ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 fF on y3, holds it near vss when the clock falls
-XM37  q3           b3           vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.8  l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ drives stage 4's four clock gates
-XM38  z3           q2           vss         vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ clocked device next to vss, clock edges kept off q
-XM39  q3           b3           z3          vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as XM38
-XM3p  b3           park         vss         vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ park pull-down, minimum to load b least
-XP3p  x3           div_en       vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ parks x3 at vdd, minimum to load x least
+XM31  x3           q3           vdd         vdd   sky130_fd_pr__pfet_01v8 w=0.6  l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78  $ quarter rate
+XM32  a3           q2           x3          vdd   sky130_fd_pr__pfet_01v8 w=0.6  l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78  $ as XM31
+XKx3  vdd          x3           vdd         vdd   sky130_fd_pr__pfet_01v8 w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58  $ 2 fF on x3, limits the charge pumped above vdd
+XM33  a3           q3           vss         vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum width
+XKa3  vss          a3           vss         vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58  $ 2 fF on a3, holds it near vss when q3 falls
+XM34  b3           q2           vdd         vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum width
+XM35  b3           a3           y3          vss   sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78  $ stacked evaluate at quarter rate
+XM36  y3           q2           vss         vss   sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78  $ as XM35
+XKy3  vss          y3           vss         vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58  $ 2 fF on y3, holds it near vss when the clock falls
+XM37  q3           b3           vdd         vdd   sky130_fd_pr__pfet_01v8 w=0.8  l=0.15 ad=0.232  as=0.232  pd=2.18  ps=2.18  $ drives stage 4's four clock gates
+XM38  z3           q2           vss         vss   sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78  $ clocked device next to vss, clock edges kept off q
+XM39  q3           b3           z3          vss   sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78  $ as XM38
+XM3p  b3           park         vss         vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ park pull-down, minimum to load b least
+XP3p  x3           div_en       vdd         vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ parks x3 at vdd, minimum to load x least
 
 * ----------------------------------------------------------------------------
 * Stage 4
 * ----------------------------------------------------------------------------
-XM41  x4           q4           vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ eighth rate, as stage 3
-XM42  a4           q3           x4          vdd  sky130_fd_pr__pfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as XM41
-XKx4  vdd          x4           vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.5  ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 fF on x4, limits the charge pumped above vdd
-XM43  a4           q4           vss         vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width
-XKa4  vss          a4           vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5  ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 fF on a4, holds it near vss when q4 falls
-XM44  b4           q3           vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width
-XM45  b4           a4           y4          vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ stacked evaluate, as stage 3
-XM46  y4           q3           vss         vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as XM45
-XKy4  vss          y4           vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5  ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 fF on y4, holds it near vss when the clock falls
-XM47  q4           b4           vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.8  l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ drives the output inverter
-XM48  z4           q3           vss         vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ clocked device next to vss, clock edges kept off q
-XM49  q4           b4           z4          vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as XM48
-XM4p  b4           park         vss         vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ park pull-down, minimum to load b least
-XP4p  x4           div_en       vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ parks x4 at vdd, minimum to load x least
+XM41  x4           q4           vdd         vdd   sky130_fd_pr__pfet_01v8 w=0.6  l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78  $ eighth rate, as stage 3
+XM42  a4           q3           x4          vdd   sky130_fd_pr__pfet_01v8 w=0.6  l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78  $ as XM41
+XKx4  vdd          x4           vdd         vdd   sky130_fd_pr__pfet_01v8 w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58  $ 2 fF on x4, limits the charge pumped above vdd
+XM43  a4           q4           vss         vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum width
+XKa4  vss          a4           vss         vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58  $ 2 fF on a4, holds it near vss when q4 falls
+XM44  b4           q3           vdd         vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum width
+XM45  b4           a4           y4          vss   sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78  $ stacked evaluate, as stage 3
+XM46  y4           q3           vss         vss   sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78  $ as XM45
+XKy4  vss          y4           vss         vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58  $ 2 fF on y4, holds it near vss when the clock falls
+XM47  q4           b4           vdd         vdd   sky130_fd_pr__pfet_01v8 w=0.8  l=0.15 ad=0.232  as=0.232  pd=2.18  ps=2.18  $ drives the output inverter
+XM48  z4           q3           vss         vss   sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78  $ clocked device next to vss, clock edges kept off q
+XM49  q4           b4           z4          vss   sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78  $ as XM48
+XM4p  b4           park         vss         vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ park pull-down, minimum to load b least
+XP4p  x4           div_en       vdd         vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ parks x4 at vdd, minimum to load x least
 
 * ----------------------------------------------------------------------------
 * Output
 * ----------------------------------------------------------------------------
-XMo   div16        q4           vss         vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one flop's clock pin and its wire
-XPo   div16        q4           vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the n width for equal edges
+XMo   div16        q4           vss         vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ one flop's clock pin and its wire
+XPo   div16        q4           vdd         vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ twice the n width for equal edges
 
 .ends maid_tspc16

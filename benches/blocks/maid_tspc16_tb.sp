@@ -62,12 +62,12 @@ set tags  = ( f3000 f1000 code0       code15       )
 
 * Every MOS of the block: name, polarity (n 1, p -1), drain, gate, source,
 * body
-set mos  = ( xmen xpen xmg1 xmg2 xpg1 xpg2 xm11 xm12 xm13 xm14 xm15 xm16 xm17 xm18 xm19 xm1p xp1p xm21 xm22 xm23 xm24 xm25 xm26 xm27 xm28 xm29 xm2p xp2p xm31 xm32 xm33 xm34 xm35 xm36 xm37 xm38 xm39 xm3p xp3p xm41 xm42 xm43 xm44 xm45 xm46 xm47 xm48 xm49 xm4p xp4p xmo xpo )
-set pol  = ( 1 -1 1 1 -1 -1 -1 -1 1 -1 1 1 -1 1 1 1 -1 -1 -1 1 -1 1 1 -1 1 1 1 -1 -1 -1 1 -1 1 1 -1 1 1 1 -1 -1 -1 1 -1 1 1 -1 1 1 1 -1 1 -1 )
-set dn   = ( xdut.park xdut.park xdut.clock_gated xdut.gate_stack xdut.clock_gated xdut.clock_gated xdut.x1 xdut.a1 xdut.a1 xdut.b1 xdut.b1 xdut.y1 xdut.q1 xdut.q1 xdut.z1 xdut.b1 xdut.x1 xdut.x2 xdut.a2 xdut.a2 xdut.b2 xdut.b2 xdut.y2 xdut.q2 xdut.q2 xdut.z2 xdut.b2 xdut.x2 xdut.x3 xdut.a3 xdut.a3 xdut.b3 xdut.b3 xdut.y3 xdut.q3 xdut.q3 xdut.z3 xdut.b3 xdut.x3 xdut.x4 xdut.a4 xdut.a4 xdut.b4 xdut.b4 xdut.y4 xdut.q4 xdut.q4 xdut.z4 xdut.b4 xdut.x4 div16 div16 )
-set gn   = ( div_en div_en clk div_en clk div_en xdut.q1 xdut.clock_gated xdut.q1 xdut.clock_gated xdut.a1 xdut.clock_gated xdut.b1 xdut.clock_gated xdut.b1 xdut.park div_en xdut.q2 xdut.q1 xdut.q2 xdut.q1 xdut.a2 xdut.q1 xdut.b2 xdut.q1 xdut.b2 xdut.park div_en xdut.q3 xdut.q2 xdut.q3 xdut.q2 xdut.a3 xdut.q2 xdut.b3 xdut.q2 xdut.b3 xdut.park div_en xdut.q4 xdut.q3 xdut.q4 xdut.q3 xdut.a4 xdut.q3 xdut.b4 xdut.q3 xdut.b4 xdut.park div_en xdut.q4 xdut.q4 )
-set sn   = ( vsd vdiv xdut.gate_stack vsd vdiv vdiv vdiv xdut.x1 vsd vdiv xdut.y1 vsd vdiv xdut.z1 vsd vsd vdiv vdiv xdut.x2 vsd vdiv xdut.y2 vsd vdiv xdut.z2 vsd vsd vdiv vdiv xdut.x3 vsd vdiv xdut.y3 vsd vdiv xdut.z3 vsd vsd vdiv vdiv xdut.x4 vsd vdiv xdut.y4 vsd vdiv xdut.z4 vsd vsd vdiv vsd vdiv )
-set bn   = ( vsd vdiv vsd vsd vdiv vdiv vdiv vdiv vsd vdiv vsd vsd vdiv vsd vsd vsd vdiv vdiv vdiv vsd vdiv vsd vsd vdiv vsd vsd vsd vdiv vdiv vdiv vsd vdiv vsd vsd vdiv vsd vsd vsd vdiv vdiv vdiv vsd vdiv vsd vsd vdiv vsd vsd vsd vdiv vsd vdiv )
+set mos  = ( xmen xpen xmg1 xmg2 xpg1 xpg2 xmb1 xpb1 xmb2 xpb2 xmb3 xpb3 xm11 xm12 xm13 xm14 xm15 xm16 xm17 xm18 xm19 xm1p xp1p xm21 xm22 xm23 xm24 xm25 xm26 xm27 xm28 xm29 xm2p xp2p xm31 xm32 xm33 xm34 xm35 xm36 xm37 xm38 xm39 xm3p xp3p xm41 xm42 xm43 xm44 xm45 xm46 xm47 xm48 xm49 xm4p xp4p xmo xpo )
+set pol  = ( 1 -1 1 1 -1 -1 1 -1 1 -1 1 -1 -1 -1 1 -1 1 1 -1 1 1 1 -1 -1 -1 1 -1 1 1 -1 1 1 1 -1 -1 -1 1 -1 1 1 -1 1 1 1 -1 -1 -1 1 -1 1 1 -1 1 1 1 -1 1 -1 )
+set dn   = ( xdut.park xdut.park xdut.clock_nor xdut.clock_nor xdut.clock_nor xdut.gate_stack xdut.clock_1 xdut.clock_1 xdut.clock_2 xdut.clock_2 xdut.clock_gated xdut.clock_gated xdut.x1 xdut.a1 xdut.a1 xdut.b1 xdut.b1 xdut.y1 xdut.q1 xdut.q1 xdut.z1 xdut.b1 xdut.x1 xdut.x2 xdut.a2 xdut.a2 xdut.b2 xdut.b2 xdut.y2 xdut.q2 xdut.q2 xdut.z2 xdut.b2 xdut.x2 xdut.x3 xdut.a3 xdut.a3 xdut.b3 xdut.b3 xdut.y3 xdut.q3 xdut.q3 xdut.z3 xdut.b3 xdut.x3 xdut.x4 xdut.a4 xdut.a4 xdut.b4 xdut.b4 xdut.y4 xdut.q4 xdut.q4 xdut.z4 xdut.b4 xdut.x4 div16 div16 )
+set gn   = ( div_en div_en clk xdut.park clk xdut.park xdut.clock_nor xdut.clock_nor xdut.clock_1 xdut.clock_1 xdut.clock_2 xdut.clock_2 xdut.q1 xdut.clock_gated xdut.q1 xdut.clock_gated xdut.a1 xdut.clock_gated xdut.b1 xdut.clock_gated xdut.b1 xdut.park div_en xdut.q2 xdut.q1 xdut.q2 xdut.q1 xdut.a2 xdut.q1 xdut.b2 xdut.q1 xdut.b2 xdut.park div_en xdut.q3 xdut.q2 xdut.q3 xdut.q2 xdut.a3 xdut.q2 xdut.b3 xdut.q2 xdut.b3 xdut.park div_en xdut.q4 xdut.q3 xdut.q4 xdut.q3 xdut.a4 xdut.q3 xdut.b4 xdut.q3 xdut.b4 xdut.park div_en xdut.q4 xdut.q4 )
+set sn   = ( vsd vdiv vsd vsd xdut.gate_stack vdiv vsd vdiv vsd vdiv vsd vdiv vdiv xdut.x1 vsd vdiv xdut.y1 vsd vdiv xdut.z1 vsd vsd vdiv vdiv xdut.x2 vsd vdiv xdut.y2 vsd vdiv xdut.z2 vsd vsd vdiv vdiv xdut.x3 vsd vdiv xdut.y3 vsd vdiv xdut.z3 vsd vsd vdiv vdiv xdut.x4 vsd vdiv xdut.y4 vsd vdiv xdut.z4 vsd vsd vdiv vsd vdiv )
+set bn   = ( vsd vdiv vsd vsd vdiv vdiv vsd vdiv vsd vdiv vsd vdiv vdiv vdiv vsd vdiv vsd vsd vdiv vsd vsd vsd vdiv vdiv vdiv vsd vdiv vsd vsd vdiv vsd vsd vsd vdiv vdiv vdiv vsd vdiv vsd vsd vdiv vsd vsd vsd vdiv vdiv vdiv vsd vdiv vsd vsd vdiv vsd vsd vsd vdiv vsd vdiv )
 
 let k = 1
 while k le $#freqs
