@@ -762,3 +762,99 @@ the source-drain-shorted neutralising devices. The drive budgets were
 already missed on the schematic and are stretch rows (signoff/pending,
 crossings_injbuf_drive); the lock range with the drawn buffer is not run
 yet, because the whole circuit's rows still use the schematic buffer.
+
+3.24 Drawn output stage without a clock in the whole circuit
+------------------------------------------------------------
+
+The first drawn output stage joined its nets by tracks across the whole
+110 um cell, which put 20 to 41 fF of wiring on every signal net (inv1_out
+41 fF, gate_n 32 fF), and two tracks ran an inverter's input beside its
+own output. On that extraction out swung 0.017 of the supply at tt against
+0.94 on the schematic (outbuf_swing, commit d463f07), and the whole
+circuit's handover run at tt saw two edges of out where 51 were needed
+(channels, same commit). The rows of the whole circuit had run the
+schematic stage, and the stage's own row held only the self-bias loop.
+
+The schematic with 2 fF added on every signal net already failed at
+ss_cold, so the floorplan alone could not close it. The stage is now one
+band in signal order, with each gate crossing its column on li and each
+drain on one met2 link, which leaves 4 to 12 fF on the signal nets. The
+pair and its n tail are twice their first size, inv1 and inv2 three times,
+and inv3 twice with low thresholds. inv1 moved onto the inner rails,
+because on the supply it put 1.994 V across XMn1 with fast devices, high
+passives and -40 C (stress review, commit 9ca4348), and the rails'
+resistors widened to 11 um to hold the swing at ff_hot.
+
+The model bench then stopped at ss_cold, because its probe 12 % above
+code 0 left out with 21 to 23 of 52 edges, and once the probes passed,
+the runs stepping past the lock edge lost edges as well (16 of 50 in
+fit_0_lo95_out3). There the tank beats between 0.25 and 0.52 V at 150 to
+300 MHz, and the inverters' 47 kohm bias resistors let each inverter's
+bias follow the beat past its threshold. With 8.5 kohm the bias holds,
+and a p tail of three times the pair gives the pair the current that the
+low-side probe needs at ss_cold. With the resistors alone, scaled in the
+extraction to 3, 6 and 8.5 kohm, that probe kept 16, 51 and 45 of its 51
+edges (the model bench's own deck rerun at ss_cold, scratch copies not
+committed), so neither change is enough by itself. Tails twice as wide
+also passed the probes, but cost 0.24 mW at tt (a locked run of the
+channels bench, same copies), which the power row does not leave.
+
+3.25 Drawn injection buffer short of the lock range at ss_hot
+--------------------------------------------------------------
+
+With the drawn buffer the whole circuit beat at 2.5 % above code 8's
+centre at ss_hot (lock index 10.2 against at most 1), while the schematic
+buffer locked there. Three loads sat on vinj and iinj beyond the
+schematic's: about 20 fF of wiring each, the whole node's diffusion counted
+once more on the source of each source-drain-shorted neutralising device
+(about 14 fF), and the dummy pair, whose gates sat at vbiasd while
+injecting, so that it stayed in triode with its source floating at the
+outputs (about 13 fF each at ss_hot, on the schematic too). The input
+capacitors' bottom plates also sat on the pair's gates.
+
+The dummy pair's gates now follow goff, so the dummies are off while
+injecting, and at 7.5 um they keep the outputs' DC level within 10 mV of
+the gated-off state. The input capacitors' bottom plates sit on inp and
+inn, the loads are 540 ohm, the pair 32 um, the neutralising devices
+11.2 um in fine fingers at the middle of the row, and the tail switches
+80 um, because the tail mirror is in triode at ss_hot. The outputs then
+carry 13.6 fF of wiring each (injbuf extraction, commit 08ba32c). Halving
+the dummies with vbiasd raised 30 mV left a 66 mV step at the outputs at
+ss_hot, vbias at 0.825 vdd put the pair in triode, and pairs of 26, 28
+and 44 um drove less than 32 um.
+
+With the drawn buffer the model's edges at code 8 and ss_hot fell 1.03 %
+below the transistors' on the high side (code8_outside 0.169 against at
+least 1, model bench with the schematic output stage, commit 08ba32c).
+Much of it is the sweep's code-8 frequency, which sits 0.6 % below a
+static code-8 run there (lockrange deck against the model bench's sweep,
+same corner), so the model's absolute edges land low on both sides. With
+the drawn output stage's heavier load on the tank the same row reads 16.5
+(model bench, ss_hot, commit 9be2e37), and the sweep's offset stays open
+in signoff/pending.
+
+3.26 Drawn divide-by-16 failing inside the tank's band
+------------------------------------------------------
+
+The divider of 3.22 also failed inside the band: on its extraction it
+divided by 24 at 2.3 GHz and by 32 at 2.6 GHz at tt, and at ss_hot gave
+no div16 edge at 2.3 GHz, while the tank spans 2.00 to 2.76 GHz over
+codes 15 to 0 and the five corners. Its rows at code 0 and code 15 missed
+at three and two corners (tspc bench, commit d463f07). The divider is now
+drawn from its netlist as diffusion chains on one grid of columns, nfets
+below and pfets above, so a stack's middle node is bare diffusion and each
+net meets one short met1 track. b1 fell from 9.26 to 1.83 fF and a1 from
+7.67 to 2.7 fF, and the cell from 896 to 392 um2.
+
+The limit then moved to the clock. At ss_cold the counter branch gives
+clk a peak of about 1.25 V at 2.9 GHz, and the NAND clock gate, whose
+stacked nfets set a high threshold, lost the short high pulse. A NAND with
+two inverters after it, with stage 1 at 1.5 times its width, divided only
+to 2.6 to 2.7 GHz at ss_cold, because each inverter shortened the low
+phase of clock_gated where the pfets are weak. The gate is now a NOR of
+clk and park with a single clk nfet, followed by three inverters sized for
+clock_gated's duty at ss_cold, and stage 1's pfets and stage 2 are wider.
+It divides by 16 from 0.5 to 2.8 GHz at every corner and stops between
+2.80 and 2.82 GHz at ss_cold (scratch sweeps of the tspc bench's drive on
+the extraction, commit 3c58b00), so the 3 GHz row stays in
+signoff/pending.
