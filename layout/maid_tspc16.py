@@ -68,9 +68,8 @@ def stage(k, clock):
 
 GROUPS = [
     (["park", "XMen", "vss"], ["park", "XPen", "vdd"]),
-    (["clock_nor", "XMg1", "vss", "XMg2", "clock_nor"], ["clock_nor", "XPg1", "gate_stack", "XPg2", "vdd"]),
-    (["clock_1", "XMb1", "vss", "XMb2", "clock_2"], ["clock_1", "XPb1", "vdd", "XPb2", "clock_2"]),
-    (["vss", "XMb3", "clock_gated"], ["vdd", "XPb3", "clock_gated"]),
+    (["clock_nand", "XMg1", "gate_stack", "XMg2", "vss"], ["clock_nand", "XPg1", "vdd", "XPg2", "clock_nand"]),
+    (["clock_buf", "XMb1", "vss", "XMb2", "clock_gated"], ["clock_buf", "XPb1", "vdd", "XPb2", "clock_gated"]),
     stage(1, "clock_gated"), stage(2, "q1"), stage(3, "q2"), stage(4, "q3"),
     (["div16", "XMo", "vss"], ["div16", "XPo", "vdd"]),
 ]

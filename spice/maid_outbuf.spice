@@ -78,7 +78,7 @@ XMno  out       inv3_out  vss_l      vss sky130_fd_pr__nfet_01v8     w=3    l=0.
 XMpo  out       inv3_out  vdd_l      vdd_l sky130_fd_pr__pfet_01v8     w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ twice the n width for equal edges
 
 * Counter branch
-XMnc  clk       inv3_out  vss_l      vss sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ the divider's clock gate only
-XMpc  clk       inv3_out  vdd_l      vdd_l sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94  ps=3.94  $ twice the n width for equal edges
+XMnc  clk       inv3_out  vss_l      vss sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 nf=2 ad=0.244 as=0.487 pd=2.26  ps=4.52  $ full swing on the divider's 2.84 um clock gate at 2.6 GHz, ss_cold
+XMpc  clk       inv3_out  vdd_l      vdd_l sky130_fd_pr__pfet_01v8     w=3.36 l=0.15 nf=2 ad=0.487 as=0.974 pd=3.94  ps=7.88  $ twice the n width for equal edges
 
 .ends maid_outbuf

@@ -13,26 +13,23 @@
 * parked, because charge pumped above vdd while running would otherwise
 * stay there.
 *
-* The counter branch gives clk slow edges and, at ss_cold, a peak well
-* short of vdd, so clk meets a NOR of clk and park, whose single clk nfet
-* switches at a low threshold and loads clk with 2.0 um of gate, and three
-* inverters restore the edges for stage 1. Parked, XMg2 holds clock_nor at
-* vss while clk keeps toggling, so the clk nfet switches with no voltage
-* across it. The park pfet of the NOR's pull-up stack sits next to vdd: the
-* stack's middle node can then only be discharged through the clk pfet,
-* never pumped above vdd.
-XMen  park         div_en       vss         vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ six gates, no speed need
+* In maid the counter branch gives clk edges of 100 to 200 ps against a
+* period of 360 to 390 ps, nearly a triangle, so clock_gated keeps a duty
+* near 50 % only if the first gate switches near the middle of clk's swing.
+* clk meets a NAND of clk and div_en whose clk nfet sits on top of a wide
+* div_en nfet, so the pair switches as an inverter of 0.84 um n against
+* 2.0 um p; two inverters then drive stage 1. Parked, XPg2 holds
+* clock_nand high while clk keeps toggling, and no node downstream moves.
+XMen  park         div_en       vss         vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ four gates, no speed need
 XPen  park         div_en       vdd         vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ as XMen
-XMg1  clock_nor    clk          vss         vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ single clk nfet, low threshold against the pfet stack
-XMg2  clock_nor    park         vss         vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ holds clock_nor at vss while parked only
-XPg1  clock_nor    clk          gate_stack  vdd   sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ clk pfet next to the output, with XMg1 1.0 um of clk load each
-XPg2  gate_stack   park         vdd         vdd   sky130_fd_pr__pfet_01v8 w=2.65 l=0.15 ad=0.7685 as=0.7685 pd=5.88  ps=5.88  $ off clk, wide so the stack pulls up nearly as XPg1 alone
-XMb1  clock_1      clock_nor    vss         vss   sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  $ inverter sizes balance clock_gated's duty at ss_cold and ss_hot
-XPb1  clock_1      clock_nor    vdd         vdd   sky130_fd_pr__pfet_01v8 w=1.2  l=0.15 ad=0.348  as=0.348  pd=2.98  ps=2.98  $ as XMb1
-XMb2  clock_2      clock_1      vss         vss   sky130_fd_pr__nfet_01v8 w=0.9  l=0.15 ad=0.261  as=0.261  pd=2.38  ps=2.38  $ as XMb1
-XPb2  clock_2      clock_1      vdd         vdd   sky130_fd_pr__pfet_01v8 w=1.9  l=0.15 ad=0.551  as=0.551  pd=4.38  ps=4.38  $ as XMb1
-XMb3  clock_gated  clock_2      vss         vss   sky130_fd_pr__nfet_01v8 w=1.8  l=0.15 ad=0.522  as=0.522  pd=4.18  ps=4.18  $ drives stage 1's four clock gates
-XPb3  clock_gated  clock_2      vdd         vdd   sky130_fd_pr__pfet_01v8 w=2.55 l=0.15 ad=0.7395 as=0.7395 pd=5.68  ps=5.68  $ as XMb3
+XMg1  clock_nand   clk          gate_stack  vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ clk nfet on top of the stack, threshold near the middle of clk against XPg1
+XMg2  gate_stack   div_en       vss         vss   sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ off clk, wide so the stack pulls down nearly as XMg1 alone
+XPg1  clock_nand   clk          vdd         vdd   sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ 2.4 times XMg1, sets the threshold; 2.84 um of clk load in all
+XPg2  clock_nand   div_en       vdd         vdd   sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ holds clock_nand high while parked, no speed need
+XMb1  clock_buf    clock_nand   vss         vss   sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08  ps=2.08  $ small, so clock_nand sees little load
+XPb1  clock_buf    clock_nand   vdd         vdd   sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  $ twice XMb1 for equal edges
+XMb2  clock_gated  clock_buf    vss         vss   sky130_fd_pr__nfet_01v8 w=2.4  l=0.15 ad=0.696  as=0.696  pd=5.38  ps=5.38  $ drives stage 1's four clock gates, 7.2 um
+XPb2  clock_gated  clock_buf    vdd         vdd   sky130_fd_pr__pfet_01v8 w=3.4  l=0.15 ad=0.986  as=0.986  pd=7.38  ps=7.38  $ as XMb2
 
 * ----------------------------------------------------------------------------
 * Stage 1, clocked at the input rate
@@ -44,18 +41,18 @@ XPb3  clock_gated  clock_2      vdd         vdd   sky130_fd_pr__pfet_01v8 w=2.55
 * Every a and y node carries 2 fF of gate, because the edges pulled them
 * as far as 0.25 V below vss_l, and every x node 2 fF, because charge was
 * pumped 0.2 V above vdd_l there.
-XM11  x1           q1           vdd         vdd   sky130_fd_pr__pfet_01v8 w=1.6  l=0.15 ad=0.464  as=0.464  pd=3.78  ps=3.78  $ charges a1 within the low phase at ss_cold
-XM12  a1           clock_gated  x1          vdd   sky130_fd_pr__pfet_01v8 w=1.6  l=0.15 ad=0.464  as=0.464  pd=3.78  ps=3.78  $ as XM11
+XM11  x1           q1           vdd         vdd   sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ charges a1 within the low phase at ss_cold
+XM12  a1           clock_gated  x1          vdd   sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ as XM11
 XKx1  vdd          x1           vdd         vdd   sky130_fd_pr__pfet_01v8 w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58  $ 2 fF on x1, limits the charge pumped above vdd
 XM13  a1           q1           vss         vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ single device, half the series pair
 XKa1  vss          a1           vss         vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58  $ 2 fF on a1, holds it near vss when q1 falls
-XM14  b1           clock_gated  vdd         vdd   sky130_fd_pr__pfet_01v8 w=1.2  l=0.15 ad=0.348  as=0.348  pd=2.98  ps=2.98  $ precharges b1 within the low phase at ss_cold
-XM15  b1           a1           y1          vss   sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 ad=0.348  as=0.348  pd=2.98  ps=2.98  $ discharges b1 within the high phase
-XM16  y1           clock_gated  vss         vss   sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 ad=0.348  as=0.348  pd=2.98  ps=2.98  $ as XM15
+XM14  b1           clock_gated  vdd         vdd   sky130_fd_pr__pfet_01v8 w=1.6  l=0.15 ad=0.464  as=0.464  pd=3.78  ps=3.78   $ precharges b1 within the low phase at ss_cold
+XM15  b1           a1           y1          vss   sky130_fd_pr__nfet_01v8 w=1.8  l=0.15 ad=0.522  as=0.522  pd=4.18  ps=4.18   $ discharges b1 within the high phase
+XM16  y1           clock_gated  vss         vss   sky130_fd_pr__nfet_01v8 w=1.8  l=0.15 ad=0.522  as=0.522  pd=4.18  ps=4.18   $ as XM15
 XKy1  vss          y1           vss         vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58  $ 2 fF on y1, holds it near vss when the clock falls
-XM17  q1           b1           vdd         vdd   sky130_fd_pr__pfet_01v8 w=2.4  l=0.15 ad=0.696  as=0.696  pd=5.38  ps=5.38  $ drives stage 2's four clock gates
-XM18  z1           clock_gated  vss         vss   sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 ad=0.348  as=0.348  pd=2.98  ps=2.98  $ clocked device next to vss, clock edges kept off q
-XM19  q1           b1           z1          vss   sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 ad=0.348  as=0.348  pd=2.98  ps=2.98  $ as XM18
+XM17  q1           b1           vdd         vdd   sky130_fd_pr__pfet_01v8 w=3.6  l=0.15 ad=1.044  as=1.044  pd=7.78  ps=7.78   $ drives stage 2's four clock gates within the high phase at ss_cold
+XM18  z1           clock_gated  vss         vss   sky130_fd_pr__nfet_01v8 w=1.8  l=0.15 ad=0.522  as=0.522  pd=4.18  ps=4.18   $ clocked device next to vss, clock edges kept off q
+XM19  q1           b1           z1          vss   sky130_fd_pr__nfet_01v8 w=1.8  l=0.15 ad=0.522  as=0.522  pd=4.18  ps=4.18   $ as XM18
 XM1p  b1           park         vss         vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ park pull-down, minimum to load b least
 XP1p  x1           div_en       vdd         vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ parks x1 at vdd, minimum to load x least
 

@@ -10,7 +10,6 @@ maid_tspc16_tb: division ratio at 3 GHz, parked current and terminal stress
 .csparam f_code0  = {f_code0}
 .csparam f_code15 = {f_code15}
 .param tpark = {120/fclk + 5n}
-.param edge  = 30p
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -27,20 +26,20 @@ Vdrv   vdrv   0  {vdd}
 * The clock reaches the divider through copies of the output stage's last
 * inverter, its output branch with that branch's load, and its counter
 * branch, so clk has the edges and the overshoot that the divider sees in
-* the IP. A kit inverter gives the copies a driven input. In the IP the
-* copies and the divider share the output stage's inner rails; here they run
-* on vdrv and vdiv at the full supply, which is harsher for the stress
-* figures.
-Vck    cksrc  0  pulse(0 {vdd} 0 {edge} {edge} {0.5/fclk - edge} {1/fclk})
-Xckd   cksrc 0 0 vdrv vdrv ckin  sky130_fd_sc_hd__inv_2
-XMn3   ckpre  ckin   0     0     sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58  $ as maid_outbuf XMn3
-XMp3   ckpre  ckin   vdrv  vdrv  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ as maid_outbuf XMp3
+* the IP. A full-swing sine drives the last inverter's copy, as the
+* self-biased inverters before it drive it in the IP, so clk's edges are
+* slow as there. In the IP the copies and the divider share the output
+* stage's inner rails; here they run on vdrv and vdiv at the full supply,
+* which is harsher for the stress figures.
+Vck    ckin   0  sin({vdd/2} {vdd/2} {fclk})
+XMn3   ckpre  ckin   0     0     sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 nf=2 ad=0.435 as=0.87  pd=3.58  ps=7.16  $ as maid_outbuf XMn3
+XMp3   ckpre  ckin   vdrv  vdrv  sky130_fd_pr__pfet_01v8_lvt w=6    l=0.35 nf=2 ad=0.87  as=1.74  pd=6.58  ps=13.16 $ as maid_outbuf XMp3
 XMno   ckout  ckpre  0     0     sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ as maid_outbuf XMno
 XMpo   ckout  ckpre  vdrv  vdrv  sky130_fd_pr__pfet_01v8 w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ as maid_outbuf XMpo
 Xnext  ckout 0 0 vdrv vdrv next  sky130_fd_sc_hd__inv_4
 Cnext  next   0  10f
-XMnc   clk    ckpre  0     0     sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ as maid_outbuf XMnc
-XMpc   clk    ckpre  vdrv  vdrv  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94  $ as maid_outbuf XMpc
+XMnc   clk    ckpre  0     0     sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.244 as=0.487 pd=2.26  ps=4.52  $ as maid_outbuf XMnc
+XMpc   clk    ckpre  vdrv  vdrv  sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=2 ad=0.487 as=0.974 pd=3.94  ps=7.88  $ as maid_outbuf XMpc
 Ven    ensrc  0  pwl(0 {vdd} {tpark} {vdd} {tpark + 100p} 0)
 Xend   ensrc 0 0 vdrv vdrv div_en  sky130_fd_sc_hd__buf_2
 
@@ -62,12 +61,12 @@ set tags  = ( f3000 f1000 code0       code15       )
 
 * Every MOS of the block: name, polarity (n 1, p -1), drain, gate, source,
 * body
-set mos  = ( xmen xpen xmg1 xmg2 xpg1 xpg2 xmb1 xpb1 xmb2 xpb2 xmb3 xpb3 xm11 xm12 xm13 xm14 xm15 xm16 xm17 xm18 xm19 xm1p xp1p xm21 xm22 xm23 xm24 xm25 xm26 xm27 xm28 xm29 xm2p xp2p xm31 xm32 xm33 xm34 xm35 xm36 xm37 xm38 xm39 xm3p xp3p xm41 xm42 xm43 xm44 xm45 xm46 xm47 xm48 xm49 xm4p xp4p xmo xpo )
-set pol  = ( 1 -1 1 1 -1 -1 1 -1 1 -1 1 -1 -1 -1 1 -1 1 1 -1 1 1 1 -1 -1 -1 1 -1 1 1 -1 1 1 1 -1 -1 -1 1 -1 1 1 -1 1 1 1 -1 -1 -1 1 -1 1 1 -1 1 1 1 -1 1 -1 )
-set dn   = ( xdut.park xdut.park xdut.clock_nor xdut.clock_nor xdut.clock_nor xdut.gate_stack xdut.clock_1 xdut.clock_1 xdut.clock_2 xdut.clock_2 xdut.clock_gated xdut.clock_gated xdut.x1 xdut.a1 xdut.a1 xdut.b1 xdut.b1 xdut.y1 xdut.q1 xdut.q1 xdut.z1 xdut.b1 xdut.x1 xdut.x2 xdut.a2 xdut.a2 xdut.b2 xdut.b2 xdut.y2 xdut.q2 xdut.q2 xdut.z2 xdut.b2 xdut.x2 xdut.x3 xdut.a3 xdut.a3 xdut.b3 xdut.b3 xdut.y3 xdut.q3 xdut.q3 xdut.z3 xdut.b3 xdut.x3 xdut.x4 xdut.a4 xdut.a4 xdut.b4 xdut.b4 xdut.y4 xdut.q4 xdut.q4 xdut.z4 xdut.b4 xdut.x4 div16 div16 )
-set gn   = ( div_en div_en clk xdut.park clk xdut.park xdut.clock_nor xdut.clock_nor xdut.clock_1 xdut.clock_1 xdut.clock_2 xdut.clock_2 xdut.q1 xdut.clock_gated xdut.q1 xdut.clock_gated xdut.a1 xdut.clock_gated xdut.b1 xdut.clock_gated xdut.b1 xdut.park div_en xdut.q2 xdut.q1 xdut.q2 xdut.q1 xdut.a2 xdut.q1 xdut.b2 xdut.q1 xdut.b2 xdut.park div_en xdut.q3 xdut.q2 xdut.q3 xdut.q2 xdut.a3 xdut.q2 xdut.b3 xdut.q2 xdut.b3 xdut.park div_en xdut.q4 xdut.q3 xdut.q4 xdut.q3 xdut.a4 xdut.q3 xdut.b4 xdut.q3 xdut.b4 xdut.park div_en xdut.q4 xdut.q4 )
-set sn   = ( vsd vdiv vsd vsd xdut.gate_stack vdiv vsd vdiv vsd vdiv vsd vdiv vdiv xdut.x1 vsd vdiv xdut.y1 vsd vdiv xdut.z1 vsd vsd vdiv vdiv xdut.x2 vsd vdiv xdut.y2 vsd vdiv xdut.z2 vsd vsd vdiv vdiv xdut.x3 vsd vdiv xdut.y3 vsd vdiv xdut.z3 vsd vsd vdiv vdiv xdut.x4 vsd vdiv xdut.y4 vsd vdiv xdut.z4 vsd vsd vdiv vsd vdiv )
-set bn   = ( vsd vdiv vsd vsd vdiv vdiv vsd vdiv vsd vdiv vsd vdiv vdiv vdiv vsd vdiv vsd vsd vdiv vsd vsd vsd vdiv vdiv vdiv vsd vdiv vsd vsd vdiv vsd vsd vsd vdiv vdiv vdiv vsd vdiv vsd vsd vdiv vsd vsd vsd vdiv vdiv vdiv vsd vdiv vsd vsd vdiv vsd vsd vsd vdiv vsd vdiv )
+set mos  = ( xmen xpen xmg1 xmg2 xpg1 xpg2 xmb1 xpb1 xmb2 xpb2 xm11 xm12 xm13 xm14 xm15 xm16 xm17 xm18 xm19 xm1p xp1p xm21 xm22 xm23 xm24 xm25 xm26 xm27 xm28 xm29 xm2p xp2p xm31 xm32 xm33 xm34 xm35 xm36 xm37 xm38 xm39 xm3p xp3p xm41 xm42 xm43 xm44 xm45 xm46 xm47 xm48 xm49 xm4p xp4p xmo xpo )
+set pol  = ( 1 -1 1 1 -1 -1 1 -1 1 -1 -1 -1 1 -1 1 1 -1 1 1 1 -1 -1 -1 1 -1 1 1 -1 1 1 1 -1 -1 -1 1 -1 1 1 -1 1 1 1 -1 -1 -1 1 -1 1 1 -1 1 1 1 -1 1 -1 )
+set dn   = ( xdut.park xdut.park xdut.clock_nand xdut.gate_stack xdut.clock_nand xdut.clock_nand xdut.clock_buf xdut.clock_buf xdut.clock_gated xdut.clock_gated xdut.x1 xdut.a1 xdut.a1 xdut.b1 xdut.b1 xdut.y1 xdut.q1 xdut.q1 xdut.z1 xdut.b1 xdut.x1 xdut.x2 xdut.a2 xdut.a2 xdut.b2 xdut.b2 xdut.y2 xdut.q2 xdut.q2 xdut.z2 xdut.b2 xdut.x2 xdut.x3 xdut.a3 xdut.a3 xdut.b3 xdut.b3 xdut.y3 xdut.q3 xdut.q3 xdut.z3 xdut.b3 xdut.x3 xdut.x4 xdut.a4 xdut.a4 xdut.b4 xdut.b4 xdut.y4 xdut.q4 xdut.q4 xdut.z4 xdut.b4 xdut.x4 div16 div16 )
+set gn   = ( div_en div_en clk div_en clk div_en xdut.clock_nand xdut.clock_nand xdut.clock_buf xdut.clock_buf xdut.q1 xdut.clock_gated xdut.q1 xdut.clock_gated xdut.a1 xdut.clock_gated xdut.b1 xdut.clock_gated xdut.b1 xdut.park div_en xdut.q2 xdut.q1 xdut.q2 xdut.q1 xdut.a2 xdut.q1 xdut.b2 xdut.q1 xdut.b2 xdut.park div_en xdut.q3 xdut.q2 xdut.q3 xdut.q2 xdut.a3 xdut.q2 xdut.b3 xdut.q2 xdut.b3 xdut.park div_en xdut.q4 xdut.q3 xdut.q4 xdut.q3 xdut.a4 xdut.q3 xdut.b4 xdut.q3 xdut.b4 xdut.park div_en xdut.q4 xdut.q4 )
+set sn   = ( vsd vdiv xdut.gate_stack vsd vdiv vdiv vsd vdiv vsd vdiv vdiv xdut.x1 vsd vdiv xdut.y1 vsd vdiv xdut.z1 vsd vsd vdiv vdiv xdut.x2 vsd vdiv xdut.y2 vsd vdiv xdut.z2 vsd vsd vdiv vdiv xdut.x3 vsd vdiv xdut.y3 vsd vdiv xdut.z3 vsd vsd vdiv vdiv xdut.x4 vsd vdiv xdut.y4 vsd vdiv xdut.z4 vsd vsd vdiv vsd vdiv )
+set bn   = ( vsd vdiv vsd vsd vdiv vdiv vsd vdiv vsd vdiv vdiv vdiv vsd vdiv vsd vsd vdiv vsd vsd vsd vdiv vdiv vdiv vsd vdiv vsd vsd vdiv vsd vsd vsd vdiv vdiv vdiv vsd vdiv vsd vsd vdiv vsd vsd vsd vdiv vdiv vdiv vsd vdiv vsd vsd vdiv vsd vsd vsd vdiv vsd vdiv )
 
 let k = 1
 while k le $#freqs
