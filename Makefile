@@ -206,14 +206,19 @@ layout-plot: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The whole circuit's run is the longest and leaves cores idle while its
+# slowest corners finish, so it runs beside the others, each configuration
+# in its own folder, and its report follows theirs.
 check: test core lef
 	status=0; \
+	$(SIGNOFF) run $(CONFIG) > build/check-maid.log 2>&1 & whole=$$!; \
 	$(SIGNOFF) run $(CORE) || status=1; \
-	$(SIGNOFF) run $(CONFIG) || status=1; \
 	$(SIGNOFF) run $(STRESS) || status=1; \
 	$(SIGNOFF) run $(QCORE) || status=1; \
 	$(SIGNOFF) run $(QUAD) || status=1; \
 	for block in $(BLOCKS); do $(SIGNOFF) run signoff/$$block.toml || status=1; done; \
+	wait $$whole || status=1; \
+	cat build/check-maid.log; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status
 

@@ -428,3 +428,35 @@ given below. Figures name their runs; CI means the clean-clone run of
        record as a make target (make quadmismatch). CI was cut first
        (doc/ci_time.rst, sections 8 to 11), by less than was planned.
      - .ci/run's printed CPU and wall time (doc/ci_time.rst, section 12).
+
+6. Drawn blocks in the whole circuit
+====================================
+
+Run in the whole circuit from their extractions, three drawn blocks failed
+rows that their schematics met. Each is now covered on the drawn block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-29
+     - Output stage wiring of 20 to 41 fF a net: out gives no clock.
+     - high
+     - Compact floorplan; larger pair, tails and inverters.
+     - lock, duty and power rows on the drawn stage; outbuf_swing.
+   * - DR-30
+     - Divider stops in band: wiring, then a low-threshold clock gate.
+     - high
+     - Shared diffusion; mid-threshold NAND gate; wider stage 1 and counter
+       branch.
+     - startup on the drawn divider; tspc_ratio_code0 and _code15.
+   * - DR-31
+     - Injection buffer wiring and dummies cut the drive at ss_hot.
+     - medium
+     - Dummies gated off, capacitors flipped, 540 ohm loads.
+     - lock_range, model fit and code-8 rows on the drawn buffer.

@@ -830,8 +830,10 @@ Much of it is the sweep's code-8 frequency, which sits 0.6 % below a
 static code-8 run there (lockrange deck against the model bench's sweep,
 same corner), so the model's absolute edges land low on both sides. With
 the drawn output stage's heavier load on the tank the same row reads 16.5
-(model bench, ss_hot, commit 9be2e37), and the sweep's offset stays open
-in signoff/pending.
+(model bench, ss_hot, commit 9be2e37). With every block drawn and the
+divider of 3.26 counting, code8_inside reads 0.0383 and code8_outside
+10.92 at ss_hot (model bench, ss_hot, commit efd3944). The sweep's offset
+against a static run was not measured again.
 
 3.26 Drawn divide-by-16 failing inside the tank's band
 ------------------------------------------------------
@@ -856,5 +858,27 @@ clk and park with a single clk nfet, followed by three inverters sized for
 clock_gated's duty at ss_cold, and stage 1's pfets and stage 2 are wider.
 It divides by 16 from 0.5 to 2.8 GHz at every corner and stops between
 2.80 and 2.82 GHz at ss_cold (scratch sweeps of the tspc bench's drive on
-the extraction, commit 3c58b00), so the 3 GHz row stays in
-signoff/pending.
+the extraction, commit 3c58b00).
+
+In the whole circuit with every block drawn, that divider gave no div16
+edge after the enable at code 0 at tt, ss_cold and ss_hot, and did not
+settle at code 15 at ss_cold (startup bench, commit 3d75823). The tspc
+bench had clocked it from a kit inverter with 30 ps edges; in maid the
+counter branch gives clk edges of 100 to 200 ps in a 375 ps period,
+nearly a triangle. The NOR's low threshold left clock_nor high for too
+short a time, and at tt on the inner rails clock_2 peaked at 1.06 V, so
+clock_gated never fell. A NAND of clk and div_en at mid-threshold (0.84 um
+clk nfet on a 4 um div_en nfet, 2.0 um clk pfet) kept clock_gated's duty
+within 44 to 55 % at tt, ss_hot and the fast corners. At ss_cold clk
+peaked at 1.27 V at code 0, and clock_gated's duty read 77 %, until the
+counter branch was made twice as wide (1.68 and 3.36 um); stage 1 then
+still divided by 24 at 2.59 GHz, because b1 did not discharge and q1 did
+not rise within the high phase, until its evaluate devices went to 1.8 um,
+its q pull-up to 3.6 um and its a pull-up to 2.0 um, with a clock driver
+of 2.4 and 3.4 um. Each step was tried on copies of the extracted netlist
+edited by hand, in the startup bench's ten decks (scratch, not committed).
+Drawn, the cell is 499 um2 and the whole circuit starts and divides within
+1.5 to 9.9 ns at all ten points (startup bench, commit efd3944). The tspc
+bench now drives its copy of the output stage's last inverter with a
+full-swing sine, and divides by 16 at 3 GHz and at every corner's code 0
+and code 15 frequencies (tspc bench, all five corners, commit efd3944).

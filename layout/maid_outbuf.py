@@ -370,8 +370,8 @@ def build():
     dummy_p = [unit("XMpt", True, False, pu, ("vdd", "vdd", "vdd", "vdd")) for _ in range(2)]
     inv = {k: Mos(k, True, False) for k in ("XMn1", "XMn2", "XMn3", "XMnc")}
     inv.update({k: Mos(k, False, True) for k in ("XMp1", "XMp2", "XMp3", "XMpc")})
-    inv["XMno"] = Mos("XMno", True, False, 2)
-    inv["XMpo"] = Mos("XMpo", False, True, 2)
+    inv["XMno"] = Mos("XMno", True, False, 3)
+    inv["XMpo"] = Mos("XMpo", False, True, 3)
     xcrn = Mos("XCrn", True, False)
     xcrp = Mos("XCrp", False, True)
     xmbn = Mos("XMbn", False, True)
@@ -501,8 +501,10 @@ def build():
     hline("met1", b_top[0], g3 + 0.145, LO)                       # inv3_in
     v1(d3, HI)
     mc(go, HI)
-    mc(gc, HI)
-    hline("met1", d3 - 0.13, gc + 0.145, HI)                      # inv3_out
+    hline("met1", d3 - 0.13, go + 0.145, HI)                      # inv3_out
+    v1(do, LO)
+    mc(gc, LO)
+    hline("met1", do - 0.13, gc + 0.145, LO)                      # out into the counter branch
 
     # pair's lines
     for net, y in lines.items():

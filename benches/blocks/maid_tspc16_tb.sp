@@ -25,8 +25,8 @@ Vdrv   vdrv   0  {vdd}
 * ----------------------------------------------------------------------------
 * The clock reaches the divider through copies of the output stage's last
 * inverter, its output branch with that branch's load, and its counter
-* branch, so clk has the edges and the overshoot that the divider sees in
-* the IP. A full-swing sine drives the last inverter's copy, as the
+* branch driven from the output branch, so clk has the edges and the
+* overshoot that the divider sees in the IP. A full-swing sine drives the last inverter's copy, as the
 * self-biased inverters before it drive it in the IP, so clk's edges are
 * slow as there. In the IP the copies and the divider share the output
 * stage's inner rails; here they run on vdrv and vdiv at the full supply,
@@ -34,12 +34,12 @@ Vdrv   vdrv   0  {vdd}
 Vck    ckin   0  sin({vdd/2} {vdd/2} {fclk})
 XMn3   ckpre  ckin   0     0     sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 nf=2 ad=0.435 as=0.87  pd=3.58  ps=7.16  $ as maid_outbuf XMn3
 XMp3   ckpre  ckin   vdrv  vdrv  sky130_fd_pr__pfet_01v8_lvt w=6    l=0.35 nf=2 ad=0.87  as=1.74  pd=6.58  ps=13.16 $ as maid_outbuf XMp3
-XMno   ckout  ckpre  0     0     sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ as maid_outbuf XMno
-XMpo   ckout  ckpre  vdrv  vdrv  sky130_fd_pr__pfet_01v8 w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ as maid_outbuf XMpo
+XMno   ckout  ckpre  0     0     sky130_fd_pr__nfet_01v8 w=3.6  l=0.15 nf=3 ad=0.696 as=0.696 pd=5.96  ps=5.96  $ as maid_outbuf XMno
+XMpo   ckout  ckpre  vdrv  vdrv  sky130_fd_pr__pfet_01v8 w=7.2  l=0.15 nf=3 ad=1.392 as=1.392 pd=10.76 ps=10.76 $ as maid_outbuf XMpo
 Xnext  ckout 0 0 vdrv vdrv next  sky130_fd_sc_hd__inv_4
 Cnext  next   0  10f
-XMnc   clk    ckpre  0     0     sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.244 as=0.487 pd=2.26  ps=4.52  $ as maid_outbuf XMnc
-XMpc   clk    ckpre  vdrv  vdrv  sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=2 ad=0.487 as=0.974 pd=3.94  ps=7.88  $ as maid_outbuf XMpc
+XMnc   clk    ckout  0     0     sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ as maid_outbuf XMnc
+XMpc   clk    ckout  vdrv  vdrv  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94  $ as maid_outbuf XMpc
 Ven    ensrc  0  pwl(0 {vdd} {tpark} {vdd} {tpark + 100p} 0)
 Xend   ensrc 0 0 vdrv vdrv div_en  sky130_fd_sc_hd__buf_2
 
