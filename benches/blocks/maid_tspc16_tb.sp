@@ -10,6 +10,7 @@ maid_tspc16_tb: division ratio at 3 GHz, parked current and terminal stress
 .csparam f_code0  = {f_code0}
 .csparam f_code15 = {f_code15}
 .param tpark = {120/fclk + 5n}
+.param edge  = 30p
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -26,12 +27,16 @@ Vdrv   vdrv   0  {vdd}
 * The clock reaches the divider through copies of the output stage's last
 * inverter, its output branch with that branch's load, and its counter
 * branch driven from the output branch, so clk has the edges and the
-* overshoot that the divider sees in the IP. A full-swing sine drives the last inverter's copy, as the
-* self-biased inverters before it drive it in the IP, so clk's edges are
-* slow as there. In the IP the copies and the divider share the output
+* overshoot that the divider sees in the IP. A kit inverter drives the
+* last inverter's copy through 32 fF, and 8.5 kohm from its output biases
+* its input at its own threshold, as XCb and XRb do in the IP, so its duty
+* is the IP's. In the IP the copies and the divider share the output
 * stage's inner rails; here they run on vdrv and vdiv at the full supply,
 * which is harsher for the stress figures.
-Vck    ckin   0  sin({vdd/2} {vdd/2} {fclk})
+Vck    cksrc  0  pulse(0 {vdd} 0 {edge} {edge} {0.5/fclk - edge} {1/fclk})
+Xckd   cksrc 0 0 vdrv vdrv ckdrv  sky130_fd_sc_hd__inv_2
+Cb     ckdrv  ckin   32f
+Rb     ckpre  ckin   8.5k
 XMn3   ckpre  ckin   0     0     sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 nf=2 ad=0.435 as=0.87  pd=3.58  ps=7.16  $ as maid_outbuf XMn3
 XMp3   ckpre  ckin   vdrv  vdrv  sky130_fd_pr__pfet_01v8_lvt w=6    l=0.35 nf=2 ad=0.87  as=1.74  pd=6.58  ps=13.16 $ as maid_outbuf XMp3
 XMno   ckout  ckpre  0     0     sky130_fd_pr__nfet_01v8 w=3.6  l=0.15 nf=3 ad=0.696 as=0.696 pd=5.96  ps=5.96  $ as maid_outbuf XMno
