@@ -1114,3 +1114,55 @@ three corners and each locked run holds both cores in one deck. CI stays
 within its budget of 30 minutes and 180 CPU-minutes on 8 cores. The four
 drawn blocks' own configurations (drawn checks, LEF and one row each at
 five corners) added about 5 CPU-minutes and 76 s.
+
+13. CI with every drawn block in the whole circuit
+==================================================
+
+The whole circuit's rows now run on the extractions of the drawn
+injection buffer, output stage and divider, and the quadrature rows on
+the drawn output stages. The clean-clone run of .ci/run at commit 88fff61
+(2026-12-25) took 2,174 s of wall time and 264.4 CPU-minutes, over the
+budget of 30 minutes and 180 CPU-minutes. In that run make check ran the
+whole circuit's configuration beside the others, each in its own folder;
+the run before it, sequential, at the end of the previous session, took
+2,424 s and 236.9 CPU-minutes with other simulations still running on the
+machine.
+
+The CPU time of every ngspice process of that run was logged by a
+wrapper on the PATH of the run (a scratch script, not committed). ngspice
+took 254 of the 264 CPU-minutes, as below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration and bench
+     - CPU-minutes
+   * - maid: model
+     - 57.0
+   * - maid: channels
+     - 34.2
+   * - maid: startup
+     - 21.9
+   * - maid: matching (20 samples)
+     - 16.2
+   * - maid: planted faults
+     - 13.4
+   * - maid: tuning, outbuf, lockrange, railsel, lockwide
+     - 26.8
+   * - maid_quad: quad and its matching deck
+     - 52.3
+   * - maid_stress, with its planted fault
+     - 14.0
+   * - maid_core, maid_qcore and the four blocks
+     - 17.8
+
+Two causes were seen and neither is cut yet. A whole-circuit locked run
+(channels bench, code 7, 4.8 GHz, tt) took 11.35 CPU-seconds alone with
+every drawn block extracted and 12.50 with their schematics (scratch
+copies of the deck at commit 3d75823), so the extractions do not cost
+time by themselves; with every core busy the same kind of run takes about
+twice as long in CPU time. And at ff_cold a run whose operating point
+fails gmin and source stepping falls back to ngspice's transient
+operating point: the start-up run at code 0 took 383 CPU-seconds against
+about 75 for the other corners. The overrun stands in signoff/pending
+(ci_room).

@@ -157,14 +157,14 @@ devices, 1.98 V, -40 and 125 C, low passives).
 --------------------
 
 The table below gives every row with its worst figure over the corners,
-from the sign-off runs that CI made at commit 5ee2ead on 2026-12-24
-(signoff 1.6c). Transistor rows simulate the drawn core's extraction
-(maid_core, merged fingers) with the injection buffer, output stage,
-divider, control-line buffers and rail selector on their schematics; the
-terminal stress rows run on the schematic throughout, at the four fast
-1.98 V corners. Calibration rows run the RTL on the model with each
-corner's free-running table from the extracted core's sweep. Stretch rows
-gate nothing.
+from the sign-off runs that CI made at commit 88fff61 on 2026-12-25
+(signoff 1.6c). Transistor rows simulate the drawn core (maid_core,
+merged fingers), injection buffer, output stage and divider from their
+extractions, with the control-line buffers and the rail selector on their
+schematics; the terminal stress rows run on the schematic throughout, at
+the four fast 1.98 V corners. Calibration rows run the RTL on the model
+with each corner's free-running table from the transistor sweep. Stretch
+rows gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -177,89 +177,89 @@ gate nothing.
      - From
    * - Whole circuit divides by two, locked at 4.8 GHz after calibration (transistors)
      - at most 1
-     - 0.012241
+     - 0.00379
      - tt
-     - extracted core
+     - drawn blocks extracted
    * - Locked at 4.6, 4.8 and 5.0 GHz and 0.5% either side, 300 mV peak differential, after calibration (transistors)
      - at most 1
-     - 0.090686
+     - 0.066683
      - ss_hot
-     - extracted core
+     - drawn blocks extracted
    * - Output duty cycle, locked at 4.8 GHz (transistors) (%)
      - at least 45, at most 55
-     - 47.883
-     - ss_cold
-     - extracted core
+     - 53.896
+     - ss_hot
+     - drawn blocks extracted
    * - Supply power, locked at 4.8 GHz with the counter parked (transistors) (mW)
      - at most 12
-     - 11.181
+     - 11.926
      - tt
-     - extracted core
+     - drawn blocks extracted
    * - Output duty cycle, locked at code 8, over mismatch samples (transistors) (%)
      - at least 45, at most 55
-     - 48.626
-     - tt sample 15
-     - extracted core
+     - 52.713
+     - tt sample 12
+     - drawn blocks extracted
    * - Oscillation starts and the divide-by-16 toggles, injection off, codes 0 and 15 (transistors) (ns)
      - at most 50
-     - 11.58
+     - 12.28
      - ss_hot code=15
-     - extracted core
+     - drawn blocks extracted
    * - Free-running output at code 0 (transistors) (GHz)
      - at least 2.5
-     - 2.5573
+     - 2.5522
      - ss_hot code=0
-     - extracted core
+     - drawn blocks extracted
    * - Free-running output at code 15 (transistors) (GHz)
      - at most 2.3
-     - 2.2298
+     - 2.2269
      - ff_cold code=15
-     - extracted core
+     - drawn blocks extracted
    * - Largest frequency step between adjacent codes (transistor sweep) (%)
      - at most 1.5
-     - 2.6203, missed
+     - 2.6195, missed
      - ss_hot
-     - extracted core
+     - drawn blocks extracted
    * - At code 8, locked 2.5% either side of the centre input frequency (extracted core)
      - at most 1
-     - 0.084042
+     - 0.29155
      - ss_hot
-     - extracted core
+     - drawn blocks extracted
    * - At code 8, locked 5% either side of the centre input frequency (extracted core)
      - at most 1
-     - 28.961, missed
+     - 37.06, missed
      - tt
-     - extracted core
+     - drawn blocks extracted
    * - Free-running output after calibration against its target, every target of the band (model) (%)
      - at most 1.5
-     - 1.2428
-     - ss_hot
-     - model, on the extracted core's sweep
+     - 1.0957
+     - ss_cold
+     - model, on the transistor sweep
    * - Calibration time, every target of the band (model) (us)
      - at most 20
      - 7.09
      - tt
-     - model, on the extracted core's sweep
+     - model, on the transistor sweep
    * - At code 8, transistors lock at the model's edges moved 1% inward
      - at most 1
-     - 0.070313
+     - 0.041766
      - ss_hot
-     - extracted core, against the model
+     - drawn blocks extracted, against the model
    * - At code 8, transistors fail to lock at the model's edges moved 1% outward
      - at least 1
-     - 14.289
+     - 15.467
      - ss_hot
-     - extracted core, against the model
+     - drawn blocks extracted, against the model
    * - Output stage self-bias within 2% of its final value after a 1 us supply ramp (transistors) (ns)
      - at most 50
      - 0
      - tt
-     - schematic (output stage)
+     - drawn output stage extracted
    * - Phase margin of the output stage's self-bias loop (transistors) (deg)
      - at least 60
-     - 86.253
+     - 76.341
      - ss_cold
-     - schematic (output stage)
+     - drawn output stage extracted
    * - Self-checking calibration bench around the model, failed checks
      - at most 0
      - 0
@@ -292,23 +292,23 @@ gate nothing.
      - logic flow
    * - Locked after div_en falls and inj_en rises at the calibrated code, last 50 periods (transistors)
      - at most 1
-     - 0.012617
+     - 0.0071718
      - ss_hot
-     - extracted core
+     - drawn blocks extracted
    * - From inj_en rising to the first window of 50 locked periods (transistors) (ns)
      - at most 100
-     - 1.6841
-     - ss_hot
-     - extracted core
+     - 2.359
+     - ff_cold
+     - drawn blocks extracted
    * - Free-running frequency in the calibration state against the locked state's bias, codes 0 and 15 (transistors) (%)
      - at most 0.05
-     - 0.015201
+     - 0.023685
      - ff_cold
-     - extracted core
+     - drawn blocks extracted
    * - At code 8, locked 2.5% either side of the centre input frequency, drawn core extracted
      - at most 1
-     - 0.084641
-     - ss_hot
+     - 0.044864
+     - ff_hot
      - extracted core
    * - Worst gate-source, gate-drain or drain-source voltage of any MOS, locked at 4.8 GHz (transistors, schematic) (V)
      - at most 1.98
@@ -318,24 +318,25 @@ gate nothing.
    * - Worst gate-source, gate-drain or drain-source voltage of any MOS, divider counting at code 0, injection off (transistors, schematic) (V)
      - at most 1.98
      - 1.98
-     - ff_cold (core's enable replica)
+     - ff_cold
      - schematic (whole circuit)
 
 The mean locked tail current, read through the coil's centre-tap lead, is
-2.96 to 3.48 mA at 4.8 GHz (lowest at ss_hot, highest at ff_cold, 3.21 mA
-at tt), and the whole circuit draws 9.16 to 13.41 mW there (the power row
+2.96 to 3.41 mA at 4.8 GHz (lowest at ss_hot, highest at ff_cold, 3.17 mA
+at tt), and the whole circuit draws 9.69 to 14.74 mW there (the power row
 holds at the typical corner only, as specified; channels bench, CI run at
-commit 5ee2ead). The steps near the top
+commit 88fff61). The steps near the top
 of the band are the largest, because a binary bank of equal capacitance
 steps moves the frequency most where the tank capacitance is least.
 
 Locked, the worst terminal difference, 1.98 V, is on the gates of the
 core's two always-on enable replicas, tied to vdd; every other device
-stays at or below 1.972 V (output stage). With the divider counting at
-code 0 on engaged rails the worst device is again the replica at 1.98 V,
-and the divider reaches at most 1.947 V (stress_cal, CI at commit 99bf979,
-schematic). The worst junction reverse
-bias is 2.328 V, on the tank nodes, against the breakdown parameter bvs of
+stays at or below 1.965 V (rail selector), with the divider at 1.955 V and
+the output stage at 1.893 V. With the divider counting at code 0 on
+engaged rails the worst device is again the replica at 1.98 V, and the
+divider reaches at most 1.927 V (stress and stress_cal at the four fast
+corners, CI run at commit 88fff61, schematic). The worst junction reverse
+bias is 2.322 V, on the tank nodes, against the breakdown parameter bvs of
 11.7 V in the kit's nfet_01v8 model card (same runs).
 
 4.2 Curves
@@ -354,8 +355,8 @@ block bench, ff_high_passives_hot, schematic), and its output stage ran
 on the whole supply.
 
 The tuning curve below is the free-running output of every code at the
-five corners, from the transistor sweep of the tuning bench on the
-extracted core (CI run at commit 917451b, 2026-12-24).
+five corners, from the transistor sweep of the tuning bench with every
+drawn block extracted (CI run at commit 88fff61, 2026-12-25).
 
 .. image:: tuning.png
 
@@ -413,13 +414,14 @@ buffer's drive are lowest.
 
 
 The output locked at 4.8 GHz at the typical corner is shown below
-(channels bench, CI run at commit 917451b, 2026-12-24).
+(channels bench, CI run at commit 88fff61, 2026-12-25, drawn blocks
+extracted).
 
 .. image:: locked_4g8.png
 
 The duty cycle at 4.8 GHz at the five corners and over the 20 mismatch
 samples at code 8 and tt is shown below (channels and matching benches,
-CI run at commit 917451b, 2026-12-24).
+CI run at commit 88fff61, 2026-12-25, drawn blocks extracted).
 
 .. image:: duty.png
 
@@ -736,12 +738,15 @@ was drawn by layout/plot.py from the built GDS.
 The other analog blocks are drawn too, each by a script of its own in
 layout/ from the sizes in spice/, with the primitives that the layout
 scripts share in layout/primitives.py. Each has a configuration of its own
-that holds one row on its extraction at the five corners, DRC in KLayout
+that holds its rows on its extraction at the five corners, DRC in KLayout
 and Magic, LVS and its LEF abstract (make lef), as the table below gives
 (each configuration's signoff run in the clean-clone CI run at commit
-e31018b, 2026-12-24). The rows of the whole
-circuit still simulate these blocks from their schematics, and the rail
-selector is not drawn yet.
+88fff61, 2026-12-25, and for the divider's rows signoff sim of its bench
+at commit 6d7434c, whose bench copies the output stage's last inverter
+with its coupling capacitor and bias resistor). The rows of the whole
+circuit simulate the injection buffer, output stage and divider from their
+extractions; the control-line buffers run there from their schematic, and
+the rail selector is not drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -749,24 +754,27 @@ selector is not drawn yet.
 
    * - Block
      - Area (um2)
-     - Row on the extraction
+     - Rows on the extraction
      - Result
    * - maid_injbuf
-     - 12,092
+     - 11,614
      - feedthrough with injection off, at most -30 dB
-     - -32.07 dB worst (ss_hot), met
+     - -34.71 dB worst (ss_hot), met
    * - maid_outbuf
-     - 8,617
-     - phase margin of the self-bias loop, at least 60 degrees
-     - 85.5 degrees worst (ss_cold), met
+     - 3,894
+     - phase margin of the self-bias loop, at least 60 degrees; swing of
+       out over the supply from a tank-level drive, at least 0.85
+     - 76.34 degrees worst (ss_cold) and 0.861 worst (ff_hot), met
    * - maid_ctlbuf
      - 429
      - bit 3's line settled into one bank's switches, at most 5 ns
      - 2.098 ns worst (ss_cold), met
    * - maid_tspc16
-     - 896
-     - ratio with a 3 GHz clock, 15.99 to 16.01
-     - missed at tt, ss_cold, ss_hot and ff_cold (signoff/pending)
+     - 499
+     - ratio with a 3 GHz clock and at each corner's code 0 and code 15
+       frequencies, 15.99 to 16.01
+     - 16 at code 0 and code 15 at every corner, met; 3 GHz missed at
+       ss_cold only (signoff/pending)
 
 8. Quadrature variant
 =====================
@@ -809,10 +817,13 @@ The variant's pins are maid's (section 2) except for the outputs below.
        each driving a sky130_fd_sc_hd__inv_4 and 10 fF
 
 The figures below come from signoff/maid_quad.toml at its three corners
-(tt, ss_hot and ff_cold) on the drawn quadrature cores' extraction, with
-the other blocks on their schematics (quad bench and matching deck, CI
-run at commit 5ee2ead, 2026-12-24, whose circuits and benches are those of
-commit 4b72a20). Each locked run starts free-running from
+(tt, ss_hot and ff_cold) on the drawn quadrature cores' and output
+stages' extractions, with the other blocks on their schematics (quad
+bench and matching deck, CI run at commit 88fff61, 2026-12-25). Two rows
+are missed there and stand in signoff/pending: power at tt, because each
+drawn output stage draws about 0.8 mW more than the schematic stage did
+(26.21 mW at commit 5ee2ead), and the phase over mismatch at one of the
+five samples. Each locked run starts free-running from
 noise of its own seed, and injection starts at 25 ns at an input phase of
 its own (0, 90, 180 and 270 degrees at 2f), at the code that calibration
 picks for 4.6, 4.8 and 5.0 GHz, with a second run at 4.8 GHz. The wrong
@@ -828,53 +839,51 @@ start kicks both tanks into the lower sequence with injection off.
      - Where
    * - Both outputs locked after calibration, lock index
      - at most 1
-     - 0.0171
+     - 0.0155
      - ss_hot
    * - Phase of out_q against out_i, locked runs (degrees)
      - -92 to -88
-     - -88.46
-     - ss_hot, 4.8 GHz, seed 2
+     - -91.86
+     - ss_hot
    * - Phase over five mismatch samples, code 8 (degrees)
      - -93 to -87
-     - -92.42
-     - tt, sample 3
+     - -86.24, missed
+     - tt, sample 2
    * - Time from a wrong start to the right sequence (ns)
      - at most 80
-     - 20
-     - tt, code 15
+     - 16
+     - tt
    * - Duty cycle of both outputs (%)
      - 45 to 55
-     - 48.81
+     - 53.99
      - ss_hot
    * - Start-up, injection off, codes 0 and 15 (ns)
      - at most 50
-     - 16.6
-     - ss_hot, code 15
+     - 15.4
+     - ss_hot
    * - Coupled pair at code 0 (GHz)
      - at least 2.5
-     - 2.5774
+     - 2.5725
      - ss_hot
    * - Coupled pair at code 15 (GHz)
      - at most 2.3
-     - 2.2490
+     - 2.2462
      - ff_cold
    * - Calibration error, every target (model, coupled table) (%)
      - at most 1.5
-     - 1.2186
-     - tt
+     - 1.104
+     - ss_hot
    * - Supply power at tt, locked at 4.8 GHz (mW)
      - at most 27
-     - 26.21
+     - 27.83, missed
      - tt
 
 The phase settles slowly after an injection that starts at a poor input
-phase. The runs whose injection came at 90 and 270 degrees read -88.46
-and -91.31 degrees at ss_hot 110 ns after injection, while those at 0 and
-180 degrees read within 0.13 degree of -90 (same runs, doc/failures.rst
-3.20).
+phase (maid design failures, section 3.20).
 
 The curves below show the two outputs locked at 4.8 GHz at tt, and the
-phase over 50 fixed-seed mismatch samples at tt and code 8 (make
+phase over 50 fixed-seed mismatch samples at tt and code 8, both on the
+schematic output stages and not rerun on the drawn ones (make
 quadmismatch, commit 4b72a20, doc/records/quad_mismatch_code8.txt). Over
 those samples the phase has a mean of -89.82 degrees and a sigma of 2.06
 degrees, and 8 of the 50 lie outside 3 degrees of -90 (from -94.05 to

@@ -452,8 +452,8 @@ rows that their schematics met. Each is now covered on the drawn block.
    * - DR-30
      - Divider stops in band: wiring, then a low-threshold clock gate.
      - high
-     - Shared diffusion; mid-threshold NAND gate; wider stage 1 and counter
-       branch.
+     - Shared diffusion; mid-threshold NAND gate; wider stage 1; clk
+       taken from out.
      - startup on the drawn divider; tspc_ratio_code0 and _code15.
    * - DR-31
      - Injection buffer wiring and dummies cut the drive at ss_hot.

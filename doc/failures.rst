@@ -870,15 +870,30 @@ short a time, and at tt on the inner rails clock_2 peaked at 1.06 V, so
 clock_gated never fell. A NAND of clk and div_en at mid-threshold (0.84 um
 clk nfet on a 4 um div_en nfet, 2.0 um clk pfet) kept clock_gated's duty
 within 44 to 55 % at tt, ss_hot and the fast corners. At ss_cold clk
-peaked at 1.27 V at code 0, and clock_gated's duty read 77 %, until the
-counter branch was made twice as wide (1.68 and 3.36 um); stage 1 then
-still divided by 24 at 2.59 GHz, because b1 did not discharge and q1 did
-not rise within the high phase, until its evaluate devices went to 1.8 um,
+peaked at 1.27 V at code 0, and clock_gated's duty read 77 %. With the
+counter branch twice as wide clk reached its rails, but stage 1 still
+divided by 24 at 2.59 GHz, because b1 did not discharge and q1 did not
+rise within the high phase, until its evaluate devices went to 1.8 um,
 its q pull-up to 3.6 um and its a pull-up to 2.0 um, with a clock driver
 of 2.4 and 3.4 um. Each step was tried on copies of the extracted netlist
 edited by hand, in the startup bench's ten decks (scratch, not committed).
-Drawn, the cell is 499 um2 and the whole circuit starts and divides within
-1.5 to 9.9 ns at all ten points (startup bench, commit efd3944). The tspc
-bench now drives its copy of the output stage's last inverter with a
-full-swing sine, and divides by 16 at 3 GHz and at every corner's code 0
-and code 15 frequencies (tspc bench, all five corners, commit efd3944).
+
+The wider counter branch then loaded inv3_out enough that out dropped
+edges of a beating tank at ss_cold: the model bench's probe at -12 % of
+code 0 gave 42 to 48 output rises against 51 of the tank, its first
+estimate of the low edge read -10.7 %, and its fit stopped for want of a
+live output (model bench, ss_cold, commit efd3944). A larger inv3 dropped
+more edges, and one drawn with 2 um fingers of the lvt pfet sent ngspice
+to its transient operating point at ff_cold, where one channels run took
+16 CPU-minutes against 30 s, because signoff's runs leave the kit's
+out-of-range bin parameters unclamped (ng_nomodcheck) and the scratch
+runs had clamped them. The counter branch is now driven from out at its
+first size (0.84 and 1.68 um), which leaves inv3 with the output branch
+alone, and the output branch went to 3.6 and 7.2 um so that out reaches
+its rails at code 0 at ss_cold with the counter branch on it. The divider
+is 499 um2 drawn. In the whole circuit it starts and divides within 3.2 to
+12.3 ns at all ten points, the model bench at ss_cold reads code8_inside
+0.0092 and code8_outside 35.4, and power at tt is 11.926 mW (startup,
+model at ss_cold and channels at tt, commit 88fff61). The tspc bench now
+drives its copy of the output stage's last inverter with a full-swing
+sine and takes clk from its copy of out.

@@ -28,50 +28,50 @@ tail device, so the voltage and current injections add.
 ## 2. Results
 
 The table below comes from spec/table.md of the sign-off runs that CI
-made on 2026-12-24 at commit 5ee2ead (signoff 1.6c):
+made on 2026-12-25 at commit 88fff61 (signoff 1.6c):
 `signoff/maid.toml` for the whole IP at five corners,
 `signoff/maid_core.toml` for the drawn core and `signoff/maid_stress.toml`
 for the terminal stress at the four fast 1.98 V corners. The last column
 says where each figure comes from. Transistor rows simulate the drawn
-core's extraction with the injection buffer, output stage, divider,
-control-line buffers and rail selector on their schematics; signoff
-labels such a run "on the schematic" because those blocks have no layout.
-The stress rows run on the schematic throughout, because they name every
-device and inner net. The calibration rows run the RTL on the model with
-each corner's free-running table from the extracted core's sweep. The
-rows marked stretch gate nothing.
+core, injection buffer, output stage and divider from their extractions,
+with the control-line buffers and the rail selector on their schematics;
+signoff labels such a run "on the schematic" because those two blocks
+have no layout in it. The stress rows run on the schematic throughout,
+because they name every device and inner net. The calibration rows run
+the RTL on the model with each corner's free-running table from the
+transistor sweep. The rows marked stretch gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Status | From |
 |---|---|---|---|---|---|---|
-| Whole circuit divides by two, locked at 4.8 GHz after calibration (transistors) | at most 1 | 0.012241 |  | tt | met | extracted core |
-| Locked at 4.6, 4.8 and 5.0 GHz and 0.5% either side, 300 mV peak differential, after calibration (transistors) | at most 1 | 0.090686 |  | ss_hot | met | extracted core |
-| Output duty cycle, locked at 4.8 GHz (transistors) | at least 45, at most 55 | 47.883 | % | ss_cold | met | extracted core |
-| Supply power, locked at 4.8 GHz with the counter parked (transistors) | at most 12 | 11.181 | mW | tt | met | extracted core |
-| Output duty cycle, locked at code 8, over mismatch samples (transistors) | at least 45, at most 55 | 48.626 | % | tt sample 15 | met | extracted core |
-| Oscillation starts and the divide-by-16 toggles, injection off, codes 0 and 15 (transistors) | at most 50 | 11.58 | ns | ss_hot code=15 | met | extracted core |
-| Free-running output at code 0 (transistors) | at least 2.5 | 2.5573 | GHz | ss_hot code=0 | met | extracted core |
-| Free-running output at code 15 (transistors) | at most 2.3 | 2.2298 | GHz | ff_cold code=15 | met | extracted core |
-| Largest frequency step between adjacent codes (transistor sweep) | at most 1.5 | 2.6203 | % | ss_hot | missed (stretch) | extracted core |
-| At code 8, locked 2.5% either side of the centre input frequency (extracted core) | at most 1 | 0.084042 |  | ss_hot | met | extracted core |
-| At code 8, locked 5% either side of the centre input frequency (extracted core) | at most 1 | 28.961 |  | tt | missed (stretch) | extracted core |
-| Free-running output after calibration against its target, every target of the band (model) | at most 1.5 | 1.2428 | % | ss_hot | met | model, on the extracted core's sweep |
-| Calibration time, every target of the band (model) | at most 20 | 7.09 | us | tt | met | model, on the extracted core's sweep |
-| At code 8, transistors lock at the model's edges moved 1% inward | at most 1 | 0.070313 |  | ss_hot | met | extracted core, against the model |
-| At code 8, transistors fail to lock at the model's edges moved 1% outward | at least 1 | 14.289 |  | ss_hot | met | extracted core, against the model |
-| Output stage self-bias within 2% of its final value after a 1 us supply ramp (transistors) | at most 50 | 0 | ns | tt | met | schematic (output stage) |
-| Phase margin of the output stage's self-bias loop (transistors) | at least 60 | 86.253 | deg | ss_cold | met | schematic (output stage) |
+| Whole circuit divides by two, locked at 4.8 GHz after calibration (transistors) | at most 1 | 0.00379 |  | tt | met | drawn blocks extracted |
+| Locked at 4.6, 4.8 and 5.0 GHz and 0.5% either side, 300 mV peak differential, after calibration (transistors) | at most 1 | 0.066683 |  | ss_hot | met | drawn blocks extracted |
+| Output duty cycle, locked at 4.8 GHz (transistors) | at least 45, at most 55 | 53.896 | % | ss_hot | met | drawn blocks extracted |
+| Supply power, locked at 4.8 GHz with the counter parked (transistors) | at most 12 | 11.926 | mW | tt | met | drawn blocks extracted |
+| Output duty cycle, locked at code 8, over mismatch samples (transistors) | at least 45, at most 55 | 52.713 | % | tt sample 12 | met | drawn blocks extracted |
+| Oscillation starts and the divide-by-16 toggles, injection off, codes 0 and 15 (transistors) | at most 50 | 12.28 | ns | ss_hot code=15 | met | drawn blocks extracted |
+| Free-running output at code 0 (transistors) | at least 2.5 | 2.5522 | GHz | ss_hot code=0 | met | drawn blocks extracted |
+| Free-running output at code 15 (transistors) | at most 2.3 | 2.2269 | GHz | ff_cold code=15 | met | drawn blocks extracted |
+| Largest frequency step between adjacent codes (transistor sweep) | at most 1.5 | 2.6195 | % | ss_hot | missed (stretch) | drawn blocks extracted |
+| At code 8, locked 2.5% either side of the centre input frequency (extracted core) | at most 1 | 0.29155 |  | ss_hot | met | drawn blocks extracted |
+| At code 8, locked 5% either side of the centre input frequency (extracted core) | at most 1 | 37.06 |  | tt | missed (stretch) | drawn blocks extracted |
+| Free-running output after calibration against its target, every target of the band (model) | at most 1.5 | 1.0957 | % | ss_cold | met | model, on the transistor sweep |
+| Calibration time, every target of the band (model) | at most 20 | 7.09 | us | tt | met | model, on the transistor sweep |
+| At code 8, transistors lock at the model's edges moved 1% inward | at most 1 | 0.041766 |  | ss_hot | met | drawn blocks extracted, against the model |
+| At code 8, transistors fail to lock at the model's edges moved 1% outward | at least 1 | 15.467 |  | ss_hot | met | drawn blocks extracted, against the model |
+| Output stage self-bias within 2% of its final value after a 1 us supply ramp (transistors) | at most 50 | 0 | ns | tt | met | drawn output stage extracted |
+| Phase margin of the output stage's self-bias loop (transistors) | at least 60 | 76.341 | deg | ss_cold | met | drawn output stage extracted |
 | Self-checking calibration bench around the model, failed checks | at most 0 | 0 |  | tt | met | logic on the model |
 | Bank codes that the calibration bench reaches as results | at least 16 | 16 |  | tt | met | logic on the model |
 | Outputs still unknown after reset | at most 0 | 0 |  | tt | met | logic in Icarus |
 | Worst setup slack of the routed logic, slow and fast corners | at least 0 | 0.5093 | ns | tt | met | logic flow |
 | Worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.1383 | ns | tt | met | logic flow |
 | Routing violations of the logic | at most 0 | 0 |  | tt | met | logic flow |
-| Locked after div_en falls and inj_en rises at the calibrated code, last 50 periods (transistors) | at most 1 | 0.012617 |  | ss_hot | met | extracted core |
-| From inj_en rising to the first window of 50 locked periods (transistors) | at most 100 | 1.6841 | ns | ss_hot | met | extracted core |
-| Free-running frequency in the calibration state against the locked state's bias, codes 0 and 15 (transistors) | at most 0.05 | 0.015201 | % | ff_cold | met | extracted core |
-| At code 8, locked 2.5% either side of the centre input frequency, drawn core extracted | at most 1 | 0.084641 |  | ss_hot | met | extracted core |
+| Locked after div_en falls and inj_en rises at the calibrated code, last 50 periods (transistors) | at most 1 | 0.0071718 |  | ss_hot | met | drawn blocks extracted |
+| From inj_en rising to the first window of 50 locked periods (transistors) | at most 100 | 2.359 | ns | ff_cold | met | drawn blocks extracted |
+| Free-running frequency in the calibration state against the locked state's bias, codes 0 and 15 (transistors) | at most 0.05 | 0.023685 | % | ff_cold | met | drawn blocks extracted |
+| At code 8, locked 2.5% either side of the centre input frequency, drawn core extracted | at most 1 | 0.044864 |  | ff_hot | met | extracted core |
 | Worst gate-source, gate-drain or drain-source voltage of any MOS, locked at 4.8 GHz (transistors, schematic) | at most 1.98 | 1.98 | V | ff_cold | met | schematic (whole circuit) |
-| Worst gate-source, gate-drain or drain-source voltage of any MOS, divider counting at code 0, injection off (transistors, schematic) | at most 1.98 | 1.98 | V | ff_cold (core's enable replica) | met on the schematic | schematic (whole circuit) |
+| Worst gate-source, gate-drain or drain-source voltage of any MOS, divider counting at code 0, injection off (transistors, schematic) | at most 1.98 | 1.98 | V | ff_cold | met | schematic (whole circuit) |
 
 Every binding row of the specification is met at the five corners, and
 every row of the project's own, the calibration-state stress among them
@@ -87,49 +87,57 @@ idle until the selector has settled (datasheet, section 5).
 
 The quadrature variant, maid_quad, has rows of the project's own in
 `signoff/maid_quad.toml` at tt, ss_hot and ff_cold, on the drawn
-quadrature cores' extraction with the other blocks on their schematics,
-and its drawn core has `signoff/maid_qcore.toml`. The table below comes
-from the same CI run.
+quadrature cores' and output stages' extractions with the other blocks on
+their schematics, and its drawn core has `signoff/maid_qcore.toml`. The
+table below comes from the same CI run. Two of its rows are missed on the
+drawn output stages and stand in `signoff/pending`: power at tt, because
+each drawn output stage draws about 0.8 mW more than the schematic stage
+did, and the phase over mismatch at one sample.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Both outputs locked after calibration at 4.6, 4.8 and 5.0 GHz | at most 1 | 0.01714 |  | ss_hot | met |
-| Phase of out_q against out_i, locked runs from noise of their own seeds, injection at their own input phases | -92 to -88 | -88.464 | deg | ss_hot | met |
-| Phase over five mismatch samples, code 8 | -93 to -87 | -92.419 | deg | tt sample 3 | met |
-| Wrong start, injection off, codes 0 and 15: time to the right sequence | at most 80 | 20 | ns | tt | met |
-| Duty cycle of both outputs | 45 to 55 | 48.805 | % | ss_hot | met |
-| Start-up, injection off, codes 0 and 15 | at most 50 | 16.613 | ns | ss_hot | met |
-| Coupled pair at code 0 | at least 2.5 | 2.5774 | GHz | ss_hot | met |
-| Coupled pair at code 15 | at most 2.3 | 2.249 | GHz | ff_cold | met |
-| Calibration error, every target (model, coupled table) | at most 1.5 | 1.2186 | % | tt | met |
-| Supply power, locked at 4.8 GHz | at most 27 | 26.212 | mW | tt | met |
-| Drawn quadrature cores started in the wrong sequence, tank phase after 60 ns (maid_qcore.toml) | -92 to -88 | -90.124 | deg | ss_hot | met |
+| Both outputs locked after calibration at 4.6, 4.8 and 5.0 GHz | at most 1 | 0.015458 |  | ss_hot | met |
+| Phase of out_q against out_i, locked runs from noise of their own seeds, injection at their own input phases | -92 to -88 | -91.859 | deg | ss_hot | met |
+| Phase over five mismatch samples, code 8 | -93 to -87 | -86.244 | deg | tt sample 2 | missed (signoff/pending) |
+| Wrong start, injection off, codes 0 and 15: time to the right sequence | at most 80 | 16 | ns | tt | met |
+| Duty cycle of both outputs | 45 to 55 | 53.994 | % | ss_hot | met |
+| Start-up, injection off, codes 0 and 15 | at most 50 | 15.447 | ns | ss_hot | met |
+| Coupled pair at code 0 | at least 2.5 | 2.5725 | GHz | ss_hot | met |
+| Coupled pair at code 15 | at most 2.3 | 2.2462 | GHz | ff_cold | met |
+| Calibration error, every target (model, coupled table) | at most 1.5 | 1.104 | % | ss_hot | met |
+| Supply power, locked at 4.8 GHz | at most 27 | 27.834 | mW | tt | missed (signoff/pending) |
+| Drawn quadrature cores started in the wrong sequence, tank phase after 60 ns (maid_qcore.toml) | -92 to -88 | -90.139 | deg | ss_hot | met |
 
-Over 50 fixed-seed mismatch samples the phase spreads with a sigma of
-2.06 degrees, set by the two output stages rather than the tanks (make
-quadmismatch, commit 4b72a20, datasheet section 8).
+Over 50 fixed-seed mismatch samples the phase spread with a sigma of
+2.06 degrees on the schematic output stages, set by the two output stages
+rather than the tanks (make quadmismatch, commit 4b72a20, datasheet
+section 8); the record was not rerun on the drawn stages.
 
 The drawn core measures 126,009 um2 and the drawn quadrature core
 140,104 um2, and both pass DRC in KLayout and Magic and LVS against
-`spice/maid_core.spice` and `spice/maid_qcore.spice` (same run). The plot
-below was drawn by `layout/plot.py` from the GDS built at commit 5ee2ead.
+`spice/maid_core.spice` and `spice/maid_qcore.spice` (same run). The
+injection buffer (11,614 um2), output stage (3,894 um2), control-line
+buffers (429 um2) and divider (499 um2) are drawn too, each with its own
+configuration (same run); the rail selector is not drawn yet. The plot
+below was drawn by `layout/plot.py` from the GDS built at commit 88fff61.
 
 ![Drawn core](doc/maid_core_layout.png)
 
 The curves below were drawn by `doc/plots.py` from the CI run of
-`signoff/maid.toml` at commit 5ee2ead, and the datasheet holds the rest.
+`signoff/maid.toml` at commit 88fff61, and the datasheet holds the rest.
 
 ![Tuning curve](doc/tuning.png)
 
 ![Locked at 4.8 GHz](doc/locked_4g8.png)
 
-CI took 1,311 s of wall time and 130.4 CPU-minutes on 8 cores in its run
-of 2026-12-24 at commit 5ee2ead with the quadrature variant, against
-1,008 s and 106.7 CPU-minutes at commit 99bf979 before it on the same
-machine, and 1,387 s and 135.3 CPU-minutes at commit e31018b with the
-drawn blocks' configurations, as printed by `.ci/run`. In that run every
-configuration signs off except the drawn divide-by-16, whose ratio row
-stands in `signoff/pending` (SIGNOFF OPEN).
+CI took 2,174 s of wall time and 264.4 CPU-minutes on 8 cores in its run
+of 2026-12-25 at commit 88fff61, with every drawn block in the whole
+circuit, as printed by `.ci/run`. That is over its budget of 30 minutes
+and 180 CPU-minutes, and the overrun stands in `signoff/pending`
+(ci_room). In that run the whole circuit, the core, the stress review, the
+quadrature core and the injection buffer, output stage and control-line
+buffers sign off; the quadrature variant and the divider fail rows that
+now stand in `signoff/pending`.
 doc/ci_time.rst gives the cost of each bench and the levers that brought
 it there.
 
