@@ -1124,9 +1124,9 @@ the drawn output stages. The clean-clone run of .ci/run at commit 88fff61
 (2026-12-25) took 2,174 s of wall time and 264.4 CPU-minutes, over the
 budget of 30 minutes and 180 CPU-minutes. In that run make check ran the
 whole circuit's configuration beside the others, each in its own folder;
-the run before it, sequential, at the end of the previous session, took
-2,424 s and 236.9 CPU-minutes with other simulations still running on the
-machine.
+the CI run on record before it, with the configurations one after
+another, took 2,424 s and 236.9 CPU-minutes while other simulations ran
+on the machine.
 
 The CPU time of every ngspice process of that run was logged by a
 wrapper on the PATH of the run (a scratch script, not committed). ngspice
