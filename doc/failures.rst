@@ -894,6 +894,15 @@ its rails at code 0 at ss_cold with the counter branch on it. The divider
 is 499 um2 drawn. In the whole circuit it starts and divides within 3.2 to
 12.3 ns at all ten points, the model bench at ss_cold reads code8_inside
 0.0092 and code8_outside 35.4, and power at tt is 11.926 mW (startup,
-model at ss_cold and channels at tt, commit 88fff61). The tspc bench now
-drives its copy of the output stage's last inverter with a full-swing
-sine and takes clk from its copy of out.
+model at ss_cold and channels at tt, commit 88fff61).
+
+The tspc bench then failed at ss_cold (no sixth div16 edge at 2.04, 2.60
+and 3 GHz, CI run at commit 88fff61), because its copy of the last
+inverter, driven straight from a kit inverter or from a sine, had none of
+the IP's self-bias: out's copy stayed low for 370 of 490 ps at 2.04 GHz
+and clock_nand never rose. The copy is now driven through copies of XCb
+and XRb, as in the IP, and takes clk from its copy of out; the divider
+then divides by 16 at every corner's code 0 and code 15 frequencies and
+at 3 GHz except at ss_cold, where the 3 GHz row, above that corner's band
+(2.59 GHz at code 0), stays in signoff/pending (signoff sim of the tspc
+bench at the five corners, commit 6d7434c).

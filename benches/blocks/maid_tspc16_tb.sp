@@ -28,15 +28,15 @@ Vdrv   vdrv   0  {vdd}
 * inverter, its output branch with that branch's load, and its counter
 * branch driven from the output branch, so clk has the edges and the
 * overshoot that the divider sees in the IP. A kit inverter drives the
-* last inverter's copy through 32 fF, and 8.5 kohm from its output biases
-* its input at its own threshold, as XCb and XRb do in the IP, so its duty
+* last inverter's copy through a copy of XCb, and a copy of XRb from its
+* output biases its input at its own threshold, as in the IP, so its duty
 * is the IP's. In the IP the copies and the divider share the output
 * stage's inner rails; here they run on vdrv and vdiv at the full supply,
 * which is harsher for the stress figures.
 Vck    cksrc  0  pulse(0 {vdd} 0 {edge} {edge} {0.5/fclk - edge} {1/fclk})
 Xckd   cksrc 0 0 vdrv vdrv ckdrv  sky130_fd_sc_hd__inv_2
-Cb     ckdrv  ckin   32f
-Rb     ckpre  ckin   8.5k
+XCb    ckin   ckdrv  sky130_fd_pr__cap_mim_m3_1  w=4    l=4       $ as maid_outbuf XCb, 32 fF
+XRb    ckin   ckpre  0     sky130_fd_pr__res_high_po   w=0.35 l=9  $ as maid_outbuf XRb, 8.5 kohm
 XMn3   ckpre  ckin   0     0     sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 nf=2 ad=0.435 as=0.87  pd=3.58  ps=7.16  $ as maid_outbuf XMn3
 XMp3   ckpre  ckin   vdrv  vdrv  sky130_fd_pr__pfet_01v8_lvt w=6    l=0.35 nf=2 ad=0.87  as=1.74  pd=6.58  ps=13.16 $ as maid_outbuf XMp3
 XMno   ckout  ckpre  0     0     sky130_fd_pr__nfet_01v8 w=3.6  l=0.15 nf=3 ad=0.696 as=0.696 pd=5.96  ps=5.96  $ as maid_outbuf XMno
