@@ -742,7 +742,7 @@ that holds its rows on its extraction at the five corners, DRC in KLayout
 and Magic, LVS and its LEF abstract (make lef), as the table below gives
 (each configuration's signoff run in the clean-clone CI run at commit
 88fff61, 2026-12-25, and for the divider's rows signoff sim of its bench
-at commit 6d7434c, whose bench copies the output stage's last inverter
+at commit 877514f, whose bench copies the output stage's last inverter
 with its coupling capacitor and bias resistor). The rows of the whole
 circuit simulate the injection buffer, output stage and divider from their
 extractions; the control-line buffers run there from their schematic, and
