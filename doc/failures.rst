@@ -905,4 +905,4 @@ and XRb, as in the IP, and takes clk from its copy of out; the divider
 then divides by 16 at every corner's code 0 and code 15 frequencies and
 at 3 GHz except at ss_cold, where the 3 GHz row, above that corner's band
 (2.59 GHz at code 0), stays in signoff/pending (signoff sim of the tspc
-bench at the five corners, commit 6d7434c).
+bench at the five corners, commit 877514f).
