@@ -643,11 +643,11 @@ tank capacitance (1/f0^2) between codes 0 and 15. The edges at code 8,
 which the fit never uses, come from maid_model.sv itself in Icarus, and
 the transistors are run 1 % inside and outside them.
 
-The fitted laws at tt are given below (make model-check, tt, extracted
-core, commit 917451b, doc/records/model_check_tt.txt). gamma was kept at
-code 15 there (0.011) and not needed at code 0. At ss_hot it was kept at
-both codes (0.022 at code 0 and 0.012 at code 15,
-doc/records/model_check_ss_hot.txt).
+The fitted laws at tt are given below (make model-check, tt, every drawn
+block extracted, commit 155264b, doc/records/model_check_tt.txt). gamma
+was needed at neither code there. At ss_hot it was kept at code 15 (0.012)
+and not needed at code 0 (make model-check, ss_hot, commit 155264b with
+only the tt record changed, doc/records/model_check_ss_hot.txt).
 
 .. list-table::
    :header-rows: 1
@@ -659,22 +659,22 @@ doc/records/model_check_ss_hot.txt).
      - delta
      - Residual (%)
    * - 0
-     - 0.0502
-     - 0.124
-     - 1.622
-     - -0.0111
-     - 0.023
+     - 0.0414
+     - 0.054
+     - 1.688
+     - -0.0061
+     - 0.010
    * - 15
-     - 0.0578
-     - 0.236
-     - 1.825
-     - -0.0085
-     - 0.017
+     - 0.0473
+     - 0.151
+     - 1.541
+     - -0.0095
+     - 0.006
 
 The model's edges at code 8 are compared below with the transistors',
-which the edge bench found by bisection to 0.1 % (make model-check at tt
-and ss_hot, extracted core, commit 917451b). Percentages are of twice the
-free-running frequency at code 8.
+which the edge bench found by bisection to 0.1 % (the same two
+model-check runs). Percentages are of twice the free-running frequency at
+code 8.
 
 .. list-table::
    :header-rows: 1
@@ -686,32 +686,35 @@ free-running frequency at code 8.
      - Difference (%)
    * - tt
      - low
-     - -6.66
-     - -6.31
-     - -0.37
+     - -5.29
+     - -5.12
+     - -0.18
    * - tt
      - high
-     - +4.49
-     - +4.88
-     - -0.36
+     - +3.69
+     - +4.38
+     - -0.66
    * - ss_hot
      - low
-     - -4.00
-     - -3.31
-     - -0.71
+     - -3.65
+     - -2.88
+     - -0.80
    * - ss_hot
      - high
-     - +2.73
-     - +3.50
-     - -0.74
+     - +2.58
+     - +3.25
+     - -0.65
 
-The model lies 0.4 to 0.7 % wide of the transistors on the low side and
-0.4 to 0.7 % short on the high side at tt and ss_hot, inside the 1 % of
-the code-8 rows, which hold at all five corners in CI. The model's own edges at codes
-0 and 15 enclose every locked fitting point. The centre offset delta and
-the half-width leave a positive lock margin at codes 0 and 15 at every
-corner after the 1.2 % calibration error and the 0.5 % channel offset
-(model bench, CI run at commit 917451b), least 0.89 % at code 0 and ss_hot.
+The model lies 0.2 to 0.8 % wide of the transistors on the low side and
+0.7 % short on the high side at tt and ss_hot, inside the 1 % of the
+code-8 rows, which hold at all five corners in CI. At ss_hot the
+transistors lock from -2.88 to +3.25 % of twice code 8's free-running
+frequency, so the lock_range row's 2.5 % either side holds there with the
+drawn injection buffer. The model's own edges at codes 0 and 15 enclose
+every locked fitting point. The centre offset delta and the half-width
+leave a positive lock margin at codes 0 and 15 at every corner after the
+1.2 % calibration error and the 0.5 % channel offset (model bench, CI run
+at commit be1f4bb), least 0.65 % at code 0 and ss_hot.
 
 .. image:: model_check.png
 
