@@ -41,7 +41,9 @@ The drawn core, maid_core, holds maid_lc and maid_bank. The coil is off
 the core and modelled as two coupled halves with a centre tap.
 
 The output stage's inverters run between inner rails, vdd_l and vss_l,
-that their own current holds 60 to 80 mV inside the supply, so that no
+that their own current holds 100 to 125 mV inside the supply when locked
+at 4.8 GHz (the channels bench's locked decks at tt, ff_cold and ff_hot
+rerun with the rails saved, commit be1f4bb), so that no
 device sees more than 1.98 V at the top of the supply range, where every
 rail-to-rail edge overshoots its rail. The divider, the injection
 buffer's enable gates, the bank's divider feeds and maid_ctlbuf, which

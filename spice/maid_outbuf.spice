@@ -38,7 +38,8 @@ XRt   bias      tail_bias vss          sky130_fd_pr__res_high_po   w=0.35 l=10  
 * a device between such a node and the other rail would see more than
 * 1.98 V. The inverters below therefore run between inner rails, vdd_l and
 * vss_l, held inside the supply by the drop of their own mean current in
-* XRrp and XRrn, 60 to 80 mV a side. The divider, the injection buffer's
+* XRrp and XRrn, 100 to 125 mV a side locked at 4.8 GHz at tt, ff_cold and
+* ff_hot with the drawn blocks extracted. The divider, the injection buffer's
 * enable gates, the control-line buffers and the bank's divider feeds share
 * them. Below about 1.7 V the limit has margin to spare and the drop would
 * cost the output stage and the divider their margin at 1.62 V, so there
