@@ -906,3 +906,22 @@ then divides by 16 at every corner's code 0 and code 15 frequencies and
 at 3 GHz except at ss_cold, where the 3 GHz row, above that corner's band
 (2.59 GHz at code 0), stays in signoff/pending (signoff sim of the tspc
 bench at the five corners, commit 877514f).
+
+3.27 Quadrature power over its row with the drawn output stages
+---------------------------------------------------------------
+
+With both quadrature cores' output stages drawn and extracted, power at
+tt reads 27.83 mW against 27 (CI runs at commits 88fff61 and be1f4bb),
+against 26.21 mW on the schematic stages (commit 5ee2ead). The stage that
+was mended for its wiring (3.24) draws about 0.8 mW more at tt: its pair
+and n tail are twice their first size, its p tail three times, and inv1
+and inv2 three times. On scratch copies of the quadrature extraction with
+both stages changed (the quad bench's locked deck at 4.8 GHz and tt,
+commit be1f4bb), the tails and inv1 and inv2 at two thirds read 27.44 mW,
+and the tails at half with inv1 and inv2 at two thirds 27.22 mW. Neither
+reaches the row, and the tails are what the model bench's probes at
+ss_cold needed. The row stays in signoff/pending, not mended. The phase
+over five mismatch samples also misses at one sample (-86.24 deg at tt
+against -93 to -87, same runs), where the 50-sample record on the
+schematic stages already had 8 of 50 samples outside 3 degrees; it was
+not analysed further.
