@@ -344,11 +344,12 @@ bias is 2.322 V, on the tank nodes, against the breakdown parameter bvs of
 4.2 Curves
 ----------
 
-The records of the lock range at code 9, the calibration sweep and the
-model check behind sections 4.2 to 6 were made at commit 917451b, the
-design signed off then, and were not rerun since the core's tail lost two
-units (3.0 mA nominal) and the injection buffer's one (2.1 mA), so their
-figures are those of the earlier netlist. The record of the two injections' shares (section
+The records of the lock range at code 9 and of the model check were made
+at commit 155264b with every drawn block extracted. The record of the
+calibration sweep was made at commit 917451b and was not rerun since the
+core's tail lost two units (3.0 mA nominal), the injection buffer its
+one (2.1 mA) and the blocks were drawn, so its figures are those of the
+earlier netlist. The record of the two injections' shares (section
 4.3) was made at commit a197de1, before the inner rails; its injection
 buffer differs from the one signed off in the width of the two
 neutralising devices (9 um against 13.3 um), which lowers the buffer's
@@ -363,8 +364,9 @@ drawn block extracted (CI run at commit 88fff61, 2026-12-25).
 .. image:: tuning.png
 
 The lock range at code 9 was found by bisection of the input frequency to
-0.1 % on each side (make lockrange CODE=9 CORNERS=all, extracted core,
-commit 917451b, doc/records/lockrange_code9.txt). The plot gives the
+0.1 % on each side (make lockrange CODE=9 CORNERS=all, every drawn block
+extracted, commit 155264b with only the model-check records changed,
+doc/records/lockrange_code9.txt). The plot gives the
 lock index of every trial against the input frequency's offset from
 twice the free-running frequency.
 
@@ -384,35 +386,35 @@ buffer's drive are lowest.
      - Half-width (%)
      - Centre offset (%)
    * - tt
-     - 2.27676
-     - -6.62
-     - +4.69
-     - 5.66
-     - -0.97
+     - 2.27142
+     - -5.44
+     - +4.19
+     - 4.81
+     - -0.62
    * - ss_cold
-     - 2.19975
-     - -8.56
-     - +5.81
-     - 7.19
-     - -1.38
+     - 2.19568
+     - -7.38
+     - +5.12
+     - 6.25
+     - -1.12
    * - ss_hot
-     - 2.16182
-     - -3.75
-     - +3.19
-     - 3.47
-     - -0.28
+     - 2.15628
+     - -3.31
+     - +2.94
+     - 3.12
+     - -0.19
    * - ff_cold
-     - 2.38269
-     - -8.44
-     - +6.12
-     - 7.28
-     - -1.16
+     - 2.37672
+     - -6.81
+     - +5.50
+     - 6.16
+     - -0.66
    * - ff_hot
-     - 2.34315
-     - -4.12
-     - +3.44
-     - 3.78
-     - -0.34
+     - 2.33814
+     - -3.38
+     - +3.00
+     - 3.19
+     - -0.19
 
 
 The output locked at 4.8 GHz at the typical corner is shown below
