@@ -71,14 +71,14 @@ XMp2  inv2_out  inv1_out  vdd_l      vdd_l sky130_fd_pr__pfet_01v8_lvt w=5.04 l=
 
 XCb   inv3_in   inv2_out            sky130_fd_pr__cap_mim_m3_1  w=4    l=4                                              $ 32 fF, keeps inv3_in inside its rails while its bias settles (1.99 V across XMp3 at 50 fF, ff_cold)
 XRb   inv3_in   inv3_out  vss       sky130_fd_pr__res_high_po   w=0.35 l=9                                              $ as XRa
-XMn3  inv3_out  inv3_in   vss_l      vss sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 nf=2 ad=0.435 as=0.87  pd=3.58  ps=7.16  $ low threshold for gain at ss_cold, fan-out near 1 onto the output branch
+XMn3  inv3_out  inv3_in   vss_l      vss sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 nf=2 ad=0.435 as=0.87  pd=3.58  ps=7.16  $ low threshold for gain at ss_cold, fan-out near 1.2 onto the output branch
 XMp3  inv3_out  inv3_in   vdd_l      vdd_l sky130_fd_pr__pfet_01v8_lvt w=6    l=0.35 nf=2 ad=0.87  as=1.74  pd=6.58  ps=13.16 $ threshold near mid-supply, as XMp1
 
 * Output branch
 XMno  out       inv3_out  vss_l      vss sky130_fd_pr__nfet_01v8     w=3.6  l=0.15 nf=3 ad=0.696 as=0.696 pd=5.96  ps=5.96  $ inv_4, 10 fF and the counter branch at 2.7 GHz, ss_cold
 XMpo  out       inv3_out  vdd_l      vdd_l sky130_fd_pr__pfet_01v8     w=7.2  l=0.15 nf=3 ad=1.392 as=1.392 pd=10.76 ps=10.76 $ twice the n width for equal edges
 
-* Counter branch, driven from out: the output branch's 9 um carry its gates
+* Counter branch, driven from out: the output branch's 10.8 um carry its gates
 * easily, and inv3 keeps only the output branch on its output, which at
 * ss_cold dropped edges of a beating tank with both branches on it.
 XMnc  clk       out       vss_l      vss sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ the divider's 2.84 um clock gate, small so out keeps its edges at ss_cold
