@@ -830,7 +830,11 @@ bench and matching deck, CI run at commit 88fff61, 2026-12-25). Two rows
 are missed there and stand in signoff/pending: power at tt, because each
 drawn output stage draws about 0.8 mW more than the schematic stage did
 (26.21 mW at commit 5ee2ead), and the phase over mismatch at one of the
-five samples. Each locked run starts free-running from
+five samples. Neither was met in three attempts each (maid design
+failures, section 3.27): less coupling current meets the power row but
+misses the phase row at ss_hot, and output stages with twice the
+inverters' area meet the spread but draw 0.35 mW more a stage, beyond
+both power rows. Each locked run starts free-running from
 noise of its own seed, and injection starts at 25 ns at an input phase of
 its own (0, 90, 180 and 270 degrees at 2f), at the code that calibration
 picks for 4.6, 4.8 and 5.0 GHz, with a second run at 4.8 GHz. The wrong
@@ -897,9 +901,11 @@ degrees, and 8 of the 50 lie outside 3 degrees of -90 (from -94.05 to
 -84.54 degrees), so the five samples of the row meet it with little
 margin. The spread comes from the two output stages rather than the
 tanks: in the two farthest samples the tanks stand at -90.34 and -89.68
-degrees (the same samples rerun with the tanks saved), so a smaller phase
-spread needs an output stage with better-matched input devices than
-maid's.
+degrees (the same samples rerun with the tanks saved), and on the drawn
+stages at commit 5b6afe0 the tanks of the missed sample stand at -89.73
+degrees while the stages' delays differ by 4.2 ps. Their rising edge
+moves most with the thresholds of inv3's n device, the output branch's p
+device, inv1 and the pair's n device (maid design failures, section 3.27).
 
 .. image:: quad_outputs.png
 

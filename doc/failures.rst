@@ -907,21 +907,69 @@ at 3 GHz except at ss_cold, where the 3 GHz row, above that corner's band
 (2.59 GHz at code 0), stays in signoff/pending (signoff sim of the tspc
 bench at the five corners, commit 877514f).
 
-3.27 Quadrature power over its row with the drawn output stages
----------------------------------------------------------------
+3.27 Quadrature power and phase spread with the drawn output stages
+-------------------------------------------------------------------
 
 With both quadrature cores' output stages drawn and extracted, power at
-tt reads 27.83 mW against 27 (CI runs at commits 88fff61 and be1f4bb),
-against 26.21 mW on the schematic stages (commit 5ee2ead). The stage that
-was mended for its wiring (3.24) draws about 0.8 mW more at tt: its pair
-and n tail are twice their first size, its p tail three times, and inv1
-and inv2 three times. On scratch copies of the quadrature extraction with
-both stages changed (the quad bench's locked deck at 4.8 GHz and tt,
-commit be1f4bb), the tails and inv1 and inv2 at two thirds read 27.44 mW,
-and the tails at half with inv1 and inv2 at two thirds 27.22 mW. Neither
-reaches the row, and the tails are what the model bench's probes at
-ss_cold needed. The row stays in signoff/pending, not mended. The phase
-over five mismatch samples also misses at one sample (-86.24 deg at tt
-against -93 to -87, same runs), where the 50-sample record on the
-schematic stages already had 8 of 50 samples outside 3 degrees; it was
-not analysed further.
+tt reads 27.83 mW against 27 (CI runs at commits 88fff61 and be1f4bb,
+and signoff sim of the quad bench at tt, commit 5b6afe0), against 26.21
+mW on the schematic stages (commit 5ee2ead). The stage that was mended
+for its wiring (3.24) draws about 0.8 mW more at tt: its pair and n tail
+are twice their first size, its p tail three times, and inv1 and inv2
+three times. Three attempts at the power row failed:
+
+1. The tails and inv1 and inv2 of both stages at two thirds, on scratch
+   copies of the quadrature extraction (the quad bench's locked deck at
+   4.8 GHz and tt, commit be1f4bb): 27.44 mW.
+2. The tails at half and inv1 and inv2 at two thirds, same deck: 27.22
+   mW. Neither was run against the single circuit's rows at ss_cold,
+   where the tails set the model bench's margin (3.24).
+3. The coupling tail at six and at seven 100 uA units (0.6 and 0.7 mA, m =
+   0.2 and 0.23) in place of ten, drawn and extracted (make core), quad
+   bench at tt and ss_hot on the working tree of commit 5b6afe0, not
+   committed: power at tt 26.54 and 26.87 mW, which meets the row, but
+   the phase row then missed at ss_hot, -92.13 and -92.07 degrees against
+   -92 (-91.86 at 1.0 mA), in the run whose injection starts at 270
+   degrees. There the two tanks' amplitudes still differ by 5 % (0.414
+   and 0.395 V) 110 ns after the injection, after a slow exchange of
+   amplitude between the cores, and each output stage's delay follows its
+   tank's amplitude: the tanks stand at -90.78 degrees while the outputs
+   read -92.13.
+
+In a split of the supply current at tt (the locked deck at 4.8 GHz with a
+sense source on each block, 15.46 mA in all), the centre taps carry 4.15
+and 4.22 mA (each core's tail and its coupling's 1.0 mA), the cores' own
+bias 0.53 and 0.43 mA, the two injection buffers 2.03 and 2.05 mA, and the
+two output stages 0.95 mA each with the inner rails' other loads. The coupling current is the one lever inside the variant, and it
+trades the power row against the phase row at ss_hot. The coupling tail
+stays at 1.0 mA and the power row stays in signoff/pending.
+
+The phase over five mismatch samples also misses at one sample, -86.24
+degrees at tt sample 2 against -93 to -87 (samples -92.56 to -86.24,
+quad_matching at tt, commit 5b6afe0). In sample 2 the tanks stand at
+-89.73 degrees, and the output stages put 4.2 ps (3.5 degrees) between
+the tanks' zero crossings and the outputs' rising edges, core Q's stage
+being the faster (the same five samples rerun with the tanks saved). Two
+drawn output stages alone on shared inner rails, both driven by one tank
+waveform from the quadrature run and loaded as in maid_quad, differ by
+1.33 ps (1.12 degrees) one sigma over 20 fixed-seed samples at tt; per
+10 mV of threshold, the rising edge moves 0.8 ps for inv3's n device and
+for the output branch's p device, 0.5 ps for either of inv1's and for the
+pair's n device, and 0.35 ps for inv2's n device (scratch decks on the
+extraction, nominal). Over the five samples core I's stage spread by 0.75
+ps one sigma and core Q's by 2.0 ps, which the stages alone do not
+account for; that was not resolved. Three attempts:
+
+1. The coupling tail at 0.6 mA (as above): -93.70 to -85.64 degrees.
+2. The coupling tail at 0.7 mA: -91.32 to -85.79 degrees.
+3. inv1, inv2, inv3 and the output branch at twice their width in both
+   stages, on scratch copies of the sample decks' netlists run by hand
+   with the row's seeds: -92.32 to -89.80 degrees, within the row, though
+   with a mean of -91.6 degrees; with the pair doubled as well, one sample
+   read -94.53. The doubled inverters draw 0.35 mW more a stage at tt
+   (the stage alone, driven at 0.55 V peak differential and 2.4 GHz), and
+   maid, whose power row holds at 11.926 mW against 12, has 74 uW to give.
+
+The row stays in signoff/pending: a spread that meets it needs output
+stages with about twice the inverters' area, which neither maid's power
+row nor the variant's can carry.

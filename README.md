@@ -92,7 +92,10 @@ their schematics, and its drawn core has `signoff/maid_qcore.toml`. The
 table below comes from the same CI run. Two of its rows are missed on the
 drawn output stages and stand in `signoff/pending`: power at tt, because
 each drawn output stage draws about 0.8 mW more than the schematic stage
-did, and the phase over mismatch at one sample.
+did, and the phase over mismatch at one sample. Neither was met in three
+attempts each (maid design failures, section 3.27): less coupling current
+meets the power row but misses the phase row at ss_hot, and output stages
+with twice the inverters' area meet the spread but not the power rows.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
