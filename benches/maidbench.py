@@ -5,8 +5,12 @@
 
 Each bench runs under signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST and
 SIGNOFF_DIR set. Every ngspice process runs one thread in a folder of its
-own, and a bench keeps at most WORKERS of them at once, because signoff runs
-the corners side by side.
+own, and a bench runs one of them at a time (WORKERS), because signoff runs
+the benches and corners side by side on every core, and CI runs the
+configurations side by side: with more ngspice processes than cores each
+run costs more CPU time (a locked run took 14.0 CPU-seconds with 8 copies
+running and 17.3 with 16 on 8 cores). A bench with fewer corners than
+cores may ask for more.
 """
 
 import concurrent.futures
@@ -27,7 +31,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 
 import merge_fingers  # noqa: E402
 
-WORKERS = 2
+WORKERS = 1
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 FATAL = re.compile(r"(?i)(^error|\berror:|timestep too small|singular matrix|"
                    r"could not find a valid modelname|simulation interrupted|"
@@ -136,8 +140,8 @@ def run(folder, name, text, seconds=1800):
     return folder, figures
 
 
-def parallel(function, items):
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+def parallel(function, items, workers=WORKERS):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(function, items))
 
 

@@ -38,6 +38,16 @@ iref    vdd_ip iref 100u
 .include drive.spice
 
 * ----------------------------------------------------------------------------
+* Operating point
+* ----------------------------------------------------------------------------
+* Newton may take up to 1000 iterations a step (itl1, 100 by default). At
+* ff_cold the operating point failed gmin and source stepping with 100 and
+* fell back to ngspice's transient solution, 168 CPU-seconds of a start-up
+* run at code 0; with 1000 true gmin stepping converges in 4.5 s. The
+* tolerances are unchanged, so a point that converged before is the same.
+.option itl1=1000
+
+* ----------------------------------------------------------------------------
 * Output loads
 * ----------------------------------------------------------------------------
 * div16 sees the CLK pin capacitance of a dfrtp_1 (kit Liberty, tt) rather
