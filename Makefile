@@ -208,15 +208,22 @@ test:
 
 # The whole circuit's run is the longest and leaves cores idle while its
 # slowest corners finish, so it runs beside the others, each configuration
-# in its own folder, and its report follows theirs.
+# in its own folder, and its report follows theirs. The cores are shared
+# out rather than each run taking all of them, because with more ngspice
+# processes than cores each run costs more CPU time: three quarters to the
+# whole circuit, the rest and one more to the others in turn.
+CORES      := $(shell nproc)
+WHOLE_JOBS := $(shell echo $$(( $(CORES) * 3 / 4 > 0 ? $(CORES) * 3 / 4 : 1 )))
+REST_JOBS  := $(shell echo $$(( $(CORES) - $(WHOLE_JOBS) + 1 )))
+
 check: test core lef
 	status=0; \
-	$(SIGNOFF) run $(CONFIG) > build/check-maid.log 2>&1 & whole=$$!; \
-	$(SIGNOFF) run $(CORE) || status=1; \
-	$(SIGNOFF) run $(STRESS) || status=1; \
-	$(SIGNOFF) run $(QCORE) || status=1; \
-	$(SIGNOFF) run $(QUAD) || status=1; \
-	for block in $(BLOCKS); do $(SIGNOFF) run signoff/$$block.toml || status=1; done; \
+	$(SIGNOFF) run $(CONFIG) -j $(WHOLE_JOBS) > build/check-maid.log 2>&1 & whole=$$!; \
+	$(SIGNOFF) run $(CORE) -j $(REST_JOBS) || status=1; \
+	$(SIGNOFF) run $(STRESS) -j $(REST_JOBS) || status=1; \
+	$(SIGNOFF) run $(QCORE) -j $(REST_JOBS) || status=1; \
+	$(SIGNOFF) run $(QUAD) -j $(REST_JOBS) || status=1; \
+	for block in $(BLOCKS); do $(SIGNOFF) run signoff/$$block.toml -j $(REST_JOBS) || status=1; done; \
 	wait $$whole || status=1; \
 	cat build/check-maid.log; \
 	echo "--- signoff/pending"; cat signoff/pending; \

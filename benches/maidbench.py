@@ -9,8 +9,7 @@ own, and a bench runs one of them at a time (WORKERS), because signoff runs
 the benches and corners side by side on every core, and CI runs the
 configurations side by side: with more ngspice processes than cores each
 run costs more CPU time (a locked run took 14.0 CPU-seconds with 8 copies
-running and 17.3 with 16 on 8 cores). A bench with fewer corners than
-cores may ask for more.
+running and 17.3 with 16 on 8 cores).
 """
 
 import concurrent.futures
@@ -140,8 +139,8 @@ def run(folder, name, text, seconds=1800):
     return folder, figures
 
 
-def parallel(function, items, workers=WORKERS):
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+def parallel(function, items):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         return list(pool.map(function, items))
 
 

@@ -221,9 +221,7 @@ def main():
     jobs = [lambda t=t, s=s, p=p: locked(corner, codes[t], t, s, p) for t, s, p in LOCKED]
     jobs += [lambda c=c: startup(corner, c) for c in END_CODES]
     jobs += [lambda c=c: wrong_start(corner, c, table[c]) for c in END_CODES]
-    # Two at a time: the variant has three corners, so signoff leaves cores
-    # free beside them.
-    runs = mb.parallel(lambda job: job(), jobs, workers=2)
+    runs = mb.parallel(lambda job: job(), jobs)
     locks = runs[:len(LOCKED)]
     starts = runs[len(LOCKED):len(LOCKED) + len(END_CODES)]
     wrongs = runs[len(LOCKED) + len(END_CODES):]
