@@ -1156,7 +1156,7 @@ took 254 of the 264 CPU-minutes, as below.
    * - maid_core, maid_qcore and the four blocks
      - 17.8
 
-Two causes were seen and neither is cut yet. A whole-circuit locked run
+Two causes were seen, and section 14 cuts both. A whole-circuit locked run
 (channels bench, code 7, 4.8 GHz, tt) took 11.35 CPU-seconds alone with
 every drawn block extracted and 12.50 with their schematics (scratch
 copies of the deck at commit 3d75823), so the extractions do not cost
@@ -1164,5 +1164,95 @@ time by themselves; with every core busy the same kind of run takes about
 twice as long in CPU time. And at ff_cold a run whose operating point
 fails gmin and source stepping falls back to ngspice's transient
 operating point: the start-up run at code 0 took 383 CPU-seconds against
-about 75 for the other corners. The overrun stands in signoff/pending
-(ci_room).
+about 75 for the other corners.
+
+14. Fewer ngspice processes than cores
+======================================
+
+signoff runs a configuration's benches and corners side by side on every
+core, each command bench ran two ngspice processes at once, and make check
+ran the whole circuit's configuration beside the others, each on every
+core, so up to about 14 ngspice processes ran on 8 cores (load average 13
+to 14 while the quadrature variant ran, CI run at commit 294e160). One
+locked run of the channels bench (tt, copies of its deck, 2026-12-25) took
+12.85, 14.04, 14.24 and 17.26 CPU-seconds a copy with 4, 8, 12 and 16
+copies running at once on 8 cores.
+
+Three levers followed:
+
+- Each command bench runs one ngspice process at a time
+  (benches/maidbench.py).
+- The whole circuit's operating point may take up to 1000 Newton
+  iterations (itl1, benches/common/harness.spice). At ff_cold it had
+  failed gmin and source stepping with the default 100 and fallen back to
+  ngspice's transient solution; on a copy of the start-up deck at code 0
+  the operating point then took 168 CPU-seconds, and with itl1 = 1000
+  true gmin stepping converged in 4.5 s. The tolerances are unchanged, so
+  a point that converged before converges to the same solution. The
+  start-up run at ff_cold and code 0 now takes about 80 CPU-seconds
+  alone, and its divide-by-16 toggles 2.06 ns after the enable, against
+  4.19 ns from the transient solution's state (signoff sim of the
+  start-up bench at ff_cold, 2026-12-25); the worst start-up of the row
+  is elsewhere (12.28 ns, ss_hot, code 15) and did not move.
+- make check shares the cores: the whole circuit's configuration runs
+  with three quarters of them (-j 6 on 8 cores) and the others, one after
+  another, with the rest and one more (-j 3).
+
+Each was measured by a clean-clone run of .ci/run, with an ngspice wrapper
+on the PATH logging the CPU time of every run (a scratch script, not
+committed). The first two levers are in the run at commit 294e160, all
+three in the run at commit af545e2. Both runs printed the same figures in
+their tables as the run at commit 88fff61.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wall time (s)
+     - CPU time (CPU-minutes)
+     - ngspice (CPU-minutes)
+   * - Commit 88fff61, section 13
+     - 2,174
+     - 264.4
+     - 253.6
+   * - Commit 294e160: one run a bench, itl1
+     - 1,862
+     - 211.9
+     - 201.5
+   * - Commit af545e2: cores shared out
+     - 1,409
+     - 168.3
+     - 159.7
+
+The ngspice CPU time of the run at commit af545e2 is split below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration and bench
+     - CPU-minutes
+   * - maid: model
+     - 35.8
+   * - maid: channels
+     - 21.6
+   * - maid: startup
+     - 11.6
+   * - maid: matching (20 samples)
+     - 10.5
+   * - maid: planted faults
+     - 10.3
+   * - maid: tuning, outbuf, lockrange, railsel, lockwide, ripple
+     - 18.1
+   * - maid_quad: quad and its matching deck
+     - 27.9
+   * - maid_stress, with its planted fault
+     - 9.3
+   * - maid_core, maid_qcore and the four blocks
+     - 14.5
+
+About 21 minutes after .ci/run started, the whole circuit's
+configuration was on its planted faults and the others on their last
+blocks, and the run ended at 23.5 minutes, so both halves finish close
+together with the cores shared this way. On a machine with 2 cores
+the split gives the whole circuit one core and the others two.
+

@@ -427,7 +427,8 @@ given below. Figures name their runs; CI means the clean-clone run of
      - Three corners, five mismatch samples in CI and the 50-sample
        record as a make target (make quadmismatch). CI was cut first
        (doc/ci_time.rst, sections 8 to 11), by less than was planned.
-     - .ci/run's printed CPU and wall time (doc/ci_time.rst, section 12).
+     - .ci/run's printed CPU and wall time (maid CI time, sections 12
+       and 14).
 
 6. Drawn blocks in the whole circuit
 ====================================

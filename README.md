@@ -133,16 +133,15 @@ The curves below were drawn by `doc/plots.py` from the CI run of
 
 ![Locked at 4.8 GHz](doc/locked_4g8.png)
 
-CI took 2,174 s of wall time and 264.4 CPU-minutes on 8 cores in its run
-of 2026-12-25 at commit 88fff61, with every drawn block in the whole
-circuit, as printed by `.ci/run`. That is over its budget of 30 minutes
-and 180 CPU-minutes, and the overrun stands in `signoff/pending`
-(ci_room). In that run the whole circuit, the core, the stress review, the
-quadrature core and the injection buffer, output stage and control-line
-buffers sign off; the quadrature variant and the divider fail rows that
-now stand in `signoff/pending`.
-doc/ci_time.rst gives the cost of each bench and the levers that brought
-it there.
+CI took 1,409 s of wall time and 168.3 CPU-minutes on 8 cores in its run
+of 2026-12-25 at commit af545e2, with every drawn block in the whole
+circuit, as printed by `.ci/run`, within its budget of 30 minutes and 180
+CPU-minutes. Its tables gave the same figures as the run at commit
+88fff61 above. In that run the whole circuit, the core, the stress
+review, the quadrature core and the injection buffer, output stage and
+control-line buffers sign off; the quadrature variant and the divider
+fail rows that stand in `signoff/pending`. maid CI time gives the cost of
+each bench and the levers that brought it there (sections 13 and 14).
 
 ## 3. Use
 
