@@ -22,7 +22,8 @@ KINDS = {
     "duty": ("duty_pct", "Duty cycle", "duty", " %", "whole circuit", "make mismatch",
              "schematic blocks on the drawn core's extraction"),
     "phase": ("phase_deg", "Phase of out_q against out_i", "phase", " deg", "quadrature variant",
-              "make quadmismatch", "schematic blocks on the drawn quadrature cores' extraction"),
+              "make quadmismatch",
+              "the drawn quadrature cores' and output stages' extractions, other blocks schematic"),
 }
 
 
