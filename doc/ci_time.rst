@@ -1172,11 +1172,12 @@ about 75 for the other corners.
 signoff runs a configuration's benches and corners side by side on every
 core, each command bench ran two ngspice processes at once, and make check
 ran the whole circuit's configuration beside the others, each on every
-core, so up to about 14 ngspice processes ran on 8 cores (load average 13
-to 14 while the quadrature variant ran, CI run at commit 294e160). One
-locked run of the channels bench (tt, copies of its deck, 2026-12-25) took
-12.85, 14.04, 14.24 and 17.26 CPU-seconds a copy with 4, 8, 12 and 16
-copies running at once on 8 cores.
+core, so more ngspice processes ran than there are cores. Even with one
+process a command bench, the load average read 13.3 and 14.5 at two
+moments of the CI run at commit 294e160, on 8 cores. One locked run of
+the channels bench (tt, copies of its deck, 2026-12-25) took 12.85,
+14.04, 14.24 and 17.26 CPU-seconds a copy with 4, 8, 12 and 16 copies
+running at once on 8 cores.
 
 Three levers followed:
 
@@ -1201,8 +1202,9 @@ Three levers followed:
 Each was measured by a clean-clone run of .ci/run, with an ngspice wrapper
 on the PATH logging the CPU time of every run (a scratch script, not
 committed). The first two levers are in the run at commit 294e160, all
-three in the run at commit af545e2. Both runs printed the same figures in
-their tables as the run at commit 88fff61.
+three in the run at commit af545e2, which gave every row the same worst
+figure as the run at commit 88fff61 (its tables read against the
+datasheet's).
 
 .. list-table::
    :header-rows: 1

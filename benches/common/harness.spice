@@ -44,7 +44,8 @@ iref    vdd_ip iref 100u
 * ff_cold the operating point failed gmin and source stepping with 100 and
 * fell back to ngspice's transient solution, 168 CPU-seconds of a start-up
 * run at code 0; with 1000 true gmin stepping converges in 4.5 s. The
-* tolerances are unchanged, so a point that converged before is the same.
+* tolerances are unchanged, and no row's worst figure moved
+* (CI run at commit af545e2).
 .option itl1=1000
 
 * ----------------------------------------------------------------------------
