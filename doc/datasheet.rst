@@ -892,20 +892,22 @@ start kicks both tanks into the lower sequence with injection off.
 The phase settles slowly after an injection that starts at a poor input
 phase (maid design failures, section 3.20).
 
-The curves below show the two outputs locked at 4.8 GHz at tt, and the
-phase over 50 fixed-seed mismatch samples at tt and code 8, both on the
-schematic output stages and not rerun on the drawn ones (make
-quadmismatch, commit 4b72a20, doc/records/quad_mismatch_code8.txt). Over
-those samples the phase has a mean of -89.82 degrees and a sigma of 2.06
-degrees, and 8 of the 50 lie outside 3 degrees of -90 (from -94.05 to
--84.54 degrees), so the five samples of the row meet it with little
-margin. The spread comes from the two output stages rather than the
-tanks: in the two farthest samples the tanks stand at -90.34 and -89.68
-degrees (the same samples rerun with the tanks saved), and on the drawn
-stages at commit 5b6afe0 the tanks of the missed sample stand at -89.73
-degrees while the stages' delays differ by 4.2 ps. Their rising edge
-moves most with the thresholds of inv3's n device, the output branch's p
-device, inv1 and the pair's n device (maid design failures, section 3.27).
+The curves below show the two outputs locked at 4.8 GHz at tt (quad
+bench, CI run at commit af545e2), and the phase over 50 fixed-seed
+mismatch samples at tt and code 8, both on the drawn output stages'
+extraction (make quadmismatch at commit 9301dcb, whose working tree
+differed from it only in a comment of the single circuit's harness,
+doc/records/quad_mismatch_code8.txt). Over those samples the phase has a
+mean of -90.54 degrees and a sigma of 1.59 degrees, and 5 of the 50 lie
+outside 3 degrees of -90 (from -93.94 to -86.24 degrees); sample 2, the
+farthest, is one of the row's five. On the schematic output stages the
+sigma was 2.06 degrees, with 8 of 50 outside (commit 4b72a20). The spread
+comes from the two output stages rather than the tanks: in the missed
+sample the tanks stand at -89.73 degrees while the stages' delays differ
+by 4.2 ps (the row's samples rerun with the tanks saved, commit 5b6afe0).
+Their rising edge moves most with the thresholds of inv3's n device, the
+output branch's p device, inv1 and the pair's n device (maid design
+failures, section 3.27).
 
 .. image:: quad_outputs.png
 

@@ -970,6 +970,9 @@ account for; that was not resolved. Three attempts:
    (the stage alone, driven at 0.55 V peak differential and 2.4 GHz), and
    maid, whose power row holds at 11.926 mW against 12, has 74 uW to give.
 
-The row stays in signoff/pending: a spread that meets it needs output
-stages with about twice the inverters' area, which neither maid's power
-row nor the variant's can carry.
+Over 50 fixed-seed samples on the drawn stages the phase has a sigma of
+1.59 degrees and 5 samples lie outside the row, sample 2 the farthest
+(make quadmismatch at commit 9301dcb). The row stays in signoff/pending:
+a spread that meets it needs output stages with about twice the
+inverters' area, which neither maid's power row nor the variant's can
+carry.
