@@ -111,10 +111,11 @@ with twice the inverters' area meet the spread but not the power rows.
 | Supply power, locked at 4.8 GHz | at most 27 | 27.834 | mW | tt | missed (signoff/pending) |
 | Drawn quadrature cores started in the wrong sequence, tank phase after 60 ns (maid_qcore.toml) | -92 to -88 | -90.139 | deg | ss_hot | met |
 
-Over 50 fixed-seed mismatch samples the phase spread with a sigma of
-2.06 degrees on the schematic output stages, set by the two output stages
-rather than the tanks (make quadmismatch, commit 4b72a20, datasheet
-section 8); the record was not rerun on the drawn stages.
+Over 50 fixed-seed mismatch samples on the drawn output stages the phase
+spreads with a sigma of 1.59 degrees and 5 of 50 samples lie outside the
+row, set by the two output stages rather than the tanks (make
+quadmismatch, commit 9301dcb, datasheet section 8); on the schematic
+stages the sigma was 2.06 degrees.
 
 The drawn core measures 126,009 um2 and the drawn quadrature core
 140,104 um2, and both pass DRC in KLayout and Magic and LVS against
