@@ -210,10 +210,12 @@ test:
 # slowest corners finish, so it runs beside the others, each configuration
 # in its own folder, and its report follows theirs. The cores are shared
 # out rather than each run taking all of them, because with more ngspice
-# processes than cores each run costs more CPU time: three quarters to the
-# whole circuit, the rest and one more to the others in turn.
+# processes than cores each run costs more CPU time: all but a quarter
+# (rounded down) to the whole circuit, the rest and one more to the others
+# in turn. That is 6 and 3 on 8 cores, and 2 and 1 on 2 cores, where the
+# whole circuit's run takes the longest.
 CORES      := $(shell nproc)
-WHOLE_JOBS := $(shell echo $$(( $(CORES) * 3 / 4 > 0 ? $(CORES) * 3 / 4 : 1 )))
+WHOLE_JOBS := $(shell echo $$(( $(CORES) - $(CORES) / 4 )))
 REST_JOBS  := $(shell echo $$(( $(CORES) - $(WHOLE_JOBS) + 1 )))
 
 check: test core lef

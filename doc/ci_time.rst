@@ -1196,8 +1196,8 @@ Three levers followed:
   start-up bench at ff_cold, 2026-12-25); the worst start-up of the row
   is elsewhere (12.28 ns, ss_hot, code 15) and did not move.
 - make check shares the cores: the whole circuit's configuration runs
-  with three quarters of them (-j 6 on 8 cores) and the others, one after
-  another, with the rest and one more (-j 3).
+  with all but a quarter of them (-j 6 on 8 cores) and the others, one
+  after another, with the rest and one more (-j 3).
 
 Each was measured by a clean-clone run of .ci/run, with an ngspice wrapper
 on the PATH logging the CPU time of every run (a scratch script, not
@@ -1256,5 +1256,6 @@ About 21 minutes after .ci/run started, the whole circuit's
 configuration was on its planted faults and the others on their last
 blocks, and the run ended at 23.5 minutes, so both halves finish close
 together with the cores shared this way. On a machine with 2 cores
-the split gives the whole circuit one core and the others two.
+the split gives the whole circuit two jobs and the others one, because
+the whole circuit's run is the longer.
 
