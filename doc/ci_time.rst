@@ -1175,7 +1175,8 @@ ran the whole circuit's configuration beside the others, each on every
 core, so more ngspice processes ran than there are cores. Even with one
 process a command bench, the load average read 13.3 and 14.5 at two
 moments of the CI run at commit 294e160, on 8 cores. One locked run of
-the channels bench (tt, copies of its deck, 2026-12-25) took 12.85,
+the channels bench (tt, copies of one deck from an earlier run of the
+bench, 2026-12-25) took 12.85,
 14.04, 14.24 and 17.26 CPU-seconds a copy with 4, 8, 12 and 16 copies
 running at once on 8 cores.
 
@@ -1202,9 +1203,11 @@ Three levers followed:
 Each was measured by a clean-clone run of .ci/run, with an ngspice wrapper
 on the PATH logging the CPU time of every run (a scratch script, not
 committed). The first two levers are in the run at commit 294e160, all
-three in the run at commit af545e2, which gave every row the same worst
-figure as the run at commit 88fff61 (its tables read against the
-datasheet's).
+three in the run at commit af545e2, which gave the same worst figure as
+the run at commit 88fff61 in every row of signoff/maid.toml,
+signoff/maid_core.toml, signoff/maid_stress.toml and signoff/maid_quad.toml
+(its tables read against the datasheet's; the drawn blocks' own
+configurations were not compared).
 
 .. list-table::
    :header-rows: 1

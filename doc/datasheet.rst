@@ -833,8 +833,8 @@ drawn output stage draws about 0.8 mW more than the schematic stage did
 five samples. Neither was met in three attempts each (maid design
 failures, section 3.27): less coupling current meets the power row but
 misses the phase row at ss_hot, and output stages with twice the
-inverters' area meet the spread but draw 0.35 mW more a stage, beyond
-both power rows. Each locked run starts free-running from
+inverters' area (scratch copies of the extraction) meet the spread but
+draw 0.35 mW more a stage, beyond both power rows. Each locked run starts free-running from
 noise of its own seed, and injection starts at 25 ns at an input phase of
 its own (0, 90, 180 and 270 degrees at 2f), at the code that calibration
 picks for 4.6, 4.8 and 5.0 GHz, with a second run at 4.8 GHz. The wrong

@@ -137,8 +137,10 @@ The curves below were drawn by `doc/plots.py` from the CI run of
 CI took 1,409 s of wall time and 168.3 CPU-minutes on 8 cores in its run
 of 2026-12-25 at commit af545e2, with every drawn block in the whole
 circuit, as printed by `.ci/run`, within its budget of 30 minutes and 180
-CPU-minutes. It gave every row the same worst figure as the run at
-commit 88fff61 above. In that run the whole circuit, the core, the stress
+CPU-minutes. The rows of the two tables above from the whole circuit's,
+the core's, the stress review's and the quadrature variant's
+configurations had the same worst figures as in the run at commit
+88fff61; the quadrature core's row was not compared. In that run the whole circuit, the core, the stress
 review, the quadrature core and the injection buffer, output stage and
 control-line buffers sign off; the quadrature variant and the divider
 fail rows that stand in `signoff/pending`. maid CI time gives the cost of
