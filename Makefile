@@ -6,7 +6,7 @@ CONFIG  := signoff/maid.toml
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: typ corners startup lockrange lockrange-rows calsweep mismatch quadmismatch quadplots model-check tuning model outbuf stress crossings loopgain dr1 rtl flow plots test check clean layout core lef pex layout-plot threshold
+.PHONY: typ corners topband startup lockrange lockrange-rows calsweep mismatch quadmismatch quadplots model-check tuning model outbuf stress crossings loopgain dr1 rtl flow plots test check clean layout core lef pex layout-plot threshold
 
 # -----------------------------------------------------------------------------
 # Transistor runs
@@ -51,6 +51,10 @@ crossings: core
 	    done; \
 	done; \
 	exit $$status
+
+# the whole circuit's divider at the band's top, at the crossings of signoff/maid_crossings.toml
+topband: core
+	$(SIGNOFF) run $(TOPBAND)
 
 loopgain:
 	$(SIGNOFF) sim $(BLOCKS_SCH) loop
@@ -156,6 +160,9 @@ quadplots:
 CORE      := signoff/maid_core.toml
 QCORE     := signoff/maid_qcore.toml
 QUAD      := signoff/maid_quad.toml
+# The whole circuit at the crossings where the band's top meets the slowest
+# divider (slow devices on the narrowest rails, or with low passives)
+TOPBAND   := signoff/maid_crossings.toml
 # The stress review names every device and inner net, so its configuration
 # gives maid_core no layout and runs on the schematic.
 STRESS    := signoff/maid_stress.toml
@@ -225,6 +232,7 @@ check: test core lef
 	$(SIGNOFF) run $(STRESS) -j $(REST_JOBS) || status=1; \
 	$(SIGNOFF) run $(QCORE) -j $(REST_JOBS) || status=1; \
 	$(SIGNOFF) run $(QUAD) -j $(REST_JOBS) || status=1; \
+	$(SIGNOFF) run $(TOPBAND) -j $(REST_JOBS) || status=1; \
 	for block in $(BLOCKS); do $(SIGNOFF) run signoff/$$block.toml -j $(REST_JOBS) || status=1; done; \
 	wait $$whole || status=1; \
 	cat build/check-maid.log; \

@@ -27,11 +27,11 @@ Rsn    sn    tn   50
 * The divider counts (div_en high). The rail selector's latch is held open
 * (en_i low), so the inner rails take the comparator's decision at this
 * supply, the one that the IP latches when calibration starts.
-Xdut   tp tn out clk byp_p byp_n vdd 0 vdd_l vss_l  maid_outbuf
+Xdut   tp tn out byp_p byp_n vdd 0 vdd_l vss_l  maid_outbuf
 Cout   out   0    10f
 Xnext  out 0 0 vdd vdd next  sky130_fd_sc_hd__inv_4
 Cnext  next  0    10f
-Xdiv   clk vdd div16 vdd_l vss_l  maid_tspc16
+Xdiv   out vdd div16 vdd_l vss_l  maid_tspc16
 Xsup   0 vdd 0 byp_p byp_n vdd 0 vdd_l vss_l  maid_railsel
 Xflop  div16 vdd vdd 0 0 vdd vdd q  sky130_fd_sc_hd__dfrtp_1
 

@@ -5,8 +5,8 @@
 spice/maid_outbuf.spice. Run with $PYTHON_EXE layout/maid_outbuf.py.
 
 The signal chain stands in one band, in signal order: input capacitors, bias
-resistors, complementary pair, XCa, inv1, inv2, XCb, inv3 and the two
-branches. Each column of the band has its n device below and its p device
+resistors, complementary pair, XCa, inv1, inv2, XCb, inv3 and the output
+branch. Each column of the band has its n device below and its p device
 above, gates facing a gap between them. A gate is one strip of li across the
 gap, a drain one strip of met2, and a net passes from one column to the next
 on a short met1 line in the gap. The decoupling devices, the inner-rail
@@ -368,8 +368,8 @@ def build():
             for (kn, kp), (fn, fp) in zip(names, groups)]
     dummy_n = [unit("XMnt", False, True, nu, ("vss", "vss", "vss", "vss")) for _ in range(2)]
     dummy_p = [unit("XMpt", True, False, pu, ("vdd", "vdd", "vdd", "vdd")) for _ in range(2)]
-    inv = {k: Mos(k, True, False) for k in ("XMn1", "XMn2", "XMn3", "XMnc")}
-    inv.update({k: Mos(k, False, True) for k in ("XMp1", "XMp2", "XMp3", "XMpc")})
+    inv = {k: Mos(k, True, False) for k in ("XMn1", "XMn2", "XMn3")}
+    inv.update({k: Mos(k, False, True) for k in ("XMp1", "XMp2", "XMp3")})
     inv["XMno"] = Mos("XMno", True, False, 3)
     inv["XMpo"] = Mos("XMpo", False, True, 3)
     xcrn = Mos("XCrn", True, False)
@@ -486,8 +486,6 @@ def build():
     d3, g3 = column(inv["XMn3"], inv["XMp3"], c3, INV_GAP, vssl_y, ivdd_y)
     co = max(inv["XMn3"].x1, inv["XMp3"].x1) + 0.3 + 0.55
     do, go = column(inv["XMno"], inv["XMpo"], co, INV_GAP, vssl_y, ivdd_y)
-    cc = inv["XMpo"].x1 + 0.9
-    dc, gc = column(inv["XMnc"], inv["XMpc"], cc, INV_GAP, vssl_y, ivdd_y)
 
     # lines
     mc(g1, LO)
@@ -502,9 +500,6 @@ def build():
     v1(d3, HI)
     mc(go, HI)
     hline("met1", d3 - 0.13, go + 0.145, HI)                      # inv3_out
-    v1(do, LO)
-    mc(gc, LO)
-    hline("met1", do - 0.13, gc + 0.145, LO)                      # out into the counter branch
 
     # pair's lines
     for net, y in lines.items():
@@ -533,7 +528,7 @@ def build():
     # -------------------------------------------------------------------------
     # Band rails, taps and wells
     # -------------------------------------------------------------------------
-    right = inv["XMpc"].x1
+    right = inv["XMpo"].x1 + 0.6
     xmbp.analyse()
     xmbp_x = c3 + 3.0
     half = DEV["XRrp"][2]["w"] / 2 + 0.2        # the inner rails' resistors, half width
@@ -647,7 +642,6 @@ def build():
 
     # outputs
     label("met2", "out", do, 0.9 * INV_GAP)
-    label("met2", "clk", dc, 0.9 * INV_GAP)
     return locals()
 
 

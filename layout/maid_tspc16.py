@@ -5,7 +5,8 @@
 spice/maid_tspc16.spice. The devices are drawn as diffusion chains, nfets in
 a row below and pfets in a row above, on one grid of columns that alternate
 between gates and source-drain regions, so that a stack's middle node is a
-bare strip of diffusion. Gates and source-drain contacts meet met1 tracks in
+bare strip of diffusion. Every nfet has the low threshold, under one lvtn
+shape. Gates and source-drain contacts meet met1 tracks in
 the channel between the rows: gates through their own poly, sources and
 drains through li stubs.
 
@@ -322,8 +323,12 @@ def main():
             a, b = (a + b) / 2 - 0.3, (a + b) / 2 + 0.3
         box("met1", a, track[net] - HALF, b, track[net] + HALF)
 
-    # implants, well and taps
+    # implants, well and taps; every nfet has the low threshold, so one
+    # lvtn shape covers the nfet row, 0.18 um beyond each gate
     box("nsdm", x_lo - 0.125, -wide_n - 0.125, x_hi + 0.125, 0.125)
+    if any(kind != "sky130_fd_pr__nfet_01v8_lvt" for kind, _, _ in DEV.values() if "nfet" in kind):
+        raise SystemExit(f"{CELL}: the nfet row is drawn under one lvtn shape, so every nfet must be nfet_01v8_lvt")
+    box("lvtn", x_lo - 0.18, -wide_n - 0.18, x_hi + 0.18, 0.18)
     box("psdm", x_lo - 0.125, y_p - 0.125, x_hi + 0.125, y_p + wide_p + 0.125)
     tap(CANVAS, "p", x_lo - 0.3, x_hi + 0.3, y_vss)
     tap(CANVAS, "n", x_lo - 0.3, x_hi + 0.3, y_vdd)

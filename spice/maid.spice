@@ -21,8 +21,8 @@ xctl   en b0 b1 b2 b3 en_i b0_i b1_i b2_i b3_i vdd_l vss_l vss  maid_ctlbuf
 xcore  tp tn vinj iinj iref vbn en_i b0_i b1_i b2_i b3_i vdd vdd_l vss  maid_core
 xinj   inp inn vinj iinj vbn inj_en vdd vss vdd_l vss_l  maid_injbuf
 xsup   en_i div_en inj_en byp_p byp_n vdd vss vdd_l vss_l  maid_railsel
-xout   tp tn out clk byp_p byp_n vdd vss vdd_l vss_l  maid_outbuf
-xdiv   clk div_en div16 vdd_l vss_l         maid_tspc16
+xout   tp tn out byp_p byp_n vdd vss vdd_l vss_l  maid_outbuf
+xdiv   out div_en div16 vdd_l vss_l         maid_tspc16
 
 * Centre-tap lead. Every other connection to the tank is AC-coupled, so
 * this 0 V source carries the pair's drain current, which the benches read
@@ -33,11 +33,12 @@ vtap   vdd ct 0
 * Estimated wire loads
 * ----------------------------------------------------------------------------
 * The tank wiring lies inside the drawn core, so its load comes from the
-* core's extraction. The nets below run outside the core.
+* core's extraction. The nets below run outside the core; cw_clk is the
+* wire from out to the divider's clock gate.
 cw_vinj  vinj  vss  10f
 cw_iinj  iinj  vss  10f
 cw_vbn   vbn   vss  5f
-cw_clk   clk   vss  5f
+cw_clk   out   vss  5f
 cw_out   out   vss  5f
 cw_div16 div16 vss  5f
 .ends maid

@@ -2,7 +2,7 @@
 * maid_outbuf.spice  self-biased tank-to-CMOS output stage
 * ============================================================================
 
-.subckt maid_outbuf tp tn out clk byp_p byp_n vdd vss vdd_l vss_l
+.subckt maid_outbuf tp tn out byp_p byp_n vdd vss vdd_l vss_l
 
 * ----------------------------------------------------------------------------
 * Input coupling
@@ -74,14 +74,11 @@ XRb   inv3_in   inv3_out  vss       sky130_fd_pr__res_high_po   w=0.35 l=9      
 XMn3  inv3_out  inv3_in   vss_l      vss sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 nf=2 ad=0.435 as=0.87  pd=3.58  ps=7.16  $ low threshold for gain at ss_cold, fan-out near 1.2 onto the output branch
 XMp3  inv3_out  inv3_in   vdd_l      vdd_l sky130_fd_pr__pfet_01v8_lvt w=6    l=0.35 nf=2 ad=0.87  as=1.74  pd=6.58  ps=13.16 $ threshold near mid-supply, as XMp1
 
-* Output branch
-XMno  out       inv3_out  vss_l      vss sky130_fd_pr__nfet_01v8     w=3.6  l=0.15 nf=3 ad=0.696 as=0.696 pd=5.96  ps=5.96  $ inv_4, 10 fF and the counter branch at 2.7 GHz, ss_cold
+* Output branch. out also clocks the divider, whose clock gate is the one
+* load inside the IP; inv3 keeps the output branch alone on its output,
+* because at ss_cold it dropped edges of a beating tank with a second
+* branch on it.
+XMno  out       inv3_out  vss_l      vss sky130_fd_pr__nfet_01v8     w=3.6  l=0.15 nf=3 ad=0.696 as=0.696 pd=5.96  ps=5.96  $ inv_4, 10 fF and the divider's clock gate at 2.7 GHz, ss_cold
 XMpo  out       inv3_out  vdd_l      vdd_l sky130_fd_pr__pfet_01v8     w=7.2  l=0.15 nf=3 ad=1.392 as=1.392 pd=10.76 ps=10.76 $ twice the n width for equal edges
-
-* Counter branch, driven from out: the output branch's 10.8 um carry its gates
-* easily, and inv3 keeps only the output branch on its output, which at
-* ss_cold dropped edges of a beating tank with both branches on it.
-XMnc  clk       out       vss_l      vss sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ the divider's 2.84 um clock gate, small so out keeps its edges at ss_cold
-XMpc  clk       out       vdd_l      vdd_l sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94  ps=3.94  $ twice the n width for equal edges
 
 .ends maid_outbuf

@@ -34,7 +34,7 @@ Ris    is    iinj 600
 Xctl   en b0 b1 b2 b3 en_i b0_i b1_i b2_i b3_i vdd_l vss_l 0  maid_ctlbuf
 Xcore  tp tn vinj iinj iref vbn en_i b0_i b1_i b2_i b3_i vdd vdd_l 0  maid_core
 Xcoil  tp tn ct 0                                   maid_coil
-Xout   tp tn out clk byp_p byp_n vdd 0 vdd_l vss_l  maid_outbuf
+Xout   tp tn out byp_p byp_n vdd 0 vdd_l vss_l  maid_outbuf
 Xsup   0 0 0 byp_p byp_n vdd 0 vdd_l vss_l            maid_railsel
 Xnext  out 0 0 vdd vdd next                         sky130_fd_sc_hd__inv_4
 Cnext  next  0   10f

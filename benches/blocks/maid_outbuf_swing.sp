@@ -26,17 +26,18 @@ Rsn    sn    tn   50
 * ----------------------------------------------------------------------------
 * Device under test and its loads, as in maid
 * ----------------------------------------------------------------------------
-* out drives an inv_4 and 10 fF, clk the divider, which counts (div_en
-* high), and each carries the 5 fF wire estimate of the top level. The
+* out drives an inv_4, 10 fF and the divider's clock, which counts (div_en
+* high), and carries the top level's two 5 fF wire estimates, to the pin
+* and to the divider. The
 * rail selector's latch is held open (en_i low), so the inner rails take
 * the comparator's decision at this supply.
-Xdut   tp tn out clk byp_p byp_n vdd 0 vdd_l vss_l  maid_outbuf
+Xdut   tp tn out byp_p byp_n vdd 0 vdd_l vss_l  maid_outbuf
 Cout   out   0    10f
 Cwout  out   0    5f
 Xnext  out 0 0 vdd vdd next  sky130_fd_sc_hd__inv_4
 Cnext  next  0    10f
-Cwclk  clk   0    5f
-Xdiv   clk vdd div16 vdd_l vss_l  maid_tspc16
+Cwclk  out   0    5f
+Xdiv   out vdd div16 vdd_l vss_l  maid_tspc16
 Cwdiv  div16 0    5f
 Xsup   0 vdd 0 byp_p byp_n vdd 0 vdd_l vss_l  maid_railsel
 Xflop  div16 vdd vdd 0 0 vdd vdd q  sky130_fd_sc_hd__dfrtp_1

@@ -15,7 +15,7 @@ Ven    en_i   0    {vdd}
 Vdiv   div_en 0    0
 Vinj   inj_en 0    pwl(0 0 8u 0 8.0001u {vdd})
 Xsup   en_i div_en inj_en byp_p byp_n vsup 0 vdd_l vss_l   maid_railsel
-Xout   vsup vsup out clk byp_p byp_n vsup 0 vdd_l vss_l    maid_outbuf
+Xout   vsup vsup out byp_p byp_n vsup 0 vdd_l vss_l    maid_outbuf
 
 .control
 set num_threads=1

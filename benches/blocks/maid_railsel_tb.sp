@@ -15,7 +15,7 @@ maid_railsel_tb: rising and falling thresholds of the rail selector
 Vsup   vsup  0     {vdd}
 Ebyp   byp_n 0     vsup 0 1
 Xsup   0 0 0 byp_p byp_n vsup 0 vdd_l vss_l               maid_railsel
-Xout   vsup vsup out clk byp_p byp_n vsup 0 vdd_l vss_l   maid_outbuf
+Xout   vsup vsup out byp_p byp_n vsup 0 vdd_l vss_l   maid_outbuf
 
 .control
 set num_threads=1

@@ -25,8 +25,8 @@ Vdrv   vdrv   0  {vdd}
 * Clock and enable
 * ----------------------------------------------------------------------------
 * The clock reaches the divider through copies of the output stage's last
-* inverter, its output branch with that branch's load, and its counter
-* branch driven from the output branch, so clk has the edges and the
+* inverter and its output branch with that branch's load, whose output is
+* the IP's out and the divider's clk, so clk has the edges and the
 * overshoot that the divider sees in the IP. A kit inverter drives the
 * last inverter's copy through a copy of XCb, and a copy of XRb from its
 * output biases its input at its own threshold, as in the IP, so its duty
@@ -39,19 +39,18 @@ XCb    ckin   ckdrv  sky130_fd_pr__cap_mim_m3_1  w=4    l=4       $ as maid_outb
 XRb    ckin   ckpre  0     sky130_fd_pr__res_high_po   w=0.35 l=9  $ as maid_outbuf XRb, 8.5 kohm
 XMn3   ckpre  ckin   0     0     sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 nf=2 ad=0.435 as=0.87  pd=3.58  ps=7.16  $ as maid_outbuf XMn3
 XMp3   ckpre  ckin   vdrv  vdrv  sky130_fd_pr__pfet_01v8_lvt w=6    l=0.35 nf=2 ad=0.87  as=1.74  pd=6.58  ps=13.16 $ as maid_outbuf XMp3
-XMno   ckout  ckpre  0     0     sky130_fd_pr__nfet_01v8 w=3.6  l=0.15 nf=3 ad=0.696 as=0.696 pd=5.96  ps=5.96  $ as maid_outbuf XMno
-XMpo   ckout  ckpre  vdrv  vdrv  sky130_fd_pr__pfet_01v8 w=7.2  l=0.15 nf=3 ad=1.392 as=1.392 pd=10.76 ps=10.76 $ as maid_outbuf XMpo
-Xnext  ckout 0 0 vdrv vdrv next  sky130_fd_sc_hd__inv_4
+XMno   clk    ckpre  0     0     sky130_fd_pr__nfet_01v8 w=3.6  l=0.15 nf=3 ad=0.696 as=0.696 pd=5.96  ps=5.96  $ as maid_outbuf XMno
+XMpo   clk    ckpre  vdrv  vdrv  sky130_fd_pr__pfet_01v8 w=7.2  l=0.15 nf=3 ad=1.392 as=1.392 pd=10.76 ps=10.76 $ as maid_outbuf XMpo
+Xnext  clk 0 0 vdrv vdrv next  sky130_fd_sc_hd__inv_4
 Cnext  next   0  10f
-XMnc   clk    ckout  0     0     sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ as maid_outbuf XMnc
-XMpc   clk    ckout  vdrv  vdrv  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94  $ as maid_outbuf XMpc
 Ven    ensrc  0  pwl(0 {vdd} {tpark} {vdd} {tpark + 100p} 0)
 Xend   ensrc 0 0 vdrv vdrv div_en  sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------------
 * Device under test and the counter flop it clocks
 * ----------------------------------------------------------------------------
-Cwclk  clk    0  5f
+Cout   clk    0  15f  $ out's pin load and its wire, as in maid
+Cwclk  clk    0  5f   $ out's wire to the divider, as in maid
 Xdut   clk div_en div16 vdiv vsd  maid_tspc16
 Cwdiv  div16  0  5f
 Xflop  div16 qb vdrv 0 0 vdrv vdrv q  sky130_fd_sc_hd__dfrtp_1
