@@ -4,6 +4,13 @@ outbuf: self-bias start-up and loop gain of maid_outbuf
 * outbuf.sp  output stage self-bias settling and phase margin
 * ============================================================================
 
+* Self-biased, out sits mid-supply at the operating point, and so does the
+* counting divider's clock; with the divider drawn and extracted, Newton's
+* gmin and source stepping then failed at ff_cold and ngspice fell back to
+* its transient solution. 1 Tohm from every node to ground (rshunt), far
+* below any current of interest, lets the operating point converge.
+.option rshunt=1e12
+
 .param fin    = 2.4g
 .param apk    = 0.15
 .param vstart = {vdd}

@@ -370,8 +370,8 @@ def build():
     dummy_p = [unit("XMpt", True, False, pu, ("vdd", "vdd", "vdd", "vdd")) for _ in range(2)]
     inv = {k: Mos(k, True, False) for k in ("XMn1", "XMn2", "XMn3")}
     inv.update({k: Mos(k, False, True) for k in ("XMp1", "XMp2", "XMp3")})
-    inv["XMno"] = Mos("XMno", True, False, 3)
-    inv["XMpo"] = Mos("XMpo", False, True, 3)
+    inv["XMno"] = Mos("XMno", True, False)
+    inv["XMpo"] = Mos("XMpo", False, True)
     xcrn = Mos("XCrn", True, False)
     xcrp = Mos("XCrp", False, True)
     xmbn = Mos("XMbn", False, True)

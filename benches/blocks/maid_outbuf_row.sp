@@ -10,6 +10,14 @@ maid_outbuf row: self-bias loop of the drawn output stage
 .include spice/maid_tspc16.spice
 .include spice/maid_railsel.spice
 
+* The output stage self-biases out to mid-supply at the operating point,
+* and the divider clocked from out sits there too, so Newton's gmin and
+* source stepping failed on the output stage's own deck at ff_cold and
+* ngspice fell back to its transient solution. 1 Tohm from every node to
+* ground (rshunt), far below any current of interest, lets the operating
+* point converge.
+.option rshunt=1e12
+
 .param fin    = 2.4g
 .param apk    = 0.15
 .param iinj_b = 0

@@ -39,8 +39,8 @@ XCb    ckin   ckdrv  sky130_fd_pr__cap_mim_m3_1  w=4    l=4       $ as maid_outb
 XRb    ckin   ckpre  0     sky130_fd_pr__res_high_po   w=0.35 l=9  $ as maid_outbuf XRb, 8.5 kohm
 XMn3   ckpre  ckin   0     0     sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 nf=2 ad=0.435 as=0.87  pd=3.58  ps=7.16  $ as maid_outbuf XMn3
 XMp3   ckpre  ckin   vdrv  vdrv  sky130_fd_pr__pfet_01v8_lvt w=6    l=0.35 nf=2 ad=0.87  as=1.74  pd=6.58  ps=13.16 $ as maid_outbuf XMp3
-XMno   clk    ckpre  0     0     sky130_fd_pr__nfet_01v8 w=3.6  l=0.15 nf=3 ad=0.696 as=0.696 pd=5.96  ps=5.96  $ as maid_outbuf XMno
-XMpo   clk    ckpre  vdrv  vdrv  sky130_fd_pr__pfet_01v8 w=7.2  l=0.15 nf=3 ad=1.392 as=1.392 pd=10.76 ps=10.76 $ as maid_outbuf XMpo
+XMno   clk    ckpre  0     0     sky130_fd_pr__nfet_01v8 w=4.8  l=0.15 nf=4 ad=0.928 as=0.928 pd=7.95  ps=7.95  $ as maid_outbuf XMno
+XMpo   clk    ckpre  vdrv  vdrv  sky130_fd_pr__pfet_01v8 w=9.6  l=0.15 nf=4 ad=1.856 as=1.856 pd=14.35 ps=14.35 $ as maid_outbuf XMpo
 Xnext  clk 0 0 vdrv vdrv next  sky130_fd_sc_hd__inv_4
 Cnext  next   0  10f
 Ven    ensrc  0  pwl(0 {vdd} {tpark} {vdd} {tpark + 100p} 0)

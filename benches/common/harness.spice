@@ -47,6 +47,12 @@ iref    vdd_ip iref 100u
 * tolerances are unchanged, and no row's worst figure moved
 * (CI run at commit af545e2).
 .option itl1=1000
+* The output stage self-biases out to mid-supply at the operating point, and
+* the divider clocked from out sits there too; on the output stage's own
+* decks that made gmin and source stepping fail at ff_cold. 1 Tohm from
+* every node to ground (rshunt), far below any current of interest, keeps
+* the operating point from that fallback here too.
+.option rshunt=1e12
 
 * ----------------------------------------------------------------------------
 * Output loads

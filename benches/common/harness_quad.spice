@@ -31,6 +31,12 @@ iref    vdd_ip iref 100u
 
 .include drive.spice
 
+* out_i and out_q self-bias to mid-supply at the operating point, with the
+* divider on out_i; 1 Tohm from every node to ground (rshunt), as in
+* benches/common/harness.spice, keeps the operating point from ngspice's
+* transient fallback.
+.option rshunt=1e12
+
 * ----------------------------------------------------------------------------
 * Output loads
 * ----------------------------------------------------------------------------
