@@ -1262,3 +1262,31 @@ together with the cores shared this way. On a machine with 2 cores
 the split gives the whole circuit two jobs and the others one, because
 the whole circuit's run is the longer.
 
+
+15. The crossings at the band's top
+===================================
+
+signoff/maid_crossings.toml runs the whole circuit's divide-by-16 at the
+band's top at six crossings (nine runs of the 40 ns divratio deck, codes 0
+and 1 at three crossings and code 0 at the other three), after the
+quadrature variant in make check. It took about 6 CPU-minutes on its own
+with -j 8 (signoff run of the configuration on the blocks of commit
+2057294). The clean-clone
+.ci/run at commit f6148f0 took 1,519 s and 183.2 CPU-minutes, 3.2 over the
+budget of 180, against 1,481 s and 175.6 CPU-minutes at commit 400ff3c;
+the run at commit 7fbeda8 before it was stopped past 30 minutes, because
+the whole circuit's operating point with div_en high fell back to
+ngspice's transient solution (maid design failures, section 3.28), which
+the testbenches' div_en now avoids by starting low.
+
+The budget stands in signoff/pending (ci_room). Levers weighed and not
+yet taken, none of them run:
+
+- code 0 alone at every crossing and a shorter deck, about 2 to 3
+  CPU-minutes, which would drop code 1 at the three crossings of the
+  div_ratio_top row;
+- the others' share of the cores at -j 2, which lowers each ngspice run's
+  CPU time (section 14) but lengthens their half of make check past the
+  whole circuit's;
+- the start-up noise source's 40 ps breakpoints, which run to the end of
+  every start-up and divratio deck, long after the tank has started.

@@ -295,3 +295,87 @@ both inside 1.70 to 1.90 V. Every crossing at 1.62 V therefore runs on
 shorted rails and every one at 1.98 V on engaged rails, in the
 calibration state and locked alike; ss_low_passives_cold_low_supply no
 longer runs on engaged rails at 1.62 V.
+
+6. The divider at the band's top
+================================
+
+Calibration visits code 0, so the divide-by-16 must count at the band's
+top at every crossing. The sections above ran the divider's schematic with
+a 3 GHz clock on the full supply. In the IP it runs between the inner
+rails, clocked by the output stage's out. Just above the rail selector's
+threshold the engaged rails leave it their narrowest span, and low
+passives raise the band's top, so signoff/maid_crossings.toml runs the
+whole circuit there, with every drawn block extracted, and counts tank
+periods in each div16 period after 18 ns, injection off, from en
+(make topband; in make check and CI). At 1.79 V the rails are engaged at
+every crossing below (vdd_l 1.637 to 1.682 V and vss_l 0.100 to 0.143 V,
+on the scratch bench of maid design failures, section 3.28). The figures
+are from the CI run at commit f6148f0, 2026-12-26.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Supply (V)
+     - Temperature (C)
+     - Passives
+     - Code 0 (GHz)
+     - Code 0 ratio
+     - Code 1 (GHz)
+     - Code 1 ratio
+   * - ss_engaged_cold
+     - 1.79
+     - -40
+     - high
+     - 2.595
+     - 16
+     - 2.530
+     - 16
+   * - ss_engaged_hot
+     - 1.79
+     - 125
+     - high
+     - 2.559
+     - 16
+     - 2.493
+     - 16
+   * - ss_low_passives_engaged_cold
+     - 1.79
+     - -40
+     - low
+     - 2.719
+     - 16
+     - not run
+     -
+   * - ss_low_passives_engaged_hot
+     - 1.79
+     - 125
+     - low
+     - 2.686
+     - 16
+     - not run
+     -
+   * - ss_low_passives_hot
+     - 1.62
+     - 125
+     - low
+     - 2.677
+     - 16
+     - 2.621
+     - 16
+   * - ss_low_passives_cold_low_supply
+     - 1.62
+     - -40
+     - low
+     - 2.712
+     - one div16 edge
+     - 2.656
+     - 22.0 (signoff sim below)
+
+At ss_low_passives_cold_low_supply the divider misses codes 0 and 1 (one
+div16 edge after 18 ns at code 0) and divides by 16 from code 2 (2.61 GHz) down (signoff sim of the divratio
+bench there at codes 1 to 4, commit 7fbeda8's blocks); that row stands in
+signoff/pending. The tspc bench, which clocks the drawn divider alone
+through copies of the output stage's last inverter and output branch at
+the five sign-off corners, divides by 16 with a 3 GHz clock at every
+corner (signoff/maid_tspc16.toml, same CI run).

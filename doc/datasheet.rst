@@ -32,7 +32,7 @@ The blocks and their signals are shown below.
                                              v
                                        maid_outbuf --> out (CMOS, f/2)
                                        (inner rails vdd_l, vss_l) <-- maid_railsel <-- en, div_en, inj_en
-                                             | clk
+                                             | out, as the divider's clock
                                              v
                         div_en --> maid_tspc16 --> div16 --> maid_cal (RTL) <-- ref_clk, target[7:0], start, en
                                                                  +--> code, inj_en, div_en, done, out_of_range
@@ -159,7 +159,7 @@ devices, 1.98 V, -40 and 125 C, low passives).
 --------------------
 
 The table below gives every row with its worst figure over the corners,
-from the sign-off runs that CI made at commit 88fff61 on 2026-12-25
+from the sign-off runs that CI made at commit f6148f0 on 2026-12-26
 (signoff 1.6c). Transistor rows simulate the drawn core (maid_core,
 merged fingers), injection buffer, output stage and divider from their
 extractions, with the control-line buffers and the rail selector on their
@@ -179,32 +179,32 @@ rows gate nothing.
      - From
    * - Whole circuit divides by two, locked at 4.8 GHz after calibration (transistors)
      - at most 1
-     - 0.00379
+     - 0.0031807
      - tt
      - drawn blocks extracted
    * - Locked at 4.6, 4.8 and 5.0 GHz and 0.5% either side, 300 mV peak differential, after calibration (transistors)
      - at most 1
-     - 0.066683
+     - 0.06605
      - ss_hot
      - drawn blocks extracted
    * - Output duty cycle, locked at 4.8 GHz (transistors) (%)
      - at least 45, at most 55
-     - 53.896
+     - 54.277
      - ss_hot
      - drawn blocks extracted
    * - Supply power, locked at 4.8 GHz with the counter parked (transistors) (mW)
      - at most 12
-     - 11.926
+     - 11.914
      - tt
      - drawn blocks extracted
    * - Output duty cycle, locked at code 8, over mismatch samples (transistors) (%)
      - at least 45, at most 55
-     - 52.713
+     - 52.639
      - tt sample 12
      - drawn blocks extracted
    * - Oscillation starts and the divide-by-16 toggles, injection off, codes 0 and 15 (transistors) (ns)
      - at most 50
-     - 12.28
+     - 12.76
      - ss_hot code=15
      - drawn blocks extracted
    * - Free-running output at code 0 (transistors) (GHz)
@@ -219,23 +219,23 @@ rows gate nothing.
      - drawn blocks extracted
    * - Largest frequency step between adjacent codes (transistor sweep) (%)
      - at most 1.5
-     - 2.6195, missed
+     - 2.619
      - ss_hot
      - drawn blocks extracted
    * - At code 8, locked 2.5% either side of the centre input frequency (extracted core)
      - at most 1
-     - 0.29155
+     - 0.29619
      - ss_hot
      - drawn blocks extracted
    * - At code 8, locked 5% either side of the centre input frequency (extracted core)
      - at most 1
-     - 37.06, missed
+     - 37.052
      - tt
      - drawn blocks extracted
    * - Free-running output after calibration against its target, every target of the band (model) (%)
      - at most 1.5
-     - 1.0957
-     - ss_cold
+     - 1.0326
+     - ss_hot
      - model, on the transistor sweep
    * - Calibration time, every target of the band (model) (us)
      - at most 20
@@ -244,12 +244,12 @@ rows gate nothing.
      - model, on the transistor sweep
    * - At code 8, transistors lock at the model's edges moved 1% inward
      - at most 1
-     - 0.041766
+     - 0.043283
      - ss_hot
      - drawn blocks extracted, against the model
    * - At code 8, transistors fail to lock at the model's edges moved 1% outward
      - at least 1
-     - 15.467
+     - 13.29
      - ss_hot
      - drawn blocks extracted, against the model
    * - Output stage self-bias within 2% of its final value after a 1 us supply ramp (transistors) (ns)
@@ -259,7 +259,7 @@ rows gate nothing.
      - drawn output stage extracted
    * - Phase margin of the output stage's self-bias loop (transistors) (deg)
      - at least 60
-     - 76.341
+     - 76.333
      - ss_cold
      - drawn output stage extracted
    * - Self-checking calibration bench around the model, failed checks
@@ -294,22 +294,22 @@ rows gate nothing.
      - logic flow
    * - Locked after div_en falls and inj_en rises at the calibrated code, last 50 periods (transistors)
      - at most 1
-     - 0.0071718
+     - 0.0067971
      - ss_hot
      - drawn blocks extracted
    * - From inj_en rising to the first window of 50 locked periods (transistors) (ns)
      - at most 100
-     - 2.359
+     - 2.3606
      - ff_cold
      - drawn blocks extracted
    * - Free-running frequency in the calibration state against the locked state's bias, codes 0 and 15 (transistors) (%)
      - at most 0.05
-     - 0.023685
+     - 0.027631
      - ff_cold
      - drawn blocks extracted
    * - At code 8, locked 2.5% either side of the centre input frequency, drawn core extracted
      - at most 1
-     - 0.044864
+     - 0.050754
      - ff_hot
      - extracted core
    * - Worst gate-source, gate-drain or drain-source voltage of any MOS, locked at 4.8 GHz (transistors, schematic) (V)
@@ -552,6 +552,20 @@ Each count carries up to one count of quantisation (0.52 %), so two
 bracketing counts can tie, and the worst error lies near s/2 + q rather
 than (s + q)/2.
 
+The search visits code 0, so the divide-by-16 must count at the band's
+top wherever the IP runs. Besides the five corners, the whole circuit
+divides by 16 at codes 0 and 1 with slow devices at 1.79 V, just above
+the rail selector's threshold, where the inner rails leave the divider
+their narrowest span (high and low passives, -40 and 125 C), and with slow
+devices and low passives at 1.62 V and 125 C (signoff/maid_crossings.toml;
+figures in the crossings record). With slow devices and low passives at
+1.62 V and -40 C, where code 0 runs at 2.72 GHz, the divider does not
+divide by 16 at codes 0 and 1 (2.72 and 2.66 GHz), so calibration fails
+there at the top of the band: a trial at those codes counts too few
+div16 periods, and the search can end at the wrong code or at code 0 with
+out_of_range. It divides by 16 from code 2 (2.61 GHz) down. That row
+stays in signoff/pending (section 9).
+
 5.1 End of calibration
 ----------------------
 
@@ -748,9 +762,9 @@ scripts share in layout/primitives.py. Each has a configuration of its own
 that holds its rows on its extraction at the five corners, DRC in KLayout
 and Magic, LVS and its LEF abstract (make lef), as the table below gives
 (each configuration's signoff run in the clean-clone CI run at commit
-88fff61, 2026-12-25, and for the divider's rows signoff sim of its bench
-at commit 877514f, whose bench copies the output stage's last inverter
-with its coupling capacitor and bias resistor). The rows of the whole
+f6148f0, 2026-12-26; the divider's bench copies the output stage's last
+inverter with its coupling capacitor and bias resistor, and its output
+branch, whose output clocks the divider as out does in the IP). The rows of the whole
 circuit simulate the injection buffer, output stage and divider from their
 extractions; the control-line buffers run there from their schematic, and
 the rail selector is not drawn yet.
@@ -771,7 +785,7 @@ the rail selector is not drawn yet.
      - 3,894
      - phase margin of the self-bias loop, at least 60 degrees; swing of
        out over the supply from a tank-level drive, at least 0.85
-     - 76.34 degrees worst (ss_cold) and 0.861 worst (ff_hot), met
+     - 76.33 degrees worst (ss_cold) and 0.861 worst (ff_hot), met
    * - maid_ctlbuf
      - 429
      - bit 3's line settled into one bank's switches, at most 5 ns
@@ -780,8 +794,7 @@ the rail selector is not drawn yet.
      - 499
      - ratio with a 3 GHz clock and at each corner's code 0 and code 15
        frequencies, 15.99 to 16.01
-     - 16 at code 0 and code 15 at every corner, met; 3 GHz missed at
-       ss_cold only (signoff/pending)
+     - 16 at every corner, met
 
 8. Quadrature variant
 =====================
@@ -826,15 +839,13 @@ The variant's pins are maid's (section 2) except for the outputs below.
 The figures below come from signoff/maid_quad.toml at its three corners
 (tt, ss_hot and ff_cold) on the drawn quadrature cores' and output
 stages' extractions, with the other blocks on their schematics (quad
-bench and matching deck, CI run at commit 88fff61, 2026-12-25). Two rows
-are missed there and stand in signoff/pending: power at tt, because each
+bench and matching deck, CI run at commit f6148f0, 2026-12-26). One row
+is missed there and stands in signoff/pending: power at tt, because each
 drawn output stage draws about 0.8 mW more than the schematic stage did
-(26.21 mW at commit 5ee2ead), and the phase over mismatch at one of the
-five samples. Neither was met in three attempts each (maid design
-failures, section 3.27): less coupling current meets the power row but
-misses the phase row at ss_hot, and output stages with twice the
-inverters' area (scratch copies of the extraction) meet the spread but
-draw 0.35 mW more a stage, beyond both power rows. Each locked run starts free-running from
+(26.21 mW at commit 5ee2ead). It was not met in three attempts (maid
+design failures, section 3.27): less coupling current meets the power row
+but misses the phase row at ss_hot. out_q carries a dummy load as large
+as the divider's clock gate and its wire on out_i. Each locked run starts free-running from
 noise of its own seed, and injection starts at 25 ns at an input phase of
 its own (0, 90, 180 and 270 degrees at 2f), at the code that calibration
 picks for 4.6, 4.8 and 5.0 GHz, with a second run at 4.8 GHz. The wrong
@@ -850,27 +861,27 @@ start kicks both tanks into the lower sequence with injection off.
      - Where
    * - Both outputs locked after calibration, lock index
      - at most 1
-     - 0.0155
+     - 0.0147
      - ss_hot
    * - Phase of out_q against out_i, locked runs (degrees)
      - -92 to -88
-     - -91.86
+     - -91.76
      - ss_hot
    * - Phase over five mismatch samples, code 8 (degrees)
      - -93 to -87
-     - -86.24, missed
-     - tt, sample 2
+     - -92.19
+     - tt, sample 5
    * - Time from a wrong start to the right sequence (ns)
      - at most 80
      - 16
      - tt
    * - Duty cycle of both outputs (%)
      - 45 to 55
-     - 53.99
+     - 54.61
      - ss_hot
    * - Start-up, injection off, codes 0 and 15 (ns)
      - at most 50
-     - 15.4
+     - 12.1
      - ss_hot
    * - Coupled pair at code 0 (GHz)
      - at least 2.5
@@ -882,11 +893,11 @@ start kicks both tanks into the lower sequence with injection off.
      - ff_cold
    * - Calibration error, every target (model, coupled table) (%)
      - at most 1.5
-     - 1.104
+     - 1.103
      - ss_hot
    * - Supply power at tt, locked at 4.8 GHz (mW)
      - at most 27
-     - 27.83, missed
+     - 27.81, missed
      - tt
 
 The phase settles slowly after an injection that starts at a poor input
@@ -897,10 +908,14 @@ bench, CI run at commit af545e2), and the phase over 50 fixed-seed
 mismatch samples at tt and code 8, both on the drawn output stages'
 extraction (make quadmismatch at commit 9301dcb, whose working tree
 differed from it only in a comment of the single circuit's harness,
-doc/records/quad_mismatch_code8.txt). Over those samples the phase has a
+doc/records/quad_mismatch_code8.txt). Both predate the divider's mend,
+which took the output stages' counter branches out and put a fourth
+finger in their output branches, and neither was rerun since. Over those
+samples the phase had a
 mean of -90.54 degrees and a sigma of 1.59 degrees, and 5 of the 50 lie
 outside 3 degrees of -90 (from -93.94 to -86.24 degrees); sample 2, the
-farthest, is one of the row's five. On the schematic output stages the
+farthest, is one of the row's five, which now reads -89.61 (the CI run
+above gives -92.19 at its worst, sample 5). On the schematic output stages the
 sigma was 2.06 degrees, with 8 of 50 outside (commit 4b72a20). The spread
 comes from the two output stages rather than the tanks: in the missed
 sample the tanks stand at -89.73 degrees while the stages' delays differ

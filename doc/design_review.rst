@@ -434,7 +434,8 @@ given below. Figures name their runs; CI means the clean-clone run of
 ====================================
 
 Run in the whole circuit from their extractions, three drawn blocks failed
-rows that their schematics met. Each is now covered on the drawn block.
+rows that their schematics met, and the drawn divider failed at crossings
+that no row had run. Each is now covered on the drawn block.
 
 .. list-table::
    :header-rows: 1
@@ -461,3 +462,10 @@ rows that their schematics met. Each is now covered on the drawn block.
      - medium
      - Dummies gated off, capacitors flipped, 540 ohm loads.
      - lock_range, model fit and code-8 rows on the drawn buffer.
+   * - DR-32
+     - Divider stops at the band's top: slow devices on engaged rails.
+     - high
+     - out clocks it; low-threshold nfets; 1.7 um gate pfet; four-finger
+       output branch.
+     - signoff/maid_crossings.toml (CI); low passives at 1.62 V, -40 C
+       pending.

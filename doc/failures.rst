@@ -976,3 +976,109 @@ Over 50 fixed-seed samples on the drawn stages the phase has a sigma of
 a spread that meets it needs output stages with about twice the
 inverters' area, which neither maid's power row nor the variant's can
 carry.
+
+3.28 Drawn divide-by-16 at the band's top on the narrowest rails
+-----------------------------------------------------------------
+
+Calibration searches every code, so the divider must divide by 16 at code
+0, the band's top, wherever the IP runs. With slow devices just above the
+rail selector's threshold the inner rails are engaged, and their drop
+(146 and 137 mV a side at 1.79 V and 125 C) leaves the divider and its
+clock a span of 1.51 V, less than the shorted rails leave at 1.62 V
+(1.55 V). With low passives the top rises to 2.68 to 2.72 GHz. At none of
+these crossings did the drawn divider divide by 16 at codes 0 and 1. The
+start-up deck, run at five crossings on the blocks of commit 400ff3c
+(signoff sim, 2026-12-25, tank periods in each div16 period after 25 ns
+counted by a scratch copy of its post script), gave at codes 0 and 1:
+62.3 and 36.2 with slow devices at 1.79 V and -40 C (high passives), 65.6
+and 34.9 at 125 C, 32.0 and 24.0 and 90.0 and 41.7 with low passives at
+1.79 V at -40 and 125 C, and 51.3 and 32.0 with low passives at 1.62 V and
+125 C. The sign-off corners hold slow devices at 1.62 V with high
+passives, where the rails are shorted and the top is lowest, so no row
+had run there.
+
+The cause lies in the divider and its clock, not in the rails' level. A
+scratch bench (the output stage, rail selector, divider, control-line
+buffers and injection buffer from the extractions, the tank nodes driven
+by a 0.5 V peak differential sine) found the divider's highest clock at
+slow devices and 1.79 V near 2.35 GHz at 125 C and below 2.5 GHz at -40 C.
+On ideal rails 1.505 V apart, clocked by an ideal pulse with 60 ps edges,
+the drawn divider failed at 2.6 GHz at -40 C for every duty from 35 to
+65 %: standard nfets at -40 C leave too little overdrive on that span for
+stage 1 to pull b1 and q1 down within a phase. Low-threshold nfets made it
+divide to 2.8 GHz at -40 and 125 C for duties of 45 to 55 %. The divider on
+the whole 1.79 V divided to 2.8 GHz too, but the span is held by the
+terminal stress at 1.98 V, where the divider already reaches 1.955 V on
+the engaged rails, so the rails stay. In the whole circuit the counter
+branch, a small inverter driven from out, gave clk edges of 100 to 200 ps,
+and in the scratch bench the clock gate's duty drifted far from 50 %
+across the crossings, as its threshold moved against clk's slow swing.
+
+Three attempts failed before the mend, each on scratch copies of the
+extractions in the scratch bench:
+
+1. The counter branch at twice and three times its width: slow devices
+   at 1.79 V and -40 C divided at 2.6 GHz, but at 125 C they failed at
+   2.6 GHz (24 and 25 tank periods a div16 period).
+2. Low-threshold nfets in stage 1 alone, and in every stage and the clock
+   buffers, with the counter branch's clock: no crossing held at 2.8 GHz
+   (2.7 GHz for stage 1 alone, where clock_gated stood high).
+3. out as the clock with standard nfets: 125 C held to 2.8 GHz, -40 C
+   failed from 2.5 GHz (24 tank periods a div16 period).
+
+The mend takes all three levers that the scratch runs isolated. out, whose
+output branch gives the IP's sharpest edge, clocks the divider directly,
+and the counter branch is gone; every nfet of the divider has the low
+threshold, drawn under one lvtn shape; and the clock gate's pfet is 1.7
+um, so its threshold sits near the middle of out's swing at -40 and 125 C.
+With the clock gate's pfet at 2.0 um the crossings at 1.79 V and -40 C
+failed (clock_gated's duty 58 and 59 %), and at 1.5 um those at 1.79 V
+and 125 C did (27 and 28 %). The whole circuit then divided by 16 at
+codes 0 and 1 at the five crossings above (signoff/maid_crossings.toml in
+make check on the blocks of commit 2057294).
+
+That make check found one more failure. out now carries the divider's
+clock gate (3.3 fF parked, drawn) and its 5 fF wire in place of the
+counter branch's gates, and in the model bench at ss_cold a run at code 0
+beating 0.75 % beyond the high lock edge (5.415 GHz in) gave 6 full-swing
+edges of out in its last 50 periods against the 25 that a live output
+needs, so the fit stopped. The same deck without the 5 fF wire, or with a
+fourth finger in the output branch, gave 49 (scratch copies of the deck).
+The output branch is now 4.8 and 9.6 um in four fingers, so out keeps its
+rails with the divider's real load on it. In the scratch bench the wider
+branch also lifted out's high at 2.72 GHz with slow devices and low
+passives at 1.62 V and -40 C from 1.29 to 1.35 V. The figures of the
+whole mend are in doc/crossings.rst, section 6.
+
+One crossing stays unmet: slow devices with low passives at 1.62 V and
+-40 C, where code 0 runs at 2.72 GHz. There, in the scratch bench, the
+output stage's out peaks at 1.29 V on rails 1.58 V apart and is high for
+about a third of each period, and the clock gate's duty follows. With the
+mend and the three-finger output branch the whole circuit gave no div16
+edge at code 0 and 49.1, 26.0 and 19.0 tank periods a div16 period at
+codes 1 to 3 (signoff sim of the divratio bench at that crossing, on the
+blocks of commit 2057294). With four fingers out peaks at 1.35 V, and the
+divider gives one div16 edge after 18 ns at code 0 and 22.0 tank periods
+a div16 period at code 1, and divides by 16 from code 2 (2.61 GHz) down
+(signoff run of signoff/maid_crossings.toml and signoff sim of its bench
+at codes 1 to 4, commit 7fbeda8's blocks). The counter branch at twice its
+width (clock_gated's duty 11 %) and the clock gate's pfet at 1.5 um with
+low-threshold nfets (75 %) failed there too at 2.72 GHz. Its row stays in
+signoff/pending, and the datasheet states that calibration fails at that
+crossing near the band's top.
+
+The output stage's own decks (the outbuf bench, its row deck and its swing
+deck) then failed gmin and source stepping at ff_cold, because out
+self-biases to mid-supply at the operating point and the divider's clock
+sits there with it, and ngspice fell back to its transient solution for
+20 CPU-minutes and more (make check on the blocks of commit 2057294). A
+1 Tohm shunt from every node to ground (rshunt) lets the operating point
+converge in 1.7 s there (a copy of the deck's operating point); the
+whole-circuit harnesses carry it too. It did not save the whole circuit
+with div_en high at the operating point: in the CI run at commit 7fbeda8
+the sweep decks at tt and the planted fault fixed_cap_unsplit's start-up
+run at tt fell back to the transient solution, the latter for over 13
+CPU-minutes, and the run was stopped past its wall-time budget. The
+testbenches' div_en now starts low and rises in the first 100 ps, as the
+IP starts with its divider parked, and that deck's operating point
+converges in 0.9 s.

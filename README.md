@@ -19,7 +19,7 @@ tail device, so the voltage and current injections add.
                                           v
                                     maid_outbuf --> out (CMOS, f/2)
                                     (inner rails vdd_l, vss_l) <-- maid_railsel <-- en, div_en, inj_en
-                                          | clk
+                                          | out, as the divider's clock
                                           v
                      div_en --> maid_tspc16 --> div16 --> maid_cal (RTL) <-- ref_clk, target[7:0], start, en
                                                               +--> code, inj_en, div_en, done, out_of_range
@@ -28,7 +28,7 @@ tail device, so the voltage and current injections add.
 ## 2. Results
 
 The table below comes from spec/table.md of the sign-off runs that CI
-made on 2026-12-25 at commit 88fff61 (signoff 1.6c):
+made on 2026-12-26 at commit f6148f0 (signoff 1.6c):
 `signoff/maid.toml` for the whole IP at five corners,
 `signoff/maid_core.toml` for the drawn core and `signoff/maid_stress.toml`
 for the terminal stress at the four fast 1.98 V corners. The last column
@@ -43,39 +43,47 @@ transistor sweep. The rows marked stretch gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Status | From |
 |---|---|---|---|---|---|---|
-| Whole circuit divides by two, locked at 4.8 GHz after calibration (transistors) | at most 1 | 0.00379 |  | tt | met | drawn blocks extracted |
-| Locked at 4.6, 4.8 and 5.0 GHz and 0.5% either side, 300 mV peak differential, after calibration (transistors) | at most 1 | 0.066683 |  | ss_hot | met | drawn blocks extracted |
-| Output duty cycle, locked at 4.8 GHz (transistors) | at least 45, at most 55 | 53.896 | % | ss_hot | met | drawn blocks extracted |
-| Supply power, locked at 4.8 GHz with the counter parked (transistors) | at most 12 | 11.926 | mW | tt | met | drawn blocks extracted |
-| Output duty cycle, locked at code 8, over mismatch samples (transistors) | at least 45, at most 55 | 52.713 | % | tt sample 12 | met | drawn blocks extracted |
-| Oscillation starts and the divide-by-16 toggles, injection off, codes 0 and 15 (transistors) | at most 50 | 12.28 | ns | ss_hot code=15 | met | drawn blocks extracted |
+| Whole circuit divides by two, locked at 4.8 GHz after calibration (transistors) | at most 1 | 0.0031807 |  | tt | met | drawn blocks extracted |
+| Locked at 4.6, 4.8 and 5.0 GHz and 0.5% either side, 300 mV peak differential, after calibration (transistors) | at most 1 | 0.06605 |  | ss_hot | met | drawn blocks extracted |
+| Output duty cycle, locked at 4.8 GHz (transistors) | at least 45, at most 55 | 54.277 | % | ss_hot | met | drawn blocks extracted |
+| Supply power, locked at 4.8 GHz with the counter parked (transistors) | at most 12 | 11.914 | mW | tt | met | drawn blocks extracted |
+| Output duty cycle, locked at code 8, over mismatch samples (transistors) | at least 45, at most 55 | 52.639 | % | tt sample 12 | met | drawn blocks extracted |
+| Oscillation starts and the divide-by-16 toggles, injection off, codes 0 and 15 (transistors) | at most 50 | 12.76 | ns | ss_hot code=15 | met | drawn blocks extracted |
 | Free-running output at code 0 (transistors) | at least 2.5 | 2.5522 | GHz | ss_hot code=0 | met | drawn blocks extracted |
 | Free-running output at code 15 (transistors) | at most 2.3 | 2.2269 | GHz | ff_cold code=15 | met | drawn blocks extracted |
-| Largest frequency step between adjacent codes (transistor sweep) | at most 1.5 | 2.6195 | % | ss_hot | missed (stretch) | drawn blocks extracted |
-| At code 8, locked 2.5% either side of the centre input frequency (extracted core) | at most 1 | 0.29155 |  | ss_hot | met | drawn blocks extracted |
-| At code 8, locked 5% either side of the centre input frequency (extracted core) | at most 1 | 37.06 |  | tt | missed (stretch) | drawn blocks extracted |
-| Free-running output after calibration against its target, every target of the band (model) | at most 1.5 | 1.0957 | % | ss_cold | met | model, on the transistor sweep |
+| Largest frequency step between adjacent codes (transistor sweep) | at most 1.5 | 2.619 | % | ss_hot | missed (stretch) | drawn blocks extracted |
+| At code 8, locked 2.5% either side of the centre input frequency (extracted core) | at most 1 | 0.29619 |  | ss_hot | met | drawn blocks extracted |
+| At code 8, locked 5% either side of the centre input frequency (extracted core) | at most 1 | 37.052 |  | tt | missed (stretch) | drawn blocks extracted |
+| Free-running output after calibration against its target, every target of the band (model) | at most 1.5 | 1.0326 | % | ss_hot | met | model, on the transistor sweep |
 | Calibration time, every target of the band (model) | at most 20 | 7.09 | us | tt | met | model, on the transistor sweep |
-| At code 8, transistors lock at the model's edges moved 1% inward | at most 1 | 0.041766 |  | ss_hot | met | drawn blocks extracted, against the model |
-| At code 8, transistors fail to lock at the model's edges moved 1% outward | at least 1 | 15.467 |  | ss_hot | met | drawn blocks extracted, against the model |
+| At code 8, transistors lock at the model's edges moved 1% inward | at most 1 | 0.043283 |  | ss_hot | met | drawn blocks extracted, against the model |
+| At code 8, transistors fail to lock at the model's edges moved 1% outward | at least 1 | 13.29 |  | ss_hot | met | drawn blocks extracted, against the model |
 | Output stage self-bias within 2% of its final value after a 1 us supply ramp (transistors) | at most 50 | 0 | ns | tt | met | drawn output stage extracted |
-| Phase margin of the output stage's self-bias loop (transistors) | at least 60 | 76.341 | deg | ss_cold | met | drawn output stage extracted |
+| Phase margin of the output stage's self-bias loop (transistors) | at least 60 | 76.333 | deg | ss_cold | met | drawn output stage extracted |
 | Self-checking calibration bench around the model, failed checks | at most 0 | 0 |  | tt | met | logic on the model |
 | Bank codes that the calibration bench reaches as results | at least 16 | 16 |  | tt | met | logic on the model |
 | Outputs still unknown after reset | at most 0 | 0 |  | tt | met | logic in Icarus |
 | Worst setup slack of the routed logic, slow and fast corners | at least 0 | 0.5093 | ns | tt | met | logic flow |
 | Worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.1383 | ns | tt | met | logic flow |
 | Routing violations of the logic | at most 0 | 0 |  | tt | met | logic flow |
-| Locked after div_en falls and inj_en rises at the calibrated code, last 50 periods (transistors) | at most 1 | 0.0071718 |  | ss_hot | met | drawn blocks extracted |
-| From inj_en rising to the first window of 50 locked periods (transistors) | at most 100 | 2.359 | ns | ff_cold | met | drawn blocks extracted |
-| Free-running frequency in the calibration state against the locked state's bias, codes 0 and 15 (transistors) | at most 0.05 | 0.023685 | % | ff_cold | met | drawn blocks extracted |
-| At code 8, locked 2.5% either side of the centre input frequency, drawn core extracted | at most 1 | 0.044864 |  | ff_hot | met | extracted core |
+| Locked after div_en falls and inj_en rises at the calibrated code, last 50 periods (transistors) | at most 1 | 0.0067971 |  | ss_hot | met | drawn blocks extracted |
+| From inj_en rising to the first window of 50 locked periods (transistors) | at most 100 | 2.3606 | ns | ff_cold | met | drawn blocks extracted |
+| Free-running frequency in the calibration state against the locked state's bias, codes 0 and 15 (transistors) | at most 0.05 | 0.027631 | % | ff_cold | met | drawn blocks extracted |
+| At code 8, locked 2.5% either side of the centre input frequency, drawn core extracted | at most 1 | 0.050754 |  | ff_hot | met | extracted core |
 | Worst gate-source, gate-drain or drain-source voltage of any MOS, locked at 4.8 GHz (transistors, schematic) | at most 1.98 | 1.98 | V | ff_cold | met | schematic (whole circuit) |
 | Worst gate-source, gate-drain or drain-source voltage of any MOS, divider counting at code 0, injection off (transistors, schematic) | at most 1.98 | 1.98 | V | ff_cold | met | schematic (whole circuit) |
 
 Every binding row of the specification is met at the five corners, and
-every row of the project's own, the calibration-state stress among them
-(1.98 V at ff_cold, the core's enable replica, same run). A rail selector
+the calibration-state stress holds (1.98 V at ff_cold, the core's enable
+replica, same run). `signoff/maid_crossings.toml` holds the whole
+circuit's divide-by-16 at the band's top where the sign-off corners do
+not reach: with slow devices at 1.79 V, just above the rail selector's
+threshold, and with slow devices and low passives (same run). It divides
+by 16 at codes 0 and 1 at five such crossings. With slow devices and low
+passives at 1.62 V and -40 C it misses codes 0 and 1 (2.72 and 2.66 GHz),
+so calibration fails there at the top of the band; that row and the
+quadrature power row are the project's own rows that stand in
+`signoff/pending` (datasheet, sections 5 and 9). A rail selector
 (maid_railsel) latches the inner rails' state while the IP is idle, from
 a comparator whose thresholds lie at 1.745 to 1.776 V over the corners
 (same run). Once the selector has settled while the IP is idle after
@@ -89,33 +97,32 @@ The quadrature variant, maid_quad, has rows of the project's own in
 `signoff/maid_quad.toml` at tt, ss_hot and ff_cold, on the drawn
 quadrature cores' and output stages' extractions with the other blocks on
 their schematics, and its drawn core has `signoff/maid_qcore.toml`. The
-table below comes from the same CI run. Two of its rows are missed on the
-drawn output stages and stand in `signoff/pending`: power at tt, because
-each drawn output stage draws about 0.8 mW more than the schematic stage
-did, and the phase over mismatch at one sample. Neither was met in three
-attempts each (maid design failures, section 3.27): less coupling current
-meets the power row but misses the phase row at ss_hot, and output stages
-with twice the inverters' area meet the spread but not the power rows.
+table below comes from the same CI run. Power at tt is missed on the
+drawn output stages and stands in `signoff/pending`, because each drawn
+output stage draws about 0.8 mW more than the schematic stage did; it was
+not met in three attempts (maid design failures, section 3.27), since less
+coupling current meets the power row but misses the phase row at ss_hot.
+Every other row of the variant is met.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Both outputs locked after calibration at 4.6, 4.8 and 5.0 GHz | at most 1 | 0.015458 |  | ss_hot | met |
-| Phase of out_q against out_i, locked runs from noise of their own seeds, injection at their own input phases | -92 to -88 | -91.859 | deg | ss_hot | met |
-| Phase over five mismatch samples, code 8 | -93 to -87 | -86.244 | deg | tt sample 2 | missed (signoff/pending) |
+| Both outputs locked after calibration at 4.6, 4.8 and 5.0 GHz | at most 1 | 0.014737 |  | ss_hot | met |
+| Phase of out_q against out_i, locked runs from noise of their own seeds, injection at their own input phases | -92 to -88 | -91.756 | deg | ss_hot | met |
+| Phase over five mismatch samples, code 8 | -93 to -87 | -92.185 | deg | tt sample 5 | met |
 | Wrong start, injection off, codes 0 and 15: time to the right sequence | at most 80 | 16 | ns | tt | met |
-| Duty cycle of both outputs | 45 to 55 | 53.994 | % | ss_hot | met |
-| Start-up, injection off, codes 0 and 15 | at most 50 | 15.447 | ns | ss_hot | met |
+| Duty cycle of both outputs | 45 to 55 | 54.606 | % | ss_hot | met |
+| Start-up, injection off, codes 0 and 15 | at most 50 | 12.075 | ns | ss_hot | met |
 | Coupled pair at code 0 | at least 2.5 | 2.5725 | GHz | ss_hot | met |
 | Coupled pair at code 15 | at most 2.3 | 2.2462 | GHz | ff_cold | met |
-| Calibration error, every target (model, coupled table) | at most 1.5 | 1.104 | % | ss_hot | met |
-| Supply power, locked at 4.8 GHz | at most 27 | 27.834 | mW | tt | missed (signoff/pending) |
-| Drawn quadrature cores started in the wrong sequence, tank phase after 60 ns (maid_qcore.toml) | -92 to -88 | -90.139 | deg | ss_hot | met |
+| Calibration error, every target (model, coupled table) | at most 1.5 | 1.1034 | % | ss_hot | met |
+| Supply power, locked at 4.8 GHz | at most 27 | 27.807 | mW | tt | missed (signoff/pending) |
+| Drawn quadrature cores started in the wrong sequence, tank phase after 60 ns (maid_qcore.toml) | -92 to -88 | -90.142 | deg | ss_hot | met |
 
 Over 50 fixed-seed mismatch samples on the drawn output stages the phase
-spreads with a sigma of 1.59 degrees and 5 of 50 samples lie outside the
+spread with a sigma of 1.59 degrees and 5 of 50 samples lay outside the
 row, set by the two output stages rather than the tanks (make
-quadmismatch, commit 9301dcb, datasheet section 8); on the schematic
-stages the sigma was 2.06 degrees.
+quadmismatch, commit 9301dcb, with the output stages' counter branches
+that the divider's mend removed; not rerun since, datasheet section 8).
 
 The drawn core measures 126,009 um2 and the drawn quadrature core
 140,104 um2, and both pass DRC in KLayout and Magic and LVS against
@@ -134,17 +141,14 @@ The curves below were drawn by `doc/plots.py` from the CI run of
 
 ![Locked at 4.8 GHz](doc/locked_4g8.png)
 
-CI took 1,409 s of wall time and 168.3 CPU-minutes on 8 cores in its run
-of 2026-12-25 at commit af545e2, with every drawn block in the whole
-circuit, as printed by `.ci/run`, within its budget of 30 minutes and 180
-CPU-minutes. The rows of the two tables above from the whole circuit's,
-the core's, the stress review's and the quadrature variant's
-configurations had the same worst figures as in the run at commit
-88fff61; the quadrature core's row was not compared. In that run the whole circuit, the core, the stress
-review, the quadrature core and the injection buffer, output stage and
-control-line buffers sign off; the quadrature variant and the divider
+CI took 1,519 s of wall time and 183.2 CPU-minutes on 8 cores in its run
+of 2026-12-26 at commit f6148f0, as printed by `.ci/run`: within its 30
+minutes, but 3.2 CPU-minutes over its budget of 180, which stands in
+`signoff/pending` (maid CI time, section 15). In that run the whole
+circuit, the core, the stress review, the quadrature core and every drawn
+block sign off; the quadrature variant and the crossings' configuration
 fail rows that stand in `signoff/pending`. maid CI time gives the cost of
-each bench and the levers that brought it there (sections 13 and 14).
+each bench and the levers that brought it there (sections 13 to 15).
 
 ## 3. Use
 
@@ -153,8 +157,9 @@ The everyday commands are given below.
 | Command | What it runs |
 |---|---|
 | `make typ` | the channels bench at the typical corner: sweep, calibration by the RTL on the model, whole-circuit locked runs at 4.6, 4.8 and 5.0 GHz, the handover from calibration to lock and the tank in both states |
-| `make check` | the measurements' tests, the drawn cores (`make core`) and their LEF abstracts (`make lef`), then `signoff run` on `signoff/maid_core.toml`, `signoff/maid.toml`, `signoff/maid_stress.toml`, `signoff/maid_qcore.toml`, `signoff/maid_quad.toml` and the configuration of each drawn block, then the pending list |
+| `make check` | the measurements' tests, the drawn cores (`make core`) and their LEF abstracts (`make lef`), then `signoff run` on `signoff/maid_core.toml`, `signoff/maid.toml`, `signoff/maid_stress.toml`, `signoff/maid_qcore.toml`, `signoff/maid_quad.toml`, `signoff/maid_crossings.toml` and the configuration of each drawn block, then the pending list |
 | `make stress` | `signoff run signoff/maid_stress.toml`: worst terminal difference of every MOS, locked at 4.8 GHz and with the divider counting at code 0, at the four fast 1.98 V corners, on the schematic, with its planted fault |
+| `make topband` | `signoff run signoff/maid_crossings.toml`: the whole circuit's divide-by-16 ratio at the band's top, codes 0 and 1, with slow devices at 1.79 V (inner rails engaged) and with slow devices and low passives, on every drawn block's extraction |
 | `make layout` | `layout/maid_core.py` draws `build/layout/maid_core.gds` and `build/layout/maid_qcore.gds`, and each drawn block's own script `layout/BLOCK.py` its GDS, from the sizes in `spice/` |
 | `make core` | the layouts, their extraction by Magic and the merged netlists `build/pex/maid_core.spice` and `build/pex/maid_qcore.spice` |
 | `make lef` | LEF abstracts of the drawn cells in `build/lef`, written by Magic from their GDS |
