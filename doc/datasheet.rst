@@ -943,12 +943,37 @@ after 60 ns: -89.89, -90.12 and -90.11 degrees at tt, ss_hot and ff_cold
 9. Rows not met
 ===============
 
-Every binding row of the specification is met at the five corners. The
-two stretch rows are missed: the largest step between adjacent codes is
-2.62 % at ss_hot against 1.5 %, and lock 5 % either side of code 8 fails
-at tt (index 28.96), CI run at commit d4ee41a.
+Every binding row of the specification is met at the five sign-off
+corners (CI run at commit f6148f0, 2026-12-26). The specification binds
+calibration over 1.62 to 1.98 V and -40 to 125 C, and beyond those corners
+the whole circuit divides by 16 at the band's top at five crossings of
+those ranges (section 5). At one crossing it does not: with slow devices
+and low passives at 1.62 V and -40 C the divider misses codes 0 and 1, so
+calibration fails there at the top of the band (the last row below).
 
-Every row of the project's own is met (CI at commit 99bf979), the
-calibration-state stress among them since the rail selector replaced the
-supply monitor. The kit states no maximum junction voltage for its 1.8 V
-devices.
+The two stretch rows, which gate nothing, are missed: the largest step
+between adjacent codes is 2.62 % at ss_hot against 1.5 %, and lock 5 %
+either side of code 8 fails at tt (index 37.05), both from the CI run at
+commit f6148f0 with every drawn block extracted.
+
+The rows of the project's own that are missed stand in signoff/pending,
+each with its best figure, the first two with three recorded attempts:
+
+- Quadrature power at tt: 27.81 mW against 27 (CI run at commit f6148f0;
+  section 8, maid design failures, section 3.27).
+- The divider's ratio in the whole circuit at code 0 with slow devices and
+  low passives at 1.62 V and -40 C (2.72 GHz): one div16 edge after 18 ns
+  against 16 tank periods a div16 period, and 22.0 at code 1; it divides
+  by 16 from code 2 (2.61 GHz) down (signoff/maid_crossings.toml in the
+  same run, and signoff sim of its bench at codes 1 to 4; maid design
+  failures, section 3.28).
+- The architecture's drive budgets of the injection buffer, missed at the
+  hot crossings (doc/crossings.rst); the lock range that they serve holds.
+
+Every other row of the project's own is met in the same run, the
+calibration-state stress, the quadrature phase over five mismatch samples
+(-92.19 degrees at worst, tt sample 5) and the drawn divider's ratio with
+a 3 GHz clock at all five corners among them. CI itself took 183.2
+CPU-minutes against its budget of 180, which also stands in
+signoff/pending (maid CI time, section 15). The kit states no maximum
+junction voltage for its 1.8 V devices.
