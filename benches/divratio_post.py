@@ -7,7 +7,7 @@ The tank's frequency is taken from its zero crossings after RATIO_FROM, and
 each div16 period after RATIO_FROM is counted in tank periods. The figure
 is the count farthest from 16, so one lost or extra count shows. RATIO_FROM
 lies after the slowest start-up seen at the crossings (en at 5 ns, the
-divider settled within 7.4 ns of it).
+divider settled within 7.4 ns of it in scratch start-up runs).
 """
 
 import os
@@ -48,12 +48,17 @@ def main():
 
     edges = lock.crossings(time, div16, vdd / 2, rising=True)
     edges = edges[edges > RATIO_FROM]
-    # A divide-by-16 gives three or more rising edges in the window; with
-    # two, the one period read is already far from 16.
     if edges.size < 2:
         print(f"divratio: {edges.size} div16 rising edges after {RATIO_FROM * 1e9:.0f} ns", file=sys.stderr)
         return 2
-    ratios = np.diff(edges) * f_tank
+    ratios = list(np.diff(edges) * f_tank)
+    # A stretch at either end of the window longer than one div16 period
+    # with no rising edge counts too, so a divider that stops within the
+    # window cannot pass on the periods it gave before.
+    for gap in ((edges[0] - RATIO_FROM) * f_tank, (STOP - edges[-1]) * f_tank):
+        if gap > 16.5:
+            ratios.append(gap)
+    ratios = np.array(ratios)
     print(f"div_ratio = {ratios[np.argmax(np.abs(ratios - 16))]:.4g}")
     return 0
 

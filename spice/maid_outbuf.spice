@@ -78,7 +78,7 @@ XMp3  inv3_out  inv3_in   vdd_l      vdd_l sky130_fd_pr__pfet_01v8_lvt w=6    l=
 * load inside the IP; inv3 keeps the output branch alone on its output,
 * because at ss_cold it dropped edges of a beating tank with a second
 * branch on it.
-XMno  out       inv3_out  vss_l      vss sky130_fd_pr__nfet_01v8     w=4.8  l=0.15 nf=4 ad=0.928 as=0.928 pd=7.95  ps=7.95  $ inv_4, 10 fF, the divider's clock gate and their wires to the rails, a beating tank at 2.7 GHz, ss_cold
+XMno  out       inv3_out  vss_l      vss sky130_fd_pr__nfet_01v8     w=4.8  l=0.15 nf=4 ad=0.928 as=0.928 pd=7.95  ps=7.95  $ inv_4, 10 fF, the divider's clock gate and both wires, full swing from a beating tank at 2.7 GHz, ss_cold
 XMpo  out       inv3_out  vdd_l      vdd_l sky130_fd_pr__pfet_01v8     w=9.6  l=0.15 nf=4 ad=1.856 as=1.856 pd=14.35 ps=14.35 $ twice the n width for equal edges
 
 .ends maid_outbuf

@@ -37,8 +37,8 @@ vtap_q  vdd ct_q 0
 * that neither core nor either side is detuned against the other. out_i
 * runs to the divider's clock gate (2.54 um of gate, 2.4 fF parked, from
 * the divider's netlist at tt and ss_hot) on a 5 fF wire, and out_q carries
-* a dummy as large as both, so the two output stages see the same load. Core Q's reference copy is unused,
-* with its drain on vdd.
+* a dummy as large as both, so the two output stages see the same load.
+* Core Q's reference copy is unused, with its drain on vdd.
 cw_tp_i  tp_i  vss  20f
 cw_tn_i  tn_i  vss  20f
 cw_tp_q  tp_q  vss  20f
