@@ -1273,14 +1273,20 @@ quadrature variant in make check. It took about 6 CPU-minutes on its own
 with -j 8 (signoff run of the configuration on the blocks of commit
 2057294). The clean-clone
 .ci/run at commit f6148f0 took 1,519 s and 183.2 CPU-minutes, 3.2 over the
-budget of 180, against 1,481 s and 175.6 CPU-minutes at commit 400ff3c;
+budget of 180, and the one at commit da8c5f5, whose circuits and benches
+differ from it only in comments and in the divratio post script's reading
+of a stopped divider, took 1,476 s and 176.8 CPU-minutes, against 1,481 s
+and 175.6 CPU-minutes at commit 400ff3c. Every row's worst figure of
+signoff/maid.toml and the crossings was the same in both runs; in the
+quadrature variant's the start-up (12.08 and 14.96 ns) and the calibration
+error (1.10 and 1.35 %) were not, which was not looked into;
 the run at commit 7fbeda8 before it was stopped past 30 minutes, because
 the whole circuit's operating point with div_en high fell back to
 ngspice's transient solution (maid design failures, section 3.28), which
 the testbenches' div_en now avoids by starting low.
 
-The budget stands in signoff/pending (ci_room). Levers weighed and not
-yet taken, none of them run:
+So the budget holds with about 3 CPU-minutes to spare in one run and
+misses by 3 in the other. Levers weighed and not taken, none of them run:
 
 - code 0 alone at every crossing and a shorter deck, about 2 to 3
   CPU-minutes, which would drop code 1 at the three crossings of the

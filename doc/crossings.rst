@@ -310,7 +310,7 @@ periods in each div16 period after 18 ns, injection off, from en
 (make topband; in make check and CI). At 1.79 V the rails are engaged at
 every crossing below (vdd_l 1.637 to 1.682 V and vss_l 0.100 to 0.143 V,
 on the scratch bench of maid design failures, section 3.28). The figures
-are from the CI run at commit f6148f0, 2026-12-26.
+are from the CI run at commit da8c5f5, 2026-12-26.
 
 .. list-table::
    :header-rows: 1

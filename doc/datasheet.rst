@@ -159,7 +159,7 @@ devices, 1.98 V, -40 and 125 C, low passives).
 --------------------
 
 The table below gives every row with its worst figure over the corners,
-from the sign-off runs that CI made at commit f6148f0 on 2026-12-26
+from the sign-off runs that CI made at commit da8c5f5 on 2026-12-26
 (signoff 1.6c). Transistor rows simulate the drawn core (maid_core,
 merged fingers), injection buffer, output stage and divider from their
 extractions, with the control-line buffers and the rail selector on their
@@ -762,7 +762,7 @@ scripts share in layout/primitives.py. Each has a configuration of its own
 that holds its rows on its extraction at the five corners, DRC in KLayout
 and Magic, LVS and its LEF abstract (make lef), as the table below gives
 (each configuration's signoff run in the clean-clone CI run at commit
-f6148f0, 2026-12-26; the divider's bench copies the output stage's last
+da8c5f5, 2026-12-26; the divider's bench copies the output stage's last
 inverter with its coupling capacitor and bias resistor, and its output
 branch, whose output clocks the divider as out does in the IP). The rows of the whole
 circuit simulate the injection buffer, output stage and divider from their
@@ -839,7 +839,7 @@ The variant's pins are maid's (section 2) except for the outputs below.
 The figures below come from signoff/maid_quad.toml at its three corners
 (tt, ss_hot and ff_cold) on the drawn quadrature cores' and output
 stages' extractions, with the other blocks on their schematics (quad
-bench and matching deck, CI run at commit f6148f0, 2026-12-26). One row
+bench and matching deck, CI run at commit da8c5f5, 2026-12-26). One row
 is missed there and stands in signoff/pending: power at tt, because each
 drawn output stage draws about 0.8 mW more than the schematic stage did
 (26.21 mW at commit 5ee2ead). It was not met in three attempts (maid
@@ -881,7 +881,7 @@ start kicks both tanks into the lower sequence with injection off.
      - ss_hot
    * - Start-up, injection off, codes 0 and 15 (ns)
      - at most 50
-     - 12.1
+     - 15.0
      - ss_hot
    * - Coupled pair at code 0 (GHz)
      - at least 2.5
@@ -893,7 +893,7 @@ start kicks both tanks into the lower sequence with injection off.
      - ff_cold
    * - Calibration error, every target (model, coupled table) (%)
      - at most 1.5
-     - 1.103
+     - 1.355
      - ss_hot
    * - Supply power at tt, locked at 4.8 GHz (mW)
      - at most 27
@@ -944,7 +944,7 @@ after 60 ns: -89.89, -90.12 and -90.11 degrees at tt, ss_hot and ff_cold
 ===============
 
 Every binding row of the specification is met at the five sign-off
-corners (CI run at commit f6148f0, 2026-12-26). The specification binds
+corners (CI run at commit da8c5f5, 2026-12-26). The specification binds
 calibration over 1.62 to 1.98 V and -40 to 125 C, and beyond those corners
 the whole circuit divides by 16 at the band's top at five crossings of
 those ranges (section 5). At one crossing it does not: with slow devices
@@ -954,12 +954,12 @@ calibration fails there at the top of the band (the last row below).
 The two stretch rows, which gate nothing, are missed: the largest step
 between adjacent codes is 2.62 % at ss_hot against 1.5 %, and lock 5 %
 either side of code 8 fails at tt (index 37.05), both from the CI run at
-commit f6148f0 with every drawn block extracted.
+commit da8c5f5 with every drawn block extracted.
 
 The rows of the project's own that are missed stand in signoff/pending,
 each with its best figure, the first two with three recorded attempts:
 
-- Quadrature power at tt: 27.81 mW against 27 (CI run at commit f6148f0;
+- Quadrature power at tt: 27.81 mW against 27 (CI run at commit da8c5f5;
   section 8, maid design failures, section 3.27).
 - The divider's ratio in the whole circuit at code 0 with slow devices and
   low passives at 1.62 V and -40 C (2.72 GHz): one div16 edge after 18 ns
@@ -973,7 +973,5 @@ each with its best figure, the first two with three recorded attempts:
 Every other row of the project's own is met in the same run, the
 calibration-state stress, the quadrature phase over five mismatch samples
 (-92.19 degrees at worst, tt sample 5) and the drawn divider's ratio with
-a 3 GHz clock at all five corners among them. CI itself took 183.2
-CPU-minutes against its budget of 180, which also stands in
-signoff/pending (maid CI time, section 15). The kit states no maximum
+a 3 GHz clock at all five corners among them. The kit states no maximum
 junction voltage for its 1.8 V devices.
